@@ -1,0 +1,63 @@
+"""SKY130 kit facts"""
+
+import os
+from pathlib import Path
+
+GRID_NM = 5
+MIN_W = 0.42
+MIN_L = 0.5
+MAX_L = 20.0
+MIN_TAP_WIDTH = 0.6
+MIN_RING_SPACE = 0.4
+MAX_RING_SPACE = 0.55
+
+NFET_5V = "sky130_fd_pr__nfet_g5v0d10v5"
+PFET_5V = "sky130_fd_pr__pfet_g5v0d10v5"
+
+
+def pdk_root():
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+
+
+def magicrc():
+    return pdk_root() / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
+
+
+def on_grid(value_um):
+    nm = value_um * 1000.0
+    return abs(nm - round(nm / GRID_NM) * GRID_NM) < 1e-6
+
+
+def nm(value_um):
+    return int(round(value_um * 1000.0))
+
+
+# Geometry of the kit's 5 V MOS generator with guard 0, topc 1, botc 1, in nm about the
+# device origin. Each finger is L + 290 nm long in x, with the source/drain contact strips
+# on the finger boundaries; tests/test_kit.py compares it with Magic's own drawing.
+class MosGeometry:
+    def __init__(self, w_um, l_um, nf):
+        self.w, self.l, self.nf = nm(w_um), nm(l_um), nf
+        self.pitch = self.l + 290
+        self.half_x = nf * self.pitch // 2 + 330
+        self.half_y = self.w // 2 + 460
+        self.diff_half_x = nf * self.pitch // 2 + 145
+
+    def sd_strips(self):
+        left = -self.nf * self.pitch // 2
+        strips = []
+        for index in range(self.nf + 1):
+            center = left + index * self.pitch
+            strips.append((center - 115, -self.w // 2, center + 115, self.w // 2))
+        return strips
+
+    def gate_strips(self, top=True):
+        left = -self.nf * self.pitch // 2
+        low, high = self.w // 2 + 160, self.w // 2 + 390
+        if not top:
+            low, high = -high, -low
+        strips = []
+        for index in range(self.nf):
+            center = left + index * self.pitch + self.pitch // 2
+            strips.append((center - self.l // 2 + 20, low, center + self.l // 2 - 20, high))
+        return strips

@@ -1,0 +1,179 @@
+"""Hdl21 netlist emitter"""
+
+import contextlib
+import io
+import json
+import math
+import re
+import sys
+from importlib.metadata import version
+
+import hdl21 as h
+import sky130_hdl21 as sky130
+from sky130_hdl21 import primitives
+
+from dintrel.circuit import Circuit
+from dintrel.netlist.spice import MOS_PARAMS, MOS_PINS, device_line
+
+# Hdl21 prints floats in full, so 0.1 + 0.2 would reach the netlist as 0.30000000000000004.
+DIGITS = 6
+TOKEN = re.compile(r"(\w+)=('[^']*'|\S+)|(\S+)")
+
+
+class EmitError(Exception):
+    pass
+
+
+def kit_primitives():
+    found = {}
+    for value in vars(primitives).values():
+        if isinstance(value, h.ExternalModule):
+            found.setdefault(value.name, value)
+    return found
+
+
+def refusal(device, primitive):
+    if primitive is None:
+        return f"sky130-hdl21 {version('sky130-hdl21')} has no primitive for this model"
+    ports = tuple(port.name for port in primitive.port_list)
+    if ports != MOS_PINS or primitive.paramtype is not sky130.MosParams:
+        return (
+            f"sky130-hdl21 maps it to a primitive with ports {' '.join(ports)} "
+            f"and {primitive.paramtype.__name__}, not a four-pin MOS with MosParams"
+        )
+    if set(device.pins) != set(MOS_PINS):
+        return f"pins {' '.join(device.pins)} do not match the kit ports {' '.join(MOS_PINS)}"
+    extra = [name for name in device.params if name not in MOS_PARAMS]
+    if extra:
+        return f"parameters {' '.join(extra)} are not passed through Hdl21"
+    return None
+
+
+def build(circuit, devices, kit):
+    module = h.Module(name=circuit.name)
+    nets = {port: module.add(h.Port(name=port)) for port in circuit.ports}
+    for device in devices:
+        for net in device.pins.values():
+            if net not in nets:
+                nets[net] = module.add(h.Signal(name=net))
+        params = sky130.MosParams(**{name: round(value, DIGITS) for name, value in device.params.items()})
+        connections = {pin: nets[net] for pin, net in device.pins.items()}
+        module.add(kit[device.model](params)(**connections), name=device.name)
+    return module
+
+
+def statements(text):
+    joined = []
+    for line in text.splitlines():
+        line = line.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line)
+    return joined
+
+
+def parse(text, name):
+    ports, instances, inside = None, {}, False
+    for statement in statements(text):
+        words = statement.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = words[1] == name
+            if inside:
+                ports = words[2:]
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword.startswith("x"):
+            positional, params = [], {}
+            for match in TOKEN.finditer(statement):
+                if match.group(3):
+                    positional.append(match.group(3))
+                else:
+                    params[match.group(1)] = match.group(2)
+            instances[positional[0]] = (positional, params)
+    if ports is None:
+        raise EmitError(f"Hdl21 wrote no subckt {name}")
+    return ports, instances
+
+
+def value(text):
+    try:
+        return float(text.strip("'"))
+    except ValueError:
+        return None
+
+
+def check(device, instance):
+    if instance is None:
+        return None, f"Hdl21 wrote no instance x{device.name}"
+    positional, params = instance
+    expected = [f"x{device.name}", *(device.pins[pin] for pin in MOS_PINS), device.model]
+    if positional != expected:
+        return None, f"Hdl21 wrote '{' '.join(positional)}' instead of '{' '.join(expected)}'"
+    for name in MOS_PARAMS:
+        if name not in device.params:
+            continue
+        wanted = round(device.params[name], DIGITS)
+        written = value(params.get(name, "none"))
+        if written is None or not math.isclose(written, wanted, rel_tol=1e-9):
+            return None, f"Hdl21 wrote {name}={params.get(name)} for {name}={wanted}"
+    # Keep m for copies; mult would multiply a second time.
+    if "mult" in params and value(params["mult"]) != 1:
+        return None, f"Hdl21 wrote mult={params['mult']}"
+    words = positional + [f"{name}={text}" for name, text in params.items() if name != "mult"]
+    return " ".join(words), None
+
+
+def emit(circuit):
+    kit = kit_primitives()
+    reasons = {}
+    for device in circuit.devices:
+        reason = refusal(device, kit.get(device.model))
+        if reason:
+            reasons[device.name] = reason
+    accepted = [device for device in circuit.devices if device.name not in reasons]
+
+    # Netlist through Hdl21, keeping any chatter off stdout
+    buffer = io.StringIO()
+    with contextlib.redirect_stdout(sys.stderr):
+        h.netlist(build(circuit, accepted, kit), buffer, fmt="spice")
+    ports, instances = parse(buffer.getvalue(), circuit.name)
+    if ports != circuit.ports:
+        raise EmitError(f"Hdl21 wrote ports {' '.join(ports)} instead of {' '.join(circuit.ports)}")
+
+    # Assemble the subckt in device order
+    lines = [
+        f".subckt {circuit.name} {' '.join(circuit.ports)}".rstrip(),
+        f"* netlisted by Hdl21 {version('hdl21')} with sky130-hdl21 {version('sky130-hdl21')}",
+    ]
+    for device in circuit.devices:
+        line = None
+        if device.name not in reasons:
+            line, reason = check(device, instances.get(f"x{device.name}"))
+            if reason:
+                reasons[device.name] = reason
+        lines.append(line or device_line(device))
+    lines.append(".ends")
+
+    fallbacks = [
+        {"device": device.name, "model": device.model, "reason": reasons[device.name]}
+        for device in circuit.devices
+        if device.name in reasons
+    ]
+    return "\n".join(lines) + "\n", fallbacks
+
+
+def main():
+    circuit = Circuit.from_json(sys.stdin.read())
+    print(f"hdl21_emit: {circuit.name}: netlisting {len(circuit.devices)} devices", file=sys.stderr)
+    spice, fallbacks = emit(circuit)
+    print(f"hdl21_emit: {circuit.name}: {len(fallbacks)} fell back to plain SPICE", file=sys.stderr)
+    json.dump({"spice": spice, "fallbacks": fallbacks}, sys.stdout, indent=1)
+    sys.stdout.write("\n")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,113 @@
+Design review
+=============
+
+The findings of the design review of the architecture, with the test or run that covers each one. A finding
+whose part is not built yet says so, and its test is still to be written with that part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 26 26 12
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - DR-1
+     - Eight 1p41 units of 5 um (59.5 kOhm) run the core near 1.9 uA, so the trim search stops at code 0 and
+       iref_trimmed fails away from tt_rchi_3v30.
+     - high
+     - R of 12 units (88 kOhm, 0.98 uA); an all-region hand model with M2's body effect.
+     - The iref bench prints the searched code (16 +/- 4 at tt_3v30, 1 to 30 at the resistor corners);
+       hand_beta_current; a unit test of the all-region relation at ic = 0.01 and 100.
+     - not built yet: the reference core and the trim are not drawn.
+   * - DR-2
+     - An equal-unit sink pair sets I2(8) = 1.048 I1, so the pair trim's centre lies 8 LSB off.
+     - high
+     - Both sinks carry I1 - 8 I_pLSB plus an identical 4-bit leg, unit 1's leg wired to code 8.
+     - A DC check of I2(8)/I1 within 0.3 % at tt_3v30; delay_gain_match; the 40-seed mean of
+       offset_untrimmed_lsb within 0.5 LSB.
+     - not built yet: the distribution and pair trim are not drawn.
+   * - DR-3
+     - With two inverters after the detector OUT falls at T(Vc), and a rising-edge measure reads the
+       re-sample edge.
+     - high
+     - Detector plus two inverters, so OUT rises at T(Vc); every bench names its edge.
+     - The vcdu bench prints OUT's level before START; hand_delay_abs; a unit test of the edge reader with
+       only a falling edge.
+     - not built yet: the delay units are not drawn.
+   * - DR-4
+     - The walk's last step bounds residual_lsb at 0.5, so pair_residual cannot fail.
+     - high
+     - LSB measured apart from the walk, (t2(0) - t2(15)) / 15; a wrong-way step fails the run.
+     - The fault with pair-trim bits [1, 2, 8, 8] must fail pair_residual; a unit test with a
+       non-monotonic table.
+     - not built yet: the calibration is not written.
+   * - DR-5
+     - About 540 ngspice runs at 6.5 s of model loading each, and the vcdu transient at a 1 ns step, need
+       about 95 minutes on 2 cores.
+     - high
+     - 10 ns maximum step with breakpoints; a static start-up bench; one Monte Carlo deck for every
+       primitive test cell; a measured time for every bench.
+     - Timing part: `taskset -c 0,1 bash .ci/run` on a fresh clone, with the time of each bench in the
+       issue's closing note. The one Monte Carlo deck is benches/mc/mismatch.sp, which holds mirror_n4 and
+       takes every later primitive test cell. The 10 ns step test waits for the vcdu bench.
+     - partly covered: CI time and the shared deck; the transient step test is not built yet.
+   * - DR-6
+     - Detector gates, the MiM's edge term and the junctions add 5 to 8 % to C on X, against the 5 % of
+       hand_delay_gain.
+     - medium
+     - The hand model counts every capacitance on X, the extracted wiring included.
+     - hand_delay_gain; a test that the hand C grows by Cox W L when the detector NMOS length is doubled.
+     - not built yet: the delay units and hand.py are not written.
+   * - DR-7
+     - An empty sink drops into triode while START is high and delays the other unit by about 6.5 ns.
+     - medium
+     - The sink is steered to VDD and X pulled to VSS once the unit's own detector has switched.
+     - delay_crosstalk from the four crossed cycles of the vcdu bench.
+     - not built yet: the delay units are not drawn.
+   * - DR-8
+     - A progress line that prints "centroid" or "guard ring", or a patch that moves a unit across its ring,
+       lets a broken sub-check count a fault as caught.
+     - medium
+     - The locked words only in failure lines; the off-centroid patch moves one unit 80 nm inside its hole.
+     - Each patched copy gives exactly one failure line, from the intended sub-check.
+     - not built yet: the geometric check is not written.
+   * - DR-9
+     - Eight 1p41 x 5 um resistor units give 1.24 % for the ratio of two halves, and a 1:1 PMOS mirror of
+       0.5/20 units 3.4 %, against limits of 0.5 % and 1 %.
+     - medium
+     - The primitive test cells are precision instances sized to their limits; the block keeps its sizes.
+     - mirror_n4: units of 5/10 (50 um2, gm/Id near 6 at 2.5 uA); the row mirror_n4_ratio_sigma of
+       `signoff run signoff/primitives.toml` gave sigma/mean = 0.70 % over 40 seeds at tt_3v30, against
+       0.78 % from the hand estimate.
+     - covered for mirror_n4; the other test cells are not built yet.
+
+Cases from the second review of the plan
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 20 14
+
+   * - case
+     - failing case
+     - rule now in the block description (doc/delay_bias.md)
+     - test or run
+     - status
+   * - R2-1
+     - The steering makes START a level. A START pulse of 0.3 us at Vc = 3.0 V stops X near 2.4 V and OUT
+       never rises; a START still high when SMP rises lets the X pull-down fight the sample switch.
+     - START must stay high until OUT rises and fall before SMP rises; SMP high or START low releases the
+       pull-down of X.
+     - A vcdu bench cycle with a short START pulse, which must report no rising OUT edge, and one with START
+       overlapping SMP, which must show VC unloaded.
+     - not built yet: the delay units are not drawn; no simulation was run.
+   * - R2-2
+     - I0 scales about as R^-1.65, so at R 15 % high code 31 gives about 2.03 uA, 4.5 % above the lower
+       limit; core mismatch (sigma near 4 %) leaves more than one die in ten untrimmable there.
+     - The trim range is centred for resistor, FET corner and mismatch together (N_base near 36 to 38), and
+       the code search is run at the high and low resistor corners with each FET corner.
+     - A project run of the code search at tt_rchi and tt_rclo with each FET corner, under mismatch.
+     - not built yet: the reference core and the trim are not drawn; no simulation was run.

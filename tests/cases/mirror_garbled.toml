@@ -1,0 +1,14 @@
+# mirror_n4 with the unit line cut in half
+
+[mirror]
+type = "nmos"
+unit = { w = 5.0, l =
+ratio = [1, 4]
+cascode = false
+dummies = 1
+stack = 1
+
+[ring]
+kind = "ptap"
+width = 0.6
+space = 0.5

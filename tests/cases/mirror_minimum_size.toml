@@ -1,0 +1,14 @@
+# mirror_n4 with w and l exactly at their minimums
+
+[mirror]
+type = "nmos"
+unit = { w = 0.42, l = 0.5, nf = 1 }
+ratio = [1, 4]
+cascode = false
+dummies = 1
+stack = 1
+
+[ring]
+kind = "ptap"
+width = 0.6
+space = 0.5

@@ -1,0 +1,15 @@
+# mirror_n4 with an unknown key in [mirror]
+
+[mirror]
+type = "nmos"
+unit = { w = 5.0, l = 10.0, nf = 1 }
+ratio = [1, 4]
+cascode = false
+dummies = 1
+stack = 1
+fingers = 2
+
+[ring]
+kind = "ptap"
+width = 0.6
+space = 0.5

@@ -1,0 +1,17 @@
+# mirror_n4 with an unknown top-level section
+
+[mirror]
+type = "nmos"
+unit = { w = 5.0, l = 10.0, nf = 1 }
+ratio = [1, 4]
+cascode = false
+dummies = 1
+stack = 1
+
+[ring]
+kind = "ptap"
+width = 0.6
+space = 0.5
+
+[bias]
+current = 2.5

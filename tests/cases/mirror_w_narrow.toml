@@ -1,0 +1,14 @@
+# mirror_n4 with w just below the minimum width
+
+[mirror]
+type = "nmos"
+unit = { w = 0.415, l = 10.0, nf = 1 }
+ratio = [1, 4]
+cascode = false
+dummies = 1
+stack = 1
+
+[ring]
+kind = "ptap"
+width = 0.6
+space = 0.5

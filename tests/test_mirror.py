@@ -1,0 +1,75 @@
+"""Current mirror tests"""
+
+from collections import Counter
+from pathlib import Path
+
+from dintrel import kit, params
+from dintrel.primitives import mirror
+
+ROOT = Path(__file__).resolve().parents[1]
+BLOCK = ROOT / "blocks" / "mirror_n4.toml"
+THREE_BRANCHES = ROOT / "tests" / "cases" / "mirror_three_branches.toml"
+
+
+def positions(order, branch):
+    return [index for index, placed in enumerate(order) if placed == branch]
+
+
+def test_interdigitate_reference_in_middle():
+    order = mirror.interdigitate([1, 4])
+    assert order == [1, 1, 0, 1, 1]
+    assert order == order[::-1]
+
+
+def test_interdigitate_single_units():
+    order = mirror.interdigitate([1, 1, 1])
+    assert sorted(order) == [0, 1, 2]
+
+
+def test_interdigitate_common_centroid():
+    order = mirror.interdigitate([2, 6])
+    print(order)
+    assert order == order[::-1]
+    centre = (len(order) - 1) / 2
+    for branch in (0, 1):
+        indices = positions(order, branch)
+        assert sum(indices) / len(indices) == centre
+
+
+def test_interdigitate_counts():
+    for ratio in ([1, 4], [1, 1, 1], [2, 6], [1, 2, 2], [1, 3], [3, 5], [2, 3], [4, 4], [1, 2, 3, 4]):
+        order = mirror.interdigitate(ratio)
+        counts = Counter(order)
+        assert len(order) == sum(ratio), ratio
+        assert [counts[branch] for branch in range(len(ratio))] == ratio, (ratio, order)
+
+
+def test_netlist_mirror_n4():
+    circuit = mirror.netlist(params.load(BLOCK))
+    assert circuit.name == "mirror_n4"
+    assert circuit.ports == ["IN", "OUT", "VSS"]
+    devices = {device.name: device for device in circuit.devices}
+    assert sorted(devices) == ["mdummy", "mout", "mref"]
+
+    # Check each device's pins and count
+    assert devices["mref"].pins == {"d": "IN", "g": "IN", "s": "VSS", "b": "VSS"}
+    assert devices["mref"].params["m"] == 1
+    assert devices["mout"].pins == {"d": "OUT", "g": "IN", "s": "VSS", "b": "VSS"}
+    assert devices["mout"].params["m"] == 4
+    assert devices["mdummy"].pins == {"d": "VSS", "g": "VSS", "s": "VSS", "b": "VSS"}
+    assert devices["mdummy"].params["m"] == 2
+
+    # Check the model and size
+    for device in circuit.devices:
+        assert device.model == kit.NFET_5V
+        assert (device.params["w"], device.params["l"], device.params["nf"]) == (5, 10, 1)
+
+
+def test_netlist_three_branches():
+    circuit = mirror.netlist(params.load(THREE_BRANCHES))
+    assert circuit.ports == ["IN", "OUT1", "OUT2", "VSS"]
+    devices = {device.name: device for device in circuit.devices}
+    for name, drain in (("mout1", "OUT1"), ("mout2", "OUT2")):
+        assert devices[name].pins == {"d": drain, "g": "IN", "s": "VSS", "b": "VSS"}
+        assert devices[name].params["m"] == 2
+    assert devices["mref"].params["m"] == 1

@@ -1,0 +1,174 @@
+"""Parameter file tests"""
+
+import os
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from dintrel import cli, kit, params
+from dintrel.primitives import mirror
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path("tests/cases")
+BLOCK = Path("blocks/mirror_n4.toml")
+# DINTREL_HDL21_PYTHON points the tests at another Hdl21 venv interpreter.
+HDL21_PYTHON = Path(os.environ.get("DINTREL_HDL21_PYTHON", ROOT / "build" / "venv-hdl21" / "bin" / "python"))
+
+# Rules checked when the file is read
+LOAD_FAULTS = [
+    ("mirror_unknown_key", "mirror.fingers", "unknown key"),
+    ("mirror_no_stack", "mirror.stack", "missing key"),
+    ("mirror_unknown_section", "bias", "unknown key"),
+    ("mirror_dummies_text", "mirror.dummies", "must be an integer"),
+    ("mirror_cascode_integer", "mirror.cascode", "must be true or false"),
+    ("mirror_w_flag", "mirror.unit.w", "must be a number"),
+    ("mirror_l_short", "mirror.unit.l", "minimum length"),
+    ("mirror_w_narrow", "mirror.unit.w", "minimum width"),
+    ("mirror_w_off_grid", "mirror.unit.w", "grid"),
+    ("mirror_ring_narrow", "ring.width", "minimum tap width"),
+    ("mirror_garbled", "-", "not valid TOML"),
+    ("mirror_absent", "-", "cannot be read"),
+    ("mirror_pmos", "mirror.type", "not one of nmos"),
+]
+
+# Rules that live in the primitive
+CHECK_FAULTS = [
+    ("mirror_cascode", "mirror.cascode", "not built yet"),
+    ("mirror_stack_two", "mirror.stack", "not built yet"),
+    ("mirror_l_long", "mirror.unit.l", "longest model bin"),
+    ("mirror_w_odd_grid", "mirror.unit.w", "multiple of 10 nm"),
+]
+
+
+@pytest.fixture(autouse=True)
+def at_root(monkeypatch):
+    monkeypatch.chdir(ROOT)
+
+
+def case(name):
+    return CASES / f"{name}.toml"
+
+
+def assert_names(error, path, key, word):
+    text = str(error)
+    print(text)
+    assert (error.path, error.key) == (str(path), key)
+    assert text.startswith(f"{path}: {key}: ")
+    assert word in error.rule
+
+
+def raw(name):
+    return tomllib.loads(case(name).read_text())
+
+
+def test_block_loads():
+    block = params.load(BLOCK)
+    mirror.check(block)
+    assert block.name == "mirror_n4"
+    assert block.primitive == "mirror"
+    assert block["mirror"]["unit"] == {"w": 5.0, "l": 10.0, "nf": 1}
+
+
+def test_cases_sit_one_step_below_the_kit():
+    step = kit.GRID_NM / 1000
+    assert raw("mirror_l_short")["mirror"]["unit"]["l"] == pytest.approx(kit.MIN_L - step)
+    assert raw("mirror_w_narrow")["mirror"]["unit"]["w"] == pytest.approx(kit.MIN_W - step)
+    assert raw("mirror_ring_narrow")["ring"]["width"] == pytest.approx(kit.MIN_TAP_WIDTH - step)
+    assert raw("mirror_l_long")["mirror"]["unit"]["l"] > kit.MAX_L
+
+
+@pytest.mark.parametrize("name, key, word", LOAD_FAULTS)
+def test_load_rejects(name, key, word):
+    path = case(name)
+    if name == "mirror_absent":
+        assert not path.exists()
+    with pytest.raises(params.ParamError) as caught:
+        params.load(path)
+    assert_names(caught.value, path, key, word)
+
+
+@pytest.mark.parametrize("name, key, word", CHECK_FAULTS)
+def test_check_rejects(name, key, word):
+    path = case(name)
+    block = params.load(path)
+    with pytest.raises(params.ParamError) as caught:
+        mirror.check(block)
+    assert_names(caught.value, path, key, word)
+
+
+@pytest.mark.parametrize("name, w, l", [("mirror_minimum_size", 0.42, 0.5), ("mirror_l_longest", 5.0, 20.0)])
+def test_limits_load(name, w, l):
+    block = params.load(case(name))
+    mirror.check(block)
+    assert block["mirror"]["unit"] == {"w": w, "l": l, "nf": 1}
+
+
+def run_views(paths, out):
+    arguments = ["views", *map(str, paths), "--out", str(out), "--hdl21-python", str(HDL21_PYTHON)]
+    return cli.main(arguments)
+
+
+def snapshot(folder):
+    return {path.relative_to(folder): path.read_bytes() for path in sorted(folder.rglob("*")) if path.is_file()}
+
+
+def test_cli_writes_good_block(tmp_path):
+    out = tmp_path / "views"
+    assert run_views([BLOCK], out) == 0
+    assert sorted(snapshot(out)) == [Path("mirror_n4", name) for name in
+                                     ("mirror_n4.spice", "mirror_n4.tcl", "netlist-report.md")]
+    assert not list(tmp_path.glob(".views-*"))
+
+
+def test_cli_rejects_bad_block(tmp_path, capsys):
+    out = tmp_path / "views"
+    bad = case("mirror_l_short")
+    assert run_views([bad], out) == 2
+    error = capsys.readouterr().err
+    print(error)
+    assert f"error: {bad}: mirror.unit.l: " in error
+    assert "minimum length" in error
+    assert not out.exists() or not list(out.iterdir())
+    assert not list(tmp_path.glob(".views-*"))
+
+
+@pytest.mark.parametrize("name, key", [("mirror_l_short", "mirror.unit.l"), ("mirror_stack_two", "mirror.stack")])
+def test_cli_writes_nothing_when_later_block_fails(tmp_path, capsys, name, key):
+    out = tmp_path / "views"
+    bad = case(name)
+    assert run_views([BLOCK, bad], out) == 2
+    assert f"error: {bad}: {key}: " in capsys.readouterr().err
+    assert not (out / "mirror_n4").exists()
+    assert not list(out.iterdir())
+    assert not list(tmp_path.glob(".views-*"))
+
+
+def test_cli_keeps_old_view_when_later_block_fails(tmp_path, capsys):
+    out = tmp_path / "views"
+    old = out / "mirror_n4"
+    old.mkdir(parents=True)
+
+    # Leave an old view in the output folder
+    (old / "mirror_n4.spice").write_text("* old netlist\n")
+    (old / "mirror_n4.tcl").write_text("# old layout script\n")
+    (old / "netlist-report.md").write_text("old report\n")
+    before = snapshot(out)
+
+    # Rebuild it next to a block that fails
+    bad = case("mirror_stack_two")
+    assert run_views([BLOCK, bad], out) == 2
+    assert f"error: {bad}: mirror.stack: " in capsys.readouterr().err
+    assert snapshot(out) == before
+    assert not list(tmp_path.glob(".views-*"))
+
+
+def test_cli_rejects_block_named_twice(tmp_path, capsys):
+    out = tmp_path / "views"
+    twin = tmp_path / "twin" / "mirror_n4.toml"
+    twin.parent.mkdir()
+    twin.write_bytes(BLOCK.read_bytes())
+    assert run_views([BLOCK, twin], out) == 2
+    assert "names the block mirror_n4 a second time" in capsys.readouterr().err
+    assert not out.exists() or not list(out.iterdir())
+    assert not list(tmp_path.glob(".views-*"))

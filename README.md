@@ -1,0 +1,71 @@
+# Dintrel
+
+Dintrel is a SKY130 bias-and-trim primitive library. From one parameter file per block in `blocks/` it writes an
+Hdl21 netlist, a Magic layout script around the kit's device generators, and the layout itself, and it proves each
+block with `signoff`. The deliverable block is a calibrated bias for a pair of time-mode delay units (`delay_bias`),
+which is not drawn yet. The library holds the NMOS current mirror and the p-tap guard ring, with the test cell
+`mirror_n4`.
+
+## Commands
+
+On a fresh machine you need two commands:
+
+    make          # creates build/venv and build/venv-hdl21 on first use, then writes every view of every block
+    make test     # builds every netlist and layout from source, runs pytest, prints signoff/pending, runs signoff
+
+`make` rewrites `views/` in place and runs each layout script in Magic into `build/gds/`. `make test` writes the
+same views into `build/views/` and builds the layouts from them, so that `signoff` can compare them with the
+committed ones. CI runs `bash .ci/run`, which calls `make test`, then `make` and `git diff --exit-code views/`.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction, the specification over corners and mismatch, the lock and the faults |
+| `magic` | running the layout scripts, with the kit's device generators |
+| `netgen` | LVS, through `signoff` |
+| `klayout` | DRC, through `signoff`, and reading GDS in the tests |
+| `ngspice` | every simulation, through `signoff` |
+| `openvaf` | compiling the Verilog-A model (not written yet) |
+| Python 3.11 | Dintrel itself, with numpy, klayout, matplotlib and pytest in build/venv, and hdl21 7.0.0 with sky130-hdl21 7.0.0 in build/venv-hdl21 |
+
+The kit is sky130A under `$PDK_ROOT` (default `/opt/pdk`). When a tool is missing, `make` stops before it writes
+anything, with a message that names the tool. Every package that the architecture names is served by PyPI, so none
+was replaced.
+
+`signoff` is a tool that the project needs and does not contain. Only a run whose last line is `SIGNOFF PASS` is
+signed off. `SIGNOFF OPEN` means that every failure stands on the pending list `signoff/pending`, which `make test`
+prints, and nothing on that list is met.
+
+## Parameter files
+
+A block file holds one primitive section and its ring:
+
+    [mirror]
+    type = "nmos"
+    unit = { w = 5.0, l = 10.0, nf = 1 }
+    ratio = [1, 4]          # the reference first
+    cascode = false
+    dummies = 1             # at each row end
+    stack = 1
+
+    [ring]
+    kind = "ptap"
+    width = 0.6             # tap width, um
+    space = 0.5             # from the devices to the ring, um
+
+An unknown or missing key, a wrong type, L below 0.5 um, W below 0.42 um, a value off the 5 nm grid or garbled TOML
+stops `make` with a message that names the file, the key and the rule. No view is written then, because the views
+are written to a staging folder and moved into place only when every block has succeeded.
+
+## Layout
+
+| item | file |
+|---|---|
+| parameter files | `blocks/*.toml` |
+| primitives | `dintrel/primitives/` (mirror, guard ring), one page each in `doc/primitives/` |
+| netlister | `dintrel/netlist/hdl21_emit.py`, run in build/venv-hdl21; nothing else imports Hdl21 |
+| views | `views/NAME/` (netlist, netlist report, layout script), all generated |
+| benches | `benches/`, plain ngspice decks that `signoff` runs |
+| sign-off | `signoff/primitives.toml`, `signoff/delay_bias.toml`, the locked `signoff/delay_bias.limits.toml`, `signoff/pending` |
+| design review | `doc/design_review.rst` |

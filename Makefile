@@ -9,7 +9,7 @@ CELLS := $(basename $(notdir $(BLOCKS)))
 CONFIGS := signoff/primitives.toml signoff/delay_bias.toml
 TOOLS := magic netgen klayout ngspice openvaf signoff
 
-.PHONY: all setup tools views layout test pytest pending signoff clean
+.PHONY: all setup tools kit-constants views layout test pytest pending signoff clean
 
 all: views
 
@@ -30,8 +30,12 @@ $(HDL21_VENV)/.installed: pyproject.toml
 
 setup: tools $(VENV)/.installed $(HDL21_VENV)/.installed
 
-# Write the views in place, then their layouts
-views: setup
+# Extract the unit devices' EKV constants from the kit's tt models
+kit-constants: setup
+	$(PY) -m dintrel.kitconst --out views/kit_constants.toml
+
+# Write the views in place, then their layouts and LEF
+views: setup kit-constants
 	$(MAKE) --no-print-directory layout VIEWS=views
 
 # Build netlists and layouts from source into build/views for the rebuilt check

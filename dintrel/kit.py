@@ -32,15 +32,20 @@ def nm(value_um):
     return int(round(value_um * 1000.0))
 
 
-# Geometry of the kit's 5 V MOS generator with guard 0, topc 1, botc 1, in nm about the
+# Geometry of the kit's 5 V MOS generators with guard 0, topc 1, botc 1, in nm about the
 # device origin. Each finger is L + 290 nm long in x, with the source/drain contact strips
-# on the finger boundaries; tests/test_kit.py compares it with Magic's own drawing.
+# on the finger boundaries. The PMOS gate contacts sit 45 nm further out than the NMOS ones.
+# tests/test_kit.py compares this with Magic's own drawing.
+GATE_OFFSET = {NFET_5V: 160, PFET_5V: 205}
+
+
 class MosGeometry:
-    def __init__(self, w_um, l_um, nf):
+    def __init__(self, w_um, l_um, nf, device=NFET_5V):
         self.w, self.l, self.nf = nm(w_um), nm(l_um), nf
+        self.gate_offset = GATE_OFFSET[device]
         self.pitch = self.l + 290
         self.half_x = nf * self.pitch // 2 + 330
-        self.half_y = self.w // 2 + 460
+        self.half_y = self.w // 2 + self.gate_offset + 300
         self.diff_half_x = nf * self.pitch // 2 + 145
 
     def sd_strips(self):
@@ -53,7 +58,7 @@ class MosGeometry:
 
     def gate_strips(self, top=True):
         left = -self.nf * self.pitch // 2
-        low, high = self.w // 2 + 160, self.w // 2 + 390
+        low, high = self.w // 2 + self.gate_offset, self.w // 2 + self.gate_offset + 230
         if not top:
             low, high = -high, -low
         strips = []

@@ -105,7 +105,7 @@ MOS_UNIT = Table({
 
 SECTIONS = {
     "mirror": Table({
-        "type": Choice(("nmos",)),
+        "type": Choice(("nmos", "pmos")),
         "unit": MOS_UNIT,
         "ratio": IntegerList(2, 1),
         "cascode": Flag(),
@@ -113,7 +113,7 @@ SECTIONS = {
         "stack": Integer(1),
     }),
     "ring": Table({
-        "kind": Choice(("ptap",)),
+        "kind": Choice(("ptap", "nwell")),
         "width": Number(kit.MIN_TAP_WIDTH, "minimum tap width"),
         "space": Number(kit.MIN_RING_SPACE, "minimum space to the devices", maximum=kit.MAX_RING_SPACE,
                         why="so the thick-oxide regions of the devices and the ring would not merge"),

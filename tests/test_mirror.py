@@ -73,3 +73,38 @@ def test_netlist_three_branches():
         assert devices[name].pins == {"d": drain, "g": "IN", "s": "VSS", "b": "VSS"}
         assert devices[name].params["m"] == 2
     assert devices["mref"].params["m"] == 1
+
+
+def chains(circuit, prefix):
+    return [device for device in circuit.devices if device.name.startswith(prefix + "_")]
+
+
+def test_netlist_cascode_chains():
+    circuit = mirror.netlist(params.load(ROOT / "blocks" / "mirror_ncas.toml"))
+    assert circuit.ports == ["IN", "OUT1", "OUT2", "VCAS", "VSS"]
+    devices = {device.name: device for device in circuit.devices}
+
+    # Check one chain: the mirror device below, its cascode above
+    assert devices["mout1_0_0"].pins == {"d": "mout1_0_0", "g": "IN", "s": "VSS", "b": "VSS"}
+    assert devices["mout1_0_1"].pins == {"d": "OUT1", "g": "VCAS", "s": "mout1_0_0", "b": "VSS"}
+    assert devices["mref_0_1"].pins["d"] == "IN"
+    assert len(chains(circuit, "mref")) == 2
+    assert devices["mdummy"].params["m"] == 4
+
+
+def test_netlist_pmos_rail_and_body():
+    circuit = mirror.netlist(params.load(ROOT / "blocks" / "mirror_pcas.toml"))
+    assert circuit.ports == ["IN", "OUT", "VCAS", "VDD"]
+    for device in circuit.devices:
+        assert device.model == kit.PFET_5V
+        assert device.pins["b"] == "VDD"
+    assert len(chains(circuit, "mout")) == 4
+
+
+def test_netlist_stack_of_two():
+    circuit = mirror.netlist(params.load(ROOT / "tests" / "cases" / "mirror_stack_two.toml"))
+    assert circuit.ports == ["IN", "OUT", "VSS"]
+    devices = {device.name: device for device in circuit.devices}
+    assert devices["mout_3_0"].pins == {"d": "mout_3_0", "g": "IN", "s": "VSS", "b": "VSS"}
+    assert devices["mout_3_1"].pins == {"d": "OUT", "g": "IN", "s": "mout_3_0", "b": "VSS"}
+    assert len(chains(circuit, "mout")) == 8

@@ -29,13 +29,12 @@ LOAD_FAULTS = [
     ("mirror_ring_narrow", "ring.width", "minimum tap width"),
     ("mirror_garbled", "-", "not valid TOML"),
     ("mirror_absent", "-", "cannot be read"),
-    ("mirror_pmos", "mirror.type", "not one of nmos"),
+    ("mirror_ring_far", "ring.space", "thick-oxide"),
 ]
 
 # Rules that live in the primitive
 CHECK_FAULTS = [
-    ("mirror_cascode", "mirror.cascode", "not built yet"),
-    ("mirror_stack_two", "mirror.stack", "not built yet"),
+    ("mirror_pmos_ptap_ring", "ring.kind", "needs a nwell ring"),
     ("mirror_l_long", "mirror.unit.l", "longest model bin"),
     ("mirror_w_odd_grid", "mirror.unit.w", "multiple of 10 nm"),
 ]
@@ -76,6 +75,7 @@ def test_cases_sit_one_step_below_the_kit():
     assert raw("mirror_w_narrow")["mirror"]["unit"]["w"] == pytest.approx(kit.MIN_W - step)
     assert raw("mirror_ring_narrow")["ring"]["width"] == pytest.approx(kit.MIN_TAP_WIDTH - step)
     assert raw("mirror_l_long")["mirror"]["unit"]["l"] > kit.MAX_L
+    assert raw("mirror_ring_far")["ring"]["space"] == pytest.approx(kit.MAX_RING_SPACE + step)
 
 
 @pytest.mark.parametrize("name, key, word", LOAD_FAULTS)
@@ -133,7 +133,7 @@ def test_cli_rejects_bad_block(tmp_path, capsys):
     assert not list(tmp_path.glob(".views-*"))
 
 
-@pytest.mark.parametrize("name, key", [("mirror_l_short", "mirror.unit.l"), ("mirror_stack_two", "mirror.stack")])
+@pytest.mark.parametrize("name, key", [("mirror_l_short", "mirror.unit.l"), ("mirror_pmos_ptap_ring", "ring.kind")])
 def test_cli_writes_nothing_when_later_block_fails(tmp_path, capsys, name, key):
     out = tmp_path / "views"
     bad = case(name)
@@ -156,9 +156,9 @@ def test_cli_keeps_old_view_when_later_block_fails(tmp_path, capsys):
     before = snapshot(out)
 
     # Rebuild it next to a block that fails
-    bad = case("mirror_stack_two")
+    bad = case("mirror_pmos_ptap_ring")
     assert run_views([BLOCK, bad], out) == 2
-    assert f"error: {bad}: mirror.stack: " in capsys.readouterr().err
+    assert f"error: {bad}: ring.kind: " in capsys.readouterr().err
     assert snapshot(out) == before
     assert not list(tmp_path.glob(".views-*"))
 

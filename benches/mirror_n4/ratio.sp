@@ -7,6 +7,7 @@ vmeas force out 0
 xdut in out vss mirror_n4
 
 .control
+set num_threads=1
 op
 let ratio = i(vmeas) / (4 * 2.5e-6)
 let ratio_err_pct = abs(ratio - 1) * 100

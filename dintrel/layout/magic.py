@@ -26,10 +26,12 @@ proc device {{name generator x y args}} {{
     identify $name
 }}
 
-proc pin {{name type x1 y1 x2 y2 index}} {{
+proc pin {{name type x1 y1 x2 y2 index use}} {{
     box $x1 $y1 $x2 $y2
     label $name c $type
     port make $index
+    port class inout
+    port use $use
 }}
 """
 
@@ -37,6 +39,7 @@ EPILOGUE = """\
 select top cell
 expand
 gds write {gds}
+lef write [file join [file dirname [info script]] {cell}.lef]
 quit -noprompt
 """
 
@@ -67,13 +70,13 @@ class Script:
         values = " ".join(f"{key} {value}" for key, value in params.items())
         self.lines.append(f"device {name} {generator} {units(x)} {units(y)} {values}")
 
-    def pin(self, name, layer, box):
+    def pin(self, name, layer, box, use="signal"):
         self.pins += 1
         x1, y1, x2, y2 = box
-        self.lines.append(f"pin {name} {layer} {units(x1)} {units(y1)} {units(x2)} {units(y2)} {self.pins}")
+        self.lines.append(f"pin {name} {layer} {units(x1)} {units(y1)} {units(x2)} {units(y2)} {self.pins} {use}")
 
     def text(self, gds):
-        return "\n".join(self.lines) + "\n\n" + EPILOGUE.format(gds=gds)
+        return "\n".join(self.lines) + "\n\n" + EPILOGUE.format(gds=gds, cell=self.cell)
 
 
 def run(script_path, workdir, log_path):

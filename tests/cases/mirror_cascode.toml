@@ -1,4 +1,4 @@
-# mirror_n4 with the cascode option, not built yet
+# mirror_n4 with the cascode option
 
 [mirror]
 type = "nmos"

@@ -1,4 +1,4 @@
-# mirror_n4 with a stack of two, not built yet
+# mirror_n4 with two units in series per branch unit
 
 [mirror]
 type = "nmos"

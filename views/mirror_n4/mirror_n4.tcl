@@ -18,111 +18,116 @@ proc device {name generator x y args} {
     identify $name
 }
 
-proc pin {name type x1 y1 x2 y2 index} {
+proc pin {name type x1 y1 x2 y2 index use} {
     box $x1 $y1 $x2 $y2
     label $name c $type
     port make $index
+    port class inout
+    port use $use
 }
 
 
 # units, D B B A B B D
-device dummy0 sky130_fd_pr__nfet_g5v0d10v5 0 0 w 5 l 10 nf 1 m 1 guard 0 topc 1 botc 1
-device unit1 sky130_fd_pr__nfet_g5v0d10v5 2310 0 w 5 l 10 nf 1 m 1 guard 0 topc 1 botc 1
-device unit2 sky130_fd_pr__nfet_g5v0d10v5 4620 0 w 5 l 10 nf 1 m 1 guard 0 topc 1 botc 1
-device unit3 sky130_fd_pr__nfet_g5v0d10v5 6930 0 w 5 l 10 nf 1 m 1 guard 0 topc 1 botc 1
-device unit4 sky130_fd_pr__nfet_g5v0d10v5 9240 0 w 5 l 10 nf 1 m 1 guard 0 topc 1 botc 1
-device unit5 sky130_fd_pr__nfet_g5v0d10v5 11550 0 w 5 l 10 nf 1 m 1 guard 0 topc 1 botc 1
-device dummy6 sky130_fd_pr__nfet_g5v0d10v5 13860 0 w 5 l 10 nf 1 m 1 guard 0 topc 1 botc 1
+device dummy0_0 sky130_fd_pr__nfet_g5v0d10v5 0 0 w 5 l 10 nf 1 m 1 guard 0 topc 1 botc 1
+device unit1_0 sky130_fd_pr__nfet_g5v0d10v5 2390 0 w 5 l 10 nf 1 m 1 guard 0 topc 1 botc 1
+device unit2_0 sky130_fd_pr__nfet_g5v0d10v5 4780 0 w 5 l 10 nf 1 m 1 guard 0 topc 1 botc 1
+device unit3_0 sky130_fd_pr__nfet_g5v0d10v5 7170 0 w 5 l 10 nf 1 m 1 guard 0 topc 1 botc 1
+device unit4_0 sky130_fd_pr__nfet_g5v0d10v5 9560 0 w 5 l 10 nf 1 m 1 guard 0 topc 1 botc 1
+device unit5_0 sky130_fd_pr__nfet_g5v0d10v5 11950 0 w 5 l 10 nf 1 m 1 guard 0 topc 1 botc 1
+device dummy6_0 sky130_fd_pr__nfet_g5v0d10v5 14340 0 w 5 l 10 nf 1 m 1 guard 0 topc 1 botc 1
 
 # ptap guard ring
-rect mvpsd -1315 -812 15175 -692
-rect locali -1315 -812 15175 -692
-rect metal1 -1315 -812 15175 -692
-rect mvpsd -1315 692 15175 812
-rect locali -1315 692 15175 812
-rect metal1 -1315 692 15175 812
+rect mvpsd -1315 -812 15655 -692
+rect locali -1315 -812 15655 -692
+rect metal1 -1315 -812 15655 -692
+rect mvpsd -1315 692 15655 812
+rect locali -1315 692 15655 812
+rect metal1 -1315 692 15655 812
 rect mvpsd -1315 -692 -1195 692
 rect locali -1315 -692 -1195 692
 rect metal1 -1315 -692 -1195 692
-rect mvpsd 15055 -692 15175 692
-rect locali 15055 -692 15175 692
-rect metal1 15055 -692 15175 692
-rect mvpsc -1195 -769 15055 -735
-rect viali -1195 -769 15055 -735
-rect mvpsc -1195 735 15055 769
-rect viali -1195 735 15055 769
+rect mvpsd 15535 -692 15655 692
+rect locali 15535 -692 15655 692
+rect metal1 15535 -692 15655 692
+rect mvpsc -1195 -769 15535 -735
+rect viali -1195 -769 15535 -735
+rect mvpsc -1195 735 15535 769
+rect viali -1195 735 15535 769
 rect mvpsc -1272 -632 -1238 632
 rect viali -1272 -632 -1238 632
-rect mvpsc 15098 -632 15132 632
-rect viali 15098 -632 15132 632
+rect mvpsc 15578 -632 15612 632
+rect viali 15578 -632 15612 632
 
-# gate bus
-rect metal1 1314 532 12546 578
+# gate buses
+rect metal1 1394 532 12946 578
 
 # dummies
 rect metal1 -1052 532 1052 578
 rect metal1 -1052 -500 -1006 578
 rect metal1 1006 -500 1052 578
 rect metal1 -1195 -500 -1006 500
-rect metal1 12808 532 14912 578
-rect metal1 12808 -500 12854 578
-rect metal1 14866 -500 14912 578
-rect metal1 14866 -500 15055 500
-
-# diode connection
-rect metal1 7936 -500 7982 578
+rect metal1 13288 532 15392 578
+rect metal1 13288 -500 13334 578
+rect metal1 15346 -500 15392 578
+rect metal1 15346 -500 15535 500
 
 # trunks
-rect metal3 -1315 -1072 15175 -912
-rect metal3 -1315 -1332 15175 -1172
-rect metal3 -1315 -1592 15175 -1432
+rect metal3 -1315 912 15655 1072
+rect metal3 -1315 1172 15655 1332
+rect metal3 -1315 -1072 15655 -912
 
-# straps
-rect via1 1249 -500 1313 -436
-rect metal2 1249 -1032 1313 -436
-rect via2 1241 -1032 1321 -952
-rect via1 3307 -500 3371 -436
-rect metal2 3307 -1552 3371 -436
-rect via2 3299 -1552 3379 -1472
-rect via1 3559 -500 3623 -436
-rect metal2 3559 -1032 3623 -436
-rect via2 3551 -1032 3631 -952
-rect via1 5617 -500 5681 -436
-rect metal2 5617 -1552 5681 -436
-rect via2 5609 -1552 5689 -1472
-rect via1 5869 -500 5933 -436
-rect metal2 5869 -1032 5933 -436
-rect via2 5861 -1032 5941 -952
-rect via1 7927 -500 7991 -436
-rect metal2 7927 -1292 7991 -436
-rect via2 7919 -1292 7999 -1212
-rect via1 8179 -500 8243 -436
-rect metal2 8179 -1032 8243 -436
-rect via2 8171 -1032 8251 -952
-rect via1 10237 -500 10301 -436
-rect metal2 10237 -1552 10301 -436
-rect via2 10229 -1552 10309 -1472
-rect via1 10489 -500 10553 -436
-rect metal2 10489 -1032 10553 -436
-rect via2 10481 -1032 10561 -952
-rect via1 12547 -500 12611 -436
-rect metal2 12547 -1552 12611 -436
-rect via2 12539 -1552 12619 -1472
+# straps and links
+rect via1 1329 -500 1393 -436
+rect metal2 1329 -1032 1393 -436
+rect via2 1321 -1032 1401 -952
+rect via1 3387 436 3451 500
+rect metal2 3387 436 3451 1292
+rect via2 3379 1212 3459 1292
+rect via1 3719 -500 3783 -436
+rect metal2 3719 -1032 3783 -436
+rect via2 3711 -1032 3791 -952
+rect via1 5777 436 5841 500
+rect metal2 5777 436 5841 1292
+rect via2 5769 1212 5849 1292
+rect via1 6109 -500 6173 -436
+rect metal2 6109 -1032 6173 -436
+rect via2 6101 -1032 6181 -952
+rect via1 8167 436 8231 500
+rect metal2 8167 436 8231 1032
+rect via2 8159 952 8239 1032
+rect via1 8499 -500 8563 -436
+rect metal2 8499 -1032 8563 -436
+rect via2 8491 -1032 8571 -952
+rect via1 10557 436 10621 500
+rect metal2 10557 436 10621 1292
+rect via2 10549 1212 10629 1292
+rect via1 10889 -500 10953 -436
+rect metal2 10889 -1032 10953 -436
+rect via2 10881 -1032 10961 -952
+rect via1 12947 436 13011 500
+rect metal2 12947 436 13011 1292
+rect via2 12939 1212 13019 1292
 
-# ring to VSS
+# gate straps
+rect via1 5943 523 6007 587
+rect metal2 5943 523 6007 1032
+rect via2 5935 952 6015 1032
+
+# ring to rail
 rect via1 -1287 -784 -1223 -720
 rect metal2 -1287 -1032 -1223 -720
 rect via2 -1295 -1032 -1215 -952
-rect via1 15083 -784 15147 -720
-rect metal2 15083 -1032 15147 -720
-rect via2 15075 -1032 15155 -952
+rect via1 15563 -784 15627 -720
+rect metal2 15563 -1032 15627 -720
+rect via2 15555 -1032 15635 -952
 
 # ports
-pin IN metal3 -1315 -1332 15175 -1172 1
-pin OUT metal3 -1315 -1592 15175 -1432 2
-pin VSS metal3 -1315 -1072 15175 -912 3
+pin IN metal3 -1315 912 15655 1072 1 signal
+pin OUT metal3 -1315 1172 15655 1332 2 signal
+pin VSS metal3 -1315 -1072 15655 -912 3 ground
 
 select top cell
 expand
 gds write build/gds/mirror_n4.gds
+lef write [file join [file dirname [info script]] mirror_n4.lef]
 quit -noprompt

@@ -1,4 +1,4 @@
-# mirror_n4 with a PMOS mirror, not built yet
+# mirror_n4 as a PMOS mirror inside a p-tap ring, which a PMOS group cannot use
 
 [mirror]
 type = "pmos"

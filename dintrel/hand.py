@@ -1,0 +1,104 @@
+"""Hand calculations"""
+
+import math
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+KIT_CONSTANTS = ROOT / "views" / "kit_constants.toml"
+
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+ZERO_CELSIUS = 273.15
+DEVICES = ("nmos", "pmos")
+
+
+class HandError(Exception):
+    pass
+
+
+def thermal_voltage(celsius=27.0):
+    return BOLTZMANN * (celsius + ZERO_CELSIUS) / CHARGE
+
+
+UT = thermal_voltage()
+
+
+# EKV charge-based relation between gm/Id and the inversion coefficient
+def gm_over_id(ic, n, ut=UT):
+    if ic <= 0:
+        raise HandError(f"inversion coefficient {ic:g} is not positive")
+    return 2.0 / (n * ut * (1.0 + math.sqrt(1.0 + 4.0 * ic)))
+
+
+def inversion_coefficient(gm_id, n, ut=UT):
+    weak_limit = 1.0 / (n * ut)
+    if not 0 < gm_id < weak_limit:
+        raise HandError(f"gm/Id of {gm_id:g} /V is outside (0, {weak_limit:g}), the weak-inversion limit 1/(n Ut)")
+    root = 2.0 / (n * ut * gm_id) - 1.0
+    return (root * root - 1.0) / 4.0
+
+
+def specific_current(n, mu_cox, w, l, ut=UT):
+    return 2.0 * n * mu_cox * ut * ut * w / l
+
+
+def mirror_ratios(block):
+    if "mirror" not in block.sections:
+        raise HandError(f"{block.path}: holds no mirror section")
+    reference, *outputs = block["mirror"]["ratio"]
+    return [count / reference for count in outputs]
+
+
+def ratio_errors(simulated, hand):
+    if len(simulated) != len(hand):
+        raise HandError(f"{len(simulated)} simulated ratios against {len(hand)} hand ratios")
+    return [abs(measured / expected - 1.0) for measured, expected in zip(simulated, hand)]
+
+
+@dataclass(frozen=True)
+class DeviceConstants:
+    model: str
+    n: float
+    mu_cox: float
+    vt0: float
+    w: float
+    l: float
+    id: float
+    vgs: float
+    gm_id: float
+
+
+def load_constants(path=KIT_CONSTANTS):
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except OSError as error:
+        raise HandError(f"{path}: cannot be read ({error.strerror})") from None
+    except (UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise HandError(f"{path}: is not valid TOML ({error})") from None
+
+    # Check every device table and value
+    constants = {}
+    for device in DEVICES:
+        table = data.get(device)
+        if not isinstance(table, dict):
+            raise HandError(f"{path}: {device}: missing table")
+        for name in table:
+            if name not in DeviceConstants.__annotations__:
+                raise HandError(f"{path}: {device}.{name}: unknown key")
+        values = {}
+        for name, kind in DeviceConstants.__annotations__.items():
+            if name not in table:
+                raise HandError(f"{path}: {device}.{name}: missing key")
+            value = table[name]
+            if kind is str:
+                if not isinstance(value, str) or not value:
+                    raise HandError(f"{path}: {device}.{name}: must be a non-empty string")
+            elif isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0 \
+                    or not math.isfinite(value):
+                raise HandError(f"{path}: {device}.{name}: must be a positive number, not {value!r}")
+            values[name] = value if kind is str else float(value)
+        constants[device] = DeviceConstants(**values)
+    return constants

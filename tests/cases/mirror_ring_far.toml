@@ -1,0 +1,14 @@
+# mirror_n4 with the ring one step beyond the space that keeps one thick-oxide region
+
+[mirror]
+type = "nmos"
+unit = { w = 5.0, l = 10.0, nf = 1 }
+ratio = [1, 4]
+cascode = false
+dummies = 1
+stack = 1
+
+[ring]
+kind = "ptap"
+width = 0.6
+space = 0.555

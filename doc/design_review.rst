@@ -79,10 +79,13 @@ whose part is not built yet says so, and its test is still to be written with th
        0.5/20 units 3.4 %, against limits of 0.5 % and 1 %.
      - medium
      - The primitive test cells are precision instances sized to their limits; the block keeps its sizes.
-     - mirror_n4: units of 5/10 (50 um2, gm/Id near 6 at 2.5 uA); the row mirror_n4_ratio_sigma of
-       `signoff run signoff/primitives.toml` gave sigma/mean = 0.70 % over 40 seeds at tt_3v30, against
-       0.78 % from the hand estimate.
-     - covered for mirror_n4; the other test cells are not built yet.
+     - The 40-seed rows of `signoff run signoff/primitives.toml`, each against 1 %. In the run of this
+       change: mirror_n4 (5/10, 50 um2 a unit, gm/Id near 6 at 2.5 uA) 0.72 %, against 0.78 % from the hand
+       estimate; mirror_ncas (5/10) 0.83 % and 0.77 % for its two outputs; mirror_pcas 0.73 %;
+       mirror_nlong (two 3.5/14 in series, 98 um2 a unit) 0.59 %. A first mirror_pcas with one 10.5/10 unit a
+       side (105 um2) gave 1.07 %, so the kit's PMOS mismatch runs above 12 mV um, and the cell now has two
+       units a side (210 um2).
+     - covered for the mirror cells; the pair, array and resistor cells are not built yet.
 
 Cases from the second review of the plan
 ----------------------------------------

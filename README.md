@@ -3,8 +3,9 @@
 Dintrel is a SKY130 bias-and-trim primitive library. From one parameter file per block in `blocks/` it writes an
 Hdl21 netlist, a Magic layout script around the kit's device generators, and the layout itself, and it proves each
 block with `signoff`. The deliverable block is a calibrated bias for a pair of time-mode delay units (`delay_bias`),
-which is not drawn yet. The library holds the NMOS current mirror and the p-tap guard ring, with the test cell
-`mirror_n4`.
+which is not drawn yet. The library holds the current mirror (NMOS or PMOS, with an optional cascode and stacked
+units) and the p-tap and n-well guard rings, with the test cells `mirror_n4`, `mirror_ncas`, `mirror_pcas` and
+`mirror_nlong`.
 
 ## Commands
 
@@ -13,7 +14,9 @@ On a fresh machine you need two commands:
     make          # creates build/venv and build/venv-hdl21 on first use, then writes every view of every block
     make test     # builds every netlist and layout from source, runs pytest, prints signoff/pending, runs signoff
 
-`make` rewrites `views/` in place and runs each layout script in Magic into `build/gds/`. `make test` writes the
+`make` rewrites `views/` in place and runs each layout script in Magic, which writes the GDS into `build/gds/`
+and the LEF view beside the script. It also extracts the device constants of the hand analysis into
+`views/kit_constants.toml`. `make test` writes the
 same views into `build/views/` and builds the layouts from them, so that `signoff` can compare them with the
 committed ones. CI runs `bash .ci/run`, which calls `make test`, then `make` and `git diff --exit-code views/`.
 
@@ -42,15 +45,15 @@ prints, and nothing on that list is met.
 A block file holds one primitive section and its ring:
 
     [mirror]
-    type = "nmos"
+    type = "nmos"           # or "pmos"
     unit = { w = 5.0, l = 10.0, nf = 1 }
     ratio = [1, 4]          # the reference first
-    cascode = false
+    cascode = false         # true adds a VCAS port
     dummies = 1             # at each row end
-    stack = 1
+    stack = 1               # devices in series per unit
 
     [ring]
-    kind = "ptap"
+    kind = "ptap"           # "nwell" for a PMOS mirror
     width = 0.6             # tap width, um
     space = 0.5             # from the devices to the ring, um
 
@@ -65,7 +68,8 @@ are written to a staging folder and moved into place only when every block has s
 | parameter files | `blocks/*.toml` |
 | primitives | `dintrel/primitives/` (mirror, guard ring), one page each in `doc/primitives/` |
 | netlister | `dintrel/netlist/hdl21_emit.py`, run in build/venv-hdl21; nothing else imports Hdl21 |
-| views | `views/NAME/` (netlist, netlist report, layout script), all generated |
+| views | `views/NAME/` (netlist, netlist report, layout script, LEF) and `views/kit_constants.toml`, all generated |
+| hand analysis | `dintrel/hand.py`, with the constants from `dintrel/kitconst.py` |
 | benches | `benches/`, plain ngspice decks that `signoff` runs |
 | sign-off | `signoff/primitives.toml`, `signoff/delay_bias.toml`, the locked `signoff/delay_bias.limits.toml`, `signoff/pending` |
 | design review | `doc/design_review.rst` |

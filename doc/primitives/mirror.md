@@ -1,44 +1,62 @@
 # Current mirror
 
 The mirror copies the current of its reference branch into one or more output branches. The reference is a diode
-(gate tied to drain on the IN net), and every output shares its gate. Each branch is made of whole units of one size,
-and the ratio list gives the number of units per branch, reference first.
+(its gates tied to the IN net, which also takes the reference drain), and every output shares that gate line. Each
+branch is made of whole units of one size, and the ratio list gives the units per branch, reference first. With
+the cascode option each unit gets a device of the same size above it, whose gate is the VCAS port. This is the
+low-voltage cascode, so VCAS sets the drain voltage of the mirror devices and you must drive it from a bias that
+keeps them in saturation. With a stack of two or more, every unit is that many devices in series with one gate,
+because no device is drawn longer than 20 um.
 
 | port | function |
 |---|---|
-| IN | reference current in, diode and gate line |
+| IN | reference current, diode and gate line |
 | OUT, or OUT1 ... OUTn | output drains, one per output branch |
-| VSS | sources, dummies and the guard ring |
+| VCAS | cascode gates, with the cascode option only |
+| VSS or VDD | the rail: sources, dummies, body and the guard ring (VSS for nmos, VDD for pmos) |
 
 ## Parameters
 
 | key | meaning |
 |---|---|
-| type | `nmos` (the 5 V NFET `sky130_fd_pr__nfet_g5v0d10v5`) |
-| unit | `w`, `l` in um and `nf` of one unit |
+| type | `nmos` (`sky130_fd_pr__nfet_g5v0d10v5`) or `pmos` (`sky130_fd_pr__pfet_g5v0d10v5`) |
+| unit | `w`, `l` in um and `nf` of one device |
 | ratio | units per branch, reference first |
-| cascode | must be false; the cascode option is not built yet |
-| dummies | dummy units at each row end |
-| stack | units in series; only 1 is built yet |
+| cascode | true for a cascode device above each unit |
+| dummies | dummy units at each end of every row |
+| stack | devices in series per unit |
 
-W and L must be multiples of 10 nm, because the generator centres each device on its origin. No unit is drawn
-longer than 20 um, where the 5 V model bins end.
+W and L must be multiples of 10 nm, because the generator centres each device on its origin. No device is longer
+than 20 um, where the 5 V model bins end. An nmos mirror takes a `ptap` ring, a pmos mirror an `nwell` ring.
 
 ## Layout
 
-All units sit in one row, each drawn by `magic::gencell` with the generator's own ring off. The branches are
-interdigitated in the ratio about the row centre: an odd branch takes the middle and the even halves are mirrored,
-so a 1:4 mirror reads D B B A B B D, where D is a dummy. Every unit faces the same way, with its source on the
-left. A dummy is a real device with gate, source and drain tied to VSS and to the ring.
+Every level of a unit has a row of its own: the stack from the rail upwards, then the cascode. Each device is drawn
+by `magic::gencell` with the generator's ring off. The branches are interdigitated in the ratio about the row
+centre, the same in every row: an odd branch takes the middle and the even halves are mirrored, so a 1:4 mirror
+reads D B B A B B D and a 2:2 mirror D A B B A D, where D is a dummy. Alternate rows are turned so that each
+device's drain lies above the next device's source, and a met2 link joins them. A dummy is a real device with gate,
+source and drain tied to the rail and to the ring.
 
-The gates of the active units share one met1 bus above the row, and each reference drain is joined to that bus on
-met1. Every source and drain has a via to a met2 strap that runs down across the ring to a met3 trunk below it, one
-trunk per net (VSS, IN, then the outputs). The ring reaches the VSS trunk at both lower corners. The ports are
-labelled on the trunks.
+The gates of each row share one met1 bus. Sources of the bottom row drop on met2 to a met3 rail trunk below the
+ring, and drains of the top row rise to one met3 trunk per net above it (IN, the outputs, then VCAS). The gate
+buses reach the IN and VCAS trunks through the gap at the row centre. The ring meets the rail trunk at both lower
+corners, and a rung of the ring runs between every two rows. The ports are labelled on the trunks, and Magic
+writes the LEF view from the same script.
 
-## Test cell
+## Test cells
 
-`mirror_n4` is a 1:4 NMOS mirror with units of W/L = 5/10 (50 um2 per unit), run at 2.5 uA into IN, where gm/Id is
-near 6. Its rows in `signoff/primitives.limits.toml` are the ratio error at Vout = Vin (at most 2 % at every corner)
-and sigma/mean of the ratio over 40 seeds at tt (at most 1 %). With 8.2 mV um for the 5 V NFET, the expected
-sigma is 8.2 mV um x sqrt(1/50 + 1/200) um^-1 x 6 /V = 0.78 %, before the beta term.
+| cell | ratio | unit | current | rows |
+|---|---|---|---|---|
+| mirror_n4 | NMOS 1:4 | 5/10 (50 um2) | 2.5 uA in | ratio error at Vout = Vin, at most 2 % |
+| mirror_ncas | NMOS 1:1:1, cascode | 5/10 (50 um2) | 2.5 uA per branch, VCAS = 1.5 V | ratio error over Vout = 0.8 V to VDD - 0.3 V, at most 1 % |
+| mirror_pcas | PMOS 2:2, cascode | 10.5/10 (105 um2) | 2 uA per unit, VCAS = VDD - 1.9 V | ratio error over Vout = 0.3 V to VDD - 0.8 V, at most 1 % |
+| mirror_nlong | NMOS 1:2, cascode, stack of 2 | 3.5/14 (98 um2 a unit) | 0.6 uA in, VCAS = 1.5 V | ratio error over Vout = 0.8 V to VDD - 0.3 V, at most 1 % |
+
+Every cell also has the row sigma/mean of its ratio over 40 seeds at tt, at most 1 %, and all of them share one
+Monte Carlo deck. Each unit runs near gm/Id = 6. The PMOS cell is 1:1 in current with two units a side, because a
+single 105 um2 unit a side gave 1.07 % (see the design review, DR-9). The range of the PMOS cell is taken from its
+own rail: 0.8 V of headroom below VDD and 0.3 V above VSS, the mirror image of the NMOS range.
+
+The hand ratio of each cell (`dintrel/hand.py`) is the unit count of the output over that of the reference, and a
+test compares it with a schematic simulation at tt within 2 %.

@@ -9,7 +9,7 @@ CELLS := $(basename $(notdir $(BLOCKS)))
 CONFIGS := signoff/primitives.toml signoff/delay_bias.toml
 TOOLS := magic netgen klayout ngspice openvaf signoff
 
-.PHONY: all setup tools kit-constants views layout test pytest pending signoff clean
+.PHONY: all setup tools kit-constants views layout check-geometry test pytest pending signoff clean
 
 all: views
 
@@ -43,6 +43,10 @@ layout: setup
 	$(PY) -m dintrel.cli views --out $(VIEWS) $(BLOCKS)
 	$(PY) -m dintrel.cli gds --views $(VIEWS) $(CELLS)
 
+# Check rings and pairs in the layouts that are built
+check-geometry: setup
+	$(PY) -m dintrel.geometry $(CELLS)
+
 pytest: setup
 	$(PY) -m pytest -q tests
 
@@ -55,6 +59,7 @@ signoff: setup
 
 test: setup
 	$(MAKE) --no-print-directory layout VIEWS=build/views
+	$(MAKE) --no-print-directory check-geometry
 	$(MAKE) --no-print-directory pytest
 	$(MAKE) --no-print-directory pending
 	$(MAKE) --no-print-directory signoff

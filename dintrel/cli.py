@@ -11,9 +11,9 @@ from pathlib import Path
 from dintrel import params
 from dintrel.layout import magic
 from dintrel.netlist import spice
-from dintrel.primitives import mirror
+from dintrel.primitives import mirror, pair
 
-PRIMITIVES = {"mirror": mirror}
+PRIMITIVES = {"mirror": mirror, "pair": pair}
 GDS = "build/gds"
 MAGIC_FAULTS = re.compile(r"invalid command name|wrong # args|can't read|^Error|Tcl error", re.MULTILINE)
 

@@ -112,6 +112,13 @@ SECTIONS = {
         "dummies": Integer(1),
         "stack": Integer(1),
     }),
+    "pair": Table({
+        "type": Choice(("nmos", "pmos")),
+        "unit": MOS_UNIT,
+        "units": Integer(2),
+        "pattern": Choice(("ABBA", "ABBA/BAAB")),
+        "dummies": Integer(1),
+    }),
     "ring": Table({
         "kind": Choice(("ptap", "nwell")),
         "width": Number(kit.MIN_TAP_WIDTH, "minimum tap width"),
@@ -120,7 +127,7 @@ SECTIONS = {
     }),
 }
 
-PRIMITIVES = ("mirror",)
+PRIMITIVES = ("mirror", "pair")
 
 
 def load(path):

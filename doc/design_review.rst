@@ -72,8 +72,14 @@ whose part is not built yet says so, and its test is still to be written with th
        lets a broken sub-check count a fault as caught.
      - medium
      - The locked words only in failure lines; the off-centroid patch moves one unit 80 nm inside its hole.
-     - Each patched copy gives exactly one failure line, from the intended sub-check.
-     - not built yet: the geometric check is not written.
+     - tests/test_faults.py plants each patch in a copy, rebuilds every view and layout, runs the check and
+       expects exactly one failure line, holding its own word and not the other's, and no progress line with
+       either word. `signoff run signoff/primitives.toml` plants both as faults (pair_unit_off_centroid,
+       guard_ring_deleted) and `signoff run signoff/delay_bias.toml` plants the locked ones with the same
+       patches; both passed in the run of this change. tests/test_geometry.py holds the hand-made cases (4, 5
+       and 6 nm off, a ring with a gap, the wrong ring kind, a PMOS ring in another well, two pairs in both
+       orders, a hand-calculated centroid, a missing or garbled GDS or extraction).
+     - covered on the primitive test cells; the block's own layout is not drawn yet.
    * - DR-9
      - Eight 1p41 x 5 um resistor units give 1.24 % for the ratio of two halves, and a 1:1 PMOS mirror of
        0.5/20 units 3.4 %, against limits of 0.5 % and 1 %.
@@ -84,8 +90,9 @@ whose part is not built yet says so, and its test is still to be written with th
        estimate; mirror_ncas (5/10) 0.83 % and 0.77 % for its two outputs; mirror_pcas 0.73 %;
        mirror_nlong (two 3.5/14 in series, 98 um2 a unit) 0.59 %. A first mirror_pcas with one 10.5/10 unit a
        side (105 um2) gave 1.07 %, so the kit's PMOS mismatch runs above 12 mV um, and the cell now has two
-       units a side (210 um2).
-     - covered for the mirror cells; the pair, array and resistor cells are not built yet.
+       units a side (210 um2). ccpair_n (4 + 4 units of 5/5) gave a sigma of 1.25 mV against 2 mV, and
+       1.16 mV from the hand estimate.
+     - covered for the mirror and pair cells; the array and resistor cells are not built yet.
 
 Cases from the second review of the plan
 ----------------------------------------

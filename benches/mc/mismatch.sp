@@ -30,6 +30,11 @@ vout_nlong force_nlong 0 1.65
 vmeas_nlong force_nlong out_nlong 0
 xmirror_nlong in_nlong out_nlong vcas_nlong vss mirror_nlong
 
+* ccpair_n with both sides diode-connected at 5 uA
+ia_cc vdd da_cc 5u
+ib_cc vdd db_cc 5u
+xccpair_n da_cc db_cc da_cc db_cc vss vss ccpair_n
+
 .control
 set num_threads=1
 op
@@ -38,6 +43,7 @@ let mirror_ncas_ratio1 = i(vmeas1_ncas) / 2.5e-6
 let mirror_ncas_ratio2 = i(vmeas2_ncas) / 2.5e-6
 let mirror_pcas_ratio = i(vmeas_pcas) / 4e-6
 let mirror_nlong_ratio = i(vmeas_nlong) / (2 * 0.6e-6)
-print mirror_n4_ratio mirror_ncas_ratio1 mirror_ncas_ratio2 mirror_pcas_ratio mirror_nlong_ratio
+let ccpair_n_offset_mv = (v(da_cc) - v(db_cc)) * 1000
+print mirror_n4_ratio mirror_ncas_ratio1 mirror_ncas_ratio2 mirror_pcas_ratio mirror_nlong_ratio ccpair_n_offset_mv
 .endc
 .end

@@ -27,7 +27,7 @@ proc pin {name type x1 y1 x2 y2 index use} {
 }
 
 
-# units, D B B A B B D
+# row 0, D B B A B B D
 device dummy0_0 sky130_fd_pr__nfet_g5v0d10v5 0 0 w 5 l 10 nf 1 m 1 guard 0 topc 1 botc 1
 device unit1_0 sky130_fd_pr__nfet_g5v0d10v5 2390 0 w 5 l 10 nf 1 m 1 guard 0 topc 1 botc 1
 device unit2_0 sky130_fd_pr__nfet_g5v0d10v5 4780 0 w 5 l 10 nf 1 m 1 guard 0 topc 1 botc 1
@@ -58,10 +58,8 @@ rect viali -1272 -632 -1238 632
 rect mvpsc 15578 -632 15612 632
 rect viali 15578 -632 15612 632
 
-# gate buses
+# gate buses and dummies
 rect metal1 1394 532 12946 578
-
-# dummies
 rect metal1 -1052 532 1052 578
 rect metal1 -1052 -500 -1006 578
 rect metal1 1006 -500 1052 578
@@ -72,9 +70,9 @@ rect metal1 15346 -500 15392 578
 rect metal1 15346 -500 15535 500
 
 # trunks
+rect metal3 -1315 -1072 15655 -912
 rect metal3 -1315 912 15655 1072
 rect metal3 -1315 1172 15655 1332
-rect metal3 -1315 -1072 15655 -912
 
 # straps and links
 rect via1 1329 -500 1393 -436
@@ -113,15 +111,13 @@ rect via1 5943 523 6007 587
 rect metal2 5943 523 6007 1032
 rect via2 5935 952 6015 1032
 
-# ring to rail
+# ring to rail, ports
 rect via1 -1287 -784 -1223 -720
 rect metal2 -1287 -1032 -1223 -720
 rect via2 -1295 -1032 -1215 -952
 rect via1 15563 -784 15627 -720
 rect metal2 15563 -1032 15627 -720
 rect via2 15555 -1032 15635 -952
-
-# ports
 pin IN metal3 -1315 912 15655 1072 1 signal
 pin OUT metal3 -1315 1172 15655 1332 2 signal
 pin VSS metal3 -1315 -1072 15655 -912 3 ground

@@ -27,12 +27,14 @@ proc pin {name type x1 y1 x2 y2 index use} {
 }
 
 
-# units, D A B C D
+# row 0, D A B C D
 device dummy0_0 sky130_fd_pr__nfet_g5v0d10v5 0 0 w 5 l 10 nf 1 m 1 guard 0 topc 1 botc 1
 device unit1_0 sky130_fd_pr__nfet_g5v0d10v5 2390 0 w 5 l 10 nf 1 m 1 guard 0 topc 1 botc 1
 device unit2_0 sky130_fd_pr__nfet_g5v0d10v5 4780 0 w 5 l 10 nf 1 m 1 guard 0 topc 1 botc 1
 device unit3_0 sky130_fd_pr__nfet_g5v0d10v5 7170 0 w 5 l 10 nf 1 m 1 guard 0 topc 1 botc 1
 device dummy4_0 sky130_fd_pr__nfet_g5v0d10v5 9560 0 w 5 l 10 nf 1 m 1 guard 0 topc 1 botc 1
+
+# row 1, D A B C D
 device dummy0_1 sky130_fd_pr__nfet_g5v0d10v5 0 1504 w 5 l 10 nf 1 m 1 guard 0 topc 1 botc 1
 device unit1_1 sky130_fd_pr__nfet_g5v0d10v5 2390 1504 w 5 l 10 nf 1 m 1 guard 0 topc 1 botc 1
 device unit2_1 sky130_fd_pr__nfet_g5v0d10v5 4780 1504 w 5 l 10 nf 1 m 1 guard 0 topc 1 botc 1
@@ -66,11 +68,8 @@ rect viali 10798 -632 10832 2136
 rect mvpsc -1135 735 10695 769
 rect viali -1135 735 10695 769
 
-# gate buses
+# gate buses and dummies
 rect metal1 1394 532 8166 578
-rect metal1 1394 2036 8166 2082
-
-# dummies
 rect metal1 -1052 532 1052 578
 rect metal1 -1052 -500 -1006 578
 rect metal1 1006 -500 1052 578
@@ -79,6 +78,7 @@ rect metal1 8508 532 10612 578
 rect metal1 8508 -500 8554 578
 rect metal1 10566 -500 10612 578
 rect metal1 10566 -500 10755 500
+rect metal1 1394 2036 8166 2082
 rect metal1 -1052 2036 1052 2082
 rect metal1 -1052 1004 -1006 2082
 rect metal1 1006 1004 1052 2082
@@ -89,11 +89,11 @@ rect metal1 10566 1004 10612 2082
 rect metal1 10566 1004 10755 2004
 
 # trunks
+rect metal3 -1315 -1072 10875 -912
 rect metal3 -1315 2416 10875 2576
 rect metal3 -1315 2676 10875 2836
 rect metal3 -1315 2936 10875 3096
 rect metal3 -1315 3196 10875 3356
-rect metal3 -1315 -1072 10875 -912
 
 # straps and links
 rect via1 1329 -500 1393 -436
@@ -132,15 +132,13 @@ rect via1 3609 2027 3673 2091
 rect metal2 3609 2027 3673 3316
 rect via2 3601 3236 3681 3316
 
-# ring to rail
+# ring to rail, ports
 rect via1 -1287 -784 -1223 -720
 rect metal2 -1287 -1032 -1223 -720
 rect via2 -1295 -1032 -1215 -952
 rect via1 10783 -784 10847 -720
 rect metal2 10783 -1032 10847 -720
 rect via2 10775 -1032 10855 -952
-
-# ports
 pin IN metal3 -1315 2416 10875 2576 1 signal
 pin OUT1 metal3 -1315 2676 10875 2836 2 signal
 pin OUT2 metal3 -1315 2936 10875 3096 3 signal

@@ -27,17 +27,21 @@ proc pin {name type x1 y1 x2 y2 index use} {
 }
 
 
-# units, D B A B D
+# row 0, D B A B D
 device dummy0_0 sky130_fd_pr__nfet_g5v0d10v5 0 0 w 3.5 l 14 nf 1 m 1 guard 0 topc 1 botc 1
 device unit1_0 sky130_fd_pr__nfet_g5v0d10v5 3190 0 w 3.5 l 14 nf 1 m 1 guard 0 topc 1 botc 1
 device unit2_0 sky130_fd_pr__nfet_g5v0d10v5 6380 0 w 3.5 l 14 nf 1 m 1 guard 0 topc 1 botc 1
 device unit3_0 sky130_fd_pr__nfet_g5v0d10v5 9570 0 w 3.5 l 14 nf 1 m 1 guard 0 topc 1 botc 1
 device dummy4_0 sky130_fd_pr__nfet_g5v0d10v5 12760 0 w 3.5 l 14 nf 1 m 1 guard 0 topc 1 botc 1
+
+# row 1, D B A B D
 device dummy0_1 sky130_fd_pr__nfet_g5v0d10v5 0 1204 w 3.5 l 14 nf 1 m 1 guard 0 topc 1 botc 1
 device unit1_1 sky130_fd_pr__nfet_g5v0d10v5 3190 1204 w 3.5 l 14 nf 1 m 1 guard 0 topc 1 botc 1
 device unit2_1 sky130_fd_pr__nfet_g5v0d10v5 6380 1204 w 3.5 l 14 nf 1 m 1 guard 0 topc 1 botc 1
 device unit3_1 sky130_fd_pr__nfet_g5v0d10v5 9570 1204 w 3.5 l 14 nf 1 m 1 guard 0 topc 1 botc 1
 device dummy4_1 sky130_fd_pr__nfet_g5v0d10v5 12760 1204 w 3.5 l 14 nf 1 m 1 guard 0 topc 1 botc 1
+
+# row 2, D B A B D
 device dummy0_2 sky130_fd_pr__nfet_g5v0d10v5 0 2408 w 3.5 l 14 nf 1 m 1 guard 0 topc 1 botc 1
 device unit1_2 sky130_fd_pr__nfet_g5v0d10v5 3190 2408 w 3.5 l 14 nf 1 m 1 guard 0 topc 1 botc 1
 device unit2_2 sky130_fd_pr__nfet_g5v0d10v5 6380 2408 w 3.5 l 14 nf 1 m 1 guard 0 topc 1 botc 1
@@ -76,12 +80,8 @@ rect viali -1535 585 14295 619
 rect mvpsc -1535 1789 14295 1823
 rect viali -1535 1789 14295 1823
 
-# gate buses
+# gate buses and dummies
 rect metal1 1794 382 10966 428
-rect metal1 1794 1586 10966 1632
-rect metal1 1794 2790 10966 2836
-
-# dummies
 rect metal1 -1452 382 1452 428
 rect metal1 -1452 -350 -1406 428
 rect metal1 1406 -350 1452 428
@@ -90,6 +90,7 @@ rect metal1 11308 382 14212 428
 rect metal1 11308 -350 11354 428
 rect metal1 14166 -350 14212 428
 rect metal1 14166 -350 14355 350
+rect metal1 1794 1586 10966 1632
 rect metal1 -1452 1586 1452 1632
 rect metal1 -1452 854 -1406 1632
 rect metal1 1406 854 1452 1632
@@ -98,6 +99,7 @@ rect metal1 11308 1586 14212 1632
 rect metal1 11308 854 11354 1632
 rect metal1 14166 854 14212 1632
 rect metal1 14166 854 14355 1554
+rect metal1 1794 2790 10966 2836
 rect metal1 -1452 2790 1452 2836
 rect metal1 -1452 2058 -1406 2836
 rect metal1 1406 2058 1452 2836
@@ -108,10 +110,10 @@ rect metal1 14166 2058 14212 2836
 rect metal1 14166 2058 14355 2758
 
 # trunks
+rect metal3 -1715 -922 14475 -762
 rect metal3 -1715 3170 14475 3330
 rect metal3 -1715 3430 14475 3590
 rect metal3 -1715 3690 14475 3850
-rect metal3 -1715 -922 14475 -762
 
 # straps and links
 rect via1 1729 -350 1793 -286
@@ -160,15 +162,13 @@ rect via1 4809 2781 4873 2845
 rect metal2 4809 2781 4873 3810
 rect via2 4801 3730 4881 3810
 
-# ring to rail
+# ring to rail, ports
 rect via1 -1687 -634 -1623 -570
 rect metal2 -1687 -882 -1623 -570
 rect via2 -1695 -882 -1615 -802
 rect via1 14383 -634 14447 -570
 rect metal2 14383 -882 14447 -570
 rect via2 14375 -882 14455 -802
-
-# ports
 pin IN metal3 -1715 3170 14475 3330 1 signal
 pin OUT metal3 -1715 3430 14475 3590 2 signal
 pin VCAS metal3 -1715 3690 14475 3850 3 signal

@@ -27,13 +27,15 @@ proc pin {name type x1 y1 x2 y2 index use} {
 }
 
 
-# units, D A B B A D
+# row 0, D A B B A D
 device dummy0_0 sky130_fd_pr__pfet_g5v0d10v5 0 0 w 10.5 l 10 nf 1 m 1 guard 0 topc 1 botc 1
 device unit1_0 sky130_fd_pr__pfet_g5v0d10v5 2390 0 w 10.5 l 10 nf 1 m 1 guard 0 topc 1 botc 1
 device unit2_0 sky130_fd_pr__pfet_g5v0d10v5 4780 0 w 10.5 l 10 nf 1 m 1 guard 0 topc 1 botc 1
 device unit3_0 sky130_fd_pr__pfet_g5v0d10v5 7170 0 w 10.5 l 10 nf 1 m 1 guard 0 topc 1 botc 1
 device unit4_0 sky130_fd_pr__pfet_g5v0d10v5 9560 0 w 10.5 l 10 nf 1 m 1 guard 0 topc 1 botc 1
 device dummy5_0 sky130_fd_pr__pfet_g5v0d10v5 11950 0 w 10.5 l 10 nf 1 m 1 guard 0 topc 1 botc 1
+
+# row 1, D A B B A D
 device dummy0_1 sky130_fd_pr__pfet_g5v0d10v5 0 2622 w 10.5 l 10 nf 1 m 1 guard 0 topc 1 botc 1
 device unit1_1 sky130_fd_pr__pfet_g5v0d10v5 2390 2622 w 10.5 l 10 nf 1 m 1 guard 0 topc 1 botc 1
 device unit2_1 sky130_fd_pr__pfet_g5v0d10v5 4780 2622 w 10.5 l 10 nf 1 m 1 guard 0 topc 1 botc 1
@@ -69,11 +71,8 @@ rect mvnsc -1135 1294 13085 1328
 rect viali -1135 1294 13085 1328
 rect nwell -1395 -1451 13345 4073
 
-# gate buses
+# gate buses and dummies
 rect metal1 1394 1091 10556 1137
-rect metal1 1394 3713 10556 3759
-
-# dummies
 rect metal1 -1052 1091 1052 1137
 rect metal1 -1052 -1050 -1006 1137
 rect metal1 1006 -1050 1052 1137
@@ -82,6 +81,7 @@ rect metal1 10898 1091 13002 1137
 rect metal1 10898 -1050 10944 1137
 rect metal1 12956 -1050 13002 1137
 rect metal1 12956 -1050 13145 1050
+rect metal1 1394 3713 10556 3759
 rect metal1 -1052 3713 1052 3759
 rect metal1 -1052 1572 -1006 3759
 rect metal1 1006 1572 1052 3759
@@ -92,10 +92,10 @@ rect metal1 12956 1572 13002 3759
 rect metal1 12956 1572 13145 3672
 
 # trunks
+rect metal3 -1315 -1631 13265 -1471
 rect metal3 -1315 4093 13265 4253
 rect metal3 -1315 4353 13265 4513
 rect metal3 -1315 4613 13265 4773
-rect metal3 -1315 -1631 13265 -1471
 
 # straps and links
 rect via1 1329 -1050 1393 -986
@@ -143,15 +143,13 @@ rect via1 5999 3704 6063 3768
 rect metal2 5999 3704 6063 4733
 rect via2 5991 4653 6071 4733
 
-# ring to rail
+# ring to rail, ports
 rect via1 -1287 -1343 -1223 -1279
 rect metal2 -1287 -1591 -1223 -1279
 rect via2 -1295 -1591 -1215 -1511
 rect via1 13173 -1343 13237 -1279
 rect metal2 13173 -1591 13237 -1279
 rect via2 13165 -1591 13245 -1511
-
-# ports
 pin IN metal3 -1315 4093 13265 4253 1 signal
 pin OUT metal3 -1315 4353 13265 4513 2 signal
 pin VCAS metal3 -1315 4613 13265 4773 3 signal

@@ -1,0 +1,246 @@
+"""Geometric check of rings and pairs"""
+
+import argparse
+import math
+import shlex
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+from dintrel import kit, params
+
+DIFF, POLY, TAP, NWELL = (65, 20), (66, 20), (65, 44), (64, 20)
+PSDM, NSDM = (94, 20), (93, 44)
+LIMIT_NM = 5.0
+
+EXTRACT = """\
+gds read {gds}
+load {cell}
+select top cell
+flatten {cell}_flat
+load {cell}_flat
+extract no all
+extract all
+quit -noprompt
+"""
+
+
+class GeometryError(Exception):
+    pass
+
+
+class Device:
+    def __init__(self, model, point, gate, terminals):
+        self.model, self.point, self.gate, self.terminals = model, point, gate, terminals
+        self.polygon = None
+
+
+def read_layout(gds):
+    gds = Path(gds)
+    if not gds.is_file():
+        raise GeometryError(f"no layout at {gds}")
+    layout = db.Layout()
+    try:
+        layout.read(str(gds))
+    except RuntimeError as error:
+        raise GeometryError(f"cannot read {gds}: {error}") from None
+    if layout.top_cells() == [] or len(layout.top_cells()) != 1:
+        raise GeometryError(f"{gds} holds {len(layout.top_cells())} top cells, not one")
+    return layout
+
+
+def region(layout, layer):
+    index = layout.find_layer(*layer)
+    if index is None:
+        return db.Region()
+    return db.Region(layout.top_cell().begin_shapes_rec(index)).merged()
+
+
+def read_extraction(path):
+    path = Path(path)
+    if not path.is_file():
+        raise GeometryError(f"no extraction at {path}")
+    nm_per_unit = None
+    devices = []
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        if line.startswith("scale "):
+            fields = line.split()
+            try:
+                nm_per_unit = float(fields[3]) / float(fields[1]) / 100.0
+            except (IndexError, ValueError, ZeroDivisionError):
+                raise GeometryError(f"{path}:{number}: cannot read the scale line") from None
+        if not line.startswith("device "):
+            continue
+        if nm_per_unit is None:
+            raise GeometryError(f"{path}:{number}: a device comes before the scale line")
+        try:
+            devices.append(parse_device(line, nm_per_unit))
+        except (IndexError, ValueError):
+            raise GeometryError(f"{path}:{number}: cannot read the device line") from None
+    return devices
+
+
+def parse_device(line, nm_per_unit):
+    tokens = shlex.split(line, posix=False)
+    model = tokens[2]
+    x1, y1, x2, y2 = (float(token) for token in tokens[3:7])
+
+    # Drop the parameters, which are the unquoted tokens with an equals sign
+    rest = [token.strip('"') for token in tokens[7:] if "=" not in token or token.startswith('"')]
+
+    # Skip the substrate, then read the gate and the diffusion terminals as name, length, attributes
+    gate = rest[1]
+    terminals = [rest[index] for index in range(4, len(rest), 3)]
+    if len(terminals) != 2:
+        raise ValueError("a MOS device has two diffusion terminals")
+    point = ((x1 + x2) / 2 * nm_per_unit, (y1 + y2) / 2 * nm_per_unit)
+    return Device(model, point, gate, terminals)
+
+
+def extract(gds, cell, work):
+    work = Path(work)
+    work.mkdir(parents=True, exist_ok=True)
+    script = work / "extract.tcl"
+    script.write_text(EXTRACT.format(gds=Path(gds).resolve(), cell=cell))
+    command = ["magic", "-dnull", "-noconsole", "-rcfile", str(kit.magicrc()), script.name]
+    try:
+        with open(work / "extract.log", "w") as log:
+            subprocess.run(command, cwd=work, stdout=log, stderr=subprocess.STDOUT,
+                           stdin=subprocess.DEVNULL, timeout=600, check=True)
+    except (OSError, subprocess.SubprocessError) as error:
+        raise GeometryError(f"Magic could not extract {gds}: {error}") from None
+    return work / f"{cell}_flat.ext"
+
+
+def match(layout, devices):
+    gates = list(region(layout, POLY).__and__(region(layout, DIFF)).each())
+    claimed = set()
+    for device in devices:
+        point = db.Point(round(device.point[0]), round(device.point[1]))
+        found = [index for index, gate in enumerate(gates) if gate.inside(point)]
+        if len(found) != 1 or found[0] in claimed:
+            raise GeometryError(f"the extracted device at {device.point} nm matches no single gate of the layout")
+        claimed.add(found[0])
+        device.polygon = gates[found[0]]
+    if len(claimed) != len(gates):
+        raise GeometryError(f"the layout has {len(gates)} gates and the extraction {len(devices)} devices")
+
+
+def holes(ring_region):
+    found = db.Region()
+    for polygon in ring_region.each():
+        for index in range(polygon.holes()):
+            found.insert(db.Polygon(list(polygon.each_point_hole(index))))
+    return found
+
+
+def unringed(layout, devices):
+    nwell = region(layout, NWELL)
+    tap = region(layout, TAP)
+    rings = {"n": (tap & region(layout, PSDM)).merged(), "p": (tap & region(layout, NSDM)).merged()}
+    missing = 0
+    for device in devices:
+        gate = db.Region(device.polygon)
+        kind = "p" if not (gate & nwell).is_empty() else "n"
+        enclosing = [ring for ring in rings[kind].each()
+                     if not gate.inside(holes(db.Region(ring))).is_empty()]
+
+        # A PMOS ring must sit in the device's own n-well
+        if kind == "p":
+            wells = [well for well in nwell.each() if not gate.inside(db.Region(well)).is_empty()]
+            enclosing = [ring for ring in enclosing
+                         if any(not db.Region(ring).inside(db.Region(well)).is_empty() for well in wells)]
+        if not enclosing:
+            missing += 1
+    return missing
+
+
+def centroid(polygons):
+    area = x = y = 0.0
+    for polygon in polygons:
+        points = [(point.x, point.y) for point in polygon.each_point_hull()]
+        for (x0, y0), (x1, y1) in zip(points, points[1:] + points[:1]):
+            cross = x0 * y1 - x1 * y0
+            area += cross
+            x += (x0 + x1) * cross
+            y += (y0 + y1) * cross
+    if area == 0:
+        raise GeometryError("a side has no gate area")
+    return x / (3 * area), y / (3 * area)
+
+
+def pairs(devices):
+    active = [device for device in devices if device.terminals[0] != device.terminals[1]]
+    found = []
+    for net in sorted({terminal for device in active for terminal in device.terminals}):
+        sides = {}
+        for device in active:
+            if net in device.terminals:
+                drain = device.terminals[1] if device.terminals[0] == net else device.terminals[0]
+                sides.setdefault(drain, []).append(device.polygon)
+        drains = sorted(sides)
+        if len(drains) != 2 or any(len([d for d in active if drain in d.terminals]) != len(sides[drain])
+                                   for drain in drains):
+            continue
+        first, second = (centroid(sides[drain]) for drain in drains)
+        found.append((math.dist(first, second), net, drains[0], drains[1]))
+    return found
+
+
+def check_cell(cell, gds, extraction, expect_pair=False):
+    failures = []
+    layout = read_layout(gds)
+    devices = read_extraction(extraction)
+    if not devices:
+        raise GeometryError(f"the extraction of {cell} holds no device")
+    match(layout, devices)
+
+    # Ring sub-check
+    missing = unringed(layout, devices)
+    if missing:
+        failures.append(f"FAIL {cell}: {missing} of {len(devices)} MOS gates lie outside the hole of every "
+                        "closed guard ring of their kind")
+
+    # Pair sub-check, the worst pair first
+    found = sorted(pairs(devices), reverse=True)
+    if expect_pair and not found:
+        failures.append(f"FAIL {cell}: the extraction shows no pair of sides sharing a source")
+    if found and found[0][0] > LIMIT_NM:
+        distance, source, first, second = found[0]
+        failures.append(f"FAIL {cell}: the gate-area centroid of the side on {first} lies {distance:.1f} nm from "
+                        f"that of the side on {second} (source {source}), above {LIMIT_NM:g} nm")
+    worst = f", largest side offset {found[0][0]:.1f} nm" if found else ""
+    summary = f"geometry: {cell}: {len(devices)} gates, pairs found: {len(found)}{worst}"
+    return summary, failures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="dintrel.geometry")
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--gds", default="build/gds")
+    parser.add_argument("--work", default="build/geometry")
+    parser.add_argument("--blocks", default="blocks")
+    arguments = parser.parse_args(argv)
+
+    failed = 0
+    for cell in arguments.cells:
+        gds = Path(arguments.gds) / f"{cell}.gds"
+        try:
+            block = params.load(Path(arguments.blocks) / f"{cell}.toml")
+            print(f"geometry: {cell}: extracting {gds}", flush=True)
+            extraction = extract(gds, cell, Path(arguments.work) / cell) if gds.is_file() else gds
+            summary, failures = check_cell(cell, gds, extraction, block.primitive == "pair")
+        except (GeometryError, params.ParamError) as error:
+            summary, failures = f"geometry: {cell}: not checked", [f"FAIL {cell}: {error}"]
+        print(summary, flush=True)
+        for line in failures:
+            print(line, flush=True)
+        failed += len(failures)
+    print(f"geometry: {len(arguments.cells)} cells, {failed} failures", flush=True)
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,52 @@
+"""Planted geometry faults"""
+
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CELLS = sorted(path.stem for path in (ROOT / "blocks").glob("*.toml"))
+FAULTS = [("pair_unit_off_centroid", "centroid", "guard ring"), ("guard_ring_deleted", "guard ring", "centroid")]
+
+
+def copy_project(target):
+    listed = subprocess.run(["git", "ls-files", "-co", "--exclude-standard"], cwd=ROOT, check=True,
+                            capture_output=True, text=True).stdout.split()
+    for name in listed:
+        source = ROOT / name
+        if source.is_file():
+            (target / name).parent.mkdir(parents=True, exist_ok=True)
+            shutil.copy2(source, target / name)
+    (target / "build").mkdir()
+    (target / "build" / "venv-hdl21").symlink_to(ROOT / "build" / "venv-hdl21")
+
+
+def run(command, folder):
+    result = subprocess.run([sys.executable, "-m", *command], cwd=folder, capture_output=True, text=True)
+    print(result.stdout)
+    return result
+
+
+@pytest.mark.parametrize("fault, word, other", FAULTS)
+def test_fault_gives_one_failure_from_its_sub_check(tmp_path, fault, word, other):
+    print(f"planting {fault} in a copy")
+    copy_project(tmp_path)
+    patch = subprocess.run(["patch", "-p1", "-i", f"tests/faults/{fault}.patch"], cwd=tmp_path,
+                           capture_output=True, text=True)
+    assert patch.returncode == 0, patch.stdout + patch.stderr
+
+    # Rebuild the views and layouts in the copy, then run the check
+    assert run(["dintrel.cli", "views", "--out", "views", *[f"blocks/{cell}.toml" for cell in CELLS]],
+               tmp_path).returncode == 0
+    assert run(["dintrel.cli", "gds", "--views", "views", *CELLS], tmp_path).returncode == 0
+    result = run(["dintrel.geometry", *CELLS], tmp_path)
+    failures = [line for line in result.stdout.splitlines() if line.startswith("FAIL")]
+    assert result.returncode == 1
+    assert len(failures) == 1
+    assert word in failures[0] and other not in failures[0]
+    for line in result.stdout.splitlines():
+        if not line.startswith("FAIL"):
+            assert word not in line and other not in line

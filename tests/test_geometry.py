@@ -1,0 +1,250 @@
+"""Geometric check of rings and pairs"""
+
+import math
+import tomllib
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from dintrel import geometry
+from dintrel.geometry import GeometryError
+
+CASES = Path(__file__).resolve().parent / "cases" / "geometry"
+DIFF, POLY, TAP, NWELL = (65, 20), (66, 20), (65, 44), (64, 20)
+PSDM, NSDM = (94, 20), (93, 44)
+IMPLANT = {"ptap": PSDM, "ntap": NSDM}
+MODEL = {"n": "sky130_fd_pr__nfet_g5v0d10v5", "p": "sky130_fd_pr__pfet_g5v0d10v5"}
+SUBSTRATE = {"n": "VSS", "p": "VDD"}
+NM_PER_UNIT = 5
+OVERHANG = 300
+
+
+def box(corners):
+    return db.Box(*corners)
+
+
+def write_gds(case, path):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell(path.stem)
+
+    def shapes(layer):
+        return cell.shapes(layout.layer(*layer))
+
+    # Draw each gate as a poly column across a diffusion row
+    for gate in case.get("gates", []):
+        x1, y1, x2, y2 = gate["box"]
+        shapes(POLY).insert(db.Box(x1, y1 - OVERHANG, x2, y2 + OVERHANG))
+        shapes(DIFF).insert(db.Box(x1 - OVERHANG, y1, x2 + OVERHANG, y2))
+
+    # Draw each ring on tap and its implant
+    for ring in case.get("rings", []):
+        shape = db.Region(box(ring["outer"])) - db.Region(box(ring["hole"]))
+        if "gap" in ring:
+            shape -= db.Region(box(ring["gap"]))
+        shapes(TAP).insert(shape)
+        shapes(IMPLANT[ring["kind"]]).insert(shape)
+
+    for well in case.get("nwells", []):
+        shapes(NWELL).insert(box(well))
+    layout.write(str(path))
+
+
+def device_line(gate):
+    x1, y1, x2, y2 = gate["box"]
+
+    # Round the corner up so that the one-unit box lies inside the gate
+    x, y = math.ceil(x1 / NM_PER_UNIT), math.ceil(y1 / NM_PER_UNIT)
+    length, width = (x2 - x1) // NM_PER_UNIT, (y2 - y1) // NM_PER_UNIT
+    kind = gate["kind"]
+    return (f"device msubckt {MODEL[kind]} {x} {y} {x + 1} {y + 1} l={length} w={width} "
+            f'"{SUBSTRATE[kind]}" "{gate["gate"]}" {length} 0 '
+            f'"{gate["source"]}" {width} 0 "{gate["drain"]}" {width} 0')
+
+
+def extraction_text(case):
+    lines = ["timestamp 0", "version 8.3", "tech sky130A", "style ngspice()", "scale 1000 1 500000"]
+    lines += [device_line(gate) for gate in case.get("gates", [])]
+    return "\n".join(lines) + "\n"
+
+
+def load(name):
+    with open(CASES / f"{name}.toml", "rb") as handle:
+        return tomllib.load(handle)
+
+
+def build(name, tmp_path):
+    case = load(name)
+    gds, extraction = tmp_path / f"{name}.gds", tmp_path / f"{name}.ext"
+    write_gds(case, gds)
+    extraction.write_text(extraction_text(case))
+    return gds, extraction
+
+
+def check(name, tmp_path, expect_pair=False):
+    gds, extraction = build(name, tmp_path)
+    summary, failures = geometry.check_cell(name, gds, extraction, expect_pair)
+    print(summary)
+    for line in failures:
+        print(line)
+
+    # Keep failure words out of the summary
+    assert "centroid" not in summary
+    assert "guard ring" not in summary
+    return summary, failures
+
+
+def test_centred_pair_in_closed_ring_passes(tmp_path):
+    print("checking a centred ABBA/BAAB pair in a closed p-tap ring")
+    summary, failures = check("pair_centred", tmp_path)
+    assert failures == []
+    assert "pairs found: 1" in summary
+    assert "0.0 nm" in summary
+
+
+def test_pair_four_nm_off_passes(tmp_path):
+    print("checking a pair with one A gate moved 16 nm, 4 nm between centroids")
+    summary, failures = check("pair_off_4nm", tmp_path)
+    assert failures == []
+    assert "4.0 nm" in summary
+
+
+def test_pair_at_the_limit_passes(tmp_path):
+    print("checking a pair with one A gate moved 20 nm, 5 nm between centroids")
+    summary, failures = check("pair_off_5nm", tmp_path)
+    assert failures == []
+    assert "5.0 nm" in summary
+
+
+def test_pair_six_nm_off_fails_on_centroid(tmp_path):
+    print("checking a pair with one A gate moved 24 nm, 6 nm between centroids")
+    summary, failures = check("pair_off_6nm", tmp_path)
+    assert len(failures) == 1
+    assert "centroid" in failures[0]
+    assert "6.0 nm" in failures[0]
+    assert "guard ring" not in failures[0]
+
+
+def test_ring_with_gap_fails(tmp_path):
+    print("checking the same pair in a closed ring, then in the ring cut once")
+    _, failures = check("pair_centred", tmp_path)
+    assert failures == []
+    _, failures = check("ring_gap", tmp_path)
+    assert len(failures) == 1
+    assert "guard ring" in failures[0]
+    assert "centroid" not in failures[0]
+
+
+def test_nmos_in_ntap_ring_fails(tmp_path):
+    print("checking an NMOS pair in an n-tap ring")
+    _, failures = check("ring_wrong_kind", tmp_path)
+    assert len(failures) == 1
+    assert "guard ring" in failures[0]
+    assert "centroid" not in failures[0]
+
+
+def test_pmos_ring_in_own_well_passes(tmp_path):
+    print("checking a PMOS pair with its n-tap ring in the same n-well")
+    _, failures = check("pmos_ring_same_well", tmp_path)
+    assert failures == []
+
+
+def test_pmos_ring_in_separate_well_fails(tmp_path):
+    print("checking a PMOS pair with its n-tap ring in a separate n-well")
+    _, failures = check("pmos_ring_separate_well", tmp_path)
+    assert len(failures) == 1
+    assert "guard ring" in failures[0]
+    assert "centroid" not in failures[0]
+
+
+@pytest.mark.parametrize("name", ["two_pairs_8nm_first", "two_pairs_8nm_second"])
+def test_worst_of_two_pairs_fails(tmp_path, name):
+    print(f"checking two pairs 2 nm and 8 nm off in {name}")
+    summary, failures = check(name, tmp_path)
+    assert "pairs found: 2" in summary
+    assert "8.0 nm" in summary
+    assert len(failures) == 1
+    assert "centroid" in failures[0]
+    assert "8.0 nm" in failures[0]
+    source = "S2" if name.endswith("second") else "S1"
+    assert f"(source {source})" in failures[0]
+
+
+@pytest.mark.parametrize("name", ["two_pairs_3nm_first", "two_pairs_3nm_second"])
+def test_two_pairs_within_limit_pass(tmp_path, name):
+    print(f"checking two pairs 1 nm and 3 nm off in {name}")
+    summary, failures = check(name, tmp_path)
+    assert failures == []
+    assert "pairs found: 2" in summary
+    assert "3.0 nm" in summary
+
+
+def test_centroid_by_hand():
+    print("checking centroid of two rectangles against a hand calculation")
+    rectangles = [db.Polygon(db.Box(0, 0, 1000, 2000)), db.Polygon(db.Box(3000, 0, 4000, 1000))]
+
+    # Weigh 500 and 3500 by areas of two and one square micrometres
+    x, y = geometry.centroid(rectangles)
+    assert x == pytest.approx(1500.0)
+    assert y == pytest.approx(2500.0 / 3)
+
+
+def test_missing_gds_raises(tmp_path):
+    print("checking a missing layout")
+    _, extraction = build("pair_centred", tmp_path)
+    with pytest.raises(GeometryError):
+        geometry.check_cell("pair_centred", tmp_path / "absent.gds", extraction)
+
+
+def test_garbled_gds_raises(tmp_path):
+    print("checking a layout file that is not GDS")
+    gds, extraction = build("pair_centred", tmp_path)
+    gds.write_bytes(bytes(range(256)) * 4)
+    with pytest.raises(GeometryError):
+        geometry.check_cell("pair_centred", gds, extraction)
+
+
+def test_missing_extraction_raises(tmp_path):
+    print("checking a missing extraction")
+    gds, _ = build("pair_centred", tmp_path)
+    with pytest.raises(GeometryError):
+        geometry.check_cell("pair_centred", gds, tmp_path / "absent.ext")
+
+
+def test_short_device_line_raises(tmp_path):
+    print("checking an extraction whose device line is cut short")
+    gds, extraction = build("pair_centred", tmp_path)
+    lines = extraction.read_text().splitlines()
+    index = next(number for number, line in enumerate(lines) if line.startswith("device "))
+
+    # Cut the line after the source terminal
+    lines[index] = lines[index][:lines[index].index('"DA"')].rstrip()
+    extraction.write_text("\n".join(lines) + "\n")
+    with pytest.raises(GeometryError):
+        geometry.check_cell("pair_centred", gds, extraction)
+
+
+def test_device_off_every_gate_raises(tmp_path):
+    print("checking an extracted device that lies on no gate")
+    gds, extraction = build("pair_centred", tmp_path)
+    stray = {"box": [1000, 1500, 2000, 2500], "kind": "n", "source": "S", "drain": "DA", "gate": "GA"}
+    extraction.write_text(extraction.read_text() + device_line(stray) + "\n")
+    with pytest.raises(GeometryError):
+        geometry.check_cell("pair_centred", gds, extraction)
+
+
+def test_expected_pair_missing_fails(tmp_path):
+    print("checking a cell expected to hold a pair but holding one gate")
+    summary, failures = check("single_gate", tmp_path, expect_pair=True)
+    assert "pairs found: 0" in summary
+    assert len(failures) == 1
+
+
+def test_parse_device_keeps_quoted_names_with_equals():
+    line = 'device msubckt nfet 10 20 11 21 l=100 w=200 "VSS" "G" 200 0 "S" 100 0 "a=b" 100 0'
+    device = geometry.parse_device(line, 5.0)
+    print(device.terminals)
+    assert device.terminals == ["S", "a=b"]
+    assert device.gate == "G"
+    assert device.point == (52.5, 102.5)

@@ -4,15 +4,16 @@ Dintrel is a SKY130 bias-and-trim primitive library. From one parameter file per
 Hdl21 netlist, a Magic layout script around the kit's device generators, and the layout itself, and it proves each
 block with `signoff`. The deliverable block is a calibrated bias for a pair of time-mode delay units (`delay_bias`),
 which is not drawn yet. The library holds the current mirror (NMOS or PMOS, with an optional cascode and stacked
-units) and the p-tap and n-well guard rings, with the test cells `mirror_n4`, `mirror_ncas`, `mirror_pcas` and
-`mirror_nlong`.
+units), the common-centroid pair and the p-tap and n-well guard rings, with the test cells `mirror_n4`,
+`mirror_ncas`, `mirror_pcas`, `mirror_nlong` and `ccpair_n`.
 
 ## Commands
 
 On a fresh machine you need two commands:
 
     make          # creates build/venv and build/venv-hdl21 on first use, then writes every view of every block
-    make test     # builds every netlist and layout from source, runs pytest, prints signoff/pending, runs signoff
+    make test     # builds every netlist and layout from source, runs the geometric check and pytest,
+                  # prints signoff/pending, and runs signoff on every configuration
 
 `make` rewrites `views/` in place and runs each layout script in Magic, which writes the GDS into `build/gds/`
 and the LEF view beside the script. It also extracts the device constants of the hand analysis into
@@ -66,7 +67,8 @@ are written to a staging folder and moved into place only when every block has s
 | item | file |
 |---|---|
 | parameter files | `blocks/*.toml` |
-| primitives | `dintrel/primitives/` (mirror, guard ring), one page each in `doc/primitives/` |
+| primitives | `dintrel/primitives/` (mirror, pair, guard ring), one page each in `doc/primitives/` |
+| geometric check | `dintrel/geometry.py`, run by `make check-geometry`, described in `doc/geometry.md` |
 | netlister | `dintrel/netlist/hdl21_emit.py`, run in build/venv-hdl21; nothing else imports Hdl21 |
 | views | `views/NAME/` (netlist, netlist report, layout script, LEF) and `views/kit_constants.toml`, all generated |
 | hand analysis | `dintrel/hand.py`, with the constants from `dintrel/kitconst.py` |

@@ -115,7 +115,7 @@ def extract(gds, cell, work):
 
 
 def match(layout, devices):
-    gates = list(region(layout, POLY).__and__(region(layout, DIFF)).each())
+    gates = list((region(layout, POLY) & region(layout, DIFF)).each())
     claimed = set()
     for device in devices:
         point = db.Point(round(device.point[0]), round(device.point[1]))
@@ -229,8 +229,9 @@ def main(argv=None):
         gds = Path(arguments.gds) / f"{cell}.gds"
         try:
             block = params.load(Path(arguments.blocks) / f"{cell}.toml")
+            read_layout(gds)
             print(f"geometry: {cell}: extracting {gds}", flush=True)
-            extraction = extract(gds, cell, Path(arguments.work) / cell) if gds.is_file() else gds
+            extraction = extract(gds, cell, Path(arguments.work) / cell)
             summary, failures = check_cell(cell, gds, extraction, block.primitive == "pair")
         except (GeometryError, params.ParamError) as error:
             summary, failures = f"geometry: {cell}: not checked", [f"FAIL {cell}: {error}"]

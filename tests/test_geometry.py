@@ -248,3 +248,12 @@ def test_parse_device_keeps_quoted_names_with_equals():
     assert device.terminals == ["S", "a=b"]
     assert device.gate == "G"
     assert device.point == (52.5, 102.5)
+
+
+def test_main_fails_on_a_cell_without_layout(tmp_path, capsys, monkeypatch):
+    monkeypatch.chdir(Path(__file__).resolve().parents[1])
+    status = geometry.main(["--gds", str(tmp_path), "--work", str(tmp_path / "work"), "mirror_n4"])
+    output = capsys.readouterr().out
+    print(output)
+    assert status == 1
+    assert f"FAIL mirror_n4: no layout at {tmp_path / 'mirror_n4.gds'}" in output

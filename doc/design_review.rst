@@ -50,9 +50,11 @@ whose part is not built yet says so, and its test is still to be written with th
      - high
      - 10 ns maximum step with breakpoints; a static start-up bench; one Monte Carlo deck for every
        primitive test cell; a measured time for every bench.
-     - Timing part: `taskset -c 0,1 bash .ci/run` on a fresh clone, with the time of each bench in the
-       issue's closing note. The one Monte Carlo deck is benches/mc/mismatch.sp, which holds mirror_n4 and
-       takes every later primitive test cell. The 10 ns step test waits for the vcdu bench.
+     - Timing part: `taskset -c 0,1 bash .ci/run` on a fresh clone of commit f62a385 took 5 min 34 s,
+       setup of both venvs included. The benches, each timed with `taskset -c 0,1 signoff sim`: mirror_n4
+       5.5 s, mirror_ncas 6.1 s, mirror_pcas 6.6 s, mirror_nlong 8.4 s, ccpair_n 8.2 s (7 corners each) and
+       the shared Monte Carlo deck 48 s (40 seeds). The one Monte Carlo deck is benches/mc/mismatch.sp, which
+       holds every primitive test cell. The 10 ns step test waits for the vcdu bench.
      - partly covered: CI time and the shared deck; the transient step test is not built yet.
    * - DR-6
      - Detector gates, the MiM's edge term and the junctions add 5 to 8 % to C on X, against the 5 % of
@@ -85,13 +87,13 @@ whose part is not built yet says so, and its test is still to be written with th
        0.5/20 units 3.4 %, against limits of 0.5 % and 1 %.
      - medium
      - The primitive test cells are precision instances sized to their limits; the block keeps its sizes.
-     - The 40-seed rows of `signoff run signoff/primitives.toml`, each against 1 %. In the run of this
-       change: mirror_n4 (5/10, 50 um2 a unit, gm/Id near 6 at 2.5 uA) 0.72 %, against 0.78 % from the hand
-       estimate; mirror_ncas (5/10) 0.83 % and 0.77 % for its two outputs; mirror_pcas 0.73 %;
-       mirror_nlong (two 3.5/14 in series, 98 um2 a unit) 0.59 %. A first mirror_pcas with one 10.5/10 unit a
-       side (105 um2) gave 1.07 %, so the kit's PMOS mismatch runs above 12 mV um, and the cell now has two
-       units a side (210 um2). ccpair_n (4 + 4 units of 5/5) gave a sigma of 1.25 mV against 2 mV, and
-       1.16 mV from the hand estimate.
+     - The 40-seed rows of `signoff run signoff/primitives.toml`, each against 1 %. In the CI run of commit
+       f62a385 (`bash .ci/run` on a fresh clone): mirror_n4 (5/10, 50 um2 a unit, gm/Id near 6 at 2.5 uA)
+       0.72 %, against 0.78 % from the hand estimate; mirror_ncas (5/10) 0.83 % and 0.77 % for its two
+       outputs; mirror_pcas 0.73 %; mirror_nlong (two 3.5/14 in series, 98 um2 a unit) 0.59 %; ccpair_n
+       (4 + 4 units of 5/5) 1.25 mV against 2 mV, and 1.16 mV from the hand estimate. Before commit 15f5863 a
+       mirror_pcas with one 10.5/10 unit a side (105 um2) gave 1.07 % in a local `signoff run`, so the kit's
+       PMOS mismatch runs above 12 mV um, and the cell now has two units a side (210 um2).
      - covered for the mirror and pair cells; the array and resistor cells are not built yet.
 
 Cases from the second review of the plan

@@ -55,7 +55,8 @@ writes the LEF view from the same script.
 
 Every cell also has the row sigma/mean of its ratio over 40 seeds at tt, at most 1 %, and all of them share one
 Monte Carlo deck. Each unit runs near gm/Id = 6. The PMOS cell is 1:1 in current with two units a side, because a
-single 105 um2 unit a side gave 1.07 % (see the design review, DR-9). The range of the PMOS cell is taken from its
+single 105 um2 unit a side gave 1.07 % in a local sign-off run before commit 15f5863 (see the design review,
+DR-9). The range of the PMOS cell is taken from its
 own rail: 0.8 V of headroom below VDD and 0.3 V above VSS, the mirror image of the NMOS range.
 
 The hand ratio of each cell (`dintrel/hand.py`) is the unit count of the output over that of the reference, and a

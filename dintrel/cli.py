@@ -85,13 +85,13 @@ def write_gds(names, views, logs):
         log = logs / f"{name}.magic.log"
         if not script.is_file():
             raise RuntimeError(f"{script}: no layout script")
+        lef = script.parent / f"{name}.lef"
         gds.unlink(missing_ok=True)
-        (script.parent / f"{name}.lef").unlink(missing_ok=True)
+        lef.unlink(missing_ok=True)
         print(f"layout: {script} -> {gds}", flush=True)
         status = magic.run(script, root(), log)
         text = log.read_text(errors="replace")
         fault = MAGIC_FAULTS.search(text)
-        lef = script.parent / f"{name}.lef"
         if status or fault or not gds.is_file() or not lef.is_file():
             reason = fault.group(0) if fault else f"exit status {status}" if status else "no GDS or LEF written"
             gds.unlink(missing_ok=True)

@@ -1,10 +1,9 @@
 """Current mirror"""
 
 from dintrel.circuit import Circuit
-from dintrel.primitives.rows import TYPES, VIA1, Rows, check_units, link, riser, strap
+from dintrel.primitives.rows import TYPES, VIA1, Rows, check_units, link, pin_use, riser, strap
 
 STRAP_PAIR = 280
-
 
 
 def ports(section):
@@ -140,5 +139,5 @@ def layout(block, script):
     script.comment("ring to rail, ports")
     array.tie_ring(trunks[rail])
     for name in names:
-        script.pin(name, "metal3", trunks[name], "ground" if name == "VSS" else "power" if name == "VDD" else "signal")
+        script.pin(name, "metal3", trunks[name], pin_use(name))
     return array.outer

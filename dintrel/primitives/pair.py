@@ -3,9 +3,8 @@
 from dintrel import kit
 from dintrel.circuit import Circuit
 from dintrel.params import ParamError
-from dintrel.primitives.rows import STRAP, TYPES, VIA1, VIA2, Rows, check_units, middle_of, riser, strap
+from dintrel.primitives.rows import STRAP, TYPES, VIA1, VIA2, Rows, check_units, middle_of, pin_use, riser, strap
 
-PATTERNS = ("ABBA", "ABBA/BAAB")
 JOIN_PITCH = 700
 JOIN_MARGIN = 600
 
@@ -33,6 +32,14 @@ def active_rows(section):
     return [first, first.translate(str.maketrans("AB", "BA"))]
 
 
+def orders(section):
+    dummies = section["dummies"]
+    patterns = active_rows(section)
+    width = len(patterns[0]) + 2 * dummies
+    closing = [[None] * width for _ in range(dummies)]
+    return closing + [[None] * dummies + list(pattern) + [None] * dummies for pattern in patterns] + closing
+
+
 def netlist(block):
     check(block)
     section = block["pair"]
@@ -45,9 +52,7 @@ def netlist(block):
     for side in "AB":
         pins = {"d": f"D{side}", "g": f"G{side}", "s": "S", "b": rail}
         circuit.add(f"m{side.lower()}", device, pins, **size, m=section["units"])
-    rows = active_rows(section)
-    dummies = section["dummies"]
-    count = len(rows) * 2 * dummies + 2 * dummies * (len(rows[0]) + 2 * dummies)
+    count = sum(row.count(None) for row in orders(section))
     circuit.add("mdummy", device, {"d": rail, "g": rail, "s": rail, "b": rail}, **size, m=count)
     return circuit
 
@@ -59,18 +64,15 @@ def layout(block, script):
     rail = kind["rail"]
     dummies = section["dummies"]
     patterns = active_rows(section)
-    width = len(patterns[0]) + 2 * dummies
-    orders = [[None] * width for _ in range(dummies)]
-    orders += [[None] * dummies + list(pattern) + [None] * dummies for pattern in patterns]
-    orders += [[None] * width for _ in range(dummies)]
-    array = Rows(script, kind["device"], section["unit"], block["ring"], orders)
-    geometry, strips, gates = array.geometry, array.strips, array.gates
+    placed = orders(section)
+    array = Rows(script, kind["device"], section["unit"], block["ring"], placed)
+    strips, gates = array.strips, array.gates
 
     # Place the units inside the ring, dummies at every row and column end
     array.place(lambda side: "D" if side is None else side)
     array.draw_ring()
     script.comment("dummies")
-    for row in range(len(orders)):
+    for row in range(len(placed)):
         array.tie_dummies(row)
 
     # Route a single row's sources down and the rest up; with two rows, the lower one down, the upper one up
@@ -93,7 +95,7 @@ def layout(block, script):
     centre = (array.bus_low + array.bus_high) // 2 - VIA1 // 2
     for row in active:
         y = array.rows[row]
-        for x, side in zip(array.columns, orders[row]):
+        for x, side in zip(array.columns, placed[row]):
             if side is None:
                 continue
             for index, strip in enumerate(strips):
@@ -130,6 +132,5 @@ def layout(block, script):
     array.tie_ring(trunks[rail, "below"])
     for name in ports(section):
         where = "below" if (name, "below") in trunks else "above"
-        use = "ground" if name == "VSS" else "power" if name == "VDD" else "signal"
-        script.pin(name, "metal3", trunks[name, where], use)
+        script.pin(name, "metal3", trunks[name, where], pin_use(name))
     return array.outer

@@ -119,6 +119,10 @@ class Rows:
             strap(self.script, corner, middle_of(self.outer[1], self.hole[1]) - VIA1 // 2, trunk)
 
 
+def pin_use(name):
+    return {"VSS": "ground", "VDD": "power"}.get(name, "signal")
+
+
 def middle_of(low, high):
     return (low + high) // 10 * 5
 

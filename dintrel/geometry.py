@@ -63,7 +63,7 @@ def read_extraction(path):
     if not path.is_file():
         raise GeometryError(f"no extraction at {path}")
     nm_per_unit = None
-    devices = []
+    devices, ports = [], set()
     for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
         if line.startswith("scale "):
             fields = line.split()
@@ -71,6 +71,11 @@ def read_extraction(path):
                 nm_per_unit = float(fields[3]) / float(fields[1]) / 100.0
             except (IndexError, ValueError, ZeroDivisionError):
                 raise GeometryError(f"{path}:{number}: cannot read the scale line") from None
+        if line.split()[:1] == ["port"]:
+            fields = shlex.split(line, posix=False)
+            if len(fields) < 2:
+                raise GeometryError(f"{path}:{number}: cannot read the port line")
+            ports.add(fields[1].strip('"'))
         if not line.startswith("device "):
             continue
         if nm_per_unit is None:
@@ -79,7 +84,7 @@ def read_extraction(path):
             devices.append(parse_device(line, nm_per_unit))
         except (IndexError, ValueError):
             raise GeometryError(f"{path}:{number}: cannot read the device line") from None
-    return devices
+    return devices, ports
 
 
 def parse_device(line, nm_per_unit):
@@ -171,28 +176,66 @@ def centroid(polygons):
     return x / (3 * area), y / (3 * area)
 
 
-def pairs(devices):
+def chains(devices, ports):
     active = [device for device in devices if device.terminals[0] != device.terminals[1]]
-    found = []
-    for net in sorted({terminal for device in active for terminal in device.terminals}):
+    joins, channels = {}, {}
+    for device in devices:
+        joins[device.gate] = joins.get(device.gate, 0) + 1
+        for terminal in device.terminals:
+            joins[terminal] = joins.get(terminal, 0) + 1
+    for device in active:
+        for terminal in device.terminals:
+            channels.setdefault(terminal, []).append(device)
+
+    # An inner net of a series chain joins exactly two channel terminals and nothing else, not even a port
+    def inner(net):
+        return net not in ports and joins[net] == 2 and len(channels.get(net, [])) == 2
+
+    def follow(source, device):
+        path, net, seen = [device], source, {source}
+        while True:
+            net = device.terminals[1] if device.terminals[0] == net else device.terminals[0]
+
+            # Drop a chain that comes back to a net it has passed, such as a stack of dummies on the rail
+            if net in seen:
+                return None
+            if not inner(net):
+                return net, path
+            seen.add(net)
+            device = next(other for other in channels[net] if other is not device)
+            path.append(device)
+
+    # Collect the sides of every source net, one per model and end net
+    groups = []
+    for source in sorted(net for net in channels if not inner(net)):
         sides = {}
-        for device in active:
-            if net in device.terminals:
-                drain = device.terminals[1] if device.terminals[0] == net else device.terminals[0]
-                sides.setdefault(drain, []).append(device.polygon)
-        drains = sorted(sides)
-        if len(drains) != 2 or any(len([d for d in active if drain in d.terminals]) != len(sides[drain])
-                                   for drain in drains):
-            continue
-        first, second = (centroid(sides[drain]) for drain in drains)
-        found.append((math.dist(first, second), net, drains[0], drains[1]))
-    return found
+        for device in channels[source]:
+            found = follow(source, device)
+            if found:
+                end, path = found
+                sides.setdefault((device.model, end), []).extend(path)
+        for model in sorted({model for model, _ in sides}):
+            ends = {end: path for (kind, end), path in sides.items() if kind == model}
+            if len(ends) >= 2:
+                groups.append((source, ends))
+    return groups
 
 
-def check_cell(cell, gds, extraction, expect_pair=False):
+def offsets(groups):
+    found = []
+    for source, sides in groups:
+        points = {end: centroid(device.polygon for device in path) for end, path in sides.items()}
+        ends = sorted(points)
+        for index, first in enumerate(ends):
+            for second in ends[index + 1:]:
+                found.append((math.dist(points[first], points[second]), source, first, second))
+    return sorted(found, reverse=True)
+
+
+def check_cell(cell, gds, extraction, matched=True):
     failures = []
     layout = read_layout(gds)
-    devices = read_extraction(extraction)
+    devices, ports = read_extraction(extraction)
     if not devices:
         raise GeometryError(f"the extraction of {cell} holds no device")
     match(layout, devices)
@@ -203,17 +246,28 @@ def check_cell(cell, gds, extraction, expect_pair=False):
         failures.append(f"FAIL {cell}: {missing} of {len(devices)} MOS gates lie outside the hole of every "
                         "closed guard ring of their kind")
 
-    # Pair sub-check, the worst pair first
-    found = sorted(pairs(devices), reverse=True)
-    if expect_pair and not found:
-        failures.append(f"FAIL {cell}: the extraction shows no pair of sides sharing a source")
+    # Side sub-check, every side of a group against every other, the worst first
+    groups = chains(devices, ports)
+    found = offsets(groups)
+    summary = f"geometry: {cell}: {len(devices)} gates, groups found: {len(groups)}"
+    if found:
+        distance, source, first, second = found[0]
+        summary += f", largest side offset {distance:.1f} nm ({first} and {second} on {source})"
+    if not matched:
+        return summary + ", not matched by design", failures
+    if not groups:
+        failures.append(f"FAIL {cell}: no group of two or more sides shares a source net, so no centroid "
+                        "could be compared in a cell drawn to match")
     if found and found[0][0] > LIMIT_NM:
         distance, source, first, second = found[0]
         failures.append(f"FAIL {cell}: the gate-area centroid of the side on {first} lies {distance:.1f} nm from "
                         f"that of the side on {second} (source {source}), above {LIMIT_NM:g} nm")
-    worst = f", largest side offset {found[0][0]:.1f} nm" if found else ""
-    summary = f"geometry: {cell}: {len(devices)} gates, pairs found: {len(found)}{worst}"
     return summary, failures
+
+
+def matched(block):
+    section = block[block.primitive]
+    return block.primitive == "pair" or section["pattern"] == "centroid"
 
 
 def main(argv=None):
@@ -232,7 +286,7 @@ def main(argv=None):
             read_layout(gds)
             print(f"geometry: {cell}: extracting {gds}", flush=True)
             extraction = extract(gds, cell, Path(arguments.work) / cell)
-            summary, failures = check_cell(cell, gds, extraction, block.primitive == "pair")
+            summary, failures = check_cell(cell, gds, extraction, matched(block))
         except (GeometryError, params.ParamError) as error:
             summary, failures = f"geometry: {cell}: not checked", [f"FAIL {cell}: {error}"]
         print(summary, flush=True)

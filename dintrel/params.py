@@ -108,6 +108,7 @@ SECTIONS = {
         "type": Choice(("nmos", "pmos")),
         "unit": MOS_UNIT,
         "ratio": IntegerList(2, 1),
+        "pattern": Choice(("centroid", "linear")),
         "cascode": Flag(),
         "dummies": Integer(1),
         "stack": Integer(1),

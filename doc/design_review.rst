@@ -76,25 +76,77 @@ whose part is not built yet says so, and its test is still to be written with th
      - The locked words only in failure lines; the off-centroid patch moves one unit 80 nm inside its hole.
      - tests/test_faults.py plants each patch in a copy, rebuilds every view and layout, runs the check and
        expects exactly one failure line, holding its own word and not the other's, and no progress line with
-       either word. `signoff run signoff/primitives.toml` plants both as faults (pair_unit_off_centroid,
-       guard_ring_deleted) and `signoff run signoff/delay_bias.toml` plants the locked ones with the same
-       patches; both passed in the run of this change. tests/test_geometry.py holds the hand-made cases (4, 5
-       and 6 nm off, a ring with a gap, the wrong ring kind, a PMOS ring in another well, two pairs in both
-       orders, a hand-calculated centroid, a missing or garbled GDS or extraction).
+       either word. `signoff run signoff/primitives.toml` plants the three faults of the primitive cells
+       (pair_unit_off_centroid, cascode_mirror_off_centroid, guard_ring_deleted), and
+       `signoff run signoff/delay_bias.toml` lists the locked ones, which wait for the block. tests/test_geometry.py
+       holds the hand-made cases (4, 5 and 6 nm off, a ring with a gap, the wrong ring kind, a PMOS ring in
+       another well, two pairs in both orders, a hand-calculated centroid, a missing or garbled GDS or
+       extraction).
      - covered on the primitive test cells; the block's own layout is not drawn yet.
    * - DR-9
      - Eight 1p41 x 5 um resistor units give 1.24 % for the ratio of two halves, and a 1:1 PMOS mirror of
        0.5/20 units 3.4 %, against limits of 0.5 % and 1 %.
      - medium
      - The primitive test cells are precision instances sized to their limits; the block keeps its sizes.
-     - The 40-seed rows of `signoff run signoff/primitives.toml`, each against 1 %. In the CI run of commit
-       f62a385 (`bash .ci/run` on a fresh clone): mirror_n4 (5/10, 50 um2 a unit, gm/Id near 6 at 2.5 uA)
-       0.72 %, against 0.78 % from the hand estimate; mirror_ncas (5/10) 0.83 % and 0.77 % for its two
-       outputs; mirror_pcas 0.73 %; mirror_nlong (two 3.5/14 in series, 98 um2 a unit) 0.59 %; ccpair_n
-       (4 + 4 units of 5/5) 1.25 mV against 2 mV, and 1.16 mV from the hand estimate. Before commit 15f5863 a
-       mirror_pcas with one 10.5/10 unit a side (105 um2) gave 1.07 % in a local `signoff run`, so the kit's
-       PMOS mismatch runs above 12 mV um, and the cell now has two units a side (210 um2).
+     - The 40-seed rows of `signoff run signoff/primitives.toml`, each against 1 %. In the run of `make test`
+       on the change that split mirror_ncas for DR-10: mirror_n4 (5/10, 50 um2 a unit, gm/Id near 6 at 2.5 uA)
+       0.72 %, against 0.78 % from the hand estimate; mirror_ncas (two 2.5/10 units a branch, 50 um2) 0.84 %
+       and 0.75 % for its two outputs; mirror_pcas 0.62 %; mirror_nlong (two 3.5/14 in series, 98 um2 a unit)
+       0.78 %; ccpair_n (4 + 4 units of 5/5) 0.97 mV against 2 mV, and 1.16 mV from the hand estimate. The
+       shared deck draws the devices in order, so adding units to mirror_ncas changed the draws of the cells
+       after it. The CI run of commit f62a385 had given 0.73 % for mirror_pcas, 0.59 % for mirror_nlong and
+       1.25 mV for ccpair_n. Before commit 15f5863 a mirror_pcas with one 10.5/10 unit a side (105 um2) gave
+       1.07 % in a local `signoff run`, so the kit's PMOS mismatch runs above 12 mV um, and the cell now has
+       two units a side (210 um2).
      - covered for the mirror and pair cells; the array and resistor cells are not built yet.
+   * - DR-10
+     - The centroid sub-check grouped sides by one drain net, so a cascoded or stacked side, whose units each
+       have an inner net, gave no pair: mirror_pcas drawn D A A B B D passed with "pairs found: 0".
+     - not rated
+     - A side is followed through inner nets (two channel terminals, no gate, no port) to the net where it
+       ends. Every group of two or more sides on one source net is held, every side against every other. A
+       pair or a mirror with `pattern = "centroid"` that gives no group fails. mirror_ncas is drawn 2:2:2 of
+       half-width units, so that its three branches share one centroid.
+     - tests/test_geometry.py: a cascoded pair 4 nm off (passes) and 6 nm off (fails), a stacked pair centred
+       and with one upper device 6 nm off, units drawn mirrored (centred, and one unit 6 nm off), three sides
+       with the larger offset on the first or on the last side, a symmetric mirror with no group (fails), a
+       linear row (reported, not held). The fault cascode_mirror_off_centroid in
+       `signoff run signoff/primitives.toml`. tests/test_faults.py applies tests/faults/mirror_rows_sorted.patch
+       (the failing case) to a copy, and all four mirrors fail.
+     - covered on the primitive test cells.
+   * - DR-11
+     - The plan gave N_base as 34, 36 and 36 to 38. 34 reaches only 2.03 uA at code 31 with R 15 % high, 38
+       stops the search at code 0 with R 15 % low, and an odd count cannot put the LSB on the array centre.
+     - not rated
+     - N_base = 36 everywhere, an even count enforced by the parameter check, and the tt window 15 +/- 4.
+     - The codes that the iref bench prints; a parameter case with an odd base count, which must fail.
+     - not built yet: the binary-weighted array and the reference core are not written.
+   * - DR-12
+     - The mirror put every branch on one source rail, so M2's source, which must sit at I0 R, would land on
+       VSS and bypass R.
+     - not rated
+     - A separate-source option of the mirror, with no diffusion shared between branches of different
+       sources, and a test cell of its own.
+     - The option's test cell through DRC, LVS and extraction; iref_trimmed and hand_beta_current.
+     - not built yet: the option and the reference core are not written.
+   * - DR-13
+     - cap_mim_m3_1's top plate is reached only by via3 from met4, so routes on met2 and met3 cannot reach it,
+       and a met3 trunk across the capacitor merges with its bottom plate.
+     - not rated
+     - X on met4 to the top plate, the bottom plate on VSS, met3 trunks outside at the kit's spacing.
+     - LVS of the block with both delay units; delay_gain after extraction.
+     - not built yet: the delay units are not drawn.
+   * - DR-14
+     - A PMOS turnaround alone gives pair-trim legs that source current into X, so the calibration steps the
+       wrong way in every sample while I2(8) = I1 still holds.
+     - not rated
+     - NMOS legs, mirrored from an NMOS trim diode behind a PMOS turnaround or stacked on the IBIAS gate line.
+     - The DC check of I2 rising with pcode at every step; the calibration's wrong-way step fails the run.
+     - not built yet: the distribution and pair trim are not drawn.
+
+The review of the first cells also held that the centroid sub-check grouped units by an extracted drain label.
+The check never used that label, and the case of units drawn mirrored, with source and drain swapped from unit to
+unit, is kept as a test under DR-10.
 
 Cases from the second review of the plan
 ----------------------------------------
@@ -113,13 +165,16 @@ Cases from the second review of the plan
        never rises; a START still high when SMP rises lets the X pull-down fight the sample switch.
      - START must stay high until OUT rises and fall before SMP rises; SMP high or START low releases the
        pull-down of X.
-     - A vcdu bench cycle with a short START pulse, which must report no rising OUT edge, and one with START
-       overlapping SMP, which must show VC unloaded.
+     - The project row start_overlap_track in signoff/delay_bias.toml (X within 1 mV of VC 10 ns before SMP
+       falls, in a cycle whose START stays high 0.5 us into SMP), and a vcdu bench cycle with a short START
+       pulse, which must report no rising OUT edge. The row stands on signoff/pending.
      - not built yet: the delay units are not drawn; no simulation was run.
    * - R2-2
      - I0 scales about as R^-1.65, so at R 15 % high code 31 gives about 2.03 uA, 4.5 % above the lower
        limit; core mismatch (sigma near 4 %) leaves more than one die in ten untrimmable there.
-     - The trim range is centred for resistor, FET corner and mismatch together (N_base near 36 to 38), and
+     - The trim range is centred for resistor, FET corner and mismatch together (N_base = 36, see DR-11), and
        the code search is run at the high and low resistor corners with each FET corner.
-     - A project run of the code search at tt_rchi and tt_rclo with each FET corner, under mismatch.
+     - The project row trim_reach in signoff/delay_bias.toml: the code search at tt_rchi_3v30 and
+       tt_rclo_3v30 over 40 seeds, with each FET corner, Iref within 1.94 to 2.06 uA. The row stands on
+       signoff/pending.
      - not built yet: the reference core and the trim are not drawn; no simulation was run.

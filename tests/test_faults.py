@@ -9,7 +9,9 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = sorted(path.stem for path in (ROOT / "blocks").glob("*.toml"))
-FAULTS = [("pair_unit_off_centroid", "centroid", "guard ring"), ("guard_ring_deleted", "guard ring", "centroid")]
+FAULTS = [("pair_unit_off_centroid", "centroid", "guard ring"), ("guard_ring_deleted", "guard ring", "centroid"),
+          ("cascode_mirror_off_centroid", "centroid", "guard ring")]
+MIRRORS = [cell for cell in CELLS if cell.startswith("mirror_")]
 
 
 def copy_project(target):
@@ -30,23 +32,35 @@ def run(command, folder):
     return result
 
 
-@pytest.mark.parametrize("fault, word, other", FAULTS)
-def test_fault_gives_one_failure_from_its_sub_check(tmp_path, fault, word, other):
+def plant(fault, folder):
     print(f"planting {fault} in a copy")
-    copy_project(tmp_path)
-    patch = subprocess.run(["patch", "-p1", "-i", f"tests/faults/{fault}.patch"], cwd=tmp_path,
+    copy_project(folder)
+    patch = subprocess.run(["patch", "-p1", "-i", f"tests/faults/{fault}.patch"], cwd=folder,
                            capture_output=True, text=True)
     assert patch.returncode == 0, patch.stdout + patch.stderr
 
     # Rebuild the views and layouts in the copy, then run the check
     assert run(["dintrel.cli", "views", "--out", "views", *[f"blocks/{cell}.toml" for cell in CELLS]],
-               tmp_path).returncode == 0
-    assert run(["dintrel.cli", "gds", "--views", "views", *CELLS], tmp_path).returncode == 0
-    result = run(["dintrel.geometry", *CELLS], tmp_path)
+               folder).returncode == 0
+    assert run(["dintrel.cli", "gds", "--views", "views", *CELLS], folder).returncode == 0
+    result = run(["dintrel.geometry", *CELLS], folder)
     failures = [line for line in result.stdout.splitlines() if line.startswith("FAIL")]
+    return result, failures
+
+
+@pytest.mark.parametrize("fault, word, other", FAULTS)
+def test_fault_gives_one_failure_from_its_sub_check(tmp_path, fault, word, other):
+    result, failures = plant(fault, tmp_path)
     assert result.returncode == 1
     assert len(failures) == 1
     assert word in failures[0] and other not in failures[0]
     for line in result.stdout.splitlines():
         if not line.startswith("FAIL"):
             assert word not in line and other not in line
+
+
+def test_sorted_mirror_rows_fail_every_mirror(tmp_path):
+    result, failures = plant("mirror_rows_sorted", tmp_path)
+    assert result.returncode == 1
+    assert sorted(line.split(":")[0] for line in failures) == [f"FAIL {cell}" for cell in MIRRORS]
+    assert all("centroid" in line and "guard ring" not in line for line in failures)

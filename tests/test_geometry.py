@@ -58,13 +58,26 @@ def device_line(gate):
     x, y = math.ceil(x1 / NM_PER_UNIT), math.ceil(y1 / NM_PER_UNIT)
     length, width = (x2 - x1) // NM_PER_UNIT, (y2 - y1) // NM_PER_UNIT
     kind = gate["kind"]
+    first, second = gate["source"], gate["drain"]
+
+    # A unit drawn mirrored lists its drain first, as the extractor finds it
+    if gate.get("mirrored"):
+        first, second = second, first
     return (f"device msubckt {MODEL[kind]} {x} {y} {x + 1} {y + 1} l={length} w={width} "
             f'"{SUBSTRATE[kind]}" "{gate["gate"]}" {length} 0 '
-            f'"{gate["source"]}" {width} 0 "{gate["drain"]}" {width} 0')
+            f'"{first}" {width} 0 "{second}" {width} 0')
+
+
+def port_lines(case):
+    # Label every named net as a port, and leave the a_ nets inner, as Magic names them
+    nets = sorted({gate[key] for gate in case.get("gates", []) for key in ("source", "drain", "gate")})
+    named = [net for net in nets if not net.startswith("a_")]
+    return [f'port "{net}" {index} 0 0 1 1 m3' for index, net in enumerate(named, 1)]
 
 
 def extraction_text(case):
     lines = ["timestamp 0", "version 8.3", "tech sky130A", "style ngspice()", "scale 1000 1 500000"]
+    lines += port_lines(case)
     lines += [device_line(gate) for gate in case.get("gates", [])]
     return "\n".join(lines) + "\n"
 
@@ -82,9 +95,9 @@ def build(name, tmp_path):
     return gds, extraction
 
 
-def check(name, tmp_path, expect_pair=False):
+def check(name, tmp_path, matched=True):
     gds, extraction = build(name, tmp_path)
-    summary, failures = geometry.check_cell(name, gds, extraction, expect_pair)
+    summary, failures = geometry.check_cell(name, gds, extraction, matched)
     print(summary)
     for line in failures:
         print(line)
@@ -99,7 +112,7 @@ def test_centred_pair_in_closed_ring_passes(tmp_path):
     print("checking a centred ABBA/BAAB pair in a closed p-tap ring")
     summary, failures = check("pair_centred", tmp_path)
     assert failures == []
-    assert "pairs found: 1" in summary
+    assert "groups found: 1" in summary
     assert "0.0 nm" in summary
 
 
@@ -162,7 +175,7 @@ def test_pmos_ring_in_separate_well_fails(tmp_path):
 def test_worst_of_two_pairs_fails(tmp_path, name):
     print(f"checking two pairs 2 nm and 8 nm off in {name}")
     summary, failures = check(name, tmp_path)
-    assert "pairs found: 2" in summary
+    assert "groups found: 2" in summary
     assert "8.0 nm" in summary
     assert len(failures) == 1
     assert "centroid" in failures[0]
@@ -176,7 +189,7 @@ def test_two_pairs_within_limit_pass(tmp_path, name):
     print(f"checking two pairs 1 nm and 3 nm off in {name}")
     summary, failures = check(name, tmp_path)
     assert failures == []
-    assert "pairs found: 2" in summary
+    assert "groups found: 2" in summary
     assert "3.0 nm" in summary
 
 
@@ -236,9 +249,76 @@ def test_device_off_every_gate_raises(tmp_path):
 
 def test_expected_pair_missing_fails(tmp_path):
     print("checking a cell expected to hold a pair but holding one gate")
-    summary, failures = check("single_gate", tmp_path, expect_pair=True)
-    assert "pairs found: 0" in summary
+    summary, failures = check("single_gate", tmp_path)
+    assert "groups found: 0" in summary
     assert len(failures) == 1
+    assert "no group" in failures[0]
+
+
+def test_symmetric_mirror_without_group_fails(tmp_path):
+    print("checking an ABBA mirror whose sides sit on sources of their own")
+    summary, failures = check("mirror_no_group", tmp_path)
+    assert "groups found: 0" in summary
+    assert len(failures) == 1
+    assert "no group" in failures[0] and "centroid" in failures[0]
+    assert "guard ring" not in failures[0]
+
+
+@pytest.mark.parametrize("name, offset", [("cascode_pair_4nm", "4.0"), ("stacked_pair_centred", "0.0"),
+                                          ("mirrored_units_centred", "0.0")])
+def test_chained_and_mirrored_sides_within_limit_pass(tmp_path, name, offset):
+    print(f"checking {name}")
+    summary, failures = check(name, tmp_path)
+    assert failures == []
+    assert "groups found: 1" in summary
+    assert f"largest side offset {offset} nm (DA and DB on S)" in summary
+
+
+@pytest.mark.parametrize("name", ["cascode_pair_6nm", "stacked_pair_upper_6nm", "mirrored_units_6nm"])
+def test_chained_and_mirrored_sides_six_nm_off_fail(tmp_path, name):
+    print(f"checking {name}")
+    summary, failures = check(name, tmp_path)
+    assert len(failures) == 1
+    assert "centroid" in failures[0] and "6.0 nm" in failures[0]
+    assert "side on DA" in failures[0] and "side on DB" in failures[0]
+
+
+@pytest.mark.parametrize("name", ["cascode_pair_4nm", "stacked_pair_centred", "stacked_pair_dummy_stack"])
+def test_chains_hold_every_device_of_a_side(tmp_path, name):
+    print(f"following the chains of {name}")
+    gds, extraction = build(name, tmp_path)
+    devices, ports = geometry.read_extraction(extraction)
+    groups = geometry.chains(devices, ports)
+    assert [(source, sorted(sides)) for source, sides in groups] == [("S", ["DA", "DB"])]
+    assert [len(groups[0][1][side]) for side in ("DA", "DB")] == [4, 4]
+
+
+def test_cascode_without_ports_finds_no_group(tmp_path):
+    print("checking that an unlabelled drain is followed as an inner net and gives no group")
+    gds, extraction = build("cascode_pair_4nm", tmp_path)
+    lines = [line for line in extraction.read_text().splitlines() if not line.startswith("port ")]
+    extraction.write_text("\n".join(lines) + "\n")
+    summary, failures = geometry.check_cell("cascode_pair_4nm", gds, extraction)
+    assert "groups found: 0" in summary
+    assert len(failures) == 1 and "no group" in failures[0]
+
+
+@pytest.mark.parametrize("name, first, second", [("three_sides_first_worst", "DA", "DB"),
+                                                 ("three_sides_last_worst", "DB", "DC")])
+def test_worst_of_three_sides_is_reported(tmp_path, name, first, second):
+    print(f"checking three sides 6, 4 and 2 nm apart in {name}")
+    summary, failures = check(name, tmp_path)
+    assert f"largest side offset 6.0 nm ({first} and {second} on S)" in summary
+    assert len(failures) == 1
+    assert f"side on {first} lies 6.0 nm from that of the side on {second}" in failures[0]
+
+
+def test_linear_row_is_reported_not_held(tmp_path):
+    print("checking three single units in a linear row, not matched by design")
+    summary, failures = check("three_sides_linear", tmp_path, matched=False)
+    assert failures == []
+    assert "not matched by design" in summary
+    assert "largest side offset 4000.0 nm (DA and DC on S)" in summary
 
 
 def test_parse_device_keeps_quoted_names_with_equals():
@@ -257,3 +337,13 @@ def test_main_fails_on_a_cell_without_layout(tmp_path, capsys, monkeypatch):
     print(output)
     assert status == 1
     assert f"FAIL mirror_n4: no layout at {tmp_path / 'mirror_n4.gds'}" in output
+
+
+def test_garbled_port_line_raises(tmp_path):
+    print("checking an extraction whose port line holds no name")
+    gds, extraction = build("cascode_pair_4nm", tmp_path)
+    lines = extraction.read_text().splitlines()
+    lines.insert(5, "port")
+    extraction.write_text("\n".join(lines) + "\n")
+    with pytest.raises(GeometryError):
+        geometry.check_cell("cascode_pair_4nm", gds, extraction)

@@ -3,6 +3,8 @@
 from collections import Counter
 from pathlib import Path
 
+import pytest
+
 from dintrel import kit, params
 from dintrel.primitives import mirror
 
@@ -21,9 +23,20 @@ def test_interdigitate_reference_in_middle():
     assert order == order[::-1]
 
 
-def test_interdigitate_single_units():
-    order = mirror.interdigitate([1, 1, 1])
+def test_interdigitate_single_units_linear():
+    order = mirror.interdigitate([1, 1, 1], "linear")
     assert sorted(order) == [0, 1, 2]
+
+
+def test_interdigitate_two_odd_counts_refused():
+    with pytest.raises(ValueError):
+        mirror.interdigitate([1, 1, 1])
+
+
+def test_interdigitate_split_units_common_centroid():
+    order = mirror.interdigitate([2, 2, 2])
+    print(order)
+    assert order == [0, 1, 2, 2, 1, 0]
 
 
 def test_interdigitate_common_centroid():
@@ -36,9 +49,13 @@ def test_interdigitate_common_centroid():
         assert sum(indices) / len(indices) == centre
 
 
-def test_interdigitate_counts():
-    for ratio in ([1, 4], [1, 1, 1], [2, 6], [1, 2, 2], [1, 3], [3, 5], [2, 3], [4, 4], [1, 2, 3, 4]):
-        order = mirror.interdigitate(ratio)
+@pytest.mark.parametrize("pattern, ratios", [
+    ("centroid", ([1, 4], [2, 6], [1, 2, 2], [2, 3], [4, 4], [2, 2, 2], [1, 2, 4, 4])),
+    ("linear", ([1, 3], [3, 5], [1, 1, 1], [1, 2, 3, 4])),
+])
+def test_interdigitate_counts(pattern, ratios):
+    for ratio in ratios:
+        order = mirror.interdigitate(ratio, pattern)
         counts = Counter(order)
         assert len(order) == sum(ratio), ratio
         assert [counts[branch] for branch in range(len(ratio))] == ratio, (ratio, order)
@@ -88,7 +105,7 @@ def test_netlist_cascode_chains():
     assert devices["mout1_0_0"].pins == {"d": "mout1_0_0", "g": "IN", "s": "VSS", "b": "VSS"}
     assert devices["mout1_0_1"].pins == {"d": "OUT1", "g": "VCAS", "s": "mout1_0_0", "b": "VSS"}
     assert devices["mref_0_1"].pins["d"] == "IN"
-    assert len(chains(circuit, "mref")) == 2
+    assert len(chains(circuit, "mref")) == 4
     assert devices["mdummy"].params["m"] == 4
 
 

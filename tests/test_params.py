@@ -30,6 +30,7 @@ LOAD_FAULTS = [
     ("mirror_garbled", "-", "not valid TOML"),
     ("mirror_absent", "-", "cannot be read"),
     ("mirror_ring_far", "ring.space", "thick-oxide"),
+    ("mirror_pattern_unknown", "mirror.pattern", "is not one of centroid, linear"),
 ]
 
 # Rules that live in the primitive
@@ -37,6 +38,7 @@ CHECK_FAULTS = [
     ("mirror_pmos_ptap_ring", "ring.kind", "needs a nwell ring"),
     ("mirror_l_long", "mirror.unit.l", "longest model bin"),
     ("mirror_w_odd_grid", "mirror.unit.w", "multiple of 10 nm"),
+    ("mirror_single_units_centroid", "mirror.ratio", "3 branches have an odd unit count"),
 ]
 
 
@@ -102,6 +104,12 @@ def test_limits_load(name, w, l):
     block = params.load(case(name))
     mirror.check(block)
     assert block["mirror"]["unit"] == {"w": w, "l": l, "nf": 1}
+
+
+def test_linear_pattern_takes_single_units():
+    block = params.load(case("mirror_single_units_linear"))
+    mirror.check(block)
+    assert block["mirror"]["pattern"] == "linear"
 
 
 def run_views(paths, out):

@@ -1,6 +1,7 @@
 """Current mirror"""
 
 from dintrel.circuit import Circuit
+from dintrel.params import ParamError
 from dintrel.primitives.rows import TYPES, VIA1, Rows, check_units, link, pin_use, riser, strap
 
 STRAP_PAIR = 280
@@ -15,6 +16,12 @@ def ports(section):
 
 def check(block):
     check_units(block, "mirror")
+    section = block["mirror"]
+    odd = [count for count in section["ratio"] if count % 2]
+    if section["pattern"] == "centroid" and len(odd) > 1:
+        raise ParamError(block.path, "mirror.ratio",
+                         f"{len(odd)} branches have an odd unit count, and a common-centroid row holds at most one; "
+                         'split the units or set pattern = "linear"')
 
 
 def levels(section):
@@ -57,13 +64,15 @@ def netlist(block):
     return circuit
 
 
-def interdigitate(counts):
+def interdigitate(counts, pattern="centroid"):
+    if pattern == "linear":
+        return spread(counts)
     odd = [index for index, count in enumerate(counts) if count % 2]
-    if len(odd) <= 1:
-        half = spread([count // 2 for count in counts])
-        middle = [odd[0]] if odd else []
-        return half + middle + half[::-1]
-    return spread(counts)
+    if len(odd) > 1:
+        raise ValueError(f"{counts} has {len(odd)} odd counts, which no common-centroid row can hold")
+    half = spread([count // 2 for count in counts])
+    middle = [odd[0]] if odd else []
+    return half + middle + half[::-1]
 
 
 def spread(counts):
@@ -87,7 +96,7 @@ def layout(block, script):
     drains = names[:len(section["ratio"])]
     dummies = section["dummies"]
     depth = levels(section)
-    order = [None] * dummies + interdigitate(section["ratio"]) + [None] * dummies
+    order = [None] * dummies + interdigitate(section["ratio"], section["pattern"]) + [None] * dummies
     array = Rows(script, kind["device"], section["unit"], block["ring"], [order] * depth)
     columns, rows, strips = array.columns, array.rows, array.strips
 

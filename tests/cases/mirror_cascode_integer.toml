@@ -4,6 +4,7 @@
 type = "nmos"
 unit = { w = 5.0, l = 10.0, nf = 1 }
 ratio = [1, 4]
+pattern = "centroid"
 cascode = 1
 dummies = 1
 stack = 1

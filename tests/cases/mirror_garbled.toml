@@ -4,6 +4,7 @@
 type = "nmos"
 unit = { w = 5.0, l =
 ratio = [1, 4]
+pattern = "centroid"
 cascode = false
 dummies = 1
 stack = 1

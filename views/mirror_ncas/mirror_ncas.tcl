@@ -27,123 +27,156 @@ proc pin {name type x1 y1 x2 y2 index use} {
 }
 
 
-# row 0, D A B C D
-device dummy0_0 sky130_fd_pr__nfet_g5v0d10v5 0 0 w 5 l 10 nf 1 m 1 guard 0 topc 1 botc 1
-device unit1_0 sky130_fd_pr__nfet_g5v0d10v5 2390 0 w 5 l 10 nf 1 m 1 guard 0 topc 1 botc 1
-device unit2_0 sky130_fd_pr__nfet_g5v0d10v5 4780 0 w 5 l 10 nf 1 m 1 guard 0 topc 1 botc 1
-device unit3_0 sky130_fd_pr__nfet_g5v0d10v5 7170 0 w 5 l 10 nf 1 m 1 guard 0 topc 1 botc 1
-device dummy4_0 sky130_fd_pr__nfet_g5v0d10v5 9560 0 w 5 l 10 nf 1 m 1 guard 0 topc 1 botc 1
+# row 0, D A B C C B A D
+device dummy0_0 sky130_fd_pr__nfet_g5v0d10v5 0 0 w 2.5 l 10 nf 1 m 1 guard 0 topc 1 botc 1
+device unit1_0 sky130_fd_pr__nfet_g5v0d10v5 2390 0 w 2.5 l 10 nf 1 m 1 guard 0 topc 1 botc 1
+device unit2_0 sky130_fd_pr__nfet_g5v0d10v5 4780 0 w 2.5 l 10 nf 1 m 1 guard 0 topc 1 botc 1
+device unit3_0 sky130_fd_pr__nfet_g5v0d10v5 7170 0 w 2.5 l 10 nf 1 m 1 guard 0 topc 1 botc 1
+device unit4_0 sky130_fd_pr__nfet_g5v0d10v5 9560 0 w 2.5 l 10 nf 1 m 1 guard 0 topc 1 botc 1
+device unit5_0 sky130_fd_pr__nfet_g5v0d10v5 11950 0 w 2.5 l 10 nf 1 m 1 guard 0 topc 1 botc 1
+device unit6_0 sky130_fd_pr__nfet_g5v0d10v5 14340 0 w 2.5 l 10 nf 1 m 1 guard 0 topc 1 botc 1
+device dummy7_0 sky130_fd_pr__nfet_g5v0d10v5 16730 0 w 2.5 l 10 nf 1 m 1 guard 0 topc 1 botc 1
 
-# row 1, D A B C D
-device dummy0_1 sky130_fd_pr__nfet_g5v0d10v5 0 1504 w 5 l 10 nf 1 m 1 guard 0 topc 1 botc 1
-device unit1_1 sky130_fd_pr__nfet_g5v0d10v5 2390 1504 w 5 l 10 nf 1 m 1 guard 0 topc 1 botc 1
-device unit2_1 sky130_fd_pr__nfet_g5v0d10v5 4780 1504 w 5 l 10 nf 1 m 1 guard 0 topc 1 botc 1
-device unit3_1 sky130_fd_pr__nfet_g5v0d10v5 7170 1504 w 5 l 10 nf 1 m 1 guard 0 topc 1 botc 1
-device dummy4_1 sky130_fd_pr__nfet_g5v0d10v5 9560 1504 w 5 l 10 nf 1 m 1 guard 0 topc 1 botc 1
+# row 1, D A B C C B A D
+device dummy0_1 sky130_fd_pr__nfet_g5v0d10v5 0 1004 w 2.5 l 10 nf 1 m 1 guard 0 topc 1 botc 1
+device unit1_1 sky130_fd_pr__nfet_g5v0d10v5 2390 1004 w 2.5 l 10 nf 1 m 1 guard 0 topc 1 botc 1
+device unit2_1 sky130_fd_pr__nfet_g5v0d10v5 4780 1004 w 2.5 l 10 nf 1 m 1 guard 0 topc 1 botc 1
+device unit3_1 sky130_fd_pr__nfet_g5v0d10v5 7170 1004 w 2.5 l 10 nf 1 m 1 guard 0 topc 1 botc 1
+device unit4_1 sky130_fd_pr__nfet_g5v0d10v5 9560 1004 w 2.5 l 10 nf 1 m 1 guard 0 topc 1 botc 1
+device unit5_1 sky130_fd_pr__nfet_g5v0d10v5 11950 1004 w 2.5 l 10 nf 1 m 1 guard 0 topc 1 botc 1
+device unit6_1 sky130_fd_pr__nfet_g5v0d10v5 14340 1004 w 2.5 l 10 nf 1 m 1 guard 0 topc 1 botc 1
+device dummy7_1 sky130_fd_pr__nfet_g5v0d10v5 16730 1004 w 2.5 l 10 nf 1 m 1 guard 0 topc 1 botc 1
 
 # ptap guard ring
-rect mvpsd -1315 -812 10875 -692
-rect locali -1315 -812 10875 -692
-rect metal1 -1315 -812 10875 -692
-rect mvpsd -1315 2196 10875 2316
-rect locali -1315 2196 10875 2316
-rect metal1 -1315 2196 10875 2316
-rect mvpsd -1315 -692 -1195 2196
-rect locali -1315 -692 -1195 2196
-rect metal1 -1315 -692 -1195 2196
-rect mvpsd 10755 -692 10875 2196
-rect locali 10755 -692 10875 2196
-rect metal1 10755 -692 10875 2196
-rect mvpsd -1195 692 10755 812
-rect locali -1195 692 10755 812
-rect metal1 -1195 692 10755 812
-rect mvpsc -1195 -769 10755 -735
-rect viali -1195 -769 10755 -735
-rect mvpsc -1195 2239 10755 2273
-rect viali -1195 2239 10755 2273
-rect mvpsc -1272 -632 -1238 2136
-rect viali -1272 -632 -1238 2136
-rect mvpsc 10798 -632 10832 2136
-rect viali 10798 -632 10832 2136
-rect mvpsc -1135 735 10695 769
-rect viali -1135 735 10695 769
+rect mvpsd -1315 -562 18045 -442
+rect locali -1315 -562 18045 -442
+rect metal1 -1315 -562 18045 -442
+rect mvpsd -1315 1446 18045 1566
+rect locali -1315 1446 18045 1566
+rect metal1 -1315 1446 18045 1566
+rect mvpsd -1315 -442 -1195 1446
+rect locali -1315 -442 -1195 1446
+rect metal1 -1315 -442 -1195 1446
+rect mvpsd 17925 -442 18045 1446
+rect locali 17925 -442 18045 1446
+rect metal1 17925 -442 18045 1446
+rect mvpsd -1195 442 17925 562
+rect locali -1195 442 17925 562
+rect metal1 -1195 442 17925 562
+rect mvpsc -1195 -519 17925 -485
+rect viali -1195 -519 17925 -485
+rect mvpsc -1195 1489 17925 1523
+rect viali -1195 1489 17925 1523
+rect mvpsc -1272 -382 -1238 1386
+rect viali -1272 -382 -1238 1386
+rect mvpsc 17968 -382 18002 1386
+rect viali 17968 -382 18002 1386
+rect mvpsc -1135 485 17865 519
+rect viali -1135 485 17865 519
 
 # gate buses and dummies
-rect metal1 1394 532 8166 578
-rect metal1 -1052 532 1052 578
-rect metal1 -1052 -500 -1006 578
-rect metal1 1006 -500 1052 578
-rect metal1 -1195 -500 -1006 500
-rect metal1 8508 532 10612 578
-rect metal1 8508 -500 8554 578
-rect metal1 10566 -500 10612 578
-rect metal1 10566 -500 10755 500
-rect metal1 1394 2036 8166 2082
-rect metal1 -1052 2036 1052 2082
-rect metal1 -1052 1004 -1006 2082
-rect metal1 1006 1004 1052 2082
-rect metal1 -1195 1004 -1006 2004
-rect metal1 8508 2036 10612 2082
-rect metal1 8508 1004 8554 2082
-rect metal1 10566 1004 10612 2082
-rect metal1 10566 1004 10755 2004
+rect metal1 1394 282 15336 328
+rect metal1 -1052 282 1052 328
+rect metal1 -1052 -250 -1006 328
+rect metal1 1006 -250 1052 328
+rect metal1 -1195 -250 -1006 250
+rect metal1 15678 282 17782 328
+rect metal1 15678 -250 15724 328
+rect metal1 17736 -250 17782 328
+rect metal1 17736 -250 17925 250
+rect metal1 1394 1286 15336 1332
+rect metal1 -1052 1286 1052 1332
+rect metal1 -1052 754 -1006 1332
+rect metal1 1006 754 1052 1332
+rect metal1 -1195 754 -1006 1254
+rect metal1 15678 1286 17782 1332
+rect metal1 15678 754 15724 1332
+rect metal1 17736 754 17782 1332
+rect metal1 17736 754 17925 1254
 
 # trunks
-rect metal3 -1315 -1072 10875 -912
-rect metal3 -1315 2416 10875 2576
-rect metal3 -1315 2676 10875 2836
-rect metal3 -1315 2936 10875 3096
-rect metal3 -1315 3196 10875 3356
+rect metal3 -1315 -822 18045 -662
+rect metal3 -1315 1666 18045 1826
+rect metal3 -1315 1926 18045 2086
+rect metal3 -1315 2186 18045 2346
+rect metal3 -1315 2446 18045 2606
 
 # straps and links
-rect via1 1329 -500 1393 -436
-rect metal2 1329 -1032 1393 -436
-rect via2 1321 -1032 1401 -952
-rect via1 3387 436 3451 500
-rect via1 3387 1004 3451 1068
-rect metal2 3387 436 3451 1068
-rect via1 1329 1940 1393 2004
-rect metal2 1329 1940 1393 2536
-rect via2 1321 2456 1401 2536
-rect via1 3719 -500 3783 -436
-rect metal2 3719 -1032 3783 -436
-rect via2 3711 -1032 3791 -952
-rect via1 5777 436 5841 500
-rect via1 5777 1004 5841 1068
-rect metal2 5777 436 5841 1068
-rect via1 3719 1940 3783 2004
-rect metal2 3719 1940 3783 2796
-rect via2 3711 2716 3791 2796
-rect via1 6109 -500 6173 -436
-rect metal2 6109 -1032 6173 -436
-rect via2 6101 -1032 6181 -952
-rect via1 8167 436 8231 500
-rect via1 8167 1004 8231 1068
-rect metal2 8167 436 8231 1068
-rect via1 6109 1940 6173 2004
-rect metal2 6109 1940 6173 3056
-rect via2 6101 2976 6181 3056
+rect via1 1329 -250 1393 -186
+rect metal2 1329 -782 1393 -186
+rect via2 1321 -782 1401 -702
+rect via1 3387 186 3451 250
+rect via1 3387 754 3451 818
+rect metal2 3387 186 3451 818
+rect via1 1329 1190 1393 1254
+rect metal2 1329 1190 1393 1786
+rect via2 1321 1706 1401 1786
+rect via1 3719 -250 3783 -186
+rect metal2 3719 -782 3783 -186
+rect via2 3711 -782 3791 -702
+rect via1 5777 186 5841 250
+rect via1 5777 754 5841 818
+rect metal2 5777 186 5841 818
+rect via1 3719 1190 3783 1254
+rect metal2 3719 1190 3783 2046
+rect via2 3711 1966 3791 2046
+rect via1 6109 -250 6173 -186
+rect metal2 6109 -782 6173 -186
+rect via2 6101 -782 6181 -702
+rect via1 8167 186 8231 250
+rect via1 8167 754 8231 818
+rect metal2 8167 186 8231 818
+rect via1 6109 1190 6173 1254
+rect metal2 6109 1190 6173 2306
+rect via2 6101 2226 6181 2306
+rect via1 8499 -250 8563 -186
+rect metal2 8499 -782 8563 -186
+rect via2 8491 -782 8571 -702
+rect via1 10557 186 10621 250
+rect via1 10557 754 10621 818
+rect metal2 10557 186 10621 818
+rect via1 8499 1190 8563 1254
+rect metal2 8499 1190 8563 2306
+rect via2 8491 2226 8571 2306
+rect via1 10889 -250 10953 -186
+rect metal2 10889 -782 10953 -186
+rect via2 10881 -782 10961 -702
+rect via1 12947 186 13011 250
+rect via1 12947 754 13011 818
+rect metal2 12947 186 13011 818
+rect via1 10889 1190 10953 1254
+rect metal2 10889 1190 10953 2046
+rect via2 10881 1966 10961 2046
+rect via1 13279 -250 13343 -186
+rect metal2 13279 -782 13343 -186
+rect via2 13271 -782 13351 -702
+rect via1 15337 186 15401 250
+rect via1 15337 754 15401 818
+rect metal2 15337 186 15401 818
+rect via1 13279 1190 13343 1254
+rect metal2 13279 1190 13343 1786
+rect via2 13271 1706 13351 1786
 
 # gate straps
-rect via1 3497 523 3561 587
-rect metal2 3497 523 3561 2536
-rect via2 3489 2456 3569 2536
-rect via1 3609 2027 3673 2091
-rect metal2 3609 2027 3673 3316
-rect via2 3601 3236 3681 3316
+rect via1 8277 273 8341 337
+rect metal2 8277 273 8341 1786
+rect via2 8269 1706 8349 1786
+rect via1 8389 1277 8453 1341
+rect metal2 8389 1277 8453 2566
+rect via2 8381 2486 8461 2566
 
 # ring to rail, ports
-rect via1 -1287 -784 -1223 -720
-rect metal2 -1287 -1032 -1223 -720
-rect via2 -1295 -1032 -1215 -952
-rect via1 10783 -784 10847 -720
-rect metal2 10783 -1032 10847 -720
-rect via2 10775 -1032 10855 -952
-pin IN metal3 -1315 2416 10875 2576 1 signal
-pin OUT1 metal3 -1315 2676 10875 2836 2 signal
-pin OUT2 metal3 -1315 2936 10875 3096 3 signal
-pin VCAS metal3 -1315 3196 10875 3356 4 signal
-pin VSS metal3 -1315 -1072 10875 -912 5 ground
+rect via1 -1287 -534 -1223 -470
+rect metal2 -1287 -782 -1223 -470
+rect via2 -1295 -782 -1215 -702
+rect via1 17953 -534 18017 -470
+rect metal2 17953 -782 18017 -470
+rect via2 17945 -782 18025 -702
+pin IN metal3 -1315 1666 18045 1826 1 signal
+pin OUT1 metal3 -1315 1926 18045 2086 2 signal
+pin OUT2 metal3 -1315 2186 18045 2346 3 signal
+pin VCAS metal3 -1315 2446 18045 2606 4 signal
+pin VSS metal3 -1315 -822 18045 -662 5 ground
 
 select top cell
 expand

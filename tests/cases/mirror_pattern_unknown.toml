@@ -1,0 +1,15 @@
+# mirror_n4 with a pattern the primitive does not draw
+
+[mirror]
+type = "nmos"
+unit = { w = 5.0, l = 10.0, nf = 1 }
+ratio = [1, 4]
+pattern = "ABBA"
+cascode = false
+dummies = 1
+stack = 1
+
+[ring]
+kind = "ptap"
+width = 0.6
+space = 0.5

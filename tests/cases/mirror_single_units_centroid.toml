@@ -1,0 +1,15 @@
+# A 1:1:1 mirror of single units asked to be common-centroid, which no row can hold
+
+[mirror]
+type = "nmos"
+unit = { w = 5.0, l = 10.0, nf = 1 }
+ratio = [1, 1, 1]
+pattern = "centroid"
+cascode = true
+dummies = 1
+stack = 1
+
+[ring]
+kind = "ptap"
+width = 0.6
+space = 0.5

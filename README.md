@@ -49,6 +49,7 @@ A block file holds one primitive section and its ring:
     type = "nmos"           # or "pmos"
     unit = { w = 5.0, l = 10.0, nf = 1 }
     ratio = [1, 4]          # the reference first
+    pattern = "centroid"    # or "linear", for branches that need not match
     cascode = false         # true adds a VCAS port
     dummies = 1             # at each row end
     stack = 1               # devices in series per unit

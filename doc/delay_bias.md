@@ -28,5 +28,6 @@ fights the sample switch.
 
 The trim range must hold the resistor corners, the FET corners and the core's mismatch together. The core current
 scales about as R^-1.65, so with R 15 % high it falls to about 0.78 of its typical value, and the mismatch of M1
-and M2 adds a sigma near 4 %. The base count N_base is therefore set near 36 to 38 rather than 34, and the code
-search is run at the high and the low resistor corner with each FET corner.
+and M2 adds a sigma near 4 %. The base count N_base is therefore 36 rather than 34, an even count so that the LSB
+unit can sit on the array centre, and the code search is run at the high and the low resistor corner with each FET
+corner. At tt_3v30 the searched code must lie within 15 +/- 4.

@@ -50,11 +50,13 @@ whose part is not built yet says so, and its test is still to be written with th
      - high
      - 10 ns maximum step with breakpoints; a static start-up bench; one Monte Carlo deck for every
        primitive test cell; a measured time for every bench.
-     - Timing part: `taskset -c 0,1 bash .ci/run` on a fresh clone of commit f62a385 took 5 min 34 s,
-       setup of both venvs included. The benches, each timed with `taskset -c 0,1 signoff sim`: mirror_n4
-       5.5 s, mirror_ncas 6.1 s, mirror_pcas 6.6 s, mirror_nlong 8.4 s, ccpair_n 8.2 s (7 corners each) and
-       the shared Monte Carlo deck 48 s (40 seeds). The one Monte Carlo deck is benches/mc/mismatch.sp, which
-       holds every primitive test cell. The 10 ns step test waits for the vcdu bench.
+     - Timing part: `taskset -c 0,1 bash .ci/run` with an empty HOME on a fresh clone of commit 3c5d8f2 took
+       9 min 7 s, setup of both venvs included (5 min 34 s for commit f62a385, before the cascode fault and
+       the sorted-rows test). The benches, each timed on that commit with `taskset -c 0,1 signoff sim`:
+       mirror_n4 7.7 s, mirror_ncas 13.7 s, mirror_pcas 10.1 s, mirror_nlong 11.9 s, ccpair_n 11.5 s
+       (7 corners each) and the shared Monte Carlo deck 82 s (40 seeds); `make check-geometry` 7.0 s. The one
+       Monte Carlo deck is benches/mc/mismatch.sp, which holds every primitive test cell. The 10 ns step test
+       waits for the vcdu bench.
      - partly covered: CI time and the shared deck; the transient step test is not built yet.
    * - DR-6
      - Detector gates, the MiM's edge term and the junctions add 5 to 8 % to C on X, against the 5 % of

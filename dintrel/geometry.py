@@ -250,16 +250,15 @@ def check_cell(cell, gds, extraction, matched=True):
     groups = chains(devices, ports)
     found = offsets(groups)
     summary = f"geometry: {cell}: {len(devices)} gates, groups found: {len(groups)}"
+    distance, source, first, second = found[0] if found else (0.0, "", "", "")
     if found:
-        distance, source, first, second = found[0]
         summary += f", largest side offset {distance:.1f} nm ({first} and {second} on {source})"
     if not matched:
         return summary + ", not matched by design", failures
     if not groups:
         failures.append(f"FAIL {cell}: no group of two or more sides shares a source net, so no centroid "
                         "could be compared in a cell drawn to match")
-    if found and found[0][0] > LIMIT_NM:
-        distance, source, first, second = found[0]
+    if distance > LIMIT_NM:
         failures.append(f"FAIL {cell}: the gate-area centroid of the side on {first} lies {distance:.1f} nm from "
                         f"that of the side on {second} (source {source}), above {LIMIT_NM:g} nm")
     return summary, failures

@@ -17,7 +17,7 @@ def ports(section):
 def check(block):
     check_units(block, "mirror")
     section = block["mirror"]
-    odd = [count for count in section["ratio"] if count % 2]
+    odd = odd_branches(section["ratio"])
     if section["pattern"] == "centroid" and len(odd) > 1:
         raise ParamError(block.path, "mirror.ratio",
                          f"{len(odd)} branches have an odd unit count, and a common-centroid row holds at most one; "
@@ -64,10 +64,14 @@ def netlist(block):
     return circuit
 
 
+def odd_branches(counts):
+    return [index for index, count in enumerate(counts) if count % 2]
+
+
 def interdigitate(counts, pattern="centroid"):
     if pattern == "linear":
         return spread(counts)
-    odd = [index for index, count in enumerate(counts) if count % 2]
+    odd = odd_branches(counts)
     if len(odd) > 1:
         raise ValueError(f"{counts} has {len(odd)} odd counts, which no common-centroid row can hold")
     half = spread([count // 2 for count in counts])

@@ -11,9 +11,9 @@ from pathlib import Path
 from dintrel import params
 from dintrel.layout import magic
 from dintrel.netlist import spice
-from dintrel.primitives import mirror, pair
+from dintrel.primitives import binary_array, mirror, pair, resistor_array
 
-PRIMITIVES = {"mirror": mirror, "pair": pair}
+PRIMITIVES = {"mirror": mirror, "pair": pair, "binary_array": binary_array, "resistor_array": resistor_array}
 GDS = "build/gds"
 MAGIC_FAULTS = re.compile(r"invalid command name|wrong # args|can't read|^Error|Tcl error", re.MULTILINE)
 

@@ -10,10 +10,12 @@ from pathlib import Path
 import klayout.db as db
 
 from dintrel import kit, params
+from dintrel.primitives.rows import TYPES
 
 DIFF, POLY, TAP, NWELL = (65, 20), (66, 20), (65, 44), (64, 20)
 PSDM, NSDM = (94, 20), (93, 44)
 LIMIT_NM = 5.0
+MOS_PRIMITIVES = ("mirror", "pair", "binary_array")
 
 EXTRACT = """\
 gds read {gds}
@@ -232,7 +234,7 @@ def offsets(groups):
     return sorted(found, reverse=True)
 
 
-def check_cell(cell, gds, extraction, matched=True):
+def check_cell(cell, gds, extraction, matched=True, unit=None):
     failures = []
     layout = read_layout(gds)
     devices, ports = read_extraction(extraction)
@@ -246,8 +248,11 @@ def check_cell(cell, gds, extraction, matched=True):
         failures.append(f"FAIL {cell}: {missing} of {len(devices)} MOS gates lie outside the hole of every "
                         "closed guard ring of their kind")
 
-    # Side sub-check, every side of a group against every other, the worst first
-    groups = chains(devices, ports)
+    # Side sub-check on the matched units only, every side of a group against every other, the worst first
+    held = devices if unit is None else [device for device in devices if is_unit(device, unit)]
+    if not held:
+        raise GeometryError(f"the extraction of {cell} holds no {unit[0]} gate of L = {unit[1]} nm and W = {unit[2]} nm")
+    groups = chains(held, ports)
     found = offsets(groups)
     summary = f"geometry: {cell}: {len(devices)} gates, groups found: {len(groups)}"
     distance, source, first, second = found[0] if found else (0.0, "", "", "")
@@ -264,9 +269,23 @@ def check_cell(cell, gds, extraction, matched=True):
     return summary, failures
 
 
+def is_unit(device, unit):
+    model, length, width = unit
+    box = device.polygon.bbox()
+    return device.model == model and (box.width(), box.height()) == (length, width)
+
+
 def matched(block):
     section = block[block.primitive]
-    return block.primitive == "pair" or section["pattern"] == "centroid"
+    return block.primitive in ("pair", "binary_array") or section["pattern"] == "centroid"
+
+
+def held_unit(block):
+    if block.primitive != "binary_array":
+        return None
+    section = block["binary_array"]
+    device = TYPES[section["type"]]["device"]
+    return device, kit.nm(section["unit"]["l"]), kit.nm(section["unit"]["w"])
 
 
 def main(argv=None):
@@ -282,10 +301,14 @@ def main(argv=None):
         gds = Path(arguments.gds) / f"{cell}.gds"
         try:
             block = params.load(Path(arguments.blocks) / f"{cell}.toml")
+            if block.primitive not in MOS_PRIMITIVES:
+                print(f"geometry: {cell}: a {block.primitive.replace('_', ' ')} has no MOS gate, "
+                      "so there is nothing to hold", flush=True)
+                continue
             read_layout(gds)
             print(f"geometry: {cell}: extracting {gds}", flush=True)
             extraction = extract(gds, cell, Path(arguments.work) / cell)
-            summary, failures = check_cell(cell, gds, extraction, matched(block))
+            summary, failures = check_cell(cell, gds, extraction, matched(block), held_unit(block))
         except (GeometryError, params.ParamError) as error:
             summary, failures = f"geometry: {cell}: not checked", [f"FAIL {cell}: {error}"]
         print(summary, flush=True)

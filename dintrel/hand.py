@@ -5,6 +5,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from dintrel import kit
+
 ROOT = Path(__file__).resolve().parents[1]
 KIT_CONSTANTS = ROOT / "views" / "kit_constants.toml"
 
@@ -102,3 +104,67 @@ def load_constants(path=KIT_CONSTANTS):
             values[name] = value if kind is str else float(value)
         constants[device] = DeviceConstants(**values)
     return constants
+
+
+# Poly resistor arrays
+
+# sky130_fd_pr__res_xhigh_po in the kit's continuous resistor models, nominal corner, lengths and widths in um
+XHIGH_PO_SHEET = 2000.0
+XHIGH_PO_HEAD = 188.2
+XHIGH_PO_DL = 0.0592
+XHIGH_PO_DW = 0.056
+XHIGH_PO_CROWDING = 0.0672
+XHIGH_PO_CROWDING_WIDTH = 0.69
+XHIGH_PO_HEAD_WIDTH = 1.41
+
+
+def resistor_width(name):
+    if name not in kit.RESISTOR_WIDTHS:
+        raise HandError(f"resistor width {name!r} is not one of {', '.join(kit.RESISTOR_WIDTHS)}")
+    return float(name.replace("p", "."))
+
+
+def resistor_unit(width, length):
+    w = resistor_width(width)
+    if length < kit.MIN_RESISTOR_L:
+        raise HandError(f"body length {length:g} um is below the shortest body of {kit.MIN_RESISTOR_L:g} um")
+
+    # The model narrows the body of a strip under 0.69 um for current crowding, and the heads with it
+    w_eff = w - XHIGH_PO_DW - XHIGH_PO_CROWDING * max(XHIGH_PO_CROWDING_WIDTH - w, 0.0)
+    body = XHIGH_PO_SHEET * (length - XHIGH_PO_DL) / w_eff
+    head = XHIGH_PO_HEAD / (w_eff + XHIGH_PO_HEAD_WIDTH)
+    return body + 2.0 * head
+
+
+def resistor_section(width, length, units, connection):
+    if units < 1:
+        raise HandError(f"a section of {units} units holds no resistor")
+    unit = resistor_unit(width, length)
+    if connection == "series":
+        return units * unit
+    if connection == "parallel":
+        return unit / units
+    raise HandError(f"connection {connection!r} is neither series nor parallel")
+
+
+def array_resistances(block):
+    if "resistor_array" not in block.sections:
+        raise HandError(f"{block.path}: holds no resistor_array section")
+    section = block["resistor_array"]
+    width, length, units = section["width"], section["unit_l"], section["units"]
+    found = {"B": resistor_section(width, length, units, section["connection"])}
+    for name, index in section["taps"].items():
+        found[name] = resistor_section(width, length, index, "series")
+    return found
+
+
+# Output current of a binary-weighted array, Iout = Iin / N_in x (N_base + units of the bits on)
+def array_current(block, code, input_current):
+    if "binary_array" not in block.sections:
+        raise HandError(f"{block.path}: holds no binary_array section")
+    section = block["binary_array"]
+    bits = section["bits"]
+    if not 0 <= code < 2 ** len(bits):
+        raise HandError(f"code {code} is outside 0 to {2 ** len(bits) - 1}")
+    units = section["base_units"] + sum(count for bit, count in enumerate(bits) if code >> bit & 1)
+    return input_current / section["input_units"] * units

@@ -11,6 +11,12 @@ MIN_TAP_WIDTH = 0.6
 MIN_RING_SPACE = 0.4
 MAX_RING_SPACE = 0.55
 
+RESISTOR_WIDTHS = ("0p35", "0p69", "1p41", "2p85")
+
+# The res_xhigh_po generators of the kit's Magic library allow l = 0.5 um, but they draw the body 160 nm
+# short, and Magic's P+ poly.1a rule needs 0.35 um of body, so the shortest clean body is 0.51 um.
+MIN_RESISTOR_L = 0.51
+
 NFET_5V = "sky130_fd_pr__nfet_g5v0d10v5"
 PFET_5V = "sky130_fd_pr__pfet_g5v0d10v5"
 

@@ -82,6 +82,20 @@ class IntegerList:
 
 
 @dataclass(frozen=True)
+class NamedIntegers:
+    minimum: int = 1
+
+    def check(self, path, key, value):
+        if not isinstance(value, dict):
+            raise ParamError(path, key, f"must be a table, not {type(value).__name__}")
+        for name, item in value.items():
+            if not name.isidentifier() or not name.isupper():
+                raise ParamError(path, f"{key}.{name}", "must be a port name in capitals")
+            Integer(self.minimum).check(path, f"{key}.{name}", item)
+        return dict(value)
+
+
+@dataclass(frozen=True)
 class Table:
     fields: dict
 
@@ -120,6 +134,25 @@ SECTIONS = {
         "pattern": Choice(("ABBA", "ABBA/BAAB")),
         "dummies": Integer(1),
     }),
+    "binary_array": Table({
+        "type": Choice(("nmos", "pmos")),
+        "unit": MOS_UNIT,
+        "input_units": Integer(1),
+        "base_units": Integer(0),
+        "bits": IntegerList(1, 1),
+        "rows": Integer(1),
+        "stack": Integer(1),
+        "switch": MOS_UNIT,
+        "dummies": Integer(1),
+    }),
+    "resistor_array": Table({
+        "width": Choice(kit.RESISTOR_WIDTHS),
+        "unit_l": Number(kit.MIN_RESISTOR_L, "shortest resistor body"),
+        "units": Integer(1),
+        "connection": Choice(("series", "parallel")),
+        "dummies": Integer(1),
+        "taps": NamedIntegers(1),
+    }),
     "ring": Table({
         "kind": Choice(("ptap", "nwell")),
         "width": Number(kit.MIN_TAP_WIDTH, "minimum tap width"),
@@ -128,7 +161,7 @@ SECTIONS = {
     }),
 }
 
-PRIMITIVES = ("mirror", "pair")
+PRIMITIVES = ("mirror", "pair", "binary_array", "resistor_array")
 
 
 def load(path):

@@ -99,8 +99,12 @@ whose part is not built yet says so, and its test is still to be written with th
        after it. The CI run of commit f62a385 had given 0.73 % for mirror_pcas, 0.59 % for mirror_nlong and
        1.25 mV for ccpair_n. Before commit 15f5863 a mirror_pcas with one 10.5/10 unit a side (105 um2) gave
        1.07 % in a local `signoff run`, so the kit's PMOS mismatch runs above 12 mV um, and the cell now has
-       two units a side (210 um2).
-     - covered for the mirror and pair cells; the array and resistor cells are not built yet.
+       two units a side (210 um2). With the arrays added, `taskset -c 0,1 signoff sim signoff/primitives.toml mc`
+       gave resarray_x8 (eight 2p85 x 20 um units) 0.41 % against 0.5 %, next to 0.43 % from the hand estimate
+       of 4.64 %·um / sqrt(2.85 um x 20 um) = 0.61 % a unit and sqrt(2/4) for two halves of four. The same run
+       gave the largest bwarray_p5 DNL of 0.26 LSB over the 40 seeds (stretch row, 0.5 LSB) and left the mirror
+       and pair figures above unchanged.
+     - covered: every 40-seed row of the primitives passes.
    * - DR-10
      - The centroid sub-check grouped sides by one drain net, so a cascoded or stacked side, whose units each
        have an inner net, gave no pair: mirror_pcas drawn D A A B B D passed with "pairs found: 0".
@@ -122,7 +126,10 @@ whose part is not built yet says so, and its test is still to be written with th
      - not rated
      - N_base = 36 everywhere, an even count enforced by the parameter check, and the tt window 15 +/- 4.
      - The codes that the iref bench prints; a parameter case with an odd base count, which must fail.
-     - not built yet: the binary-weighted array and the reference core are not written.
+     - partly covered: the parameter check of the binary-weighted array refuses an odd base count (case
+       bwarray_base_odd in tests/test_binary_array.py), and bwarray_p5 has 36 base units and an input diode of 24
+       units, also even, so that the LSB takes the array centre. The iref bench is not written, because the
+       reference core is not drawn.
    * - DR-12
      - The mirror put every branch on one source rail, so M2's source, which must sit at I0 R, would land on
        VSS and bypass R.
@@ -175,7 +182,9 @@ Cases from the second review of the plan
      - I0 scales about as R^-1.65, so at R 15 % high code 31 gives about 2.03 uA, 4.5 % above the lower
        limit; core mismatch (sigma near 4 %) leaves more than one die in ten untrimmable there.
      - The trim range is centred for resistor, FET corner and mismatch together (N_base = 36, see DR-11), and
-       the code search is run at the high and low resistor corners with each FET corner.
+       the code search is run at the high and low resistor corners with each FET corner. The trim array's input
+       diode has 24 units (I_LSB = I0 / 24), which by the same hand scaling gives 2.13 uA at code 31 with R 15 %
+       high and 1.93 uA at code 0 with R 15 % low.
      - The project row trim_reach in signoff/delay_bias.toml: the code search at tt_rchi_3v30 and
        tt_rclo_3v30 over 40 seeds, with each FET corner, Iref within 1.94 to 2.06 uA. The row stands on
        signoff/pending.

@@ -10,7 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = sorted(path.stem for path in (ROOT / "blocks").glob("*.toml"))
 FAULTS = [("pair_unit_off_centroid", "centroid", "guard ring"), ("guard_ring_deleted", "guard ring", "centroid"),
-          ("cascode_mirror_off_centroid", "centroid", "guard ring")]
+          ("cascode_mirror_off_centroid", "centroid", "guard ring"), ("array_lsb_off_centroid", "centroid", "guard ring")]
 MIRRORS = [cell for cell in CELLS if cell.startswith("mirror_")]
 
 

@@ -95,9 +95,9 @@ def build(name, tmp_path):
     return gds, extraction
 
 
-def check(name, tmp_path, matched=True):
+def check(name, tmp_path, matched=True, unit=None):
     gds, extraction = build(name, tmp_path)
-    summary, failures = geometry.check_cell(name, gds, extraction, matched)
+    summary, failures = geometry.check_cell(name, gds, extraction, matched, unit)
     print(summary)
     for line in failures:
         print(line)
@@ -347,3 +347,27 @@ def test_garbled_port_line_raises(tmp_path):
     extraction.write_text("\n".join(lines) + "\n")
     with pytest.raises(GeometryError):
         geometry.check_cell("cascode_pair_4nm", gds, extraction)
+
+
+ARRAY_UNIT = (MODEL["n"], 1000, 1000)
+
+
+def test_array_units_pass_with_switches_left_out(tmp_path):
+    print("checking an array whose one-unit side ends on a switch, holding the units only")
+    summary, failures = check("array_switches", tmp_path, unit=ARRAY_UNIT)
+    assert failures == []
+    assert "groups found: 1" in summary
+    assert "0.0 nm" in summary
+
+
+def test_array_fails_when_switches_are_held_as_units(tmp_path):
+    print("checking the same array with every device held")
+    _, failures = check("array_switches", tmp_path)
+    assert len(failures) == 1
+    assert "centroid" in failures[0]
+
+
+def test_array_unit_of_no_device_fails(tmp_path):
+    print("checking the array against a unit size that no gate has")
+    with pytest.raises(GeometryError, match="holds no"):
+        check("array_switches", tmp_path, unit=(MODEL["n"], 1000, 995))

@@ -247,3 +247,63 @@ def test_inversion_coefficient_limits():
 def test_specific_current():
     # 2 n mu_cox Ut^2 W/L = 2 * 1.4 * 170 uA/V^2 * (25.865 mV)^2 * 2/4
     assert hand.specific_current(1.4, 170e-6, 2.0, 4.0) == pytest.approx(159.22e-9, rel=1e-3)
+
+
+# Poly resistor units and arrays
+def test_resistor_unit_known_point():
+    # One 1p41 unit of 5 um with both heads
+    assert hand.resistor_unit("1p41", 5.0) == pytest.approx(7.43e3, rel=1e-3)
+
+
+def test_resistor_unit_formula():
+    w_eff = 2.85 - 0.056
+    body = 2000.0 * (20.0 - 0.0592) / w_eff
+    heads = 2 * 188.2 / (w_eff + 1.41)
+    assert hand.resistor_unit("2p85", 20.0) == pytest.approx(body + heads, rel=1e-12)
+
+
+def test_resistor_unit_narrow_strip_crowding():
+    w_eff = 0.35 - 0.056 - 0.0672 * (0.69 - 0.35)
+    expected = 2000.0 * (5.0 - 0.0592) / w_eff + 2 * 188.2 / (w_eff + 1.41)
+    assert hand.resistor_unit("0p35", 5.0) == pytest.approx(expected, rel=1e-12)
+    assert hand.resistor_unit("0p69", 5.0) == pytest.approx(2000.0 * 4.9408 / 0.634 + 376.4 / 2.044, rel=1e-12)
+
+
+def test_resistor_section_series_and_parallel():
+    unit = hand.resistor_unit("2p85", 20.0)
+    assert hand.resistor_section("2p85", 20.0, 8, "series") == pytest.approx(8 * unit)
+    assert hand.resistor_section("2p85", 20.0, 4, "parallel") == pytest.approx(unit / 4)
+    assert hand.resistor_section("2p85", 20.0, 1, "parallel") == pytest.approx(unit)
+
+
+@pytest.mark.parametrize("width, length, units, connection, word", [
+    ("5p73", 20.0, 1, "series", "not one of"),
+    ("2p85", 0.505, 1, "series", "shortest body"),
+    ("2p85", 20.0, 0, "series", "holds no resistor"),
+    ("2p85", 20.0, 2, "ladder", "neither series nor parallel"),
+])
+def test_resistor_section_refusals(width, length, units, connection, word):
+    with pytest.raises(hand.HandError, match=word):
+        hand.resistor_section(width, length, units, connection)
+
+
+def test_resistor_unit_shortest_body():
+    assert hand.resistor_unit("2p85", 0.51) > 0
+
+
+def test_array_resistances_resarray_x8():
+    unit = hand.resistor_unit("2p85", 20.0)
+    found = hand.array_resistances(params.load(ROOT / "blocks" / "resarray_x8.toml"))
+    assert found == {"B": pytest.approx(8 * unit), "MID": pytest.approx(4 * unit)}
+    print(f"resarray_x8: R(A-B) {found['B'] / 1e3:.3f} kohm, R(A-MID) {found['MID'] / 1e3:.3f} kohm")
+
+
+def test_array_resistances_parallel():
+    found = hand.array_resistances(params.load(CASES / "resarray_parallel.toml"))
+    assert found == {"B": pytest.approx(hand.resistor_unit("1p41", 5.0) / 4)}
+
+
+def test_array_resistances_without_array():
+    block = params.load(ROOT / "blocks" / "mirror_n4.toml")
+    with pytest.raises(hand.HandError, match="no resistor_array"):
+        hand.array_resistances(block)

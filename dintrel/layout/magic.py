@@ -75,6 +75,11 @@ class Script:
         x1, y1, x2, y2 = box
         self.lines.append(f"pin {name} {layer} {units(x1)} {units(y1)} {units(x2)} {units(y2)} {self.pins} {use}")
 
+    def label(self, name, layer, box):
+        x1, y1, x2, y2 = box
+        self.lines.append(f"box {units(x1)} {units(y1)} {units(x2)} {units(y2)}")
+        self.lines.append(f"label {name} c {layer}")
+
     def text(self, gds):
         return "\n".join(self.lines) + "\n\n" + EPILOGUE.format(gds=gds, cell=self.cell)
 

@@ -22,19 +22,25 @@ def check_units(block, name):
     expected = TYPES[section["type"]]["ring"]
     if block["ring"]["kind"] != expected:
         raise ParamError(block.path, "ring.kind", f"an {section['type']} {name} needs a {expected} ring")
-    for key in ("w", "l"):
-        value = kit.nm(section["unit"][key])
+    check_size(block, name, "unit")
+
+
+def check_size(block, name, key):
+    size = block[name][key]
+    for dimension in ("w", "l"):
+        value = kit.nm(size[dimension])
         if value % (2 * kit.GRID_NM):
-            raise ParamError(block.path, f"{name}.unit.{key}",
+            raise ParamError(block.path, f"{name}.{key}.{dimension}",
                              f"{value} nm is not a multiple of 10 nm, which the generator needs to centre the device")
-    if section["unit"]["l"] > kit.MAX_L:
-        raise ParamError(block.path, f"{name}.unit.l",
-                         f"{section['unit']['l']:g} um is above the longest model bin of {kit.MAX_L:g} um")
+    if size["l"] > kit.MAX_L:
+        raise ParamError(block.path, f"{name}.{key}.l",
+                         f"{size['l']:g} um is above the longest model bin of {kit.MAX_L:g} um")
 
 
 class Rows:
-    def __init__(self, script, device, unit, ring, orders):
+    def __init__(self, script, device, unit, ring, orders, origin=(0, 0), prefix=""):
         self.script = script
+        self.prefix = prefix
         self.device = device
         self.unit = unit
         self.ring = ring
@@ -44,8 +50,8 @@ class Rows:
         self.rung = kit.nm(ring["width"])
         pitch = 2 * self.geometry.half_x + UNIT_GAP
         row_pitch = 2 * (self.geometry.half_y + self.space) + self.rung
-        self.columns = [index * pitch for index in range(len(orders[0]))]
-        self.rows = [index * row_pitch for index in range(len(orders))]
+        self.columns = [origin[0] + index * pitch for index in range(len(orders[0]))]
+        self.rows = [origin[1] + index * row_pitch for index in range(len(orders))]
         self.strips = self.geometry.sd_strips()
         self.gates = self.geometry.gate_strips()
         self.bus_low, self.bus_high = self.gates[0][1], self.gates[0][3]
@@ -58,12 +64,12 @@ class Rows:
         for row, (y, order) in enumerate(zip(self.rows, self.orders)):
             self.script.comment(f"row {row}, " + " ".join(label(item) for item in order))
             for index, (x, item) in enumerate(zip(self.columns, order)):
-                name = f"{'dummy' if item is None else 'unit'}{index}_{row}"
+                name = f"{self.prefix}{'dummy' if item is None else 'unit'}{index}_{row}"
                 self.script.device(name, self.device, x, y, params)
 
     def draw_ring(self):
         geometry, space = self.geometry, self.space
-        self.hole = (self.columns[0] - geometry.half_x - space, -geometry.half_y - space,
+        self.hole = (self.columns[0] - geometry.half_x - space, self.rows[0] - geometry.half_y - space,
                      self.columns[-1] + geometry.half_x + space, self.rows[-1] + geometry.half_y + space)
         rungs = [(y + geometry.half_y + space, y + geometry.half_y + space + self.rung) for y in self.rows[:-1]]
         self.outer = guard_ring.draw(self.script, self.ring, self.hole, rungs)
@@ -100,15 +106,16 @@ class Rows:
             if group[-1] == self.columns[-1]:
                 self.script.rect("metal1", (group[-1] + strips[-1][0], y + strips[-1][1], self.hole[2], y + strips[-1][3]))
 
-    def trunks(self, below, above):
+    def trunks(self, below, above, span=None):
+        left, right = span or (self.outer[0], self.outer[2])
         trunks = {}
         top = self.outer[1] - TRUNK_SPACE
         for name in below:
-            trunks[name, "below"] = (self.outer[0], top - TRUNK, self.outer[2], top)
+            trunks[name, "below"] = (left, top - TRUNK, right, top)
             top -= TRUNK + TRUNK_SPACE
         bottom = self.outer[3] + TRUNK_SPACE
         for name in above:
-            trunks[name, "above"] = (self.outer[0], bottom, self.outer[2], bottom + TRUNK)
+            trunks[name, "above"] = (left, bottom, right, bottom + TRUNK)
             bottom += TRUNK + TRUNK_SPACE
         for box in trunks.values():
             self.script.rect("metal3", box)

@@ -1,0 +1,17 @@
+# bwarray_p5 with an odd input diode
+
+[binary_array]
+type = "pmos"
+unit = { w = 0.5, l = 20.0, nf = 1 }
+input_units = 25
+base_units = 36
+bits = [1, 2, 4, 8, 16]
+rows = 7
+stack = 1
+switch = { w = 2.0, l = 0.5, nf = 1 }
+dummies = 1
+
+[ring]
+kind = "nwell"
+width = 0.6
+space = 0.5

@@ -1,0 +1,5 @@
+# Garbled file
+
+[resistor_array
+width = "2p85"
+units = 8

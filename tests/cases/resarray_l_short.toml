@@ -1,0 +1,14 @@
+# Body one grid step below the shortest body
+
+[resistor_array]
+width = "2p85"
+unit_l = 0.505
+units = 8
+connection = "series"
+dummies = 1
+taps = { MID = 4 }
+
+[ring]
+kind = "ptap"
+width = 0.6
+space = 0.5

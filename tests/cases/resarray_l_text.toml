@@ -1,0 +1,14 @@
+# Body length written as text
+
+[resistor_array]
+width = "2p85"
+unit_l = "20"
+units = 8
+connection = "series"
+dummies = 1
+taps = { MID = 4 }
+
+[ring]
+kind = "ptap"
+width = 0.6
+space = 0.5

@@ -1,0 +1,14 @@
+# Taps on the first and last links
+
+[resistor_array]
+width = "2p85"
+unit_l = 20.0
+units = 8
+connection = "series"
+dummies = 1
+taps = { LAST = 7, FIRST = 1 }
+
+[ring]
+kind = "ptap"
+width = 0.6
+space = 0.5

@@ -4,8 +4,9 @@ Dintrel is a SKY130 bias-and-trim primitive library. From one parameter file per
 Hdl21 netlist, a Magic layout script around the kit's device generators, and the layout itself, and it proves each
 block with `signoff`. The deliverable block is a calibrated bias for a pair of time-mode delay units (`delay_bias`),
 which is not drawn yet. The library holds the current mirror (NMOS or PMOS, with an optional cascode and stacked
-units), the common-centroid pair and the p-tap and n-well guard rings, with the test cells `mirror_n4`,
-`mirror_ncas`, `mirror_pcas`, `mirror_nlong` and `ccpair_n`.
+units), the common-centroid pair, the binary-weighted mirror array, the resistor array with dummy ends and the
+p-tap and n-well guard rings, with the test cells `mirror_n4`, `mirror_ncas`, `mirror_pcas`, `mirror_nlong`,
+`ccpair_n`, `bwarray_p5` and `resarray_x8`.
 
 ## Commands
 
@@ -59,6 +60,7 @@ A block file holds one primitive section and its ring:
     width = 0.6             # tap width, um
     space = 0.5             # from the devices to the ring, um
 
+The other primitive sections are `[pair]`, `[binary_array]` and `[resistor_array]`, and their pages list the keys.
 An unknown or missing key, a wrong type, L below 0.5 um, W below 0.42 um, a value off the 5 nm grid or garbled TOML
 stops `make` with a message that names the file, the key and the rule. No view is written then, because the views
 are written to a staging folder and moved into place only when every block has succeeded.
@@ -68,11 +70,11 @@ are written to a staging folder and moved into place only when every block has s
 | item | file |
 |---|---|
 | parameter files | `blocks/*.toml` |
-| primitives | `dintrel/primitives/` (mirror, pair, guard ring), one page each in `doc/primitives/` |
+| primitives | `dintrel/primitives/` (mirror, pair, binary array, resistor array, guard ring), one page each in `doc/primitives/` |
 | geometric check | `dintrel/geometry.py`, run by `make check-geometry`, described in `doc/geometry.md` |
 | netlister | `dintrel/netlist/hdl21_emit.py`, run in build/venv-hdl21; nothing else imports Hdl21 |
 | views | `views/NAME/` (netlist, netlist report, layout script, LEF) and `views/kit_constants.toml`, all generated |
 | hand analysis | `dintrel/hand.py`, with the constants from `dintrel/kitconst.py` |
 | benches | `benches/`, plain ngspice decks that `signoff` runs |
-| sign-off | `signoff/primitives.toml`, `signoff/delay_bias.toml`, the locked `signoff/delay_bias.limits.toml`, `signoff/pending` |
+| sign-off | `signoff/primitives.toml`, `signoff/delay_bias.toml`, the locked `signoff/primitives.limits.toml` and `signoff/delay_bias.limits.toml`, `signoff/pending` |
 | design review | `doc/design_review.rst` |

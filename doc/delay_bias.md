@@ -31,3 +31,11 @@ scales about as R^-1.65, so with R 15 % high it falls to about 0.78 of its typic
 and M2 adds a sigma near 4 %. The base count N_base is therefore 36 rather than 34, an even count so that the LSB
 unit can sit on the array centre, and the code search is run at the high and the low resistor corner with each FET
 corner. At tt_3v30 the searched code must lie within 15 +/- 4.
+
+The trim array is the library's `bwarray_p5` cell, whose input diode has 24 units, so I_LSB is the core current
+divided by 24 (41.7 nA at 1.0 uA). The input count must be even, like N_base, because 24 + 36 + 31 = 91 units leave
+the centre cell to the LSB alone. With the core at 0.98 uA the nominal code is 2.0 uA / 40.8 nA - 36 = 13, inside
+the window. By the same hand scaling, code 31 gives 2.13 uA with R 15 % high and code 0 gives 1.93 uA with R 15 %
+low, so the input count of 24 rather than 25 moves the margin towards the high-resistance end, where it was
+smaller. The array's own output is about 1.5 % above the hand relation with OUT at 1.5 V, because the input diode
+runs at a lower drain-source voltage than the output units (see the binary array page).

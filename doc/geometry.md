@@ -25,15 +25,21 @@ source. A pair, and a mirror whose parameter file says `pattern = "centroid"`, i
 at least one group, and a cell of that kind with none fails. A mirror with `pattern = "linear"` is not matched by
 design: its summary line says so and gives its offsets, and only its rings are held.
 
+A binary-weighted array is drawn to match as well, but only its units are held: the devices of the unit's model,
+L and W. Its switches are left out of the side search, because the switch in series with the single LSB unit
+would otherwise carry that side on to OUT. A resistor array has no MOS gate, so its summary line says that there
+is nothing to hold, and no check is made on it.
+
 A missing or unreadable GDS, a failed extraction, an unreadable port or device line, or an extracted device that
 matches no single gate of the layout is a failure, never a pass.
 
-Three planted faults guard the check, and `signoff` plants each through its fault check.
+Four planted faults guard the check, and `signoff` plants each through its fault check.
 
 | fault | patch | change | expected failure |
 |---|---|---|---|
 | pair_unit_off_centroid | `tests/faults/pair_unit_off_centroid.patch` | one unit of `ccpair_n` moved 80 nm inside its ring hole, side A off by 20 nm | centroid |
 | cascode_mirror_off_centroid | `tests/faults/cascode_mirror_off_centroid.patch` | the lower device of one A chain of `mirror_pcas` moved 80 nm inside its hole, side IN off by 20 nm | centroid |
+| array_lsb_off_centroid | `tests/faults/array_lsb_off_centroid.patch` | the LSB unit of `bwarray_p5` swapped with its right-hand neighbour, one column pitch off | centroid |
 | guard_ring_deleted | `tests/faults/guard_ring_deleted.patch` | the ring of `mirror_n4` dropped | guard ring |
 
 Each must give exactly one failure line, from its own sub-check, and `tests/test_faults.py` checks this in a copy of

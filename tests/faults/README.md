@@ -8,6 +8,7 @@ or command to fail. `tests/test_faults.py` applies the geometry patches to a cop
 |---|---|---|
 | pair_unit_off_centroid.patch | signoff (primitives and delay_bias), tests/test_faults.py | `make check-geometry`, "centroid" |
 | cascode_mirror_off_centroid.patch | signoff (primitives), tests/test_faults.py | `make check-geometry`, "centroid" |
+| array_lsb_off_centroid.patch | signoff (primitives), tests/test_faults.py | `make check-geometry`, "centroid" |
 | guard_ring_deleted.patch | signoff (primitives and delay_bias), tests/test_faults.py | `make check-geometry`, "guard ring" |
 | mirror_rows_sorted.patch | tests/test_faults.py only | `make check-geometry` on each of the four mirrors |
 

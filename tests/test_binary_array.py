@@ -196,3 +196,17 @@ def test_hand_current_bounds():
     for code in (-1, 32):
         with pytest.raises(hand.HandError):
             hand.array_current(block, code, 1e-6)
+
+
+def test_switch_ring_sits_above_the_array_ring():
+    block = params.load(BLOCK)
+    script = magic.Script(block.name, str(BLOCK))
+    binary_array.layout(block, script)
+    boxes = {"mvpsd": [], "mvnsd": []}
+    for line in script.lines:
+        fields = line.split()
+        if fields[:1] == ["rect"] and fields[1] in boxes:
+            boxes[fields[1]].append([int(value) for value in fields[2:]])
+    print(f"{len(boxes['mvnsd'])} n-tap and {len(boxes['mvpsd'])} p-tap ring pieces")
+    assert boxes["mvpsd"] and boxes["mvnsd"]
+    assert min(box[1] for box in boxes["mvpsd"]) > max(box[3] for box in boxes["mvnsd"])

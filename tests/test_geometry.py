@@ -371,3 +371,14 @@ def test_array_unit_of_no_device_fails(tmp_path):
     print("checking the array against a unit size that no gate has")
     with pytest.raises(GeometryError, match="holds no"):
         check("array_switches", tmp_path, unit=(MODEL["n"], 1000, 995))
+
+
+def test_resistor_array_has_nothing_to_hold(tmp_path, capsys):
+    print("running the check on resarray_x8 with no layout at hand")
+    status = geometry.main(["resarray_x8", "--gds", str(tmp_path), "--work", str(tmp_path / "work"),
+                            "--blocks", str(Path(__file__).resolve().parents[1] / "blocks")])
+    output = capsys.readouterr().out
+    print(output)
+    assert status == 0
+    assert "resarray_x8: a resistor array has no MOS gate, so there is nothing to hold" in output
+    assert "FAIL" not in output

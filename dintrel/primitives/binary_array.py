@@ -147,11 +147,11 @@ def layout(block, script):
     drains = [index for index in range(len(strips)) if index % 2 != top % 2]
     tracks = []
     for row in range(section["rows"]):
-        for x in active:
+        for column in range(dummies, len(columns) - dummies):
             for index in drains:
-                centre = x + (strips[index][0] + strips[index][2]) // 2
+                centre = columns[column] + (strips[index][0] + strips[index][2]) // 2
                 step = -1 if index > 0 else 1
-                tracks.append((row, x, centre, centre + step * (FIRST_TRACK + row * TRACK)))
+                tracks.append((row, column, centre, centre + step * (FIRST_TRACK + row * TRACK)))
     middle = dummies + len(active) // 2
     gap = (columns[middle - 1] + columns[middle]) // 2
     reach = max([gap] + [track for *_, track in tracks]) + STRAP // 2
@@ -196,18 +196,17 @@ def layout(block, script):
                 elif not is_source and level < top:
                     link(script, centre, y + strip[3] - VIA1, rows[physical + 1] + strip[1])
     script.comment("drain tracks")
-    for row, x, centre, track in tracks:
+    for row, column, centre, track in tracks:
         physical = row * stack + top
         y = rows[physical] + strips[0][1]
-        net = found[orders[physical][columns.index(x)]][1]
+        net = found[orders[physical][column]][1]
         low, high = sorted((centre, track))
         script.rect("metal1", (low - STRAP // 2, y, high + STRAP // 2, y + VIA1))
         strap(script, track, y, trunks[net])
 
     # Reach the IN trunk from every gate bus through one gap
     script.comment("gate riser")
-    centre = (array.bus_low + array.bus_high) // 2 - VIA1 // 2
-    pads = [y + centre for y in rows]
+    pads = [y + centre_of(array) for y in rows]
     for pad in pads:
         script.rect("via1", (gap - VIA1 // 2, pad, gap + VIA1 // 2, pad + VIA1))
     riser(script, gap, pads[0], trunks["IN"])
@@ -229,7 +228,7 @@ def layout(block, script):
     # Tie both rings to their rails, name the bit nets and label the ports
     script.comment("rings to rails, bit nets, ports")
     array.tie_ring(trunks[rail])
-    switches.tie_ring(trunks["VSS"] if rail != "VSS" else above["VSS"])
+    switches.tie_ring(above["VSS"])
     for net in bit_nets(section):
         script.label(net, "metal3", trunks[net])
     for name in ports(section):

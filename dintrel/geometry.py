@@ -10,6 +10,7 @@ from pathlib import Path
 import klayout.db as db
 
 from dintrel import kit, params
+from dintrel.primitives import mirror
 from dintrel.primitives.rows import TYPES
 
 DIFF, POLY, TAP, NWELL = (65, 20), (66, 20), (65, 44), (64, 20)
@@ -234,13 +235,14 @@ def offsets(groups):
     return sorted(found, reverse=True)
 
 
-def check_cell(cell, gds, extraction, matched=True, unit=None):
+def check_cell(cell, gds, extraction, matched=True, unit=None, joined=()):
     failures = []
     layout = read_layout(gds)
     devices, ports = read_extraction(extraction)
     if not devices:
         raise GeometryError(f"the extraction of {cell} holds no device")
     match(layout, devices)
+    ports = join_sources(devices, ports, joined)
 
     # Ring sub-check
     missing = unringed(layout, devices)
@@ -269,6 +271,19 @@ def check_cell(cell, gds, extraction, matched=True, unit=None):
     return summary, failures
 
 
+# Treat the separate source nets of a mirror as one, so that its branches form one group
+def join_sources(devices, ports, joined):
+    missing = sorted(set(joined) - ports)
+    if missing:
+        raise GeometryError(f"the extraction has no port {', '.join(missing)}, which the cell's sources should be")
+    if not joined:
+        return ports
+    name = "+".join(joined)
+    for device in devices:
+        device.terminals = [name if terminal in joined else terminal for terminal in device.terminals]
+    return (ports - set(joined)) | {name}
+
+
 def is_unit(device, unit):
     model, length, width = unit
     box = device.polygon.bbox()
@@ -278,6 +293,12 @@ def is_unit(device, unit):
 def matched(block):
     section = block[block.primitive]
     return block.primitive in ("pair", "binary_array") or section["pattern"] == "centroid"
+
+
+def joined_sources(block):
+    if block.primitive != "mirror" or not block["mirror"]["separate_sources"]:
+        return ()
+    return tuple(mirror.source_nets(block["mirror"]))
 
 
 def held_unit(block):
@@ -308,7 +329,8 @@ def main(argv=None):
             read_layout(gds)
             print(f"geometry: {cell}: extracting {gds}", flush=True)
             extraction = extract(gds, cell, Path(arguments.work) / cell)
-            summary, failures = check_cell(cell, gds, extraction, matched(block), held_unit(block))
+            summary, failures = check_cell(cell, gds, extraction, matched(block), held_unit(block),
+                                           joined_sources(block))
         except (GeometryError, params.ParamError) as error:
             summary, failures = f"geometry: {cell}: not checked", [f"FAIL {cell}: {error}"]
         print(summary, flush=True)

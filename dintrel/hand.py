@@ -168,3 +168,40 @@ def array_current(block, code, input_current):
         raise HandError(f"code {code} is outside 0 to {2 ** len(bits) - 1}")
     units = section["base_units"] + sum(count for bit, count in enumerate(bits) if code >> bit & 1)
     return input_current / section["input_units"] * units
+
+
+# Beta-multiplier core, all-region EKV: M1 of one unit as a diode on the rail, M2 of k units with R in its source.
+# M2's body stays on the rail, so its source voltage I0 R enters the pinch-off relation as a source potential.
+def pinch_off_drop(ic, ut=UT):
+    return 2.0 * ut * math.log(math.expm1(math.sqrt(ic)))
+
+
+def core_voltage(ic, k, ut=UT):
+    return pinch_off_drop(ic, ut) - pinch_off_drop(ic / k, ut)
+
+
+def core_current(k, resistance, device, w, l, ut=UT):
+    if not k > 1:
+        raise HandError(f"a core needs more than one unit in M2, not {k:g}")
+    if not resistance > 0:
+        raise HandError(f"the core resistor of {resistance:g} ohm is not positive")
+    spec = specific_current(device.n, device.mu_cox, w, l, ut)
+
+    # Bisect on log(ic) for I0 R = core_voltage(ic); the left side grows as ic and the right as its root
+    low, high = -20.0, 20.0
+    for _ in range(200):
+        middle = (low + high) / 2.0
+        ic = math.exp(middle)
+        if ic * spec * resistance < core_voltage(ic, k, ut):
+            low = middle
+        else:
+            high = middle
+    return math.exp((low + high) / 2.0) * spec
+
+
+def core_current_weak(k, resistance, ut=UT):
+    return ut * math.log(k) / resistance
+
+
+def core_current_strong(k, resistance, device, w, l):
+    return 2.0 * (1.0 - 1.0 / math.sqrt(k)) ** 2 / (resistance ** 2 * device.n * device.mu_cox * w / l)

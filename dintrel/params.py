@@ -126,6 +126,7 @@ SECTIONS = {
         "cascode": Flag(),
         "dummies": Integer(1),
         "stack": Integer(1),
+        "separate_sources": Flag(),
     }),
     "pair": Table({
         "type": Choice(("nmos", "pmos")),

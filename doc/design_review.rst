@@ -21,7 +21,11 @@ whose part is not built yet says so, and its test is still to be written with th
      - R of 12 units (88 kOhm, 0.98 uA); an all-region hand model with M2's body effect.
      - The iref bench prints the searched code (16 +/- 4 at tt_3v30, 1 to 30 at the resistor corners);
        hand_beta_current; a unit test of the all-region relation at ic = 0.01 and 100.
-     - not built yet: the reference core and the trim are not drawn.
+     - partly covered: `hand.core_current` (EKV with the kit constants, M2's source as a source potential)
+       meets its weak form within 4 % at ic = 0.01 and its strong form within 0.5 % at ic = 100 in
+       tests/test_hand.py. Against an ngspice operating point of the pair under an ideal 1:1 mirror with
+       12 units of 1p41 x 5 um (89.2 kOhm) it gives 0.820 uA to 0.943 uA, 13.1 % low, where
+       hand_beta_current allows 15 %. The reference core and the trim are not drawn.
    * - DR-2
      - An equal-unit sink pair sets I2(8) = 1.048 I1, so the pair trim's centre lies 8 LSB off.
      - high
@@ -55,8 +59,10 @@ whose part is not built yet says so, and its test is still to be written with th
        the sorted-rows test). The benches, each timed on that commit with `taskset -c 0,1 signoff sim`:
        mirror_n4 7.7 s, mirror_ncas 13.7 s, mirror_pcas 10.1 s, mirror_nlong 11.9 s, ccpair_n 11.5 s
        (7 corners each) and the shared Monte Carlo deck 82 s (40 seeds); `make check-geometry` 7.0 s. The one
-       Monte Carlo deck is benches/mc/mismatch.sp, which holds every primitive test cell. The 10 ns step test
-       waits for the vcdu bench.
+       Monte Carlo deck is benches/mc/mismatch.sp, which holds every primitive test cell. With the arrays
+       (commit fed39fd) the same CI run took 15 min 18 s, and `taskset -c 0,1 signoff sim` gave bwarray_p5
+       11.2 s, resarray_x8 5.9 s and the Monte Carlo deck 3 min 54 s, which now sweeps the 32 trim codes in
+       each of the 40 seeds. The 10 ns step test waits for the vcdu bench.
      - partly covered: CI time and the shared deck; the transient step test is not built yet.
    * - DR-6
      - Detector gates, the MiM's edge term and the junctions add 5 to 8 % to C on X, against the 5 % of
@@ -137,7 +143,10 @@ whose part is not built yet says so, and its test is still to be written with th
      - A separate-source option of the mirror, with no diffusion shared between branches of different
        sources, and a test cell of its own.
      - The option's test cell through DRC, LVS and extraction; iref_trimmed and hand_beta_current.
-     - not built yet: the option and the reference core are not written.
+     - partly covered: the mirror's `separate_sources` option and its test cell mirror_nsep (1:4 of 2/4 units)
+       pass DRC, LVS, extraction and LEF in `signoff run signoff/primitives.toml`, and the geometric check
+       holds its two branches on the joined sources. iref_trimmed and hand_beta_current wait for the
+       reference core, which is not drawn.
    * - DR-13
      - cap_mim_m3_1's top plate is reached only by via3 from met4, so routes on met2 and met3 cannot reach it,
        and a met3 trunk across the capacitor merges with its bottom plate.

@@ -95,9 +95,9 @@ def build(name, tmp_path):
     return gds, extraction
 
 
-def check(name, tmp_path, matched=True, unit=None):
+def check(name, tmp_path, matched=True, unit=None, joined=()):
     gds, extraction = build(name, tmp_path)
-    summary, failures = geometry.check_cell(name, gds, extraction, matched, unit)
+    summary, failures = geometry.check_cell(name, gds, extraction, matched, unit, joined)
     print(summary)
     for line in failures:
         print(line)
@@ -382,3 +382,33 @@ def test_resistor_array_has_nothing_to_hold(tmp_path, capsys):
     assert status == 0
     assert "resarray_x8: a resistor array has no MOS gate, so there is nothing to hold" in output
     assert "FAIL" not in output
+
+
+def test_separate_sources_joined_form_one_group(tmp_path):
+    print("checking a pair with a source net a side, the two sources joined")
+    summary, failures = check("separate_sources", tmp_path, joined=("SA", "SB"))
+    assert failures == []
+    assert "groups found: 1" in summary
+    assert "on SA+SB" in summary
+
+
+def test_separate_sources_joined_six_nm_off_fails(tmp_path):
+    print("checking the same pair with one A gate moved 12 nm")
+    _, failures = check("separate_sources_6nm", tmp_path, joined=("SA", "SB"))
+    assert len(failures) == 1
+    assert "centroid" in failures[0]
+    assert "6.0 nm" in failures[0]
+
+
+def test_separate_sources_not_joined_give_no_group(tmp_path):
+    print("checking the same pair with its sources left apart")
+    summary, failures = check("separate_sources", tmp_path)
+    assert "groups found: 0" in summary
+    assert len(failures) == 1
+    assert "no group" in failures[0]
+
+
+def test_separate_source_missing_from_ports_fails(tmp_path):
+    print("checking the pair against a source port that the extraction lacks")
+    with pytest.raises(GeometryError, match="no port SC"):
+        check("separate_sources", tmp_path, joined=("SA", "SC"))

@@ -125,3 +125,22 @@ def test_netlist_stack_of_two():
     assert devices["mout_3_0"].pins == {"d": "mout_3_0", "g": "IN", "s": "VSS", "b": "VSS"}
     assert devices["mout_3_1"].pins == {"d": "OUT", "g": "IN", "s": "mout_3_0", "b": "VSS"}
     assert len(chains(circuit, "mout")) == 8
+
+
+def test_netlist_separate_sources():
+    circuit = mirror.netlist(params.load(ROOT / "blocks" / "mirror_nsep.toml"))
+    assert circuit.ports == ["IN", "OUT", "SIN", "SOUT", "VSS"]
+    devices = {device.name: device for device in circuit.devices}
+    assert devices["mref"].pins == {"d": "IN", "g": "IN", "s": "SIN", "b": "VSS"}
+    assert devices["mout"].pins == {"d": "OUT", "g": "IN", "s": "SOUT", "b": "VSS"}
+    assert devices["mdummy"].pins == {"d": "VSS", "g": "VSS", "s": "VSS", "b": "VSS"}
+
+
+def test_netlist_separate_sources_stacked_cascode():
+    block = params.load(ROOT / "tests" / "cases" / "mirror_separate_cascode.toml")
+    circuit = mirror.netlist(block)
+    assert circuit.ports == ["IN", "OUT1", "OUT2", "VCAS", "SIN", "SOUT1", "SOUT2", "VSS"]
+    devices = {device.name: device for device in circuit.devices}
+    assert devices["mout2_0_0"].pins["s"] == "SOUT2"
+    assert devices["mout2_0_1"].pins["s"] == "mout2_0_0"
+    assert devices["mref_0_0"].pins["s"] == "SIN"

@@ -31,6 +31,7 @@ LOAD_FAULTS = [
     ("mirror_absent", "-", "cannot be read"),
     ("mirror_ring_far", "ring.space", "thick-oxide"),
     ("mirror_pattern_unknown", "mirror.pattern", "is not one of centroid, linear"),
+    ("mirror_separate_text", "mirror.separate_sources", "must be true or false"),
 ]
 
 # Rules that live in the primitive

@@ -8,10 +8,25 @@ STRAP_PAIR = 280
 
 
 def ports(section):
-    outputs = len(section["ratio"]) - 1
-    names = ["OUT"] if outputs == 1 else [f"OUT{index}" for index in range(1, outputs + 1)]
+    drains = drain_nets(section)
     cascode = ["VCAS"] if section["cascode"] else []
-    return ["IN", *names, *cascode, TYPES[section["type"]]["rail"]]
+    return [*drains, *cascode, *source_nets(section), TYPES[section["type"]]["rail"]]
+
+
+def drain_nets(section):
+    outputs = len(section["ratio"]) - 1
+    return ["IN", *(["OUT"] if outputs == 1 else [f"OUT{index}" for index in range(1, outputs + 1)])]
+
+
+def source_nets(section):
+    if not section["separate_sources"]:
+        return []
+    return [f"S{drain}" for drain in drain_nets(section)]
+
+
+def branch_source(section, branch):
+    sources = source_nets(section)
+    return sources[branch] if sources else TYPES[section["type"]]["rail"]
 
 
 def check(block):
@@ -37,21 +52,20 @@ def netlist(block):
     section = block["mirror"]
     kind = TYPES[section["type"]]
     device, rail = kind["device"], kind["rail"]
-    names = ports(section)
-    drains = names[:len(section["ratio"])]
+    drains = drain_nets(section)
     size = {key: section["unit"][key] for key in ("w", "l", "nf")}
-    circuit = Circuit(block.name, names)
+    circuit = Circuit(block.name, ports(section))
     depth = levels(section)
 
     # Add each branch as whole copies, or as one series chain per unit
     for branch, count in enumerate(section["ratio"]):
         prefix = "mref" if branch == 0 else f"m{drains[branch].lower()}"
         if depth == 1:
-            pins = {"d": drains[branch], "g": "IN", "s": rail, "b": rail}
+            pins = {"d": drains[branch], "g": "IN", "s": branch_source(section, branch), "b": rail}
             circuit.add(prefix, device, pins, **size, m=count)
             continue
         for unit in range(count):
-            source = rail
+            source = branch_source(section, branch)
             for level in range(depth):
                 drain = drains[branch] if level == depth - 1 else f"{prefix}_{unit}_{level}"
                 pins = {"d": drain, "g": gate_net(section, level), "s": source, "b": rail}
@@ -97,7 +111,7 @@ def layout(block, script):
     kind = TYPES[section["type"]]
     names = ports(section)
     rail = kind["rail"]
-    drains = names[:len(section["ratio"])]
+    drains = drain_nets(section)
     dummies = section["dummies"]
     depth = levels(section)
     order = [None] * dummies + interdigitate(section["ratio"], section["pattern"]) + [None] * dummies
@@ -117,7 +131,8 @@ def layout(block, script):
 
     # Lay the rail trunk below the ring and the drain-side trunks above it
     script.comment("trunks")
-    trunks = {name: box for (name, _), box in array.trunks([rail], names[:-1]).items()}
+    above = [*drains, *(["VCAS"] if section["cascode"] else [])]
+    trunks = {name: box for (name, _), box in array.trunks([rail, *source_nets(section)], above).items()}
 
     # Strap sources to the rail, drains to their trunks, and link the levels
     script.comment("straps and links")
@@ -129,7 +144,7 @@ def layout(block, script):
                 center = x + (strip[0] + strip[2]) // 2
                 is_source = index % 2 == level % 2
                 if is_source and level == 0:
-                    strap(script, center, y + strip[1], trunks[rail])
+                    strap(script, center, y + strip[1], trunks[branch_source(section, branch)])
                 elif not is_source and level == depth - 1:
                     strap(script, center, y + strip[3] - VIA1, trunks[drains[branch]])
                 elif not is_source:

@@ -7,6 +7,7 @@ ratio = [1, 4]
 pattern = "centroid"
 cascode = false
 dummies = 1
+separate_sources = false
 
 [ring]
 kind = "ptap"

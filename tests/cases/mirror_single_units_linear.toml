@@ -8,6 +8,7 @@ pattern = "linear"
 cascode = true
 dummies = 1
 stack = 1
+separate_sources = false
 
 [ring]
 kind = "ptap"

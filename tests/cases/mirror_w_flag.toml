@@ -8,6 +8,7 @@ pattern = "centroid"
 cascode = false
 dummies = 1
 stack = 1
+separate_sources = false
 
 [ring]
 kind = "ptap"

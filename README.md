@@ -6,7 +6,7 @@ block with `signoff`. The deliverable block is a calibrated bias for a pair of t
 which is not drawn yet. The library holds the current mirror (NMOS or PMOS, with an optional cascode and stacked
 units), the common-centroid pair, the binary-weighted mirror array, the resistor array with dummy ends and the
 p-tap and n-well guard rings, with the test cells `mirror_n4`, `mirror_ncas`, `mirror_pcas`, `mirror_nlong`,
-`ccpair_n`, `bwarray_p5` and `resarray_x8`.
+`ccpair_n`, `bwarray_p5`, `resarray_x8` and `mirror_nsep`.
 
 ## Commands
 
@@ -54,6 +54,7 @@ A block file holds one primitive section and its ring:
     cascode = false         # true adds a VCAS port
     dummies = 1             # at each row end
     stack = 1               # devices in series per unit
+    separate_sources = false  # true gives each branch its own source port
 
     [ring]
     kind = "ptap"           # "nwell" for a PMOS mirror

@@ -25,6 +25,9 @@ source. A pair, and a mirror whose parameter file says `pattern = "centroid"`, i
 at least one group, and a cell of that kind with none fails. A mirror with `pattern = "linear"` is not matched by
 design: its summary line says so and gives its offsets, and only its rings are held.
 
+A mirror with separate sources has a source net per branch, so its source ports are taken as one net before the
+sides are grouped, and its branches then form one group like those of any other mirror.
+
 A binary-weighted array is drawn to match as well, but only its units are held: the devices of the unit's model,
 L and W. Its switches are left out of the side search, because the switch in series with the single LSB unit
 would otherwise carry that side on to OUT. A resistor array has no MOS gate, so its summary line says that there

@@ -13,6 +13,7 @@ because no device is drawn longer than 20 um.
 | IN | reference current, diode and gate line |
 | OUT, or OUT1 ... OUTn | output drains, one per output branch |
 | VCAS | cascode gates, with the cascode option only |
+| SIN, SOUT, or SOUT1 ... SOUTn | the source of each branch, with separate sources only |
 | VSS or VDD | the rail: sources, dummies, body and the guard ring (VSS for nmos, VDD for pmos) |
 
 ## Parameters
@@ -26,12 +27,18 @@ because no device is drawn longer than 20 um.
 | cascode | true for a cascode device above each unit |
 | dummies | dummy units at each end of every row |
 | stack | devices in series per unit |
+| separate_sources | true for a source net per branch, brought out as a port; the body stays on the rail |
 
 A common-centroid row can hold at most one branch of odd unit count, so with `pattern = "centroid"` a ratio list
 with two or more odd counts is refused. Split the units instead, for example 1:1:1 as [2, 2, 2] of half the width,
 or set `pattern = "linear"` where the branches need not match. W and L must be multiples of 10 nm, because the
 generator centres each device on its origin. No device is longer
 than 20 um, where the 5 V model bins end. An nmos mirror takes a `ptap` ring, a pmos mirror an `nwell` ring.
+
+With separate sources each branch's lowest devices take their sources from the branch's own port, so that you can
+put a resistor or a switch in one source, as in the reference core, where R sits in the source of the output
+branch. Every unit is a device of its own with no diffusion shared with its neighbour, so no diffusion is shared
+between branches of different sources either.
 
 ## Layout
 
@@ -44,7 +51,7 @@ device's drain lies above the next device's source, and a met2 link joins them. 
 source and drain tied to the rail and to the ring.
 
 The gates of each row share one met1 bus. Sources of the bottom row drop on met2 to a met3 rail trunk below the
-ring, and drains of the top row rise to one met3 trunk per net above it (IN, the outputs, then VCAS). The gate
+ring, or to their branch's source trunk below the rail trunk when the sources are separate, and drains of the top row rise to one met3 trunk per net above it (IN, the outputs, then VCAS). The gate
 buses reach the IN and VCAS trunks through the gap at the row centre. The ring meets the rail trunk at both lower
 corners, and a rung of the ring runs between every two rows. The ports are labelled on the trunks, and Magic
 writes the LEF view from the same script.
@@ -57,6 +64,7 @@ writes the LEF view from the same script.
 | mirror_ncas | NMOS 1:1:1 as 2:2:2, cascode | 2.5/10 (25 um2, 50 um2 a branch) | 2.5 uA per branch, VCAS = 1.5 V | ratio error over Vout = 0.8 V to VDD - 0.3 V, at most 1 % |
 | mirror_pcas | PMOS 2:2, cascode | 10.5/10 (105 um2) | 2 uA per unit, VCAS = VDD - 1.9 V | ratio error over Vout = 0.3 V to VDD - 0.8 V, at most 1 % |
 | mirror_nlong | NMOS 1:2, cascode, stack of 2 | 3.5/14 (98 um2 a unit) | 0.6 uA in, VCAS = 1.5 V | ratio error over Vout = 0.8 V to VDD - 0.3 V, at most 1 % |
+| mirror_nsep | NMOS 1:4, separate sources | 2/4, the reference core's unit | none | DRC, LVS, extraction and LEF only |
 
 Every test cell is drawn common-centroid, because the block's distribution mirrors feed the two sinks whose
 difference the pair trim must absorb, and a gradient across a linear row would add to that offset. mirror_ncas

@@ -17,48 +17,9 @@ CODES = (0, 16, 31)
 HAND_TOLERANCE = 0.02
 VDD = 3.3
 
-# Rules checked when the file is read
-LOAD_FAULTS = [
-    ("bwarray_unknown_key", "binary_array.fingers", "unknown key"),
-    ("bwarray_bits_text", "binary_array.bits", "must be a list"),
-]
-
-# Rules that live in the primitive
-CHECK_FAULTS = [
-    ("bwarray_base_odd", "binary_array.base_units", "37 is odd"),
-    ("bwarray_input_odd", "binary_array.input_units", "25 is odd"),
-    ("bwarray_two_odd_bits", "binary_array.bits", "2 bits have an odd unit count"),
-    ("bwarray_rows_uneven", "binary_array.rows", "91 units do not fill 6 rows"),
-    ("bwarray_l_short_for_tracks", "binary_array.unit.l", "no room for 7 drain tracks"),
-    ("bwarray_switch_long", "binary_array.switch.l", "longest model bin"),
-    ("bwarray_switch_w_grid", "binary_array.switch.w", "multiple of 10 nm"),
-    ("bwarray_pmos_ptap_ring", "ring.kind", "needs a nwell ring"),
-]
-
 
 def load(name):
     return params.load(CASES / f"{name}.toml")
-
-
-@pytest.mark.parametrize("name, key, word", LOAD_FAULTS)
-def test_load_rejects(name, key, word):
-    path = CASES / f"{name}.toml"
-    with pytest.raises(params.ParamError) as caught:
-        params.load(path)
-    print(caught.value)
-    assert (caught.value.path, caught.value.key) == (str(path), key)
-    assert word in caught.value.rule
-
-
-@pytest.mark.parametrize("name, key, word", CHECK_FAULTS)
-def test_check_rejects(name, key, word):
-    path = CASES / f"{name}.toml"
-    block = params.load(path)
-    with pytest.raises(params.ParamError) as caught:
-        binary_array.check(block)
-    print(caught.value)
-    assert (caught.value.path, caught.value.key) == (str(path), key)
-    assert word in caught.value.rule
 
 
 @pytest.mark.parametrize("name", ["bwarray_l_tracks_fit", "bwarray_stack_two", "bwarray_nmos_small"])

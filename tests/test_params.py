@@ -32,6 +32,24 @@ LOAD_FAULTS = [
     ("mirror_ring_far", "ring.space", "thick-oxide"),
     ("mirror_pattern_unknown", "mirror.pattern", "is not one of centroid, linear"),
     ("mirror_separate_text", "mirror.separate_sources", "must be true or false"),
+    ("bwarray_unknown_key", "binary_array.fingers", "unknown key"),
+    ("bwarray_bits_text", "binary_array.bits", "must be a list"),
+    ("resarray_width_unknown", "resistor_array.width", "is not one of 0p35, 0p69, 1p41, 2p85"),
+    ("resarray_l_short", "resistor_array.unit_l", "shortest resistor body"),
+    ("resarray_l_off_grid", "resistor_array.unit_l", "grid"),
+    ("resarray_l_text", "resistor_array.unit_l", "must be a number"),
+    ("resarray_units_zero", "resistor_array.units", "below the least allowed value 1"),
+    ("resarray_units_text", "resistor_array.units", "must be an integer"),
+    ("resarray_connection_unknown", "resistor_array.connection", "is not one of series, parallel"),
+    ("resarray_dummies_zero", "resistor_array.dummies", "below the least allowed value 1"),
+    ("resarray_taps_list", "resistor_array.taps", "must be a table"),
+    ("resarray_tap_lower_case", "resistor_array.taps.mid", "port name in capitals"),
+    ("resarray_tap_zero", "resistor_array.taps.MID", "below the least allowed value 1"),
+    ("resarray_unknown_key", "resistor_array.pitch", "unknown key"),
+    ("resarray_no_taps", "resistor_array.taps", "missing key"),
+    ("resarray_ring_narrow", "ring.width", "minimum tap width"),
+    ("resarray_garbled", "-", "not valid TOML"),
+    ("resarray_absent", "-", "cannot be read"),
 ]
 
 # Rules that live in the primitive
@@ -40,6 +58,22 @@ CHECK_FAULTS = [
     ("mirror_l_long", "mirror.unit.l", "longest model bin"),
     ("mirror_w_odd_grid", "mirror.unit.w", "multiple of 10 nm"),
     ("mirror_single_units_centroid", "mirror.ratio", "3 branches have an odd unit count"),
+    ("bwarray_base_odd", "binary_array.base_units", "37 is odd"),
+    ("bwarray_input_odd", "binary_array.input_units", "25 is odd"),
+    ("bwarray_two_odd_bits", "binary_array.bits", "2 bits have an odd unit count"),
+    ("bwarray_rows_uneven", "binary_array.rows", "91 units do not fill 6 rows"),
+    ("bwarray_l_short_for_tracks", "binary_array.unit.l", "no room for 7 drain tracks"),
+    ("bwarray_switch_long", "binary_array.switch.l", "longest model bin"),
+    ("bwarray_switch_w_grid", "binary_array.switch.w", "multiple of 10 nm"),
+    ("bwarray_pmos_ptap_ring", "ring.kind", "needs a nwell ring"),
+    ("resarray_nwell_ring", "ring.kind", "needs a ptap ring"),
+    ("resarray_ring_close", "ring.space", "poly.9"),
+    ("resarray_l_odd_grid", "resistor_array.unit_l", "multiple of 10 nm"),
+    ("resarray_tap_past_last", "resistor_array.taps.MID", "not between 1 and 7"),
+    ("resarray_tap_twice", "resistor_array.taps.HALF", "that MID already taps"),
+    ("resarray_tap_on_port", "resistor_array.taps.B", "another net"),
+    ("resarray_tap_on_link", "resistor_array.taps.LINK2", "another net"),
+    ("resarray_parallel_taps", "resistor_array.taps", "no links to tap"),
 ]
 
 
@@ -84,7 +118,7 @@ def test_cases_sit_one_step_below_the_kit():
 @pytest.mark.parametrize("name, key, word", LOAD_FAULTS)
 def test_load_rejects(name, key, word):
     path = case(name)
-    if name == "mirror_absent":
+    if name.endswith("_absent"):
         assert not path.exists()
     with pytest.raises(params.ParamError) as caught:
         params.load(path)
@@ -96,7 +130,7 @@ def test_check_rejects(name, key, word):
     path = case(name)
     block = params.load(path)
     with pytest.raises(params.ParamError) as caught:
-        mirror.check(block)
+        cli.PRIMITIVES[block.primitive].check(block)
     assert_names(caught.value, path, key, word)
 
 

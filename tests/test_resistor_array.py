@@ -24,38 +24,6 @@ UNIT_LENGTHS = (5.0, 20.0)
 UNIT_TOLERANCE = 0.01
 ARRAY_TOLERANCE = 0.05
 
-# Rules checked when the file is read
-LOAD_FAULTS = [
-    ("resarray_width_unknown", "resistor_array.width", "is not one of 0p35, 0p69, 1p41, 2p85"),
-    ("resarray_l_short", "resistor_array.unit_l", "shortest resistor body"),
-    ("resarray_l_off_grid", "resistor_array.unit_l", "grid"),
-    ("resarray_l_text", "resistor_array.unit_l", "must be a number"),
-    ("resarray_units_zero", "resistor_array.units", "below the least allowed value 1"),
-    ("resarray_units_text", "resistor_array.units", "must be an integer"),
-    ("resarray_connection_unknown", "resistor_array.connection", "is not one of series, parallel"),
-    ("resarray_dummies_zero", "resistor_array.dummies", "below the least allowed value 1"),
-    ("resarray_taps_list", "resistor_array.taps", "must be a table"),
-    ("resarray_tap_lower_case", "resistor_array.taps.mid", "port name in capitals"),
-    ("resarray_tap_zero", "resistor_array.taps.MID", "below the least allowed value 1"),
-    ("resarray_unknown_key", "resistor_array.pitch", "unknown key"),
-    ("resarray_no_taps", "resistor_array.taps", "missing key"),
-    ("resarray_ring_narrow", "ring.width", "minimum tap width"),
-    ("resarray_garbled", "-", "not valid TOML"),
-    ("resarray_absent", "-", "cannot be read"),
-]
-
-# Rules that live in the primitive
-CHECK_FAULTS = [
-    ("resarray_nwell_ring", "ring.kind", "needs a ptap ring"),
-    ("resarray_ring_close", "ring.space", "poly.9"),
-    ("resarray_l_odd_grid", "resistor_array.unit_l", "multiple of 10 nm"),
-    ("resarray_tap_past_last", "resistor_array.taps.MID", "not between 1 and 7"),
-    ("resarray_tap_twice", "resistor_array.taps.HALF", "that MID already taps"),
-    ("resarray_tap_on_port", "resistor_array.taps.B", "another net"),
-    ("resarray_tap_on_link", "resistor_array.taps.LINK2", "another net"),
-    ("resarray_parallel_taps", "resistor_array.taps", "no links to tap"),
-]
-
 PASSING = ["resarray_tap_ends", "resarray_ring_closest", "resarray_l_shortest", "resarray_parallel",
            "resarray_odd_series"]
 
@@ -71,14 +39,6 @@ def case(name):
 
 def raw(name):
     return tomllib.loads(case(name).read_text())
-
-
-def assert_names(error, path, key, word):
-    text = str(error)
-    print(text)
-    assert (error.path, error.key) == (str(path), key)
-    assert text.startswith(f"{path}: {key}: ")
-    assert word in error.rule
 
 
 def devices_of(circuit):
@@ -108,25 +68,6 @@ def test_cases_sit_one_step_past_the_limits():
     assert past["taps"]["MID"] == past["units"]
     ends = raw("resarray_tap_ends")["resistor_array"]
     assert sorted(ends["taps"].values()) == [1, ends["units"] - 1]
-
-
-@pytest.mark.parametrize("name, key, word", LOAD_FAULTS)
-def test_load_rejects(name, key, word):
-    path = case(name)
-    if name == "resarray_absent":
-        assert not path.exists()
-    with pytest.raises(params.ParamError) as caught:
-        params.load(path)
-    assert_names(caught.value, path, key, word)
-
-
-@pytest.mark.parametrize("name, key, word", CHECK_FAULTS)
-def test_check_rejects(name, key, word):
-    path = case(name)
-    block = params.load(path)
-    with pytest.raises(params.ParamError) as caught:
-        resistor_array.check(block)
-    assert_names(caught.value, path, key, word)
 
 
 @pytest.mark.parametrize("name", PASSING)

@@ -309,6 +309,19 @@ def held_unit(block):
     return device, kit.nm(section["unit"]["l"]), kit.nm(section["unit"]["w"])
 
 
+def check_block(block, gds_folder, work):
+    gds = Path(gds_folder) / f"{block.name}.gds"
+    if block.primitive not in MOS_PRIMITIVES + ("devices",):
+        return (f"geometry: {block.name}: a {block.primitive.replace('_', ' ')} has no MOS gate, "
+                "so there is nothing to hold"), []
+    read_layout(gds)
+    print(f"geometry: {block.name}: extracting {gds}", flush=True)
+    extraction = extract(gds, block.name, Path(work) / block.name)
+    if block.primitive == "devices":
+        return check_cell(block.name, gds, extraction, matched=False)
+    return check_cell(block.name, gds, extraction, matched(block), held_unit(block), joined_sources(block))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="dintrel.geometry")
     parser.add_argument("cells", nargs="+")
@@ -317,27 +330,28 @@ def main(argv=None):
     parser.add_argument("--blocks", default="blocks")
     arguments = parser.parse_args(argv)
 
-    failed = 0
+    failed = checked = 0
     for cell in arguments.cells:
-        gds = Path(arguments.gds) / f"{cell}.gds"
+        # Check a composed block instance by instance, in the cells that its layout script writes
         try:
-            block = params.load(Path(arguments.blocks) / f"{cell}.toml")
-            if block.primitive not in MOS_PRIMITIVES:
-                print(f"geometry: {cell}: a {block.primitive.replace('_', ' ')} has no MOS gate, "
-                      "so there is nothing to hold", flush=True)
-                continue
-            read_layout(gds)
-            print(f"geometry: {cell}: extracting {gds}", flush=True)
-            extraction = extract(gds, cell, Path(arguments.work) / cell)
-            summary, failures = check_cell(cell, gds, extraction, matched(block), held_unit(block),
-                                           joined_sources(block))
-        except (GeometryError, params.ParamError) as error:
-            summary, failures = f"geometry: {cell}: not checked", [f"FAIL {cell}: {error}"]
-        print(summary, flush=True)
-        for line in failures:
-            print(line, flush=True)
-        failed += len(failures)
-    print(f"geometry: {len(arguments.cells)} cells, {failed} failures", flush=True)
+            found = params.load(Path(arguments.blocks) / f"{cell}.toml")
+            blocks = found.instances if isinstance(found, params.Composite) else [found]
+        except params.ParamError as error:
+            blocks = []
+            print(f"geometry: {cell}: not checked", flush=True)
+            print(f"FAIL {cell}: {error}", flush=True)
+            failed += 1
+        for block in blocks:
+            try:
+                summary, failures = check_block(block, arguments.gds, arguments.work)
+            except GeometryError as error:
+                summary, failures = f"geometry: {block.name}: not checked", [f"FAIL {block.name}: {error}"]
+            checked += 1
+            print(summary, flush=True)
+            for line in failures:
+                print(line, flush=True)
+            failed += len(failures)
+    print(f"geometry: {checked} cells, {failed} failures", flush=True)
     return 1 if failed else 0
 
 

@@ -180,23 +180,47 @@ def core_voltage(ic, k, ut=UT):
     return pinch_off_drop(ic, ut) - pinch_off_drop(ic / k, ut)
 
 
-def core_current(k, resistance, device, w, l, ut=UT):
+def solve_core(k, resistance, device, w, l, voltage, ut=UT):
     if not k > 1:
         raise HandError(f"a core needs more than one unit in M2, not {k:g}")
     if not resistance > 0:
         raise HandError(f"the core resistor of {resistance:g} ohm is not positive")
     spec = specific_current(device.n, device.mu_cox, w, l, ut)
 
-    # Bisect on log(ic) for I0 R = core_voltage(ic); the left side grows as ic and the right as its root
+    # Bisect on log(ic) for I0 R = voltage(ic); the left side grows as ic and the right as its root
     low, high = -20.0, 20.0
     for _ in range(200):
         middle = (low + high) / 2.0
         ic = math.exp(middle)
-        if ic * spec * resistance < core_voltage(ic, k, ut):
+        if ic * spec * resistance < voltage(ic, k, ut):
             low = middle
         else:
             high = middle
     return math.exp((low + high) / 2.0) * spec
+
+
+def core_current(k, resistance, device, w, l, ut=UT):
+    return solve_core(k, resistance, device, w, l, core_voltage, ut)
+
+
+# Charge-based EKV, ic = q^2 + q and (Vp - Vs) / Ut = 2 q + ln q, the relation that the kit constants'
+# gm/Id was read with. Its ln q term keeps the pair's source voltage about Ut ln(sqrt(K)) above the square
+# law, so its current meets the strong-inversion form only slowly: 13 % apart at ic = 100, 0.4 % at 10^5.
+def channel_charge(ic):
+    return 2.0 * ic / (1.0 + math.sqrt(1.0 + 4.0 * ic))
+
+
+def charge_drop(ic, ut=UT):
+    charge = channel_charge(ic)
+    return ut * (2.0 * charge + math.log(charge))
+
+
+def core_voltage_charge(ic, k, ut=UT):
+    return charge_drop(ic, ut) - charge_drop(ic / k, ut)
+
+
+def core_current_charge(k, resistance, device, w, l, ut=UT):
+    return solve_core(k, resistance, device, w, l, core_voltage_charge, ut)
 
 
 def core_current_weak(k, resistance, ut=UT):

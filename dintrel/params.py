@@ -96,6 +96,29 @@ class NamedIntegers:
 
 
 @dataclass(frozen=True)
+class TableList:
+    fields: dict
+    least_length: int = 1
+
+    def check(self, path, key, value):
+        if not isinstance(value, list):
+            raise ParamError(path, key, f"must be a list of tables, not {type(value).__name__}")
+        if len(value) < self.least_length:
+            raise ParamError(path, key, f"needs at least {self.least_length} entries")
+        return [Table(self.fields).check(path, f"{key}[{index}]", item) for index, item in enumerate(value)]
+
+
+@dataclass(frozen=True)
+class Name:
+    def check(self, path, key, value):
+        if not isinstance(value, str):
+            raise ParamError(path, key, f"must be a string, not {type(value).__name__}")
+        if not value.isidentifier() or not value.islower():
+            raise ParamError(path, key, f"'{value}' is not a lower-case name of letters, digits and underscores")
+        return value
+
+
+@dataclass(frozen=True)
 class Table:
     fields: dict
 
@@ -154,6 +177,15 @@ SECTIONS = {
         "dummies": Integer(1),
         "taps": NamedIntegers(1),
     }),
+    "devices": Table({
+        "type": Choice(("nmos", "pmos")),
+        "devices": TableList({
+            "name": Name(),
+            "w": Number(kit.MIN_W, "minimum width"),
+            "l": Number(kit.MIN_L, "minimum length"),
+            "stack": Integer(1),
+        }),
+    }),
     "ring": Table({
         "kind": Choice(("ptap", "nwell")),
         "width": Number(kit.MIN_TAP_WIDTH, "minimum tap width"),
@@ -162,10 +194,11 @@ SECTIONS = {
     }),
 }
 
-PRIMITIVES = ("mirror", "pair", "binary_array", "resistor_array")
+PRIMITIVES = ("mirror", "pair", "binary_array", "resistor_array", "devices")
+CELL_PRIMITIVES = ("mirror", "pair", "binary_array", "resistor_array")
 
 
-def load(path):
+def read(path):
     path = Path(path)
     try:
         text = path.read_bytes().decode("utf-8")
@@ -177,13 +210,21 @@ def load(path):
         data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
         raise ParamError(path, "-", f"is not valid TOML ({error})") from None
+    return data
+
+
+def load(path):
+    path = Path(path)
+    data = read(path)
+    if data and all(isinstance(value, dict) and "primitive" in value for value in data.values()):
+        return load_composite(path, data)
 
     for name in data:
         if name not in SECTIONS:
             raise ParamError(path, name, "unknown key")
-    primitives = [name for name in data if name in PRIMITIVES]
+    primitives = [name for name in data if name in CELL_PRIMITIVES]
     if len(primitives) != 1:
-        raise ParamError(path, "-", f"must hold exactly one primitive section of {', '.join(PRIMITIVES)}")
+        raise ParamError(path, "-", f"must hold exactly one primitive section of {', '.join(CELL_PRIMITIVES)}")
     if "ring" not in data:
         raise ParamError(path, "ring", "missing key")
 
@@ -196,6 +237,7 @@ class Block:
     name: str
     path: Path
     sections: dict
+    instance: str = ""
 
     @property
     def primitive(self):
@@ -203,3 +245,31 @@ class Block:
 
     def __getitem__(self, key):
         return self.sections[key]
+
+
+# A composed block: every table is a named instance of a primitive with its parameters and ring
+def load_composite(path, data):
+    instances = []
+    for instance, table in data.items():
+        Name().check(path, instance, instance)
+        primitive = Choice(PRIMITIVES).check(path, f"{instance}.primitive", table["primitive"])
+        if "ring" not in table:
+            raise ParamError(path, f"{instance}.ring", "missing key")
+        fields = {key: value for key, value in table.items() if key not in ("primitive", "ring")}
+        sections = {primitive: SECTIONS[primitive].check(path, instance, fields),
+                    "ring": SECTIONS["ring"].check(path, f"{instance}.ring", table["ring"])}
+        instances.append(Block(f"{path.stem}_{instance}", path, sections, instance))
+    return Composite(path.stem, path, instances)
+
+
+@dataclass(frozen=True)
+class Composite:
+    name: str
+    path: Path
+    instances: list
+
+    def __getitem__(self, instance):
+        for block in self.instances:
+            if block.instance == instance:
+                return block
+        raise KeyError(instance)

@@ -21,11 +21,12 @@ whose part is not built yet says so, and its test is still to be written with th
      - R of 12 units (88 kOhm, 0.98 uA); an all-region hand model with M2's body effect.
      - The iref bench prints the searched code (16 +/- 4 at tt_3v30, 1 to 30 at the resistor corners);
        hand_beta_current; a unit test of the all-region relation at ic = 0.01 and 100.
-     - partly covered: `hand.core_current` (EKV with the kit constants, M2's source as a source potential)
-       meets its weak form within 4 % at ic = 0.01 and its strong form within 0.5 % at ic = 100 in
-       tests/test_hand.py. Against an ngspice operating point of the pair under an ideal 1:1 mirror with
-       12 units of 1p41 x 5 um (89.2 kOhm) it gives 0.820 uA to 0.943 uA, 13.1 % low, where
-       hand_beta_current allows 15 %. The reference core and the trim are not drawn.
+     - covered: R is 12 units of 1p41 x 5 um (89.2 kOhm) in blocks/delay_bias.toml. In `signoff run
+       signoff/delay_bias.toml` on the extracted block the iref bench finds code 14 at tt_3v30 (15 at ff, 3 at
+       tt_rclo_3v30, 26 at tt_rchi_3v30), and iref_trimmed passes at all 17 corners (1.987 to 2.021 uA).
+       hand_beta_current gives 13.5 % (hand 0.820 uA, simulated 0.948 uA) against its 15 %.
+       `hand.core_current` meets its weak form within 4 % at ic = 0.01 and its strong form within 0.5 % at
+       ic = 100 in tests/test_hand.py.
    * - DR-2
      - An equal-unit sink pair sets I2(8) = 1.048 I1, so the pair trim's centre lies 8 LSB off.
      - high
@@ -132,10 +133,10 @@ whose part is not built yet says so, and its test is still to be written with th
      - not rated
      - N_base = 36 everywhere, an even count enforced by the parameter check, and the tt window 15 +/- 4.
      - The codes that the iref bench prints; a parameter case with an odd base count, which must fail.
-     - partly covered: the parameter check of the binary-weighted array refuses an odd base count (case
-       bwarray_base_odd in tests/test_binary_array.py), and bwarray_p5 has 36 base units and an input diode of 24
-       units, also even, so that the LSB takes the array centre. The iref bench is not written, because the
-       reference core is not drawn.
+     - covered: the parameter check of the binary-weighted array refuses an odd base count (case
+       bwarray_base_odd), and the block's trim has 36 base units and 24 input units. The iref bench prints the
+       searched code at every corner: 14 at tt_3v30, inside 15 +/- 4, and 3 and 26 at the resistor corners,
+       inside 1 to 30, in `signoff run signoff/delay_bias.toml`.
    * - DR-12
      - The mirror put every branch on one source rail, so M2's source, which must sit at I0 R, would land on
        VSS and bypass R.
@@ -143,10 +144,10 @@ whose part is not built yet says so, and its test is still to be written with th
      - A separate-source option of the mirror, with no diffusion shared between branches of different
        sources, and a test cell of its own.
      - The option's test cell through DRC, LVS and extraction; iref_trimmed and hand_beta_current.
-     - partly covered: the mirror's `separate_sources` option and its test cell mirror_nsep (1:4 of 2/4 units)
-       pass DRC, LVS, extraction and LEF in `signoff run signoff/primitives.toml`, and the geometric check
-       holds its two branches on the joined sources. iref_trimmed and hand_beta_current wait for the
-       reference core, which is not drawn.
+     - covered: the mirror's `separate_sources` option and its test cell mirror_nsep (1:4 of 2/4 units)
+       pass DRC, LVS, extraction and LEF in `signoff run signoff/primitives.toml`. The block's NMOS pair uses
+       the option, with M2's source on the net SR of the resistor, and the block passes DRC, LVS and
+       extraction, iref_trimmed and hand_beta_current in `signoff run signoff/delay_bias.toml`.
    * - DR-13
      - cap_mim_m3_1's top plate is reached only by via3 from met4, so routes on met2 and met3 cannot reach it,
        and a met3 trunk across the capacitor merges with its bottom plate.
@@ -195,6 +196,10 @@ Cases from the second review of the plan
        diode has 24 units (I_LSB = I0 / 24), which by the same hand scaling gives 2.13 uA at code 31 with R 15 %
        high and 1.93 uA at code 0 with R 15 % low.
      - The project row trim_reach in signoff/delay_bias.toml: the code search at tt_rchi_3v30 and
-       tt_rclo_3v30 over 40 seeds, with each FET corner, Iref within 1.94 to 2.06 uA. The row stands on
-       signoff/pending.
-     - not built yet: the reference core and the trim are not drawn; no simulation was run.
+       tt_rclo_3v30 with each FET corner under mismatch, Iref within 1.94 to 2.06 uA; 8 seeds in CI, 40 in a
+       longer run. The row stands on signoff/pending.
+     - fails: without mismatch (the trimreach bench on the schematic) the searched codes are 25 to 27 at
+       tt_rchi_3v30 and 2 to 3 at tt_rclo_3v30 over
+       the five FET corners, but at 40 seeds (`signoff sim signoff/delay_bias.toml trimreach --samples 40`)
+       9 and 8 of 40 seeds miss the range at one FET corner or more (1.797 to 2.237 uA). The core's mismatch is
+       near 8 %, not 4 %, mostly from M1's single 2/4 unit; see the block's page.

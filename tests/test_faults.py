@@ -7,11 +7,17 @@ from pathlib import Path
 
 import pytest
 
+from dintrel import params
+
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = sorted(path.stem for path in (ROOT / "blocks").glob("*.toml"))
-FAULTS = [("pair_unit_off_centroid", "centroid", "guard ring"), ("guard_ring_deleted", "guard ring", "centroid"),
-          ("cascode_mirror_off_centroid", "centroid", "guard ring"), ("array_lsb_off_centroid", "centroid", "guard ring")]
-MIRRORS = [cell for cell in CELLS if cell.startswith("mirror_")]
+# The LSB swap moves the LSB of every binary array, the block's trim array included
+FAULTS = [("pair_unit_off_centroid", "centroid", "guard ring", ["ccpair_n"]),
+          ("guard_ring_deleted", "guard ring", "centroid", ["mirror_n4"]),
+          ("cascode_mirror_off_centroid", "centroid", "guard ring", ["mirror_pcas"]),
+          ("array_lsb_off_centroid", "centroid", "guard ring", ["bwarray_p5", "delay_bias_trim"])]
+# The block's PMOS core mirror is drawn to match; its NMOS pair holds three branches in a linear row
+MIRRORS = [cell for cell in CELLS if cell.startswith("mirror_")] + ["delay_bias_core_pmos"]
 
 
 def copy_project(target):
@@ -48,12 +54,12 @@ def plant(fault, folder):
     return result, failures
 
 
-@pytest.mark.parametrize("fault, word, other", FAULTS)
-def test_fault_gives_one_failure_from_its_sub_check(tmp_path, fault, word, other):
+@pytest.mark.parametrize("fault, word, other, cells", FAULTS)
+def test_fault_gives_one_failure_from_its_sub_check(tmp_path, fault, word, other, cells):
     result, failures = plant(fault, tmp_path)
     assert result.returncode == 1
-    assert len(failures) == 1
-    assert word in failures[0] and other not in failures[0]
+    assert [line.split(":")[0] for line in failures] == [f"FAIL {cell}" for cell in cells]
+    assert all(word in line and other not in line for line in failures)
     for line in result.stdout.splitlines():
         if not line.startswith("FAIL"):
             assert word not in line and other not in line
@@ -62,5 +68,21 @@ def test_fault_gives_one_failure_from_its_sub_check(tmp_path, fault, word, other
 def test_sorted_mirror_rows_fail_every_mirror(tmp_path):
     result, failures = plant("mirror_rows_sorted", tmp_path)
     assert result.returncode == 1
-    assert sorted(line.split(":")[0] for line in failures) == [f"FAIL {cell}" for cell in MIRRORS]
+    assert sorted(line.split(":")[0] for line in failures) == sorted(f"FAIL {cell}" for cell in MIRRORS)
     assert all("centroid" in line and "guard ring" not in line for line in failures)
+
+
+@pytest.mark.parametrize("fault, instance, key, before, after", [
+    ("trim_msb_half", "trim", "bits", [1, 2, 4, 8, 16], [1, 2, 4, 8, 8]),
+    ("beta_resistor_half", "beta_resistor", "units", 12, 6),
+])
+def test_block_fault_changes_one_parameter(tmp_path, fault, instance, key, before, after):
+    print(f"planting {fault} in a copy of blocks/")
+    shutil.copytree(ROOT / "blocks", tmp_path / "blocks")
+    patch = subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests" / "faults" / f"{fault}.patch")], cwd=tmp_path,
+                           capture_output=True, text=True)
+    assert patch.returncode == 0, patch.stdout + patch.stderr
+    block = params.load(ROOT / "blocks" / "delay_bias.toml")[instance]
+    planted = params.load(tmp_path / "blocks" / "delay_bias.toml")[instance]
+    assert block[block.primitive][key] == before
+    assert planted[planted.primitive][key] == after

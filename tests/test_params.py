@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from dintrel import cli, kit, params
-from dintrel.primitives import mirror
+from dintrel.primitives import MODULES, mirror
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path("tests/cases")
@@ -130,7 +130,7 @@ def test_check_rejects(name, key, word):
     path = case(name)
     block = params.load(path)
     with pytest.raises(params.ParamError) as caught:
-        cli.PRIMITIVES[block.primitive].check(block)
+        MODULES[block.primitive].check(block)
     assert_names(caught.value, path, key, word)
 
 

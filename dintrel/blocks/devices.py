@@ -1,0 +1,150 @@
+"""Single devices in a ring"""
+
+from dintrel import kit
+from dintrel.circuit import Circuit
+from dintrel.params import ParamError
+from dintrel.primitives import guard_ring
+from dintrel.primitives.rows import STRAP, TRUNK, TRUNK_SPACE, TYPES, UNIT_GAP, VIA1, middle_of, riser, strap
+
+RISER_SPACE = 140
+
+
+def check(block, wiring, body):
+    section, path = block["devices"], block.path
+    kind = TYPES[section["type"]]
+    if block["ring"]["kind"] != kind["ring"]:
+        raise ParamError(path, f"{block.instance}.ring.kind", f"{section['type']} devices need a {kind['ring']} ring")
+    if section["type"] == "nmos" and body != "VSS":
+        raise ParamError(path, f"{block.instance}.ring", f"NMOS devices sit in the substrate on VSS, not on {body}")
+
+    # Match the file's devices with the block's wiring, name by name
+    names = [device["name"] for device in section["devices"]]
+    for index, name in enumerate(names):
+        key = f"{block.instance}.devices[{index}]"
+        if names.count(name) > 1:
+            raise ParamError(path, f"{key}.name", f"'{name}' names two devices")
+        if name not in wiring:
+            raise ParamError(path, f"{key}.name", f"'{name}' is not a device that the block wires")
+        for dimension in ("w", "l"):
+            value = kit.nm(section["devices"][index][dimension])
+            if value % (2 * kit.GRID_NM):
+                raise ParamError(path, f"{key}.{dimension}", f"{value} nm is not a multiple of 10 nm, "
+                                 "which the generator needs to centre the device")
+        if section["devices"][index]["l"] > kit.MAX_L:
+            raise ParamError(path, f"{key}.l", f"is above the longest model bin of {kit.MAX_L:g} um")
+
+        # Keep the gate riser clear of the source and drain risers beside it
+        if (kit.nm(section["devices"][index]["l"]) + 290) // 2 < STRAP + RISER_SPACE:
+            raise ParamError(path, f"{key}.l", "is too short for a gate riser between the source and drain risers")
+    missing = [name for name in wiring if name not in names]
+    if missing:
+        raise ParamError(path, f"{block.instance}.devices", f"has no device {', '.join(missing)}, which the block wires")
+
+
+def chain(device, pins):
+    drain, gate, source = pins
+    stack = device["stack"]
+    nodes = [source] + [f"{device['name']}_{index}" for index in range(1, stack)] + [drain]
+    return [(nodes[index + 1], gate, nodes[index]) for index in range(stack)]
+
+
+def nets(block, wiring, body):
+    found = []
+    for device in block["devices"]["devices"]:
+        for net in wiring[device["name"]]:
+            if net not in found and net != body:
+                found.append(net)
+    return found
+
+
+def ports(block, wiring, body):
+    return [*nets(block, wiring, body), body]
+
+
+def netlist(block, wiring, body):
+    check(block, wiring, body)
+    section = block["devices"]
+    model = TYPES[section["type"]]["device"]
+    circuit = Circuit(block.name, ports(block, wiring, body))
+
+    # Add each device, a stack as a chain from its source
+    for device in section["devices"]:
+        links = chain(device, wiring[device["name"]])
+        for index, (drain, gate, source) in enumerate(links):
+            name = f"m{device['name']}" if len(links) == 1 else f"m{device['name']}_{index}"
+            circuit.add(name, model, {"d": drain, "g": gate, "s": source, "b": body},
+                        w=device["w"], l=device["l"], nf=1, m=1)
+    return circuit
+
+
+def layout(block, wiring, body, script):
+    check(block, wiring, body)
+    section, ring = block["devices"], block["ring"]
+    model = TYPES[section["type"]]["device"]
+    space, width = kit.nm(ring["space"]), kit.nm(ring["width"])
+
+    # Place every unit of every stack in one row, left to right
+    units, x = [], 0
+    for device in section["devices"]:
+        geometry = kit.MosGeometry(device["w"], device["l"], 1, model)
+        for index, pins in enumerate(chain(device, wiring[device["name"]])):
+            if units:
+                x += geometry.half_x
+            units.append((f"{device['name']}{index}", device, geometry, x, pins, index))
+            x += geometry.half_x + UNIT_GAP
+    script.comment("devices, " + " ".join(name for name, *_ in units))
+    for name, device, geometry, x, _, _ in units:
+        params = {"w": f"{device['w']:g}", "l": f"{device['l']:g}", "nf": 1, "m": 1, "guard": 0, "topc": 1, "botc": 1}
+        script.device(name, model, x, 0, params)
+
+    # Close the ring around the row
+    half_y = max(geometry.half_y for _, _, geometry, *_ in units)
+    first, last = units[0], units[-1]
+    hole = (first[3] - first[2].half_x - space, -half_y - space, last[3] + last[2].half_x + space, half_y + space)
+    outer = guard_ring.draw(script, ring, hole)
+
+    # Lay the body trunk below the ring and one trunk a net above it
+    script.comment("trunks")
+    trunks = {body: (outer[0], outer[1] - TRUNK_SPACE - TRUNK, outer[2], outer[1] - TRUNK_SPACE)}
+    bottom = outer[3] + TRUNK_SPACE
+    for net in nets(block, wiring, body):
+        trunks[net] = (outer[0], bottom, outer[2], bottom + TRUNK)
+        bottom += TRUNK + TRUNK_SPACE
+    for box in trunks.values():
+        script.rect("metal3", box)
+
+    # Strap the ends of each stack and its gate bus to their trunks, and join the units of a stack on met1
+    script.comment("straps")
+    for (name, device, geometry, x, pins, index), following in zip(units, units[1:] + [None]):
+        drain, gate, source = pins
+        (left, low, _, high), right = geometry.sd_strips()[0], geometry.sd_strips()[-1]
+        stack = device["stack"]
+        if index == 0:
+            terminal(script, x + middle_of(left, geometry.sd_strips()[0][2]), low, high, trunks[source], source == body)
+        if index == stack - 1:
+            terminal(script, x + middle_of(right[0], right[2]), low, high, trunks[drain], drain == body)
+        else:
+            next_x = following[3] + following[2].sd_strips()[0][0]
+            script.rect("metal1", (x + right[0], -VIA1 // 2, next_x + 230, VIA1 // 2))
+        gates = geometry.gate_strips()
+        script.rect("metal1", (x + gates[0][0], gates[0][1], (following[3] if index < stack - 1 else x) + gates[0][2],
+                               gates[0][3]))
+        if index == 0:
+            centre = x + middle_of(gates[0][0], gates[0][2])
+            pad = middle_of(gates[0][1], gates[0][3]) - VIA1 // 2
+            script.rect("via1", (centre - VIA1 // 2, pad, centre + VIA1 // 2, pad + VIA1))
+            riser(script, centre, pad, trunks[gate])
+
+    # Tie the ring to the body trunk at both lower corners
+    script.comment("ring to body, ports")
+    pad = middle_of(outer[1], hole[1]) - VIA1 // 2
+    for corner in (middle_of(outer[0], hole[0]), middle_of(hole[2], outer[2])):
+        strap(script, corner, pad, trunks[body])
+    for net in ports(block, wiring, body):
+        script.pin(net, "metal3", trunks[net], {"VSS": "ground", "VDD": "power"}.get(net, "signal"))
+    return outer
+
+
+# Strap a source or drain strip up to a trunk above the ring, or down to the body trunk below it
+def terminal(script, x, low, high, trunk, below):
+    strap(script, x, low if below else high - VIA1, trunk)

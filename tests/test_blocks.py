@@ -1,0 +1,163 @@
+"""Composed block tests"""
+
+import re
+from pathlib import Path
+
+import pytest
+
+from dintrel import hand, params
+from dintrel.blocks import compose, delay_bias, devices
+from dintrel.layout import magic
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path("tests/cases/blocks")
+SMALL = {"pair": ({"IN": "BIAS", "OUT": "SINK", "VSS": "VSS"}, ""),
+         "load": ({"diode": ("SINK", "SINK", "VDD")}, "VDD")}
+
+
+@pytest.fixture(autouse=True)
+def at_root(monkeypatch):
+    monkeypatch.chdir(ROOT)
+
+
+def case(name):
+    return CASES / f"{name}.toml"
+
+
+def test_composite_loads():
+    composite = params.load(case("composed_small"))
+    assert isinstance(composite, params.Composite)
+    assert [block.name for block in composite.instances] == ["composed_small_pair", "composed_small_load"]
+    assert composite["load"].primitive == "devices"
+    assert composite["pair"]["ring"]["kind"] == "ptap"
+
+
+@pytest.mark.parametrize("name, key, word", [
+    ("composed_unknown_primitive", "load.primitive", "is not one of"),
+    ("composed_no_ring", "pair.ring", "missing key"),
+    ("composed_device_no_stack", "load.devices[0].stack", "missing key"),
+    ("composed_device_name_caps", "load.devices[0].name", "lower-case name"),
+])
+def test_composite_load_rejects(name, key, word):
+    with pytest.raises(params.ParamError) as caught:
+        params.load(case(name))
+    print(caught.value)
+    assert caught.value.key == key and word in caught.value.rule
+
+
+@pytest.mark.parametrize("name, key, word", [
+    ("composed_mirror_odd", "pair: mirror.ratio", "odd unit count"),
+    ("composed_device_short", "load.devices[0].l", "gate riser"),
+    ("composed_device_w_grid", "load.devices[0].w", "multiple of 10 nm"),
+])
+def test_instance_check_names_the_instance(name, key, word):
+    composite = params.load(case(name))
+    instances = compose.wire(composite, SMALL)
+    with pytest.raises(params.ParamError) as caught:
+        compose.netlist("composed", ["BIAS", "SINK", "VDD", "VSS"], instances)
+    print(caught.value)
+    assert caught.value.key == key and word in caught.value.rule
+
+
+def test_wiring_must_match_the_instances():
+    composite = params.load(case("composed_small"))
+    with pytest.raises(params.ParamError, match="has no instance extra"):
+        compose.wire(composite, {**SMALL, "extra": ({}, "")})
+    with pytest.raises(params.ParamError, match="not an instance that the block wires"):
+        compose.wire(composite, {"pair": SMALL["pair"]})
+
+
+def test_wiring_must_follow_the_cell_ports():
+    composite = params.load(case("composed_small"))
+    swapped = {"pair": ({"OUT": "SINK", "IN": "BIAS", "VSS": "VSS"}, ""), "load": SMALL["load"]}
+    with pytest.raises(params.ParamError, match="not to the cell's ports IN OUT VSS"):
+        compose.netlist("composed", ["BIAS"], compose.wire(composite, swapped))
+
+
+@pytest.mark.parametrize("wiring, body, word", [
+    ({"diode": ("SINK", "SINK", "VDD"), "other": ("A", "B", "VDD")}, "VDD", "has no device other"),
+    ({"other": ("A", "B", "VDD")}, "VDD", "'diode' is not a device that the block wires"),
+])
+def test_devices_check_rejects(wiring, body, word):
+    block = params.load(case("composed_small"))["load"]
+    with pytest.raises(params.ParamError, match=word):
+        devices.check(block, wiring, body)
+
+
+def test_nmos_devices_sit_on_vss():
+    block = params.load(ROOT / "blocks" / "delay_bias.toml")["bias_n"]
+    wiring = delay_bias.WIRING["bias_n"][0]
+    with pytest.raises(params.ParamError, match="not on VDD"):
+        devices.check(block, wiring, "VDD")
+
+
+def test_stack_is_a_chain_from_its_source():
+    block = params.load(case("composed_small"))["load"]
+    circuit = devices.netlist(block, SMALL["load"][0], "VDD")
+    assert circuit.ports == ["SINK", "VDD"]
+    pins = [(device.pins["d"], device.pins["g"], device.pins["s"], device.pins["b"]) for device in circuit.devices]
+    assert pins == [("diode_1", "SINK", "VDD", "VDD"), ("SINK", "SINK", "diode_1", "VDD")]
+
+
+@pytest.mark.parametrize("first, second, clash", [
+    ((0, 0, 5000, "A"), (500, 6500, 9000, "B"), False),
+    ((0, 0, 5000, "A"), (500, 4000, 9000, "B"), True),
+    ((0, 0, 5000, "A"), (1000, 0, 5000, "B"), False),
+    ((0, 0, 5000, "A"), (0, 0, 5000, "A"), False),
+])
+def test_risers_of_two_nets_must_not_meet(first, second, clash):
+    for risers in ([first, second], [second, first]):
+        if clash:
+            with pytest.raises(compose.LayoutError, match="overlap"):
+                compose.check_risers(risers)
+        else:
+            compose.check_risers(risers)
+
+
+def test_small_block_layout_labels_every_port():
+    composite = params.load(case("composed_small"))
+    instances = compose.wire(composite, SMALL)
+    script = magic.Script("composed", "tests/cases/blocks/composed_small.toml")
+    tracks = compose.layout(script, ([instances[0]], [instances[1]]), ["BIAS", "SINK", "VDD", "VSS"], "x", "build/gds")
+    text = script.text("build/gds/composed.gds")
+    assert sorted(tracks) == ["BIAS", "SINK", "VDD", "VSS"]
+    assert sorted(re.findall(r"^pin (\w+) metal3", text, re.MULTILINE)[-4:]) == ["BIAS", "SINK", "VDD", "VSS"]
+    assert "load composed_small_pair" in text and "getcell composed_small_load child" in text
+    assert text.index("gds write build/gds/composed.gds") < text.index("gds write build/gds/composed_small_pair.gds")
+
+
+def test_unreached_port_fails():
+    composite = params.load(case("composed_small"))
+    instances = compose.wire(composite, SMALL)
+    script = magic.Script("composed", "x")
+    with pytest.raises(compose.LayoutError, match="no cell reaches the port IREF"):
+        compose.layout(script, ([instances[0]], [instances[1]]), ["IREF"], "x", "build/gds")
+
+
+def test_delay_bias_netlist_has_a_cell_per_instance():
+    composite = delay_bias.load()
+    cells, top = delay_bias.netlist(composite)
+    assert [cell.name for cell in cells] == [block.name for block in composite.instances]
+    assert top.ports == delay_bias.PORTS
+    lines = compose.top_lines(top).splitlines()
+    assert lines[0] == ".subckt delay_bias VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 IREF"
+    assert "xbeta_resistor SR VSS VSS delay_bias_beta_resistor" in lines
+    assert "xcore_nmos NG PG AIN VCN VSS SR VSS VSS delay_bias_core_nmos" in lines
+
+
+def test_committed_view_holds_every_cell():
+    text = (ROOT / "views" / "delay_bias" / "delay_bias.spice").read_text()
+    names = re.findall(r"^\.subckt (\w+)", text, re.MULTILINE)
+    assert names == [block.name for block in delay_bias.load().instances] + ["delay_bias"]
+    script = (ROOT / "views" / "delay_bias" / "delay_bias.tcl").read_text()
+    top = script[script.rindex("\nload delay_bias\n"):]
+    assert sorted(re.findall(r"^pin (\w+) ", top, re.MULTILINE)) == sorted(delay_bias.PORTS)
+    for net in ("SR", "NG", "PG", "AOUT", "VCO"):
+        assert re.search(rf"^label {net} c metal3$", script, re.MULTILINE)
+
+
+def test_core_hand_inputs():
+    k, resistance, w, l = delay_bias.core_hand_inputs()
+    assert (k, w, l) == (4.0, 2.0, 4.0)
+    assert resistance == pytest.approx(12 * hand.resistor_unit("1p41", 5.0))
+    print(f"K = {k:g}, R = {resistance / 1e3:.2f} kohm")

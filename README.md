@@ -3,7 +3,7 @@
 Dintrel is a SKY130 bias-and-trim primitive library. From one parameter file per block in `blocks/` it writes an
 Hdl21 netlist, a Magic layout script around the kit's device generators, and the layout itself, and it proves each
 block with `signoff`. The deliverable block is a calibrated bias for a pair of time-mode delay units (`delay_bias`),
-which is not drawn yet. The library holds the current mirror (NMOS or PMOS, with an optional cascode and stacked
+of which the reference core and the current trim are drawn. The library holds the current mirror (NMOS or PMOS, with an optional cascode and stacked
 units), the common-centroid pair, the binary-weighted mirror array, the resistor array with dummy ends and the
 p-tap and n-well guard rings, with the test cells `mirror_n4`, `mirror_ncas`, `mirror_pcas`, `mirror_nlong`,
 `ccpair_n`, `bwarray_p5`, `resarray_x8` and `mirror_nsep`.
@@ -62,6 +62,28 @@ A block file holds one primitive section and its ring:
     space = 0.5             # from the devices to the ring, um
 
 The other primitive sections are `[pair]`, `[binary_array]` and `[resistor_array]`, and their pages list the keys.
+
+A composed block such as `blocks/delay_bias.toml` holds one table per instance instead. Each table names its
+primitive, gives that primitive's keys and its ring, and the block's module in `dintrel/blocks/` wires the instances
+together:
+
+    [core_nmos]
+    primitive = "mirror"
+    type = "nmos"
+    unit = { w = 2.0, l = 4.0, nf = 1 }
+    ratio = [1, 4, 1]
+    ...
+    ring = { kind = "ptap", width = 0.6, space = 0.5 }
+
+    [bias_n]
+    primitive = "devices"   # single devices in one row inside a ring
+    type = "nmos"
+    devices = [{ name = "sense", w = 2.0, l = 4.0, stack = 1 }]
+    ring = { kind = "ptap", width = 0.6, space = 0.5 }
+
+The netlist holds one subcircuit per instance and a top subcircuit that instantiates them. The layout script draws
+each instance as a subcell, places the subcells in two rows around one routing channel, and joins their trunks on
+met2 risers and met3 tracks, with every port and inner net labelled on its track.
 An unknown or missing key, a wrong type, L below 0.5 um, W below 0.42 um, a value off the 5 nm grid or garbled TOML
 stops `make` with a message that names the file, the key and the rule. No view is written then, because the views
 are written to a staging folder and moved into place only when every block has succeeded.
@@ -72,6 +94,7 @@ are written to a staging folder and moved into place only when every block has s
 |---|---|
 | parameter files | `blocks/*.toml` |
 | primitives | `dintrel/primitives/` (mirror, pair, binary array, resistor array, guard ring), one page each in `doc/primitives/` |
+| composed blocks | `dintrel/blocks/` (single devices, placement and routing, the delay_bias block), page `doc/delay_bias.md` |
 | geometric check | `dintrel/geometry.py`, run by `make check-geometry`, described in `doc/geometry.md` |
 | netlister | `dintrel/netlist/hdl21_emit.py`, run in build/venv-hdl21; nothing else imports Hdl21 |
 | views | `views/NAME/` (netlist, netlist report, layout script, LEF) and `views/kit_constants.toml`, all generated |

@@ -33,6 +33,10 @@ L and W. Its switches are left out of the side search, because the switch in ser
 would otherwise carry that side on to OUT. A resistor array has no MOS gate, so its summary line says that there
 is nothing to hold, and no check is made on it.
 
+A composed block is checked instance by instance. Its layout script writes each instance's cell into its own GDS
+(`build/gds/delay_bias_core_pmos.gds` and so on) after the block's GDS, and each is checked as the primitive it is.
+A cell of single devices is not matched by design, so only its ring is held.
+
 A missing or unreadable GDS, a failed extraction, an unreadable port or device line, or an extracted device that
 matches no single gate of the layout is a failure, never a pass.
 

@@ -10,7 +10,11 @@ or command to fail. `tests/test_faults.py` applies the geometry patches to a cop
 | cascode_mirror_off_centroid.patch | signoff (primitives), tests/test_faults.py | `make check-geometry`, "centroid" |
 | array_lsb_off_centroid.patch | signoff (primitives), tests/test_faults.py | `make check-geometry`, "centroid" |
 | guard_ring_deleted.patch | signoff (primitives and delay_bias), tests/test_faults.py | `make check-geometry`, "guard ring" |
-| mirror_rows_sorted.patch | tests/test_faults.py only | `make check-geometry` on each of the four mirrors |
+| mirror_rows_sorted.patch | tests/test_faults.py only | `make check-geometry` on each matched mirror |
+| trim_msb_half.patch | signoff (delay_bias) | spec:trim_dnl |
+| beta_resistor_half.patch | signoff (delay_bias) | spec:iref_trimmed |
 
-The other locked faults of delay_bias (trim_msb_half, beta_resistor_half, discharge_via_open) have no patch yet,
-because the parts they are planted in are not built.
+The first two block faults change one parameter of `blocks/delay_bias.toml`. The MSB of the current trim keeps its
+unit and loses half its count, because a unit of half width (0.25 um) is under the kit's minimum, and the 8 units
+move to the base to keep the array's rows full. tests/test_faults.py checks that each patch applies and changes only
+that parameter. The locked fault discharge_via_open has no patch yet, because the delay units are not built.

@@ -63,7 +63,10 @@ whose part is not built yet says so, and its test is still to be written with th
        Monte Carlo deck is benches/mc/mismatch.sp, which holds every primitive test cell. With the arrays
        (commit fed39fd) the same CI run took 15 min 18 s, and `taskset -c 0,1 signoff sim` gave bwarray_p5
        11.2 s, resarray_x8 5.9 s and the Monte Carlo deck 3 min 54 s, which now sweeps the 32 trim codes in
-       each of the 40 seeds. The 10 ns step test waits for the vcdu bench.
+       each of the 40 seeds. The block's benches on its first extracted netlist (commit ae7f495), timed the
+       same way: iref 180 s, trim 110 s, line 117 s (51 runs), startup 80 s, hand 16 s and trimreach 125 s
+       (8 seeds at each resistor corner), and the CI run took 36 min 45 s. The 10 ns step test waits for the
+       vcdu bench.
      - partly covered: CI time and the shared deck; the transient step test is not built yet.
    * - DR-6
      - Detector gates, the MiM's edge term and the junctions add 5 to 8 % to C on X, against the 5 % of

@@ -34,6 +34,10 @@ class Instance:
     def name(self):
         return self.block.name
 
+    # Block net of a cell port; a cell of single devices names its ports by their nets
+    def net(self, port):
+        return port if self.block.primitive == "devices" else self.nets[port]
+
     def circuit(self):
         try:
             if self.block.primitive == "devices":
@@ -132,7 +136,7 @@ def layout(script, rows, ports, source, gds_folder):
 
             # Stub each pin out to the left and rise to its track
             for index, (name, _, pin) in enumerate(pins):
-                net = instance.nets[name] if instance.block.primitive != "devices" else name
+                net = instance.net(name)
                 column = x - (index + 1) * PITCH
                 trunk = (pin[0] + instance.x, pin[1] + instance.y, pin[2] + instance.x, pin[3] + instance.y)
                 level = middle_of(trunk[1], trunk[3])
@@ -175,7 +179,7 @@ def channel_nets(instances):
     found = []
     for instance in instances:
         for name, *_ in instance.script.ports:
-            net = instance.nets[name] if instance.block.primitive != "devices" else name
+            net = instance.net(name)
             if net not in found:
                 found.append(net)
     return found

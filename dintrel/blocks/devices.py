@@ -4,7 +4,8 @@ from dintrel import kit
 from dintrel.circuit import Circuit
 from dintrel.params import ParamError
 from dintrel.primitives import guard_ring
-from dintrel.primitives.rows import STRAP, TRUNK, TRUNK_SPACE, TYPES, UNIT_GAP, VIA1, middle_of, riser, strap
+from dintrel.primitives.rows import (STRAP, TRUNK, TRUNK_SPACE, TYPES, UNIT_GAP, VIA1, middle_of, pin_use, riser,
+                                     strap)
 
 RISER_SPACE = 140
 
@@ -117,15 +118,16 @@ def layout(block, wiring, body, script):
     script.comment("straps")
     for (name, device, geometry, x, pins, index), following in zip(units, units[1:] + [None]):
         drain, gate, source = pins
-        (left, low, _, high), right = geometry.sd_strips()[0], geometry.sd_strips()[-1]
+        strips = geometry.sd_strips()
+        left, right = strips[0], strips[-1]
         stack = device["stack"]
         if index == 0:
-            terminal(script, x + middle_of(left, geometry.sd_strips()[0][2]), low, high, trunks[source], source == body)
+            terminal(script, x + middle_of(left[0], left[2]), left[1], left[3], trunks[source], source == body)
         if index == stack - 1:
-            terminal(script, x + middle_of(right[0], right[2]), low, high, trunks[drain], drain == body)
+            terminal(script, x + middle_of(right[0], right[2]), right[1], right[3], trunks[drain], drain == body)
         else:
-            next_x = following[3] + following[2].sd_strips()[0][0]
-            script.rect("metal1", (x + right[0], -VIA1 // 2, next_x + 230, VIA1 // 2))
+            reach = following[3] + following[2].sd_strips()[0][2]
+            script.rect("metal1", (x + right[0], -VIA1 // 2, reach, VIA1 // 2))
         gates = geometry.gate_strips()
         script.rect("metal1", (x + gates[0][0], gates[0][1], (following[3] if index < stack - 1 else x) + gates[0][2],
                                gates[0][3]))
@@ -141,7 +143,7 @@ def layout(block, wiring, body, script):
     for corner in (middle_of(outer[0], hole[0]), middle_of(hole[2], outer[2])):
         strap(script, corner, pad, trunks[body])
     for net in ports(block, wiring, body):
-        script.pin(net, "metal3", trunks[net], {"VSS": "ground", "VDD": "power"}.get(net, "signal"))
+        script.pin(net, "metal3", trunks[net], pin_use(net))
     return outer
 
 

@@ -15,8 +15,8 @@ rows stand on `signoff/pending`.
 | IREF | output | trimmed reference, 2.0 uA sourced |
 
 The ports PTRIM0 to PTRIM3, IBIAS, VC1, VC2, SMP, START1, START2, OUT1 and OUT2 come with the delay units. IREF must
-stay at least 1.6 V below VDD (1.37 V at 2.97 V), which the IBIAS diode does, and every bench holds IREF at 1.1 V in
-its place.
+stay about 1.5 V below VDD: a DC sweep of IREF on the extracted block at tt and 2.97 V holds Iref within 0.1 % up to
+1.45 V and within 1 % up to 1.80 V. Every bench holds IREF at 1.1 V in place of the IBIAS diode.
 
 ## Reference core
 

@@ -47,8 +47,9 @@ layout: setup
 check-geometry: setup
 	$(PY) -m dintrel.geometry $(CELLS)
 
+# Run the tests on every core, each worker in its own run folder
 pytest: setup
-	$(PY) -m pytest -q tests
+	$(PY) -m pytest -q -n auto tests
 
 pending:
 	@echo "signoff/pending, the open items:"

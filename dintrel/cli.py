@@ -54,8 +54,7 @@ def build_block_views(composite, source, hdl21_python):
     module = importlib.import_module(f"dintrel.blocks.{composite.name}")
     cells, top = module.netlist(composite)
     texts, fallbacks = [], []
-    for cell in cells:
-        text, found = spice.emit(cell, hdl21_python)
+    for cell, (text, found) in zip(cells, spice.emit_all(cells, hdl21_python)):
         texts.append(text)
         fallbacks += [dict(fallback, device=f"{cell.name}.{fallback['device']}") for fallback in found]
     texts.append(compose.top_lines(top))

@@ -11,6 +11,9 @@ MIN_TAP_WIDTH = 0.6
 MIN_RING_SPACE = 0.4
 MAX_RING_SPACE = 0.55
 
+MIN_MIM_SIDE = 2.0
+MAX_MIM_SIDE = 30.0
+
 RESISTOR_WIDTHS = ("0p35", "0p69", "1p41", "2p85")
 
 # The res_xhigh_po generators of the kit's Magic library allow l = 0.5 um, but they draw the body 160 nm

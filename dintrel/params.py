@@ -186,6 +186,12 @@ SECTIONS = {
             "stack": Integer(1),
         }),
     }),
+    "capacitor": Table({
+        "w": Number(kit.MIN_MIM_SIDE, "smallest MiM side", maximum=kit.MAX_MIM_SIDE,
+                    why="the largest side of the kit's MiM generator"),
+        "l": Number(kit.MIN_MIM_SIDE, "smallest MiM side", maximum=kit.MAX_MIM_SIDE,
+                    why="the largest side of the kit's MiM generator"),
+    }),
     "ring": Table({
         "kind": Choice(("ptap", "nwell")),
         "width": Number(kit.MIN_TAP_WIDTH, "minimum tap width"),
@@ -194,7 +200,7 @@ SECTIONS = {
     }),
 }
 
-PRIMITIVES = ("mirror", "pair", "binary_array", "resistor_array", "devices")
+PRIMITIVES = ("mirror", "pair", "binary_array", "resistor_array", "devices", "capacitor")
 CELL_PRIMITIVES = ("mirror", "pair", "binary_array", "resistor_array")
 
 

@@ -33,7 +33,11 @@ whose part is not built yet says so, and its test is still to be written with th
      - Both sinks carry I1 - 8 I_pLSB plus an identical 4-bit leg, unit 1's leg wired to code 8.
      - A DC check of I2(8)/I1 within 0.3 % at tt_3v30; delay_gain_match; the 40-seed mean of
        offset_untrimmed_lsb within 0.5 LSB.
-     - not built yet: the distribution and pair trim are not drawn.
+     - partly covered: both sinks are sides of the pair `sink_pair` with an identical 4-bit leg each, unit 1's
+       wired to code 8. The project row pair_centre (bench ptrim, the sink currents from the X slopes corrected
+       for the extracted capacitance on each X) gives I2(8)/I1 - 1 = 0.08 % at tt_3v30 against 0.3 %, and
+       delay_gain_match is at most 0.06 % over the 17 corners, both in `signoff run signoff/delay_bias.toml` on
+       the extracted block. The 40-seed mean of offset_untrimmed_lsb waits for the calibration.
    * - DR-3
      - With two inverters after the detector OUT falls at T(Vc), and a rising-edge measure reads the
        re-sample edge.
@@ -41,7 +45,10 @@ whose part is not built yet says so, and its test is still to be written with th
      - Detector plus two inverters, so OUT rises at T(Vc); every bench names its edge.
      - The vcdu bench prints OUT's level before START; hand_delay_abs; a unit test of the edge reader with
        only a falling edge.
-     - not built yet: the delay units are not drawn.
+     - partly covered: the detector and two inverters make OUT rise at T(Vc). benches/delay_bias/vcdu.py
+       refuses a run in which OUT is not below 10 % of VDD 10 ns before any START, or in which a START has no
+       rising OUT edge of its own unit, and tests/test_vcdu.py gives its edge reader a waveform with only a
+       falling edge, which must fail. hand_delay_abs waits for the hand delay model.
    * - DR-4
      - The walk's last step bounds residual_lsb at 0.5, so pair_residual cannot fail.
      - high
@@ -67,20 +74,33 @@ whose part is not built yet says so, and its test is still to be written with th
        same way: iref 180 s, trim 110 s, line 117 s (51 runs), startup 80 s, hand 16 s and trimreach 125 s
        (8 seeds at each resistor corner), and the CI run took 36 min 45 s. The 10 ns step test waits for the
        vcdu bench.
-     - partly covered: CI time and the shared deck; the transient step test is not built yet.
+     - partly covered: CI time and the shared deck as above. The steps bench runs two crossed cycles at
+       tt_3v30 with the vcdu settings (10 ns maximum step, default tolerances) and again at 0.5 ns with
+       reltol 1e-4, chgtol 1e-17 and trtol 1: every OUT edge of the 10 ns run comes 1.45 to 1.63 ns early, so
+       the project row edge_step (0.1 ns) fails and stands on signoff/pending, while the four errors lie within
+       0.18 ns of each other (row edge_step_spread, 0.5 ns), which bounds the error of every slope, residual and
+       difference that the vcdu rows use. Attempts on one cycle of the extracted block at tt_3v30, against a
+       0.5 ns run at tight tolerances, CPU time on one core: default tolerances 2.2 ns (10 s); reltol 1e-4
+       1.4 ns (14 s); chgtol 1e-17 and trtol 1 0.3 to 0.45 ns (18 to 24 s); reltol 1e-4 with a 2 ns maximum
+       step 0.09 ns (22 s); all three tight tolerances 0.07 ns (34 s). The vcdu bench runs 17 cycles at 17
+       corners, so the tolerances that meet 0.1 ns would cost 2.3 to 3.5 times its 2 CPU-minutes a corner.
    * - DR-6
      - Detector gates, the MiM's edge term and the junctions add 5 to 8 % to C on X, against the 5 % of
        hand_delay_gain.
      - medium
      - The hand model counts every capacitance on X, the extracted wiring included.
      - hand_delay_gain; a test that the hand C grows by Cox W L when the detector NMOS length is doubled.
-     - not built yet: the delay units and hand.py are not written.
+     - not built yet: hand.py has no delay model. The extraction of the block gives about 110 fF of wiring on
+       each X net, 44 fF of which Magic extracts from the MiM's own perimeter on top of the model's value.
    * - DR-7
      - An empty sink drops into triode while START is high and delays the other unit by about 6.5 ns.
      - medium
      - The sink is steered to VDD and X pulled to VSS once the unit's own detector has switched.
      - delay_crosstalk from the four crossed cycles of the vcdu bench.
-     - not built yet: the delay units are not drawn.
+     - covered: a sink is steered to VDD and X pulled to VSS by the unit's own DONE. delay_crosstalk from the
+       four crossed cycles of the vcdu bench is at most 0.53 % FS over the 17 corners on the extracted block.
+       A first placement, with VCN beside the output nets of unit 1, gave 0.71 to 0.75 % at tt_3v30 through
+       VCN, the cascode gate that both sinks share; VCN now keeps an empty track on either side.
    * - DR-8
      - A progress line that prints "centroid" or "guard ring", or a patch that moves a unit across its ring,
        lets a broken sub-check count a fault as caught.
@@ -157,26 +177,19 @@ whose part is not built yet says so, and its test is still to be written with th
      - not rated
      - X on met4 to the top plate, the bottom plate on VSS, met3 trunks outside at the kit's spacing.
      - LVS of the block with both delay units; delay_gain after extraction.
-     - not built yet: the delay units are not drawn.
+     - covered: the capacitor cell runs X from the top plate's met4 over its ring to a met3 trunk through
+       two via3, the bottom plate's met3 reaches its VSS trunk, and the block with both delay units passes DRC,
+       LVS and extraction; delay_gain after extraction is 0.416 to 0.519 us/V over the 17 corners.
    * - DR-14
      - A PMOS turnaround alone gives pair-trim legs that source current into X, so the calibration steps the
        wrong way in every sample while I2(8) = I1 still holds.
      - not rated
      - NMOS legs, mirrored from an NMOS trim diode behind a PMOS turnaround or stacked on the IBIAS gate line.
      - The DC check of I2 rising with pcode at every step; the calibration's wrong-way step fails the run.
-     - not built yet: the distribution and pair trim are not drawn.
-
-The review of the first cells also held that the centroid sub-check grouped units by an extracted drain label.
-The check never used that label, and the case of units drawn mirrored, with source and drain swapped from unit to
-unit, is kept as a test under DR-10.
-
-Cases from the second review of the plan
-----------------------------------------
-
-.. list-table::
-   :header-rows: 1
-   :widths: 6 30 30 20 14
-
+     - covered: the legs are NMOS units of the binary array on an NMOS trim diode behind a PMOS turnaround.
+       The project row pair_trim_rising (bench ptrim) finds I2 rising at every step of pcode 0 to 15 at
+       tt_3v30 on the extracted block, with a mean step of 15 nA. The calibration's wrong-way step waits for
+       the calibration.
    * - case
      - failing case
      - rule now in the block description (doc/delay_bias.md)
@@ -187,10 +200,12 @@ Cases from the second review of the plan
        never rises; a START still high when SMP rises lets the X pull-down fight the sample switch.
      - START must stay high until OUT rises and fall before SMP rises; SMP high or START low releases the
        pull-down of X.
-     - The project row start_overlap_track in signoff/delay_bias.toml (X within 1 mV of VC 10 ns before SMP
-       falls, in a cycle whose START stays high 0.5 us into SMP), and a vcdu bench cycle with a short START
-       pulse, which must report no rising OUT edge. The row stands on signoff/pending.
-     - not built yet: the delay units are not drawn; no simulation was run.
+     - The project rows start_overlap_track (X within 1 mV of VC 10 ns before SMP falls, in a cycle whose
+       START stays high 0.5 us into SMP) and short_start_no_edge (no rising OUT edge in a cycle with a START
+       of 0.3 us at Vc = 3.0 V), both from the vcdu bench at every corner.
+     - covered: the discharge and the pull-down of X are series switches gated by SMPB, so SMP releases
+       both. On the extracted block at the 17 corners X tracks within 0.0001 mV of VC, and the short START
+       gives no OUT edge.
    * - R2-2
      - I0 scales about as R^-1.65, so at R 15 % high code 31 gives about 2.03 uA, 4.5 % above the lower
        limit; core mismatch (sigma near 4 %) leaves more than one die in ten untrimmable there.

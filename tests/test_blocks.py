@@ -8,6 +8,7 @@ import pytest
 from dintrel import hand, params
 from dintrel.blocks import compose, delay_bias, devices
 from dintrel.layout import magic
+from dintrel.primitives import MODULES
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path("tests/cases/blocks")
@@ -140,7 +141,8 @@ def test_delay_bias_netlist_has_a_cell_per_instance():
     assert [cell.name for cell in cells] == [block.name for block in composite.instances]
     assert top.ports == delay_bias.PORTS
     lines = compose.top_lines(top).splitlines()
-    assert lines[0] == ".subckt delay_bias VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 IREF"
+    assert lines[0] == (".subckt delay_bias VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 IREF IBIAS PTRIM0 PTRIM1 PTRIM2 "
+                        "PTRIM3 VC1 VC2 SMP START1 START2 OUT1 OUT2")
     assert "xbeta_resistor SR VSS VSS delay_bias_beta_resistor" in lines
     assert "xcore_nmos NG PG AIN VCN VSS SR VSS VSS delay_bias_core_nmos" in lines
 
@@ -152,7 +154,7 @@ def test_committed_view_holds_every_cell():
     script = (ROOT / "views" / "delay_bias" / "delay_bias.tcl").read_text()
     top = script[script.rindex("\nload delay_bias\n"):]
     assert sorted(re.findall(r"^pin (\w+) ", top, re.MULTILINE)) == sorted(delay_bias.PORTS)
-    for net in ("SR", "NG", "PG", "AOUT", "VCO"):
+    for net in ("SR", "NG", "PG", "AOUT", "VCO", "X1", "X2", "SK1", "SK2", "DONE1", "DONE2"):
         assert re.search(rf"^label {net} c metal3$", script, re.MULTILINE)
 
 
@@ -161,3 +163,86 @@ def test_core_hand_inputs():
     assert (k, w, l) == (4.0, 2.0, 4.0)
     assert resistance == pytest.approx(12 * hand.resistor_unit("1p41", 5.0))
     print(f"K = {k:g}, R = {resistance / 1e3:.2f} kohm")
+
+
+SERIES = {"switch": ({"chain": ("SINK", ["FIRST", "SECOND", "THIRD"], "X")}, "VSS"),
+          "cap": ({"TOP": "X", "VSS": "VSS"}, "")}
+
+
+@pytest.mark.parametrize("name, key, word", [
+    ("composed_mim_small", "cap.w", "below the smallest MiM side of 2 um"),
+    ("composed_mim_large", "cap.w", "above 30 um"),
+])
+def test_mim_side_outside_the_generator_fails(name, key, word):
+    with pytest.raises(params.ParamError) as caught:
+        params.load(case(name))
+    print(caught.value)
+    assert caught.value.key == key and word in caught.value.rule
+
+
+def test_mim_needs_a_ptap_ring():
+    composite = params.load(case("composed_mim_nwell"))
+    instances = compose.wire(composite, {"cap": ({"TOP": "X", "VSS": "VSS"}, "")})
+    with pytest.raises(params.ParamError, match="needs a ptap ring"):
+        compose.netlist("composed", ["X", "VSS"], instances)
+
+
+def test_series_switch_takes_one_gate_a_level_from_its_source():
+    composite = params.load(case("composed_series_switch"))
+    cells, _ = compose.netlist("composed", ["X", "SINK", "VSS"], compose.wire(composite, SERIES))
+    switch, cap = cells
+    pins = [(device.pins["d"], device.pins["g"], device.pins["s"]) for device in switch.devices]
+    assert pins == [("chain_1", "FIRST", "X"), ("chain_2", "SECOND", "chain_1"), ("SINK", "THIRD", "chain_2")]
+    assert switch.ports == ["SINK", "FIRST", "SECOND", "THIRD", "X", "VSS"]
+    assert [(device.model, device.pins, device.params) for device in cap.devices] == [
+        ("sky130_fd_pr__cap_mim_m3_1", {"c0": "TOP", "c1": "VSS"}, {"w": 22.2, "l": 22.2})]
+
+
+def test_series_switch_needs_a_gate_for_every_level():
+    block = params.load(case("composed_series_switch"))["switch"]
+    with pytest.raises(params.ParamError, match="3 levels, but the block wires 2 gates"):
+        devices.check(block, {"chain": ("SINK", ["FIRST", "SECOND"], "X")}, "VSS")
+
+
+def test_series_switch_draws_a_gate_riser_a_level():
+    composite = params.load(case("composed_series_switch"))
+    instances = compose.wire(composite, SERIES)
+    script = magic.Script("composed", "x")
+    compose.layout(script, ([instances[0]], [instances[1]]), ["X", "SINK", "VSS"], "x", "build/gds")
+    switch = instances[0].script
+    gate_pads = [line for line in switch.lines if line.startswith("rect via1") and "\n" not in line]
+    shared = params.load(case("composed_small"))["load"]
+    single = magic.Script("single", "x")
+    devices.layout(shared, SMALL["load"][0], "VDD", single)
+    print(f"{len(gate_pads)} via1 pads in the series switch")
+    assert [name for name, *_ in switch.ports] == ["SINK", "FIRST", "SECOND", "THIRD", "X", "VSS"]
+    # Take away the two stack ends and the two ring ties, which leaves the gate pads
+    assert len(gate_pads) - 2 - 2 == 3
+    assert sum(line.startswith("rect via1") for line in single.lines) - 2 - 2 == 1
+
+
+def test_mim_top_plate_reaches_its_trunk_on_met4():
+    composite = params.load(case("composed_series_switch"))
+    capacitor = compose.wire(composite, SERIES)[1]
+    capacitor.draw("x")
+    text = "\n".join(capacitor.script.lines)
+    assert "device cap sky130_fd_pr__cap_mim_m3_1" in text
+    assert re.search(r"^rect metal4 ", text, re.MULTILINE) and len(re.findall(r"^rect via3 ", text, re.MULTILINE)) == 2
+    assert [name for name, *_ in capacitor.script.ports] == ["TOP", "VSS"]
+
+
+def test_binary_array_without_base_units_has_no_base_devices():
+    block = params.load(ROOT / "blocks" / "delay_bias.toml")["leg2"]
+    circuit = MODULES["binary_array"].netlist(block)
+    names = [device.name for device in circuit.devices]
+    assert "mbase" not in names and all(device.params["m"] > 0 for device in circuit.devices)
+    assert {device.name: device.params["m"] for device in circuit.devices if device.name.startswith("mbit")} == {
+        "mbit0": 1, "mbit1": 2, "mbit2": 4, "mbit3": 8}
+
+
+def test_unit_1_leg_is_wired_to_code_8():
+    _, top = delay_bias.netlist(delay_bias.load())
+    legs = {device.name: device.pins for device in top.devices if device.name.startswith("leg")}
+    assert [legs["leg1"][f"TRIM{bit}"] for bit in range(4)] == ["VSS", "VSS", "VSS", "VDD"]
+    assert [legs["leg2"][f"TRIM{bit}"] for bit in range(4)] == [f"PTRIM{bit}" for bit in range(4)]
+    assert legs["leg1"]["IN"] == legs["leg2"]["IN"] == "TN"

@@ -13,7 +13,7 @@ import pytest
 from dintrel import hand, kit, ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases" / "delay_bias_commands"
+CASES = ROOT / "tests" / "cases" / "delay_bias"
 RUNS = ngspice.RUNS / "test_delay_bias_commands"
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
 CORE = (4.0, hand.resistor_section("1p41", 5.0, 12, "series"), 2.0, 4.0)
@@ -209,8 +209,8 @@ def test_hand_bench_fails_with_the_core_off(tmp_path, capsys, block):
     assert "core is off" in errors
 
 
-@pytest.mark.parametrize("case", ["netlist_missing", "header_missing", "ports_wrong", "netlist_garbled",
-                                  "header_nokit", "input_unset"])
+@pytest.mark.parametrize("case", ["netlist_missing", "header_missing", "ports_wrong", "ports_before_the_units",
+                                  "netlist_garbled", "header_nokit", "input_unset"])
 def test_hand_bench_fails_on_broken_inputs(tmp_path, capsys, block, case):
     netlist = stand_in(tmp_path, "hand_core.spice", sr_volts=0.085)
     header = signoff_header(tmp_path / "kit")
@@ -220,6 +220,11 @@ def test_hand_bench_fails_on_broken_inputs(tmp_path, capsys, block, case):
         header = tmp_path / "absent_header.spice"
     elif case == "ports_wrong":
         netlist.write_text(netlist.read_text().replace("TRIM4 IREF", "IREF TRIM4"))
+    elif case == "ports_before_the_units":
+        text = netlist.read_text()
+        units = " IBIAS PTRIM0 PTRIM1 PTRIM2 PTRIM3 VC1 VC2 SMP\n+ START1 START2 OUT1 OUT2"
+        assert units in text
+        netlist.write_text(text.replace(units, ""))
     elif case == "netlist_garbled":
         text = netlist.read_text()
         assert "rload IREF VSS 1meg" in text

@@ -11,11 +11,13 @@ from dintrel import params
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = sorted(path.stem for path in (ROOT / "blocks").glob("*.toml"))
-# The LSB swap moves the LSB of every binary array, the block's trim array included
-FAULTS = [("pair_unit_off_centroid", "centroid", "guard ring", ["ccpair_n"]),
+# The LSB swap moves the LSB of every binary array, the block's trim array and pair-trim legs included, and the
+# pair fault moves a unit of the block's sink pair as well
+FAULTS = [("pair_unit_off_centroid", "centroid", "guard ring", ["ccpair_n", "delay_bias_sink_pair"]),
           ("guard_ring_deleted", "guard ring", "centroid", ["mirror_n4"]),
           ("cascode_mirror_off_centroid", "centroid", "guard ring", ["mirror_pcas"]),
-          ("array_lsb_off_centroid", "centroid", "guard ring", ["bwarray_p5", "delay_bias_trim"])]
+          ("array_lsb_off_centroid", "centroid", "guard ring",
+           ["bwarray_p5", "delay_bias_trim", "delay_bias_leg1", "delay_bias_leg2"])]
 # The block's PMOS core mirror is drawn to match; its NMOS pair holds three branches in a linear row
 MIRRORS = [cell for cell in CELLS if cell.startswith("mirror_")] + ["delay_bias_core_pmos"]
 
@@ -86,3 +88,24 @@ def test_block_fault_changes_one_parameter(tmp_path, fault, instance, key, befor
     planted = params.load(tmp_path / "blocks" / "delay_bias.toml")[instance]
     assert block[block.primitive][key] == before
     assert planted[planted.primitive][key] == after
+
+
+def test_discharge_via_open_drops_one_via_of_side_a(tmp_path):
+    print("planting discharge_via_open in a copy and writing the block's views")
+    copy_project(tmp_path)
+    patch = subprocess.run(["patch", "-p1", "-i", "tests/faults/discharge_via_open.patch"], cwd=tmp_path,
+                           capture_output=True, text=True)
+    assert patch.returncode == 0, patch.stdout + patch.stderr
+    assert run(["dintrel.cli", "views", "--out", "views", "blocks/delay_bias.toml"], tmp_path).returncode == 0
+
+    # Compare the sink pair's lines with the product's: one via1 less, the other cells the same
+    def cell(folder, name):
+        text = (folder / "views" / "delay_bias" / "delay_bias.tcl").read_text()
+        start = text.index(f"\nload {name}\n")
+        return text[start:text.index("\nload ", start + 1)].splitlines()
+    product, planted = cell(ROOT, "delay_bias_sink_pair"), cell(tmp_path, "delay_bias_sink_pair")
+    lost = [line for line in product if line not in planted]
+    assert len(lost) == 1 and lost[0].startswith("rect via1") and len(product) - len(planted) == 1
+    for other in ("delay_bias_trim", "delay_bias_leg1", "delay_bias_unit1_n"):
+        assert cell(ROOT, other) == cell(tmp_path, other)
+    print(f"lost {lost[0]}")

@@ -12,6 +12,8 @@ import trimreach  # noqa: E402
 from trimreach import CELL, BenchError, check_core  # noqa: E402
 
 INPUTS = ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+
+# IREF and IBIAS held apart, as in the trim search
 IREF_VOLTS = 1.1
 CODE = 16
 
@@ -50,8 +52,9 @@ def deck(header, netlist, sources, control, nodesets=(), cshunt=trimreach.POWER_
         f".include {netlist}",
         f"vdd vdd 0 {sources[0]}",
         f"viref iref 0 {sources[1]}",
+        f"vibias ibias 0 {sources[1]}",
         *trims,
-        f"xdut vdd 0 trim0 trim1 trim2 trim3 trim4 iref {CELL}",
+        f"xdut vdd 0 trim0 trim1 trim2 trim3 trim4 iref ibias 0 0 0 0 0 0 0 0 0 out1 out2 {CELL}",
         "",
         "* Copy of the core resistor at V(SR), so that no device name of the cell is needed",
         "ecopy copy 0 xdut.sr 0 1",

@@ -3,11 +3,8 @@ vsup vdd 0 pwl(0 0 10u {vdd} 205u {vdd} 205.01u 3.0 245u 3.0 245.01u 3.1 265u 3.
 + 285.01u 3.3 305u 3.3 305.01u 3.4 325u 3.4 325.01u 3.5 345u 3.5 345.01u 3.6)
 vss vss 0 0
 
-* Hold IREF at 1.1 V, and below VDD while it ramps
-* The diode this stands in for sits near 0 V until the supply is up; a fixed 1.1 V would forward-bias the output
-* drain at t = 0.
-bhold hold 0 v = min(1.1, v(vdd))
-vref iref hold 0
+* Measure Iref into the block's own distribution diode
+vref iref ibias 0
 
 * Set code 16 with the trim inputs following VDD
 vcode code 0 16
@@ -17,7 +14,8 @@ btrim2 trim2 0 v = v(vdd) * (floor((v(code) + 0.5) / 4) - 2 * floor((v(code) + 0
 btrim3 trim3 0 v = v(vdd) * (floor((v(code) + 0.5) / 8) - 2 * floor((v(code) + 0.5) / 16))
 btrim4 trim4 0 v = v(vdd) * (floor((v(code) + 0.5) / 16) - 2 * floor((v(code) + 0.5) / 32))
 
-xdut vdd vss trim0 trim1 trim2 trim3 trim4 iref delay_bias
+* Tie the pair trim and the delay units' inputs to VSS
+xdut vdd vss trim0 trim1 trim2 trim3 trim4 iref ibias vss vss vss vss vss vss vss vss vss out1 out2 delay_bias
 
 .control
 set num_threads=1
@@ -25,8 +23,7 @@ set num_threads=1
 * Power up to the corner supply, drop to 3.0 V at 205 us, then step by 0.1 V every 20 us up to 3.6 V
 * The staircase takes the place of the corner's supply after start-up. It is stepped in a transient: a DC
 * sweep of the stand-in schematic fell into spurious states at -40 C. uic starts every node at 0 V, so the core
-* must start by itself, and 195 us leaves room for a slow start. Gear keeps the current through the hold from
-* ringing.
+* must start by itself, and 195 us leaves room for a slow start.
 option method=gear
 tran 20u 365u 0 0.5u uic
 

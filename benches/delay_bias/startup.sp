@@ -2,11 +2,8 @@
 vsup vdd 0 pwl(0 0 10u {vdd})
 vss vss 0 0
 
-* Hold IREF at 1.1 V, and below VDD while it ramps
-* The diode this stands in for sits near 0 V until the supply is up; a fixed 1.1 V would forward-bias the output
-* drain at t = 0.
-bhold hold 0 v = min(1.1, v(vdd))
-vref iref hold 0
+* Measure Iref into the block's own distribution diode
+vref iref ibias 0
 
 * Set code 16 with the trim inputs following VDD
 vcode code 0 16
@@ -16,7 +13,8 @@ btrim2 trim2 0 v = v(vdd) * (floor((v(code) + 0.5) / 4) - 2 * floor((v(code) + 0
 btrim3 trim3 0 v = v(vdd) * (floor((v(code) + 0.5) / 8) - 2 * floor((v(code) + 0.5) / 16))
 btrim4 trim4 0 v = v(vdd) * (floor((v(code) + 0.5) / 16) - 2 * floor((v(code) + 0.5) / 32))
 
-xdut vdd vss trim0 trim1 trim2 trim3 trim4 iref delay_bias
+* Tie the pair trim and the delay units' inputs to VSS
+xdut vdd vss trim0 trim1 trim2 trim3 trim4 iref ibias vss vss vss vss vss vss vss vss vss out1 out2 delay_bias
 
 .control
 set num_threads=1

@@ -9,11 +9,16 @@ from pathlib import Path
 from dintrel import ngspice
 
 CELL = "delay_bias"
-PORTS = ["VDD", "VSS", "TRIM0", "TRIM1", "TRIM2", "TRIM3", "TRIM4", "IREF"]
+PORTS = ["VDD", "VSS", "TRIM0", "TRIM1", "TRIM2", "TRIM3", "TRIM4", "IREF", "IBIAS", "PTRIM0", "PTRIM1", "PTRIM2",
+         "PTRIM3", "VC1", "VC2", "SMP", "START1", "START2", "OUT1", "OUT2"]
 INPUTS = ("SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
 FET_CORNERS = ("tt", "ss", "ff", "sf", "fs")
 TARGET_UA = 2.0
 SEARCH_VDD = 3.30
+
+# Hold IREF and IBIAS at 1.1 V through separate sources
+# The distribution diode then draws its current from its own source, so viref reads Iref alone and the DC
+# solutions keep a held output as before.
 IREF_VOLTS = 1.1
 CODES = 32
 CORE_OFF_MV = 20.0
@@ -203,9 +208,10 @@ def deck(header, netlist, sources, control, seed=(), cshunt=POWER_UPS[0][0], cod
         f".include {netlist}",
         f"vdd vdd 0 {sources[0]}",
         f"viref iref 0 {sources[1]}",
+        f"vibias ibias 0 {sources[1]}",
         f"vcode code 0 {code}",
         *trims,
-        f"xdut vdd 0 trim0 trim1 trim2 trim3 trim4 iref {CELL}",
+        f"xdut vdd 0 trim0 trim1 trim2 trim3 trim4 iref ibias 0 0 0 0 0 0 0 0 0 out1 out2 {CELL}",
         f".option cshunt={cshunt:g} reltol={RELTOL:g}",
         *(f".nodeset v({name})={value:.9g}" for name, value in seed),
         ".control",

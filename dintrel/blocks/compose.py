@@ -6,7 +6,7 @@ from dintrel.circuit import Circuit
 from dintrel.layout import magic
 from dintrel.params import ParamError
 from dintrel.primitives import MODULES
-from dintrel.blocks import devices
+from dintrel.blocks import capacitor, devices
 from dintrel.primitives.rows import STRAP, VIA2, middle_of, pin_use
 
 PITCH = 1000
@@ -15,6 +15,7 @@ TRACK_PITCH = 1000
 CELL_GAP = 3000
 CHANNEL_GAP = 2000
 SHORTEST_TRACK = 2000
+CELLS = {**MODULES, "capacitor": capacitor}
 
 
 class LayoutError(Exception):
@@ -29,6 +30,8 @@ class Instance:
     script: object = None
     x: int = 0
     y: int = 0
+    local: tuple = ()
+    isolated: tuple = ()
 
     @property
     def name(self):
@@ -41,8 +44,8 @@ class Instance:
     def circuit(self):
         try:
             if self.block.primitive == "devices":
-                return devices.netlist(self.block, self.nets, self.body)
-            return MODULES[self.block.primitive].netlist(self.block)
+                return devices.netlist(self.block, self.nets, self.body, self.local)
+            return CELLS[self.block.primitive].netlist(self.block)
         except ParamError as error:
             raise renamed(error, self.block.instance) from None
 
@@ -50,9 +53,9 @@ class Instance:
         self.script = magic.Script(self.name, source)
         try:
             if self.block.primitive == "devices":
-                devices.layout(self.block, self.nets, self.body, self.script)
+                devices.layout(self.block, self.nets, self.body, self.script, self.local, self.isolated)
             else:
-                MODULES[self.block.primitive].layout(self.block, self.script)
+                CELLS[self.block.primitive].layout(self.block, self.script)
         except ParamError as error:
             raise renamed(error, self.block.instance) from None
 
@@ -64,7 +67,7 @@ def renamed(error, instance):
     return ParamError(error.path, f"{instance}: {error.key}", error.rule)
 
 
-def wire(composite, wiring):
+def wire(composite, wiring, ports=None):
     instances = []
     for block in composite.instances:
         if block.instance not in wiring:
@@ -74,7 +77,24 @@ def wire(composite, wiring):
     missing = [name for name in wiring if name not in [block.instance for block in composite.instances]]
     if missing:
         raise ParamError(composite.path, "-", f"has no instance {', '.join(missing)}, which the block wires")
+
+    # Keep a net inside its cell of single devices when no other cell and no port uses it
+    if ports is not None:
+        for instance in instances:
+            if instance.block.primitive != "devices":
+                continue
+            others = set(ports)
+            for other in instances:
+                if other is not instance:
+                    others.update(instance_nets(other))
+            instance.local = tuple(net for net in instance_nets(instance) if net not in others)
     return instances
+
+
+def instance_nets(instance):
+    if instance.block.primitive == "devices":
+        return devices.ports(instance.block, instance.nets, instance.body)
+    return list(instance.nets.values())
 
 
 def netlist(name, ports, instances):
@@ -102,19 +122,21 @@ def top_lines(top):
 
 
 # Place the rows either side of one channel; every cell pin runs left on met3 to its own riser column
-def layout(script, rows, ports, source, gds_folder):
+# A track of an isolated net keeps an empty track on either side
+def layout(script, rows, ports, source, gds_folder, isolated=()):
     below, above = rows
     for instance in below + above:
+        instance.isolated = tuple(isolated)
         instance.draw(source)
         script.lines.append(instance.script.subcell(script, f"{gds_folder}/{instance.name}.gds"))
     script.lines.append(f"\nload {script.cell}")
 
     # Stack the rows around the channel
-    nets = channel_nets(below + above)
+    nets = channel_nets(below + above, isolated)
     height = len(nets) * TRACK_PITCH
     bottom_row_top = -CHANNEL_GAP
     top_row_bottom = height + CHANNEL_GAP
-    risers, margins = [], []
+    risers, margins, track_vias = [], [], []
     for row, upward in ((below, True), (above, False)):
         x = 0
         taken = list(margins)
@@ -141,9 +163,11 @@ def layout(script, rows, ports, source, gds_folder):
                 trunk = (pin[0] + instance.x, pin[1] + instance.y, pin[2] + instance.x, pin[3] + instance.y)
                 level = middle_of(trunk[1], trunk[3])
                 script.rect("metal3", (column - VIA2 // 2, trunk[1], trunk[0] + PITCH, trunk[3]))
+                script.rect("via2", via_at(column, level))
                 track = nets.index(net) * TRACK_PITCH + TRACK // 2
                 low, high = sorted((level, track))
                 risers.append((column, low, high, net))
+                track_vias.append((column, track))
             x += box[2] - box[0] + CELL_GAP
     check_risers(risers)
 
@@ -151,10 +175,12 @@ def layout(script, rows, ports, source, gds_folder):
     script.comment("risers and tracks")
     for column, low, high, net in risers:
         script.rect("metal2", (column - STRAP // 2, low - VIA2 // 2, column + STRAP // 2, high + VIA2 // 2))
-        for level in (low, high):
-            script.rect("via2", (column - VIA2 // 2, level - VIA2 // 2, column + VIA2 // 2, level + VIA2 // 2))
+    for column, level in track_vias:
+        script.rect("via2", via_at(column, level))
     tracks = {}
     for index, net in enumerate(nets):
+        if net is None:
+            continue
         columns = [column for column, *_, owner in risers if owner == net]
         left = min(columns) - VIA2
         right = max(max(columns) + VIA2, left + SHORTEST_TRACK)
@@ -164,7 +190,7 @@ def layout(script, rows, ports, source, gds_folder):
 
     # Label the ports and the inner nets on their tracks
     script.comment("ports and nets")
-    for net in nets:
+    for net in filter(None, nets):
         if net in ports:
             script.pin(net, "metal3", tracks[net], pin_use(net))
         else:
@@ -175,14 +201,24 @@ def layout(script, rows, ports, source, gds_folder):
     return tracks
 
 
-def channel_nets(instances):
+def via_at(x, y):
+    return x - VIA2 // 2, y - VIA2 // 2, x + VIA2 // 2, y + VIA2 // 2
+
+
+def channel_nets(instances, isolated=()):
     found = []
     for instance in instances:
         for name, *_ in instance.script.ports:
             net = instance.net(name)
             if net not in found:
                 found.append(net)
-    return found
+    tracks = []
+    for net in found:
+        if net in isolated:
+            tracks += [None] * (not tracks or tracks[-1] is not None) + [net, None]
+        else:
+            tracks.append(net)
+    return tracks
 
 
 def check_risers(risers):

@@ -6,8 +6,40 @@ from dintrel import hand, params
 from dintrel.blocks import compose
 
 ROOT = Path(__file__).resolve().parents[2]
-PORTS = ["VDD", "VSS", "TRIM0", "TRIM1", "TRIM2", "TRIM3", "TRIM4", "IREF"]
+PORTS = ["VDD", "VSS", "TRIM0", "TRIM1", "TRIM2", "TRIM3", "TRIM4", "IREF", "IBIAS", "PTRIM0", "PTRIM1", "PTRIM2",
+         "PTRIM3", "VC1", "VC2", "SMP", "START1", "START2", "OUT1", "OUT2"]
 TRIM = {f"TRIM{bit}": f"TRIM{bit}" for bit in range(5)}
+PAIR_TRIM = {f"TRIM{bit}": f"PTRIM{bit}" for bit in range(4)}
+CODE_8 = {"TRIM0": "VSS", "TRIM1": "VSS", "TRIM2": "VSS", "TRIM3": "VDD"}
+
+
+# NMOS and PMOS cells of one delay unit
+def unit_wiring(n):
+    x, sink, done, done_b = f"X{n}", f"SK{n}", f"DONE{n}", f"DONEB{n}"
+    sample_b, start, start_b = f"SMPB{n}", f"START{n}", f"STARTB{n}"
+    nmos = ({
+        "sample_inv": (sample_b, "SMP", "VSS"),
+        "start_inv": (start_b, start, "VSS"),
+        "detector": (done, x, "VSS"),
+        "done_inv": (done_b, done, "VSS"),
+        "out_inv": (f"OUT{n}", done_b, "VSS"),
+        "sink_cascode": (sink, "VCN", f"SM{n}"),
+        "discharge": (sink, [start, done_b, sample_b], x),
+        "idle_start": ("VDD", start_b, sink),
+        "idle_done": ("VDD", done, sink),
+        "idle_sample": ("VDD", "SMP", sink),
+        "pulldown": (x, [sample_b, start, done], "VSS"),
+    }, "VSS")
+    pmos = ({
+        "sample": (x, sample_b, f"VC{n}"),
+        "sample_inv": (sample_b, "SMP", "VDD"),
+        "start_inv": (start_b, start, "VDD"),
+        "detector": (done, x, "VDD"),
+        "done_inv": (done_b, done, "VDD"),
+        "out_inv": (f"OUT{n}", done_b, "VDD"),
+    }, "VDD")
+    return {f"unit{n}_n": nmos, f"unit{n}_p": pmos}
+
 
 # Instance ports to block nets, and the body of single devices
 WIRING = {
@@ -31,11 +63,29 @@ WIRING = {
     }, "VDD"),
     "level_shift": ({"shift": ("VCO", "VCO", "DA")}, "DA"),
     "output_cascode": ({"cascode": ("IREF", "VCO", "AOUT")}, "AOUT"),
+    "distribution": ({
+        "diode_a": ("NBM", "IBIAS", "VSS"),
+        "diode_b": ("NBM", "IBIAS", "VSS"),
+        "diode_cascode": ("IBIAS", "VCN", "NBM"),
+        "trim_copy": ("TP", "IBIAS", "VSS"),
+    }, "VSS"),
+    "sink_pair": ({"DA": "SM1", "DB": "SM2", "GA": "IBIAS", "GB": "IBIAS", "S": "VSS", "VSS": "VSS"}, ""),
+    "turnaround": ({"trim_diode": ("TP", "TP", "VDD"), "trim_mirror": ("TN", "TP", "VDD")}, "VDD"),
+    "leg1": ({"IN": "TN", "OUT": "SM1", **CODE_8, "VSS": "VSS"}, ""),
+    "leg2": ({"IN": "TN", "OUT": "SM2", **PAIR_TRIM, "VSS": "VSS"}, ""),
+    "cap1": ({"TOP": "X1", "VSS": "VSS"}, ""),
+    "cap2": ({"TOP": "X2", "VSS": "VSS"}, ""),
+    **unit_wiring(1),
+    **unit_wiring(2),
 }
 
-# Cells below the routing channel, then above it
-FLOORPLAN = (["trim", "core_nmos", "beta_resistor", "bias_n"],
-             ["bias_p", "core_pmos", "level_shift", "output_cascode"])
+# Cells below the routing channel, then above it; each delay unit's cells and capacitor start both rows, so the
+# sampling nets and the detector outputs stay short, and those nets and the cascode bias that both sinks share
+# keep an empty track on either side
+FLOORPLAN = (["unit1_n", "unit2_n", "sink_pair", "leg1", "leg2", "distribution", "core_nmos", "beta_resistor", "bias_n",
+              "trim"],
+             ["cap1", "unit1_p", "unit2_p", "cap2", "turnaround", "core_pmos", "level_shift", "output_cascode", "bias_p"])
+ISOLATED = ("X1", "X2", "DONE1", "DONE2", "VCN")
 
 
 def load(path=ROOT / "blocks" / "delay_bias.toml"):
@@ -46,7 +96,7 @@ def load(path=ROOT / "blocks" / "delay_bias.toml"):
 
 
 def instances(composite):
-    return compose.wire(composite, WIRING)
+    return compose.wire(composite, WIRING, PORTS)
 
 
 def netlist(composite):
@@ -56,7 +106,7 @@ def netlist(composite):
 def layout(composite, script, gds_folder):
     found = {instance.block.instance: instance for instance in instances(composite)}
     rows = tuple([found[name] for name in row] for row in FLOORPLAN)
-    return compose.layout(script, rows, PORTS, script.source, gds_folder)
+    return compose.layout(script, rows, PORTS, script.source, gds_folder, ISOLATED)
 
 
 # Core pair and resistor for the hand relation: K, R in ohm, unit W and L in um

@@ -4,8 +4,8 @@ from dintrel import kit
 from dintrel.circuit import Circuit
 from dintrel.params import ParamError
 from dintrel.primitives import guard_ring
-from dintrel.primitives.rows import (STRAP, TRUNK, TRUNK_SPACE, TYPES, UNIT_GAP, VIA1, middle_of, pin_use, riser,
-                                     strap)
+from dintrel.primitives.rows import (STRAP, TRUNK, TRUNK_SPACE, TYPES, UNIT_GAP, VIA1, VIA2, middle_of, pin_use,
+                                     riser, strap)
 
 RISER_SPACE = 140
 
@@ -34,39 +34,54 @@ def check(block, wiring, body):
         if section["devices"][index]["l"] > kit.MAX_L:
             raise ParamError(path, f"{key}.l", f"is above the longest model bin of {kit.MAX_L:g} um")
 
-        # Keep the gate riser clear of the source and drain risers beside it
-        if (kit.nm(section["devices"][index]["l"]) + 290) // 2 < STRAP + RISER_SPACE:
+        # Keep the gate riser clear of the via pads on the source and drain risers beside it
+        if (kit.nm(section["devices"][index]["l"]) + 290) // 2 < STRAP // 2 + VIA2 // 2 + RISER_SPACE:
             raise ParamError(path, f"{key}.l", "is too short for a gate riser between the source and drain risers")
     missing = [name for name in wiring if name not in names]
     if missing:
         raise ParamError(path, f"{block.instance}.devices", f"has no device {', '.join(missing)}, which the block wires")
 
+    # Give a series switch one gate per stack level
+    for index, device in enumerate(section["devices"]):
+        gate = wiring[device["name"]][1]
+        if isinstance(gate, (list, tuple)) and len(gate) != device["stack"]:
+            raise ParamError(path, f"{block.instance}.devices[{index}].stack",
+                             f"{device['stack']} levels, but the block wires {len(gate)} gates to '{device['name']}'")
 
+
+# Units of a stack from its source up; a list of gates gives each level its own
 def chain(device, pins):
     drain, gate, source = pins
     stack = device["stack"]
+    gates = list(gate) if isinstance(gate, (list, tuple)) else [gate] * stack
     nodes = [source] + [f"{device['name']}_{index}" for index in range(1, stack)] + [drain]
-    return [(nodes[index + 1], gate, nodes[index]) for index in range(stack)]
+    return [(nodes[index + 1], gates[index], nodes[index]) for index in range(stack)]
+
+
+def shared_gate(pins):
+    return not isinstance(pins[1], (list, tuple))
 
 
 def nets(block, wiring, body):
     found = []
     for device in block["devices"]["devices"]:
-        for net in wiring[device["name"]]:
+        drain, gate, source = wiring[device["name"]]
+        gates = list(gate) if isinstance(gate, (list, tuple)) else [gate]
+        for net in [drain, *gates, source]:
             if net not in found and net != body:
                 found.append(net)
     return found
 
 
-def ports(block, wiring, body):
-    return [*nets(block, wiring, body), body]
+def ports(block, wiring, body, local=()):
+    return [*[net for net in nets(block, wiring, body) if net not in local], body]
 
 
-def netlist(block, wiring, body):
+def netlist(block, wiring, body, local=()):
     check(block, wiring, body)
     section = block["devices"]
     model = TYPES[section["type"]]["device"]
-    circuit = Circuit(block.name, ports(block, wiring, body))
+    circuit = Circuit(block.name, ports(block, wiring, body, local))
 
     # Add each device, a stack as a chain from its source
     for device in section["devices"]:
@@ -78,7 +93,8 @@ def netlist(block, wiring, body):
     return circuit
 
 
-def layout(block, wiring, body, script):
+# A local net gets a trunk like any other but no pin; an isolated net keeps an empty trunk's room on either side
+def layout(block, wiring, body, script, local=(), isolated=()):
     check(block, wiring, body)
     section, ring = block["devices"], block["ring"]
     model = TYPES[section["type"]]["device"]
@@ -108,9 +124,13 @@ def layout(block, wiring, body, script):
     script.comment("trunks")
     trunks = {body: (outer[0], outer[1] - TRUNK_SPACE - TRUNK, outer[2], outer[1] - TRUNK_SPACE)}
     bottom = outer[3] + TRUNK_SPACE
+    previous = None
     for net in nets(block, wiring, body):
+        if net in isolated or previous in isolated:
+            bottom += TRUNK + TRUNK_SPACE
         trunks[net] = (outer[0], bottom, outer[2], bottom + TRUNK)
         bottom += TRUNK + TRUNK_SPACE
+        previous = net
     for box in trunks.values():
         script.rect("metal3", box)
 
@@ -129,9 +149,10 @@ def layout(block, wiring, body, script):
             reach = following[3] + following[2].sd_strips()[0][2]
             script.rect("metal1", (x + right[0], -VIA1 // 2, reach, VIA1 // 2))
         gates = geometry.gate_strips()
-        script.rect("metal1", (x + gates[0][0], gates[0][1], (following[3] if index < stack - 1 else x) + gates[0][2],
+        joined = shared_gate(wiring[device["name"]]) and index < stack - 1
+        script.rect("metal1", (x + gates[0][0], gates[0][1], (following[3] if joined else x) + gates[0][2],
                                gates[0][3]))
-        if index == 0:
+        if index == 0 or not shared_gate(wiring[device["name"]]):
             centre = x + middle_of(gates[0][0], gates[0][2])
             pad = middle_of(gates[0][1], gates[0][3]) - VIA1 // 2
             script.rect("via1", (centre - VIA1 // 2, pad, centre + VIA1 // 2, pad + VIA1))
@@ -142,8 +163,10 @@ def layout(block, wiring, body, script):
     pad = middle_of(outer[1], hole[1]) - VIA1 // 2
     for corner in (middle_of(outer[0], hole[0]), middle_of(hole[2], outer[2])):
         strap(script, corner, pad, trunks[body])
-    for net in ports(block, wiring, body):
+    for net in ports(block, wiring, body, local):
         script.pin(net, "metal3", trunks[net], pin_use(net))
+    for net in local:
+        script.label(net, "metal3", trunks[net])
     return outer
 
 

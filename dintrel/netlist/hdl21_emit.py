@@ -166,12 +166,17 @@ def emit(circuit):
     return "\n".join(lines) + "\n", fallbacks
 
 
+# Netlist one circuit, or a list of them in one process, because importing Hdl21 takes most of the time
 def main():
-    circuit = Circuit.from_json(sys.stdin.read())
-    print(f"hdl21_emit: {circuit.name}: netlisting {len(circuit.devices)} devices", file=sys.stderr)
-    spice, fallbacks = emit(circuit)
-    print(f"hdl21_emit: {circuit.name}: {len(fallbacks)} fell back to plain SPICE", file=sys.stderr)
-    json.dump({"spice": spice, "fallbacks": fallbacks}, sys.stdout, indent=1)
+    data = json.loads(sys.stdin.read())
+    circuits = [Circuit.from_json(json.dumps(item)) for item in (data if isinstance(data, list) else [data])]
+    answers = []
+    for circuit in circuits:
+        print(f"hdl21_emit: {circuit.name}: netlisting {len(circuit.devices)} devices", file=sys.stderr)
+        spice, fallbacks = emit(circuit)
+        print(f"hdl21_emit: {circuit.name}: {len(fallbacks)} fell back to plain SPICE", file=sys.stderr)
+        answers.append({"spice": spice, "fallbacks": fallbacks})
+    json.dump(answers if isinstance(data, list) else answers[0], sys.stdout, indent=1)
     sys.stdout.write("\n")
 
 

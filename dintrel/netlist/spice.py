@@ -46,6 +46,11 @@ def plain(circuit):
 
 
 def emit(circuit, python=HDL21_PYTHON):
+    return emit_all([circuit], python)[0]
+
+
+# Netlist several circuits in one run of the emitter
+def emit_all(circuits, python=HDL21_PYTHON):
     python = Path(python)
     if not python.exists():
         raise NetlistError(f"{python}: no such interpreter; build the Hdl21 venv first")
@@ -55,7 +60,7 @@ def emit(circuit, python=HDL21_PYTHON):
     try:
         result = subprocess.run(
             command,
-            input=circuit.to_json(),
+            input="[" + ",".join(circuit.to_json() for circuit in circuits) + "]",
             capture_output=True,
             text=True,
             cwd=ROOT,
@@ -68,12 +73,16 @@ def emit(circuit, python=HDL21_PYTHON):
     if result.returncode != 0:
         raise NetlistError(f"{python} -m dintrel.netlist.hdl21_emit exited with {result.returncode}:\n{tail}")
 
-    # Read the answer
+    # Read one answer a circuit
     try:
-        answer = json.loads(result.stdout)
-        return answer["spice"], answer["fallbacks"]
-    except (ValueError, KeyError) as error:
+        answers = json.loads(result.stdout)
+        found = [(answer["spice"], answer["fallbacks"]) for answer in answers]
+    except (ValueError, KeyError, TypeError) as error:
         raise NetlistError(f"{python} -m dintrel.netlist.hdl21_emit wrote no netlist ({error}):\n{tail}") from error
+    if len(found) != len(circuits):
+        raise NetlistError(f"{python} -m dintrel.netlist.hdl21_emit wrote {len(found)} netlists for "
+                           f"{len(circuits)} circuits:\n{tail}")
+    return found
 
 
 def report(circuit, fallbacks, source, cells=(), netlister="Hdl21 with sky130-hdl21"):

@@ -28,10 +28,12 @@ def ports(section):
     return ["IN", "OUT", *trim_ports(section), *rails]
 
 
+# Unit groups with their drain nets; an array with no base units has no base group
 def groups(section):
     found = [("I", "IN", section["input_units"]), ("B", "OUT", section["base_units"])]
     bits = zip(bit_nets(section), section["bits"])
-    return found + [(str(index), net, count) for index, (net, count) in enumerate(bits)]
+    found += [(str(index), net, count) for index, (net, count) in enumerate(bits)]
+    return [group for group in found if group[2]]
 
 
 def check(block):

@@ -27,6 +27,2016 @@ proc pin {name type x1 y1 x2 y2 index use} {
 }
 
 
+# cell delay_bias_unit1_n
+load delay_bias_unit1_n
+
+# devices, sample_inv0 start_inv0 detector0 done_inv0 out_inv0 sink_cascode0 discharge0 discharge1 discharge2 idle_start0 idle_done0 idle_sample0 pulldown0 pulldown1 pulldown2
+device sample_inv0 sky130_fd_pr__nfet_g5v0d10v5 0 0 w 1 l 0.8 nf 1 m 1 guard 0 topc 1 botc 1
+device start_inv0 sky130_fd_pr__nfet_g5v0d10v5 550 0 w 1 l 0.8 nf 1 m 1 guard 0 topc 1 botc 1
+device detector0 sky130_fd_pr__nfet_g5v0d10v5 2420 0 w 0.42 l 14 nf 1 m 1 guard 0 topc 1 botc 1
+device done_inv0 sky130_fd_pr__nfet_g5v0d10v5 4610 0 w 0.42 l 4 nf 1 m 1 guard 0 topc 1 botc 1
+device out_inv0 sky130_fd_pr__nfet_g5v0d10v5 5480 0 w 1 l 0.8 nf 1 m 1 guard 0 topc 1 botc 1
+device sink_cascode0 sky130_fd_pr__nfet_g5v0d10v5 6150 0 w 4 l 2 nf 1 m 1 guard 0 topc 1 botc 1
+device discharge0 sky130_fd_pr__nfet_g5v0d10v5 6820 0 w 1 l 0.8 nf 1 m 1 guard 0 topc 1 botc 1
+device discharge1 sky130_fd_pr__nfet_g5v0d10v5 7370 0 w 1 l 0.8 nf 1 m 1 guard 0 topc 1 botc 1
+device discharge2 sky130_fd_pr__nfet_g5v0d10v5 7920 0 w 1 l 0.8 nf 1 m 1 guard 0 topc 1 botc 1
+device idle_start0 sky130_fd_pr__nfet_g5v0d10v5 8470 0 w 1 l 0.8 nf 1 m 1 guard 0 topc 1 botc 1
+device idle_done0 sky130_fd_pr__nfet_g5v0d10v5 9020 0 w 1 l 0.8 nf 1 m 1 guard 0 topc 1 botc 1
+device idle_sample0 sky130_fd_pr__nfet_g5v0d10v5 9570 0 w 1 l 0.8 nf 1 m 1 guard 0 topc 1 botc 1
+device pulldown0 sky130_fd_pr__nfet_g5v0d10v5 10120 0 w 1 l 0.8 nf 1 m 1 guard 0 topc 1 botc 1
+device pulldown1 sky130_fd_pr__nfet_g5v0d10v5 10670 0 w 1 l 0.8 nf 1 m 1 guard 0 topc 1 botc 1
+device pulldown2 sky130_fd_pr__nfet_g5v0d10v5 11220 0 w 1 l 0.8 nf 1 m 1 guard 0 topc 1 botc 1
+
+# ptap guard ring
+rect mvpsd -395 -712 11615 -592
+rect locali -395 -712 11615 -592
+rect metal1 -395 -712 11615 -592
+rect mvpsd -395 592 11615 712
+rect locali -395 592 11615 712
+rect metal1 -395 592 11615 712
+rect mvpsd -395 -592 -275 592
+rect locali -395 -592 -275 592
+rect metal1 -395 -592 -275 592
+rect mvpsd 11495 -592 11615 592
+rect locali 11495 -592 11615 592
+rect metal1 11495 -592 11615 592
+rect mvpsc -275 -669 11495 -635
+rect viali -275 -669 11495 -635
+rect mvpsc -275 635 11495 669
+rect viali -275 635 11495 669
+rect mvpsc -352 -532 -318 532
+rect viali -352 -532 -318 532
+rect mvpsc 11538 -532 11572 532
+rect viali 11538 -532 11572 532
+
+# trunks
+rect metal3 -395 -972 11615 -812
+rect metal3 -395 812 11615 972
+rect metal3 -395 1072 11615 1232
+rect metal3 -395 1332 11615 1492
+rect metal3 -395 1592 11615 1752
+rect metal3 -395 2112 11615 2272
+rect metal3 -395 2632 11615 2792
+rect metal3 -395 3152 11615 3312
+rect metal3 -395 3412 11615 3572
+rect metal3 -395 3672 11615 3832
+rect metal3 -395 4192 11615 4352
+rect metal3 -395 4712 11615 4872
+rect metal3 -395 4972 11615 5132
+
+# straps
+rect via1 -141 -100 -77 -36
+rect metal2 -141 -932 -77 -36
+rect via2 -149 -932 -69 -852
+rect via1 77 36 141 100
+rect metal2 77 36 141 932
+rect via2 69 852 149 932
+rect metal1 -76 132 76 178
+rect via1 -32 123 32 187
+rect metal2 -32 123 32 1192
+rect via2 -40 1112 40 1192
+rect via1 409 -100 473 -36
+rect metal2 409 -932 473 -36
+rect via2 401 -932 481 -852
+rect via1 627 36 691 100
+rect metal2 627 36 691 1452
+rect via2 619 1372 699 1452
+rect metal1 474 132 626 178
+rect via1 518 123 582 187
+rect metal2 518 123 582 1712
+rect via2 510 1632 590 1712
+rect via1 959 -42 1023 22
+rect metal2 959 -932 1023 22
+rect via2 951 -932 1031 -852
+rect via1 3817 -22 3881 42
+rect metal2 3817 -22 3881 2232
+rect via2 3809 2152 3889 2232
+rect metal1 1024 74 3816 120
+rect via1 2388 65 2452 129
+rect metal2 2388 65 2452 2752
+rect via2 2380 2672 2460 2752
+rect via1 4149 -42 4213 22
+rect metal2 4149 -932 4213 22
+rect via2 4141 -932 4221 -852
+rect via1 5007 -22 5071 42
+rect metal2 5007 -22 5071 3272
+rect via2 4999 3192 5079 3272
+rect metal1 4214 74 5006 120
+rect via1 4578 65 4642 129
+rect metal2 4578 65 4642 2232
+rect via2 4570 2152 4650 2232
+rect via1 5339 -100 5403 -36
+rect metal2 5339 -932 5403 -36
+rect via2 5331 -932 5411 -852
+rect via1 5557 36 5621 100
+rect metal2 5557 36 5621 3532
+rect via2 5549 3452 5629 3532
+rect metal1 5404 132 5556 178
+rect via1 5448 123 5512 187
+rect metal2 5448 123 5512 3272
+rect via2 5440 3192 5520 3272
+rect via1 5889 336 5953 400
+rect metal2 5889 336 5953 4832
+rect via2 5881 4752 5961 4832
+rect via1 6347 336 6411 400
+rect metal2 6347 336 6411 3792
+rect via2 6339 3712 6419 3792
+rect metal1 5954 432 6346 478
+rect via1 6118 423 6182 487
+rect metal2 6118 423 6182 4312
+rect via2 6110 4232 6190 4312
+rect via1 6679 36 6743 100
+rect metal2 6679 36 6743 2752
+rect via2 6671 2672 6751 2752
+rect metal1 6906 -32 7284 32
+rect metal1 6744 132 6896 178
+rect via1 6788 123 6852 187
+rect metal2 6788 123 6852 1712
+rect via2 6780 1632 6860 1712
+rect metal1 7456 -32 7834 32
+rect metal1 7294 132 7446 178
+rect via1 7338 123 7402 187
+rect metal2 7338 123 7402 3272
+rect via2 7330 3192 7410 3272
+rect via1 7997 36 8061 100
+rect metal2 7997 36 8061 3792
+rect via2 7989 3712 8069 3792
+rect metal1 7844 132 7996 178
+rect via1 7888 123 7952 187
+rect metal2 7888 123 7952 932
+rect via2 7880 852 7960 932
+rect via1 8329 36 8393 100
+rect metal2 8329 36 8393 3792
+rect via2 8321 3712 8401 3792
+rect via1 8547 36 8611 100
+rect metal2 8547 36 8611 5092
+rect via2 8539 5012 8619 5092
+rect metal1 8394 132 8546 178
+rect via1 8438 123 8502 187
+rect metal2 8438 123 8502 1452
+rect via2 8430 1372 8510 1452
+rect via1 8879 36 8943 100
+rect metal2 8879 36 8943 3792
+rect via2 8871 3712 8951 3792
+rect via1 9097 36 9161 100
+rect metal2 9097 36 9161 5092
+rect via2 9089 5012 9169 5092
+rect metal1 8944 132 9096 178
+rect via1 8988 123 9052 187
+rect metal2 8988 123 9052 2232
+rect via2 8980 2152 9060 2232
+rect via1 9429 36 9493 100
+rect metal2 9429 36 9493 3792
+rect via2 9421 3712 9501 3792
+rect via1 9647 36 9711 100
+rect metal2 9647 36 9711 5092
+rect via2 9639 5012 9719 5092
+rect metal1 9494 132 9646 178
+rect via1 9538 123 9602 187
+rect metal2 9538 123 9602 1192
+rect via2 9530 1112 9610 1192
+rect via1 9979 -100 10043 -36
+rect metal2 9979 -932 10043 -36
+rect via2 9971 -932 10051 -852
+rect metal1 10206 -32 10584 32
+rect metal1 10044 132 10196 178
+rect via1 10088 123 10152 187
+rect metal2 10088 123 10152 932
+rect via2 10080 852 10160 932
+rect metal1 10756 -32 11134 32
+rect metal1 10594 132 10746 178
+rect via1 10638 123 10702 187
+rect metal2 10638 123 10702 1712
+rect via2 10630 1632 10710 1712
+rect via1 11297 36 11361 100
+rect metal2 11297 36 11361 2752
+rect via2 11289 2672 11369 2752
+rect metal1 11144 132 11296 178
+rect via1 11188 123 11252 187
+rect metal2 11188 123 11252 2232
+rect via2 11180 2152 11260 2232
+
+# ring to body, ports
+rect via1 -367 -684 -303 -620
+rect metal2 -367 -932 -303 -620
+rect via2 -375 -932 -295 -852
+rect via1 11523 -684 11587 -620
+rect metal2 11523 -932 11587 -620
+rect via2 11515 -932 11595 -852
+pin SMPB1 metal3 -395 812 11615 972 1 signal
+pin SMP metal3 -395 1072 11615 1232 2 signal
+pin STARTB1 metal3 -395 1332 11615 1492 3 signal
+pin START1 metal3 -395 1592 11615 1752 4 signal
+pin DONE1 metal3 -395 2112 11615 2272 5 signal
+pin X1 metal3 -395 2632 11615 2792 6 signal
+pin DONEB1 metal3 -395 3152 11615 3312 7 signal
+pin OUT1 metal3 -395 3412 11615 3572 8 signal
+pin VCN metal3 -395 4192 11615 4352 9 signal
+pin SM1 metal3 -395 4712 11615 4872 10 signal
+pin VDD metal3 -395 4972 11615 5132 11 power
+pin VSS metal3 -395 -972 11615 -812 12 ground
+box -395 3672 11615 3832
+label SK1 c metal3
+
+# cell delay_bias_unit2_n
+load delay_bias_unit2_n
+
+# devices, sample_inv0 start_inv0 detector0 done_inv0 out_inv0 sink_cascode0 discharge0 discharge1 discharge2 idle_start0 idle_done0 idle_sample0 pulldown0 pulldown1 pulldown2
+device sample_inv0 sky130_fd_pr__nfet_g5v0d10v5 0 0 w 1 l 0.8 nf 1 m 1 guard 0 topc 1 botc 1
+device start_inv0 sky130_fd_pr__nfet_g5v0d10v5 550 0 w 1 l 0.8 nf 1 m 1 guard 0 topc 1 botc 1
+device detector0 sky130_fd_pr__nfet_g5v0d10v5 2420 0 w 0.42 l 14 nf 1 m 1 guard 0 topc 1 botc 1
+device done_inv0 sky130_fd_pr__nfet_g5v0d10v5 4610 0 w 0.42 l 4 nf 1 m 1 guard 0 topc 1 botc 1
+device out_inv0 sky130_fd_pr__nfet_g5v0d10v5 5480 0 w 1 l 0.8 nf 1 m 1 guard 0 topc 1 botc 1
+device sink_cascode0 sky130_fd_pr__nfet_g5v0d10v5 6150 0 w 4 l 2 nf 1 m 1 guard 0 topc 1 botc 1
+device discharge0 sky130_fd_pr__nfet_g5v0d10v5 6820 0 w 1 l 0.8 nf 1 m 1 guard 0 topc 1 botc 1
+device discharge1 sky130_fd_pr__nfet_g5v0d10v5 7370 0 w 1 l 0.8 nf 1 m 1 guard 0 topc 1 botc 1
+device discharge2 sky130_fd_pr__nfet_g5v0d10v5 7920 0 w 1 l 0.8 nf 1 m 1 guard 0 topc 1 botc 1
+device idle_start0 sky130_fd_pr__nfet_g5v0d10v5 8470 0 w 1 l 0.8 nf 1 m 1 guard 0 topc 1 botc 1
+device idle_done0 sky130_fd_pr__nfet_g5v0d10v5 9020 0 w 1 l 0.8 nf 1 m 1 guard 0 topc 1 botc 1
+device idle_sample0 sky130_fd_pr__nfet_g5v0d10v5 9570 0 w 1 l 0.8 nf 1 m 1 guard 0 topc 1 botc 1
+device pulldown0 sky130_fd_pr__nfet_g5v0d10v5 10120 0 w 1 l 0.8 nf 1 m 1 guard 0 topc 1 botc 1
+device pulldown1 sky130_fd_pr__nfet_g5v0d10v5 10670 0 w 1 l 0.8 nf 1 m 1 guard 0 topc 1 botc 1
+device pulldown2 sky130_fd_pr__nfet_g5v0d10v5 11220 0 w 1 l 0.8 nf 1 m 1 guard 0 topc 1 botc 1
+
+# ptap guard ring
+rect mvpsd -395 -712 11615 -592
+rect locali -395 -712 11615 -592
+rect metal1 -395 -712 11615 -592
+rect mvpsd -395 592 11615 712
+rect locali -395 592 11615 712
+rect metal1 -395 592 11615 712
+rect mvpsd -395 -592 -275 592
+rect locali -395 -592 -275 592
+rect metal1 -395 -592 -275 592
+rect mvpsd 11495 -592 11615 592
+rect locali 11495 -592 11615 592
+rect metal1 11495 -592 11615 592
+rect mvpsc -275 -669 11495 -635
+rect viali -275 -669 11495 -635
+rect mvpsc -275 635 11495 669
+rect viali -275 635 11495 669
+rect mvpsc -352 -532 -318 532
+rect viali -352 -532 -318 532
+rect mvpsc 11538 -532 11572 532
+rect viali 11538 -532 11572 532
+
+# trunks
+rect metal3 -395 -972 11615 -812
+rect metal3 -395 812 11615 972
+rect metal3 -395 1072 11615 1232
+rect metal3 -395 1332 11615 1492
+rect metal3 -395 1592 11615 1752
+rect metal3 -395 2112 11615 2272
+rect metal3 -395 2632 11615 2792
+rect metal3 -395 3152 11615 3312
+rect metal3 -395 3412 11615 3572
+rect metal3 -395 3672 11615 3832
+rect metal3 -395 4192 11615 4352
+rect metal3 -395 4712 11615 4872
+rect metal3 -395 4972 11615 5132
+
+# straps
+rect via1 -141 -100 -77 -36
+rect metal2 -141 -932 -77 -36
+rect via2 -149 -932 -69 -852
+rect via1 77 36 141 100
+rect metal2 77 36 141 932
+rect via2 69 852 149 932
+rect metal1 -76 132 76 178
+rect via1 -32 123 32 187
+rect metal2 -32 123 32 1192
+rect via2 -40 1112 40 1192
+rect via1 409 -100 473 -36
+rect metal2 409 -932 473 -36
+rect via2 401 -932 481 -852
+rect via1 627 36 691 100
+rect metal2 627 36 691 1452
+rect via2 619 1372 699 1452
+rect metal1 474 132 626 178
+rect via1 518 123 582 187
+rect metal2 518 123 582 1712
+rect via2 510 1632 590 1712
+rect via1 959 -42 1023 22
+rect metal2 959 -932 1023 22
+rect via2 951 -932 1031 -852
+rect via1 3817 -22 3881 42
+rect metal2 3817 -22 3881 2232
+rect via2 3809 2152 3889 2232
+rect metal1 1024 74 3816 120
+rect via1 2388 65 2452 129
+rect metal2 2388 65 2452 2752
+rect via2 2380 2672 2460 2752
+rect via1 4149 -42 4213 22
+rect metal2 4149 -932 4213 22
+rect via2 4141 -932 4221 -852
+rect via1 5007 -22 5071 42
+rect metal2 5007 -22 5071 3272
+rect via2 4999 3192 5079 3272
+rect metal1 4214 74 5006 120
+rect via1 4578 65 4642 129
+rect metal2 4578 65 4642 2232
+rect via2 4570 2152 4650 2232
+rect via1 5339 -100 5403 -36
+rect metal2 5339 -932 5403 -36
+rect via2 5331 -932 5411 -852
+rect via1 5557 36 5621 100
+rect metal2 5557 36 5621 3532
+rect via2 5549 3452 5629 3532
+rect metal1 5404 132 5556 178
+rect via1 5448 123 5512 187
+rect metal2 5448 123 5512 3272
+rect via2 5440 3192 5520 3272
+rect via1 5889 336 5953 400
+rect metal2 5889 336 5953 4832
+rect via2 5881 4752 5961 4832
+rect via1 6347 336 6411 400
+rect metal2 6347 336 6411 3792
+rect via2 6339 3712 6419 3792
+rect metal1 5954 432 6346 478
+rect via1 6118 423 6182 487
+rect metal2 6118 423 6182 4312
+rect via2 6110 4232 6190 4312
+rect via1 6679 36 6743 100
+rect metal2 6679 36 6743 2752
+rect via2 6671 2672 6751 2752
+rect metal1 6906 -32 7284 32
+rect metal1 6744 132 6896 178
+rect via1 6788 123 6852 187
+rect metal2 6788 123 6852 1712
+rect via2 6780 1632 6860 1712
+rect metal1 7456 -32 7834 32
+rect metal1 7294 132 7446 178
+rect via1 7338 123 7402 187
+rect metal2 7338 123 7402 3272
+rect via2 7330 3192 7410 3272
+rect via1 7997 36 8061 100
+rect metal2 7997 36 8061 3792
+rect via2 7989 3712 8069 3792
+rect metal1 7844 132 7996 178
+rect via1 7888 123 7952 187
+rect metal2 7888 123 7952 932
+rect via2 7880 852 7960 932
+rect via1 8329 36 8393 100
+rect metal2 8329 36 8393 3792
+rect via2 8321 3712 8401 3792
+rect via1 8547 36 8611 100
+rect metal2 8547 36 8611 5092
+rect via2 8539 5012 8619 5092
+rect metal1 8394 132 8546 178
+rect via1 8438 123 8502 187
+rect metal2 8438 123 8502 1452
+rect via2 8430 1372 8510 1452
+rect via1 8879 36 8943 100
+rect metal2 8879 36 8943 3792
+rect via2 8871 3712 8951 3792
+rect via1 9097 36 9161 100
+rect metal2 9097 36 9161 5092
+rect via2 9089 5012 9169 5092
+rect metal1 8944 132 9096 178
+rect via1 8988 123 9052 187
+rect metal2 8988 123 9052 2232
+rect via2 8980 2152 9060 2232
+rect via1 9429 36 9493 100
+rect metal2 9429 36 9493 3792
+rect via2 9421 3712 9501 3792
+rect via1 9647 36 9711 100
+rect metal2 9647 36 9711 5092
+rect via2 9639 5012 9719 5092
+rect metal1 9494 132 9646 178
+rect via1 9538 123 9602 187
+rect metal2 9538 123 9602 1192
+rect via2 9530 1112 9610 1192
+rect via1 9979 -100 10043 -36
+rect metal2 9979 -932 10043 -36
+rect via2 9971 -932 10051 -852
+rect metal1 10206 -32 10584 32
+rect metal1 10044 132 10196 178
+rect via1 10088 123 10152 187
+rect metal2 10088 123 10152 932
+rect via2 10080 852 10160 932
+rect metal1 10756 -32 11134 32
+rect metal1 10594 132 10746 178
+rect via1 10638 123 10702 187
+rect metal2 10638 123 10702 1712
+rect via2 10630 1632 10710 1712
+rect via1 11297 36 11361 100
+rect metal2 11297 36 11361 2752
+rect via2 11289 2672 11369 2752
+rect metal1 11144 132 11296 178
+rect via1 11188 123 11252 187
+rect metal2 11188 123 11252 2232
+rect via2 11180 2152 11260 2232
+
+# ring to body, ports
+rect via1 -367 -684 -303 -620
+rect metal2 -367 -932 -303 -620
+rect via2 -375 -932 -295 -852
+rect via1 11523 -684 11587 -620
+rect metal2 11523 -932 11587 -620
+rect via2 11515 -932 11595 -852
+pin SMPB2 metal3 -395 812 11615 972 1 signal
+pin SMP metal3 -395 1072 11615 1232 2 signal
+pin STARTB2 metal3 -395 1332 11615 1492 3 signal
+pin START2 metal3 -395 1592 11615 1752 4 signal
+pin DONE2 metal3 -395 2112 11615 2272 5 signal
+pin X2 metal3 -395 2632 11615 2792 6 signal
+pin DONEB2 metal3 -395 3152 11615 3312 7 signal
+pin OUT2 metal3 -395 3412 11615 3572 8 signal
+pin VCN metal3 -395 4192 11615 4352 9 signal
+pin SM2 metal3 -395 4712 11615 4872 10 signal
+pin VDD metal3 -395 4972 11615 5132 11 power
+pin VSS metal3 -395 -972 11615 -812 12 ground
+box -395 3672 11615 3832
+label SK2 c metal3
+
+# cell delay_bias_sink_pair
+load delay_bias_sink_pair
+
+# row 0, D D D D
+device dummy0_0 sky130_fd_pr__nfet_g5v0d10v5 0 0 w 2 l 10 nf 1 m 1 guard 0 topc 1 botc 1
+device dummy1_0 sky130_fd_pr__nfet_g5v0d10v5 2390 0 w 2 l 10 nf 1 m 1 guard 0 topc 1 botc 1
+device dummy2_0 sky130_fd_pr__nfet_g5v0d10v5 4780 0 w 2 l 10 nf 1 m 1 guard 0 topc 1 botc 1
+device dummy3_0 sky130_fd_pr__nfet_g5v0d10v5 7170 0 w 2 l 10 nf 1 m 1 guard 0 topc 1 botc 1
+
+# row 1, D A B D
+device dummy0_1 sky130_fd_pr__nfet_g5v0d10v5 0 904 w 2 l 10 nf 1 m 1 guard 0 topc 1 botc 1
+device unit1_1 sky130_fd_pr__nfet_g5v0d10v5 2390 904 w 2 l 10 nf 1 m 1 guard 0 topc 1 botc 1
+device unit2_1 sky130_fd_pr__nfet_g5v0d10v5 4780 904 w 2 l 10 nf 1 m 1 guard 0 topc 1 botc 1
+device dummy3_1 sky130_fd_pr__nfet_g5v0d10v5 7170 904 w 2 l 10 nf 1 m 1 guard 0 topc 1 botc 1
+
+# row 2, D B A D
+device dummy0_2 sky130_fd_pr__nfet_g5v0d10v5 0 1808 w 2 l 10 nf 1 m 1 guard 0 topc 1 botc 1
+device unit1_2 sky130_fd_pr__nfet_g5v0d10v5 2390 1808 w 2 l 10 nf 1 m 1 guard 0 topc 1 botc 1
+device unit2_2 sky130_fd_pr__nfet_g5v0d10v5 4780 1808 w 2 l 10 nf 1 m 1 guard 0 topc 1 botc 1
+device dummy3_2 sky130_fd_pr__nfet_g5v0d10v5 7170 1808 w 2 l 10 nf 1 m 1 guard 0 topc 1 botc 1
+
+# row 3, D D D D
+device dummy0_3 sky130_fd_pr__nfet_g5v0d10v5 0 2712 w 2 l 10 nf 1 m 1 guard 0 topc 1 botc 1
+device dummy1_3 sky130_fd_pr__nfet_g5v0d10v5 2390 2712 w 2 l 10 nf 1 m 1 guard 0 topc 1 botc 1
+device dummy2_3 sky130_fd_pr__nfet_g5v0d10v5 4780 2712 w 2 l 10 nf 1 m 1 guard 0 topc 1 botc 1
+device dummy3_3 sky130_fd_pr__nfet_g5v0d10v5 7170 2712 w 2 l 10 nf 1 m 1 guard 0 topc 1 botc 1
+
+# ptap guard ring
+rect mvpsd -1315 -512 8485 -392
+rect locali -1315 -512 8485 -392
+rect metal1 -1315 -512 8485 -392
+rect mvpsd -1315 3104 8485 3224
+rect locali -1315 3104 8485 3224
+rect metal1 -1315 3104 8485 3224
+rect mvpsd -1315 -392 -1195 3104
+rect locali -1315 -392 -1195 3104
+rect metal1 -1315 -392 -1195 3104
+rect mvpsd 8365 -392 8485 3104
+rect locali 8365 -392 8485 3104
+rect metal1 8365 -392 8485 3104
+rect mvpsd -1195 392 8365 512
+rect locali -1195 392 8365 512
+rect metal1 -1195 392 8365 512
+rect mvpsd -1195 1296 8365 1416
+rect locali -1195 1296 8365 1416
+rect metal1 -1195 1296 8365 1416
+rect mvpsd -1195 2200 8365 2320
+rect locali -1195 2200 8365 2320
+rect metal1 -1195 2200 8365 2320
+rect mvpsc -1195 -469 8365 -435
+rect viali -1195 -469 8365 -435
+rect mvpsc -1195 3147 8365 3181
+rect viali -1195 3147 8365 3181
+rect mvpsc -1272 -332 -1238 3044
+rect viali -1272 -332 -1238 3044
+rect mvpsc 8408 -332 8442 3044
+rect viali 8408 -332 8442 3044
+rect mvpsc -1135 435 8305 469
+rect viali -1135 435 8305 469
+rect mvpsc -1135 1339 8305 1373
+rect viali -1135 1339 8305 1373
+rect mvpsc -1135 2243 8305 2277
+rect viali -1135 2243 8305 2277
+
+# dummies
+rect metal1 -1052 232 8222 278
+rect metal1 -1052 -200 -1006 278
+rect metal1 1006 -200 1052 278
+rect metal1 1338 -200 1384 278
+rect metal1 3396 -200 3442 278
+rect metal1 3728 -200 3774 278
+rect metal1 5786 -200 5832 278
+rect metal1 6118 -200 6164 278
+rect metal1 8176 -200 8222 278
+rect metal1 -1195 -200 -1006 200
+rect metal1 8176 -200 8365 200
+rect metal1 -1052 1136 1052 1182
+rect metal1 -1052 704 -1006 1182
+rect metal1 1006 704 1052 1182
+rect metal1 -1195 704 -1006 1104
+rect metal1 6118 1136 8222 1182
+rect metal1 6118 704 6164 1182
+rect metal1 8176 704 8222 1182
+rect metal1 8176 704 8365 1104
+rect metal1 -1052 2040 1052 2086
+rect metal1 -1052 1608 -1006 2086
+rect metal1 1006 1608 1052 2086
+rect metal1 -1195 1608 -1006 2008
+rect metal1 6118 2040 8222 2086
+rect metal1 6118 1608 6164 2086
+rect metal1 8176 1608 8222 2086
+rect metal1 8176 1608 8365 2008
+rect metal1 -1052 2944 8222 2990
+rect metal1 -1052 2512 -1006 2990
+rect metal1 1006 2512 1052 2990
+rect metal1 1338 2512 1384 2990
+rect metal1 3396 2512 3442 2990
+rect metal1 3728 2512 3774 2990
+rect metal1 5786 2512 5832 2990
+rect metal1 6118 2512 6164 2990
+rect metal1 8176 2512 8222 2990
+rect metal1 -1195 2512 -1006 2912
+rect metal1 8176 2512 8365 2912
+
+# trunks
+rect metal3 -1315 -772 8485 -612
+rect metal3 -1315 -1032 8485 -872
+rect metal3 -1315 -1292 8485 -1132
+rect metal3 -1315 -1552 8485 -1392
+rect metal3 -1315 -1812 8485 -1652
+rect metal3 -1315 -2072 8485 -1912
+rect metal3 -1315 3324 8485 3484
+rect metal3 -1315 3584 8485 3744
+rect metal3 -1315 3844 8485 4004
+rect metal3 -1315 4104 8485 4264
+rect metal3 -1315 4364 8485 4524
+
+# straps
+rect via1 1329 704 1393 768
+rect metal2 1329 -992 1393 768
+rect via2 1321 -992 1401 -912
+rect via1 3387 704 3451 768
+rect metal2 3387 -1252 3451 768
+rect via2 3379 -1252 3459 -1172
+rect metal1 1394 626 3386 672
+rect via1 2358 617 2422 681
+rect metal2 2358 -1772 2422 681
+rect via2 2350 -1772 2430 -1692
+rect via1 3719 704 3783 768
+rect metal2 3719 -992 3783 768
+rect via2 3711 -992 3791 -912
+rect via1 5777 704 5841 768
+rect metal2 5777 -1512 5841 768
+rect via2 5769 -1512 5849 -1432
+rect metal1 3784 626 5776 672
+rect via1 4748 617 4812 681
+rect metal2 4748 -2032 4812 681
+rect via2 4740 -2032 4820 -1952
+rect via1 1329 1944 1393 2008
+rect metal2 1329 1944 1393 3444
+rect via2 1321 3364 1401 3444
+rect via1 3387 1944 3451 2008
+rect metal2 3387 1944 3451 3964
+rect via2 3379 3884 3459 3964
+rect metal1 1394 2040 3386 2086
+rect via1 2358 2031 2422 2095
+rect metal2 2358 2031 2422 4484
+rect via2 2350 4404 2430 4484
+rect via1 3719 1944 3783 2008
+rect metal2 3719 1944 3783 3444
+rect via2 3711 3364 3791 3444
+rect via1 5777 1944 5841 2008
+rect metal2 5777 1944 5841 3704
+rect via2 5769 3624 5849 3704
+rect metal1 3784 2040 5776 2086
+rect via1 4748 2031 4812 2095
+rect metal2 4748 2031 4812 4224
+rect via2 4740 4144 4820 4224
+
+# joins
+rect via2 -1507 -992 -1427 -912
+rect metal2 -1499 -984 -1435 3444
+rect via2 -1507 3364 -1427 3444
+rect via2 -1647 -1252 -1567 -1172
+rect metal2 -1639 -1244 -1575 3704
+rect via2 -1647 3624 -1567 3704
+rect via2 -1787 -1512 -1707 -1432
+rect metal2 -1779 -1504 -1715 3964
+rect via2 -1787 3884 -1707 3964
+rect via2 -1927 -1772 -1847 -1692
+rect metal2 -1919 -1764 -1855 4224
+rect via2 -1927 4144 -1847 4224
+rect via2 -2067 -2032 -1987 -1952
+rect metal2 -2059 -2024 -1995 4484
+rect via2 -2067 4404 -1987 4484
+rect metal3 -2179 -772 -1315 -612
+rect metal3 -2179 -1032 -1315 -872
+rect metal3 -2179 -1292 -1315 -1132
+rect metal3 -2179 -1552 -1315 -1392
+rect metal3 -2179 -1812 -1315 -1652
+rect metal3 -2179 -2072 -1315 -1912
+rect metal3 -2179 3324 -1315 3484
+rect metal3 -2179 3584 -1315 3744
+rect metal3 -2179 3844 -1315 4004
+rect metal3 -2179 4104 -1315 4264
+rect metal3 -2179 4364 -1315 4524
+
+# ring to rail, ports
+rect via1 -1287 -484 -1223 -420
+rect metal2 -1287 -732 -1223 -420
+rect via2 -1295 -732 -1215 -652
+rect via1 8393 -484 8457 -420
+rect metal2 8393 -732 8457 -420
+rect via2 8385 -732 8465 -652
+pin DA metal3 -2179 -1292 8485 -1132 1 signal
+pin DB metal3 -2179 -1552 8485 -1392 2 signal
+pin GA metal3 -2179 -1812 8485 -1652 3 signal
+pin GB metal3 -2179 -2072 8485 -1912 4 signal
+pin S metal3 -2179 -1032 8485 -872 5 signal
+pin VSS metal3 -2179 -772 8485 -612 6 ground
+
+# cell delay_bias_leg1
+load delay_bias_leg1
+
+# row 0, D 3 I 2 D
+device dummy0_0 sky130_fd_pr__nfet_g5v0d10v5 0 0 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device unit1_0 sky130_fd_pr__nfet_g5v0d10v5 4390 0 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device unit2_0 sky130_fd_pr__nfet_g5v0d10v5 8780 0 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device unit3_0 sky130_fd_pr__nfet_g5v0d10v5 13170 0 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device dummy4_0 sky130_fd_pr__nfet_g5v0d10v5 17560 0 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+
+# row 1, D 3 I 1 D
+device dummy0_1 sky130_fd_pr__nfet_g5v0d10v5 0 588 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device unit1_1 sky130_fd_pr__nfet_g5v0d10v5 4390 588 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device unit2_1 sky130_fd_pr__nfet_g5v0d10v5 8780 588 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device unit3_1 sky130_fd_pr__nfet_g5v0d10v5 13170 588 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device dummy4_1 sky130_fd_pr__nfet_g5v0d10v5 17560 588 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+
+# row 2, D 3 2 I D
+device dummy0_2 sky130_fd_pr__nfet_g5v0d10v5 0 1176 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device unit1_2 sky130_fd_pr__nfet_g5v0d10v5 4390 1176 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device unit2_2 sky130_fd_pr__nfet_g5v0d10v5 8780 1176 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device unit3_2 sky130_fd_pr__nfet_g5v0d10v5 13170 1176 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device dummy4_2 sky130_fd_pr__nfet_g5v0d10v5 17560 1176 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+
+# row 3, D 3 0 3 D
+device dummy0_3 sky130_fd_pr__nfet_g5v0d10v5 0 1764 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device unit1_3 sky130_fd_pr__nfet_g5v0d10v5 4390 1764 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device unit2_3 sky130_fd_pr__nfet_g5v0d10v5 8780 1764 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device unit3_3 sky130_fd_pr__nfet_g5v0d10v5 13170 1764 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device dummy4_3 sky130_fd_pr__nfet_g5v0d10v5 17560 1764 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+
+# row 4, D I 2 3 D
+device dummy0_4 sky130_fd_pr__nfet_g5v0d10v5 0 2352 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device unit1_4 sky130_fd_pr__nfet_g5v0d10v5 4390 2352 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device unit2_4 sky130_fd_pr__nfet_g5v0d10v5 8780 2352 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device unit3_4 sky130_fd_pr__nfet_g5v0d10v5 13170 2352 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device dummy4_4 sky130_fd_pr__nfet_g5v0d10v5 17560 2352 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+
+# row 5, D 1 I 3 D
+device dummy0_5 sky130_fd_pr__nfet_g5v0d10v5 0 2940 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device unit1_5 sky130_fd_pr__nfet_g5v0d10v5 4390 2940 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device unit2_5 sky130_fd_pr__nfet_g5v0d10v5 8780 2940 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device unit3_5 sky130_fd_pr__nfet_g5v0d10v5 13170 2940 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device dummy4_5 sky130_fd_pr__nfet_g5v0d10v5 17560 2940 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+
+# row 6, D 2 I 3 D
+device dummy0_6 sky130_fd_pr__nfet_g5v0d10v5 0 3528 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device unit1_6 sky130_fd_pr__nfet_g5v0d10v5 4390 3528 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device unit2_6 sky130_fd_pr__nfet_g5v0d10v5 8780 3528 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device unit3_6 sky130_fd_pr__nfet_g5v0d10v5 13170 3528 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device dummy4_6 sky130_fd_pr__nfet_g5v0d10v5 17560 3528 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+
+# ptap guard ring
+rect mvpsd -2315 -354 19875 -234
+rect locali -2315 -354 19875 -234
+rect metal1 -2315 -354 19875 -234
+rect mvpsd -2315 3762 19875 3882
+rect locali -2315 3762 19875 3882
+rect metal1 -2315 3762 19875 3882
+rect mvpsd -2315 -234 -2195 3762
+rect locali -2315 -234 -2195 3762
+rect metal1 -2315 -234 -2195 3762
+rect mvpsd 19755 -234 19875 3762
+rect locali 19755 -234 19875 3762
+rect metal1 19755 -234 19875 3762
+rect mvpsd -2195 234 19755 354
+rect locali -2195 234 19755 354
+rect metal1 -2195 234 19755 354
+rect mvpsd -2195 822 19755 942
+rect locali -2195 822 19755 942
+rect metal1 -2195 822 19755 942
+rect mvpsd -2195 1410 19755 1530
+rect locali -2195 1410 19755 1530
+rect metal1 -2195 1410 19755 1530
+rect mvpsd -2195 1998 19755 2118
+rect locali -2195 1998 19755 2118
+rect metal1 -2195 1998 19755 2118
+rect mvpsd -2195 2586 19755 2706
+rect locali -2195 2586 19755 2706
+rect metal1 -2195 2586 19755 2706
+rect mvpsd -2195 3174 19755 3294
+rect locali -2195 3174 19755 3294
+rect metal1 -2195 3174 19755 3294
+rect mvpsc -2195 -311 19755 -277
+rect viali -2195 -311 19755 -277
+rect mvpsc -2195 3805 19755 3839
+rect viali -2195 3805 19755 3839
+rect mvpsc -2272 -174 -2238 3702
+rect viali -2272 -174 -2238 3702
+rect mvpsc 19798 -174 19832 3702
+rect viali 19798 -174 19832 3702
+rect mvpsc -2135 277 19695 311
+rect viali -2135 277 19695 311
+rect mvpsc -2135 865 19695 899
+rect viali -2135 865 19695 899
+rect mvpsc -2135 1453 19695 1487
+rect viali -2135 1453 19695 1487
+rect mvpsc -2135 2041 19695 2075
+rect viali -2135 2041 19695 2075
+rect mvpsc -2135 2629 19695 2663
+rect viali -2135 2629 19695 2663
+rect mvpsc -2135 3217 19695 3251
+rect viali -2135 3217 19695 3251
+
+# gate buses and dummies
+rect metal1 2394 74 15166 120
+rect metal1 -2052 74 2052 120
+rect metal1 -2052 -42 -2006 120
+rect metal1 2006 -42 2052 120
+rect metal1 -2195 -42 -2006 42
+rect metal1 15508 74 19612 120
+rect metal1 15508 -42 15554 120
+rect metal1 19566 -42 19612 120
+rect metal1 19566 -42 19755 42
+rect metal1 2394 662 15166 708
+rect metal1 -2052 662 2052 708
+rect metal1 -2052 546 -2006 708
+rect metal1 2006 546 2052 708
+rect metal1 -2195 546 -2006 630
+rect metal1 15508 662 19612 708
+rect metal1 15508 546 15554 708
+rect metal1 19566 546 19612 708
+rect metal1 19566 546 19755 630
+rect metal1 2394 1250 15166 1296
+rect metal1 -2052 1250 2052 1296
+rect metal1 -2052 1134 -2006 1296
+rect metal1 2006 1134 2052 1296
+rect metal1 -2195 1134 -2006 1218
+rect metal1 15508 1250 19612 1296
+rect metal1 15508 1134 15554 1296
+rect metal1 19566 1134 19612 1296
+rect metal1 19566 1134 19755 1218
+rect metal1 2394 1838 15166 1884
+rect metal1 -2052 1838 2052 1884
+rect metal1 -2052 1722 -2006 1884
+rect metal1 2006 1722 2052 1884
+rect metal1 -2195 1722 -2006 1806
+rect metal1 15508 1838 19612 1884
+rect metal1 15508 1722 15554 1884
+rect metal1 19566 1722 19612 1884
+rect metal1 19566 1722 19755 1806
+rect metal1 2394 2426 15166 2472
+rect metal1 -2052 2426 2052 2472
+rect metal1 -2052 2310 -2006 2472
+rect metal1 2006 2310 2052 2472
+rect metal1 -2195 2310 -2006 2394
+rect metal1 15508 2426 19612 2472
+rect metal1 15508 2310 15554 2472
+rect metal1 19566 2310 19612 2472
+rect metal1 19566 2310 19755 2394
+rect metal1 2394 3014 15166 3060
+rect metal1 -2052 3014 2052 3060
+rect metal1 -2052 2898 -2006 3060
+rect metal1 2006 2898 2052 3060
+rect metal1 -2195 2898 -2006 2982
+rect metal1 15508 3014 19612 3060
+rect metal1 15508 2898 15554 3060
+rect metal1 19566 2898 19612 3060
+rect metal1 19566 2898 19755 2982
+rect metal1 2394 3602 15166 3648
+rect metal1 -2052 3602 2052 3648
+rect metal1 -2052 3486 -2006 3648
+rect metal1 2006 3486 2052 3648
+rect metal1 -2195 3486 -2006 3570
+rect metal1 15508 3602 19612 3648
+rect metal1 15508 3486 15554 3648
+rect metal1 19566 3486 19612 3648
+rect metal1 19566 3486 19755 3570
+
+# row 0, D S0 S1 S2 S3 D
+device switch_dummy0_0 sky130_fd_pr__nfet_g5v0d10v5 15736 5954 w 1 l 0.5 nf 1 m 1 guard 0 topc 1 botc 1
+device switch_unit1_0 sky130_fd_pr__nfet_g5v0d10v5 16226 5954 w 1 l 0.5 nf 1 m 1 guard 0 topc 1 botc 1
+device switch_unit2_0 sky130_fd_pr__nfet_g5v0d10v5 16716 5954 w 1 l 0.5 nf 1 m 1 guard 0 topc 1 botc 1
+device switch_unit3_0 sky130_fd_pr__nfet_g5v0d10v5 17206 5954 w 1 l 0.5 nf 1 m 1 guard 0 topc 1 botc 1
+device switch_unit4_0 sky130_fd_pr__nfet_g5v0d10v5 17696 5954 w 1 l 0.5 nf 1 m 1 guard 0 topc 1 botc 1
+device switch_dummy5_0 sky130_fd_pr__nfet_g5v0d10v5 18186 5954 w 1 l 0.5 nf 1 m 1 guard 0 topc 1 botc 1
+
+# ptap guard ring
+rect mvpsd 15371 5542 18551 5662
+rect locali 15371 5542 18551 5662
+rect metal1 15371 5542 18551 5662
+rect mvpsd 15371 6246 18551 6366
+rect locali 15371 6246 18551 6366
+rect metal1 15371 6246 18551 6366
+rect mvpsd 15371 5662 15491 6246
+rect locali 15371 5662 15491 6246
+rect metal1 15371 5662 15491 6246
+rect mvpsd 18431 5662 18551 6246
+rect locali 18431 5662 18551 6246
+rect metal1 18431 5662 18551 6246
+rect mvpsc 15491 5585 18431 5619
+rect viali 15491 5585 18431 5619
+rect mvpsc 15491 6289 18431 6323
+rect viali 15491 6289 18431 6323
+rect mvpsc 15414 5722 15448 6186
+rect viali 15414 5722 15448 6186
+rect mvpsc 18474 5722 18508 6186
+rect viali 18474 5722 18508 6186
+
+# switch dummies
+rect metal1 15634 6086 15838 6132
+rect metal1 15634 5854 15680 6132
+rect metal1 15792 5854 15838 6132
+rect metal1 15491 5854 15680 6054
+rect metal1 18084 6086 18288 6132
+rect metal1 18084 5854 18130 6132
+rect metal1 18242 5854 18288 6132
+rect metal1 18242 5854 18431 6054
+
+# trunks
+rect metal3 -2315 -614 19875 -454
+rect metal3 -2315 3982 19875 4142
+rect metal3 -2315 4242 19875 4402
+rect metal3 -2315 4502 19875 4662
+rect metal3 -2315 4762 19875 4922
+rect metal3 -2315 5022 19875 5182
+rect metal3 -2315 5282 19875 5442
+rect metal3 -2315 6466 19875 6626
+rect metal3 -2315 6726 19875 6886
+rect metal3 -2315 6986 19875 7146
+rect metal3 -2315 7246 19875 7406
+rect metal3 -2315 7506 19875 7666
+rect metal3 -2547 -614 -2315 -454
+rect metal3 -2547 6466 -2315 6626
+rect via2 -2507 -574 -2427 -494
+rect metal2 -2499 -566 -2435 6586
+rect via2 -2507 6506 -2427 6586
+
+# sources and links
+rect via1 2329 -42 2393 22
+rect metal2 2329 -574 2393 22
+rect via2 2321 -574 2401 -494
+rect via1 6719 -42 6783 22
+rect metal2 6719 -574 6783 22
+rect via2 6711 -574 6791 -494
+rect via1 11109 -42 11173 22
+rect metal2 11109 -574 11173 22
+rect via2 11101 -574 11181 -494
+rect via1 2329 546 2393 610
+rect metal2 2329 -574 2393 610
+rect via2 2321 -574 2401 -494
+rect via1 6719 546 6783 610
+rect metal2 6719 -574 6783 610
+rect via2 6711 -574 6791 -494
+rect via1 11109 546 11173 610
+rect metal2 11109 -574 11173 610
+rect via2 11101 -574 11181 -494
+rect via1 2329 1134 2393 1198
+rect metal2 2329 -574 2393 1198
+rect via2 2321 -574 2401 -494
+rect via1 6719 1134 6783 1198
+rect metal2 6719 -574 6783 1198
+rect via2 6711 -574 6791 -494
+rect via1 11109 1134 11173 1198
+rect metal2 11109 -574 11173 1198
+rect via2 11101 -574 11181 -494
+rect via1 2329 1722 2393 1786
+rect metal2 2329 -574 2393 1786
+rect via2 2321 -574 2401 -494
+rect via1 6719 1722 6783 1786
+rect metal2 6719 -574 6783 1786
+rect via2 6711 -574 6791 -494
+rect via1 11109 1722 11173 1786
+rect metal2 11109 -574 11173 1786
+rect via2 11101 -574 11181 -494
+rect via1 2329 2310 2393 2374
+rect metal2 2329 -574 2393 2374
+rect via2 2321 -574 2401 -494
+rect via1 6719 2310 6783 2374
+rect metal2 6719 -574 6783 2374
+rect via2 6711 -574 6791 -494
+rect via1 11109 2310 11173 2374
+rect metal2 11109 -574 11173 2374
+rect via2 11101 -574 11181 -494
+rect via1 2329 2898 2393 2962
+rect metal2 2329 -574 2393 2962
+rect via2 2321 -574 2401 -494
+rect via1 6719 2898 6783 2962
+rect metal2 6719 -574 6783 2962
+rect via2 6711 -574 6791 -494
+rect via1 11109 2898 11173 2962
+rect metal2 11109 -574 11173 2962
+rect via2 11101 -574 11181 -494
+rect via1 2329 3486 2393 3550
+rect metal2 2329 -574 2393 3550
+rect via2 2321 -574 2401 -494
+rect via1 6719 3486 6783 3550
+rect metal2 6719 -574 6783 3550
+rect via2 6711 -574 6791 -494
+rect via1 11109 3486 11173 3550
+rect metal2 11109 -574 11173 3550
+rect via2 11101 -574 11181 -494
+
+# drain tracks
+rect metal1 6227 -42 6451 22
+rect via1 6227 -42 6291 22
+rect metal2 6227 -42 6291 5142
+rect via2 6219 5062 6299 5142
+rect metal1 10617 -42 10841 22
+rect via1 10617 -42 10681 22
+rect metal2 10617 -42 10681 4102
+rect via2 10609 4022 10689 4102
+rect metal1 15007 -42 15231 22
+rect via1 15007 -42 15071 22
+rect metal2 15007 -42 15071 4882
+rect via2 14999 4802 15079 4882
+rect metal1 6067 546 6451 610
+rect via1 6067 546 6131 610
+rect metal2 6067 546 6131 5142
+rect via2 6059 5062 6139 5142
+rect metal1 10457 546 10841 610
+rect via1 10457 546 10521 610
+rect metal2 10457 546 10521 4102
+rect via2 10449 4022 10529 4102
+rect metal1 14847 546 15231 610
+rect via1 14847 546 14911 610
+rect metal2 14847 546 14911 4622
+rect via2 14839 4542 14919 4622
+rect metal1 5907 1134 6451 1198
+rect via1 5907 1134 5971 1198
+rect metal2 5907 1134 5971 5142
+rect via2 5899 5062 5979 5142
+rect metal1 10297 1134 10841 1198
+rect via1 10297 1134 10361 1198
+rect metal2 10297 1134 10361 4882
+rect via2 10289 4802 10369 4882
+rect metal1 14687 1134 15231 1198
+rect via1 14687 1134 14751 1198
+rect metal2 14687 1134 14751 4102
+rect via2 14679 4022 14759 4102
+rect metal1 5747 1722 6451 1786
+rect via1 5747 1722 5811 1786
+rect metal2 5747 1722 5811 5142
+rect via2 5739 5062 5819 5142
+rect metal1 10137 1722 10841 1786
+rect via1 10137 1722 10201 1786
+rect metal2 10137 1722 10201 4362
+rect via2 10129 4282 10209 4362
+rect metal1 14527 1722 15231 1786
+rect via1 14527 1722 14591 1786
+rect metal2 14527 1722 14591 5142
+rect via2 14519 5062 14599 5142
+rect metal1 5587 2310 6451 2374
+rect via1 5587 2310 5651 2374
+rect metal2 5587 2310 5651 4102
+rect via2 5579 4022 5659 4102
+rect metal1 9977 2310 10841 2374
+rect via1 9977 2310 10041 2374
+rect metal2 9977 2310 10041 4882
+rect via2 9969 4802 10049 4882
+rect metal1 14367 2310 15231 2374
+rect via1 14367 2310 14431 2374
+rect metal2 14367 2310 14431 5142
+rect via2 14359 5062 14439 5142
+rect metal1 5427 2898 6451 2962
+rect via1 5427 2898 5491 2962
+rect metal2 5427 2898 5491 4622
+rect via2 5419 4542 5499 4622
+rect metal1 9817 2898 10841 2962
+rect via1 9817 2898 9881 2962
+rect metal2 9817 2898 9881 4102
+rect via2 9809 4022 9889 4102
+rect metal1 14207 2898 15231 2962
+rect via1 14207 2898 14271 2962
+rect metal2 14207 2898 14271 5142
+rect via2 14199 5062 14279 5142
+rect metal1 5267 3486 6451 3550
+rect via1 5267 3486 5331 3550
+rect metal2 5267 3486 5331 4882
+rect via2 5259 4802 5339 4882
+rect metal1 9657 3486 10841 3550
+rect via1 9657 3486 9721 3550
+rect metal2 9657 3486 9721 4102
+rect via2 9649 4022 9729 4102
+rect metal1 14047 3486 15231 3550
+rect via1 14047 3486 14111 3550
+rect metal2 14047 3486 14111 5142
+rect via2 14039 5062 14119 5142
+
+# gate riser
+rect via1 6553 65 6617 129
+rect via1 6553 653 6617 717
+rect via1 6553 1241 6617 1305
+rect via1 6553 1829 6617 1893
+rect via1 6553 2417 6617 2481
+rect via1 6553 3005 6617 3069
+rect via1 6553 3593 6617 3657
+rect metal2 6553 65 6617 4102
+rect via2 6545 4022 6625 4102
+
+# switches
+rect via1 16115 5854 16179 5918
+rect metal2 16115 5322 16179 5918
+rect via2 16107 5322 16187 5402
+rect via1 16273 5854 16337 5918
+rect metal2 16273 4282 16337 5918
+rect via2 16265 4282 16345 4362
+rect metal1 16180 6086 16272 6132
+rect via1 16194 6077 16258 6141
+rect metal2 16194 6077 16258 6846
+rect via2 16186 6766 16266 6846
+rect via1 16605 5854 16669 5918
+rect metal2 16605 5322 16669 5918
+rect via2 16597 5322 16677 5402
+rect via1 16763 5854 16827 5918
+rect metal2 16763 4542 16827 5918
+rect via2 16755 4542 16835 4622
+rect metal1 16670 6086 16762 6132
+rect via1 16684 6077 16748 6141
+rect metal2 16684 6077 16748 7106
+rect via2 16676 7026 16756 7106
+rect via1 17095 5854 17159 5918
+rect metal2 17095 5322 17159 5918
+rect via2 17087 5322 17167 5402
+rect via1 17253 5854 17317 5918
+rect metal2 17253 4802 17317 5918
+rect via2 17245 4802 17325 4882
+rect metal1 17160 6086 17252 6132
+rect via1 17174 6077 17238 6141
+rect metal2 17174 6077 17238 7366
+rect via2 17166 7286 17246 7366
+rect via1 17585 5854 17649 5918
+rect metal2 17585 5322 17649 5918
+rect via2 17577 5322 17657 5402
+rect via1 17743 5854 17807 5918
+rect metal2 17743 5062 17807 5918
+rect via2 17735 5062 17815 5142
+rect metal1 17650 6086 17742 6132
+rect via1 17664 6077 17728 6141
+rect metal2 17664 6077 17728 7626
+rect via2 17656 7546 17736 7626
+
+# rings to rails, bit nets, ports
+rect via1 -2287 -326 -2223 -262
+rect metal2 -2287 -574 -2223 -262
+rect via2 -2295 -574 -2215 -494
+rect via1 19783 -326 19847 -262
+rect metal2 19783 -574 19847 -262
+rect via2 19775 -574 19855 -494
+rect via1 15399 5570 15463 5634
+rect metal2 15399 5570 15463 6586
+rect via2 15391 6506 15471 6586
+rect via1 18459 5570 18523 5634
+rect metal2 18459 5570 18523 6586
+rect via2 18451 6506 18531 6586
+box -2315 4242 19875 4402
+label B0 c metal3
+box -2315 4502 19875 4662
+label B1 c metal3
+box -2315 4762 19875 4922
+label B2 c metal3
+box -2315 5022 19875 5182
+label B3 c metal3
+pin IN metal3 -2315 3982 19875 4142 1 signal
+pin OUT metal3 -2315 5282 19875 5442 2 signal
+pin TRIM0 metal3 -2315 6726 19875 6886 3 signal
+pin TRIM1 metal3 -2315 6986 19875 7146 4 signal
+pin TRIM2 metal3 -2315 7246 19875 7406 5 signal
+pin TRIM3 metal3 -2315 7506 19875 7666 6 signal
+pin VSS metal3 -2315 -614 19875 -454 7 ground
+
+# cell delay_bias_leg2
+load delay_bias_leg2
+
+# row 0, D 3 I 2 D
+device dummy0_0 sky130_fd_pr__nfet_g5v0d10v5 0 0 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device unit1_0 sky130_fd_pr__nfet_g5v0d10v5 4390 0 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device unit2_0 sky130_fd_pr__nfet_g5v0d10v5 8780 0 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device unit3_0 sky130_fd_pr__nfet_g5v0d10v5 13170 0 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device dummy4_0 sky130_fd_pr__nfet_g5v0d10v5 17560 0 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+
+# row 1, D 3 I 1 D
+device dummy0_1 sky130_fd_pr__nfet_g5v0d10v5 0 588 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device unit1_1 sky130_fd_pr__nfet_g5v0d10v5 4390 588 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device unit2_1 sky130_fd_pr__nfet_g5v0d10v5 8780 588 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device unit3_1 sky130_fd_pr__nfet_g5v0d10v5 13170 588 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device dummy4_1 sky130_fd_pr__nfet_g5v0d10v5 17560 588 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+
+# row 2, D 3 2 I D
+device dummy0_2 sky130_fd_pr__nfet_g5v0d10v5 0 1176 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device unit1_2 sky130_fd_pr__nfet_g5v0d10v5 4390 1176 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device unit2_2 sky130_fd_pr__nfet_g5v0d10v5 8780 1176 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device unit3_2 sky130_fd_pr__nfet_g5v0d10v5 13170 1176 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device dummy4_2 sky130_fd_pr__nfet_g5v0d10v5 17560 1176 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+
+# row 3, D 3 0 3 D
+device dummy0_3 sky130_fd_pr__nfet_g5v0d10v5 0 1764 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device unit1_3 sky130_fd_pr__nfet_g5v0d10v5 4390 1764 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device unit2_3 sky130_fd_pr__nfet_g5v0d10v5 8780 1764 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device unit3_3 sky130_fd_pr__nfet_g5v0d10v5 13170 1764 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device dummy4_3 sky130_fd_pr__nfet_g5v0d10v5 17560 1764 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+
+# row 4, D I 2 3 D
+device dummy0_4 sky130_fd_pr__nfet_g5v0d10v5 0 2352 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device unit1_4 sky130_fd_pr__nfet_g5v0d10v5 4390 2352 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device unit2_4 sky130_fd_pr__nfet_g5v0d10v5 8780 2352 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device unit3_4 sky130_fd_pr__nfet_g5v0d10v5 13170 2352 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device dummy4_4 sky130_fd_pr__nfet_g5v0d10v5 17560 2352 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+
+# row 5, D 1 I 3 D
+device dummy0_5 sky130_fd_pr__nfet_g5v0d10v5 0 2940 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device unit1_5 sky130_fd_pr__nfet_g5v0d10v5 4390 2940 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device unit2_5 sky130_fd_pr__nfet_g5v0d10v5 8780 2940 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device unit3_5 sky130_fd_pr__nfet_g5v0d10v5 13170 2940 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device dummy4_5 sky130_fd_pr__nfet_g5v0d10v5 17560 2940 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+
+# row 6, D 2 I 3 D
+device dummy0_6 sky130_fd_pr__nfet_g5v0d10v5 0 3528 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device unit1_6 sky130_fd_pr__nfet_g5v0d10v5 4390 3528 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device unit2_6 sky130_fd_pr__nfet_g5v0d10v5 8780 3528 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device unit3_6 sky130_fd_pr__nfet_g5v0d10v5 13170 3528 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device dummy4_6 sky130_fd_pr__nfet_g5v0d10v5 17560 3528 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+
+# ptap guard ring
+rect mvpsd -2315 -354 19875 -234
+rect locali -2315 -354 19875 -234
+rect metal1 -2315 -354 19875 -234
+rect mvpsd -2315 3762 19875 3882
+rect locali -2315 3762 19875 3882
+rect metal1 -2315 3762 19875 3882
+rect mvpsd -2315 -234 -2195 3762
+rect locali -2315 -234 -2195 3762
+rect metal1 -2315 -234 -2195 3762
+rect mvpsd 19755 -234 19875 3762
+rect locali 19755 -234 19875 3762
+rect metal1 19755 -234 19875 3762
+rect mvpsd -2195 234 19755 354
+rect locali -2195 234 19755 354
+rect metal1 -2195 234 19755 354
+rect mvpsd -2195 822 19755 942
+rect locali -2195 822 19755 942
+rect metal1 -2195 822 19755 942
+rect mvpsd -2195 1410 19755 1530
+rect locali -2195 1410 19755 1530
+rect metal1 -2195 1410 19755 1530
+rect mvpsd -2195 1998 19755 2118
+rect locali -2195 1998 19755 2118
+rect metal1 -2195 1998 19755 2118
+rect mvpsd -2195 2586 19755 2706
+rect locali -2195 2586 19755 2706
+rect metal1 -2195 2586 19755 2706
+rect mvpsd -2195 3174 19755 3294
+rect locali -2195 3174 19755 3294
+rect metal1 -2195 3174 19755 3294
+rect mvpsc -2195 -311 19755 -277
+rect viali -2195 -311 19755 -277
+rect mvpsc -2195 3805 19755 3839
+rect viali -2195 3805 19755 3839
+rect mvpsc -2272 -174 -2238 3702
+rect viali -2272 -174 -2238 3702
+rect mvpsc 19798 -174 19832 3702
+rect viali 19798 -174 19832 3702
+rect mvpsc -2135 277 19695 311
+rect viali -2135 277 19695 311
+rect mvpsc -2135 865 19695 899
+rect viali -2135 865 19695 899
+rect mvpsc -2135 1453 19695 1487
+rect viali -2135 1453 19695 1487
+rect mvpsc -2135 2041 19695 2075
+rect viali -2135 2041 19695 2075
+rect mvpsc -2135 2629 19695 2663
+rect viali -2135 2629 19695 2663
+rect mvpsc -2135 3217 19695 3251
+rect viali -2135 3217 19695 3251
+
+# gate buses and dummies
+rect metal1 2394 74 15166 120
+rect metal1 -2052 74 2052 120
+rect metal1 -2052 -42 -2006 120
+rect metal1 2006 -42 2052 120
+rect metal1 -2195 -42 -2006 42
+rect metal1 15508 74 19612 120
+rect metal1 15508 -42 15554 120
+rect metal1 19566 -42 19612 120
+rect metal1 19566 -42 19755 42
+rect metal1 2394 662 15166 708
+rect metal1 -2052 662 2052 708
+rect metal1 -2052 546 -2006 708
+rect metal1 2006 546 2052 708
+rect metal1 -2195 546 -2006 630
+rect metal1 15508 662 19612 708
+rect metal1 15508 546 15554 708
+rect metal1 19566 546 19612 708
+rect metal1 19566 546 19755 630
+rect metal1 2394 1250 15166 1296
+rect metal1 -2052 1250 2052 1296
+rect metal1 -2052 1134 -2006 1296
+rect metal1 2006 1134 2052 1296
+rect metal1 -2195 1134 -2006 1218
+rect metal1 15508 1250 19612 1296
+rect metal1 15508 1134 15554 1296
+rect metal1 19566 1134 19612 1296
+rect metal1 19566 1134 19755 1218
+rect metal1 2394 1838 15166 1884
+rect metal1 -2052 1838 2052 1884
+rect metal1 -2052 1722 -2006 1884
+rect metal1 2006 1722 2052 1884
+rect metal1 -2195 1722 -2006 1806
+rect metal1 15508 1838 19612 1884
+rect metal1 15508 1722 15554 1884
+rect metal1 19566 1722 19612 1884
+rect metal1 19566 1722 19755 1806
+rect metal1 2394 2426 15166 2472
+rect metal1 -2052 2426 2052 2472
+rect metal1 -2052 2310 -2006 2472
+rect metal1 2006 2310 2052 2472
+rect metal1 -2195 2310 -2006 2394
+rect metal1 15508 2426 19612 2472
+rect metal1 15508 2310 15554 2472
+rect metal1 19566 2310 19612 2472
+rect metal1 19566 2310 19755 2394
+rect metal1 2394 3014 15166 3060
+rect metal1 -2052 3014 2052 3060
+rect metal1 -2052 2898 -2006 3060
+rect metal1 2006 2898 2052 3060
+rect metal1 -2195 2898 -2006 2982
+rect metal1 15508 3014 19612 3060
+rect metal1 15508 2898 15554 3060
+rect metal1 19566 2898 19612 3060
+rect metal1 19566 2898 19755 2982
+rect metal1 2394 3602 15166 3648
+rect metal1 -2052 3602 2052 3648
+rect metal1 -2052 3486 -2006 3648
+rect metal1 2006 3486 2052 3648
+rect metal1 -2195 3486 -2006 3570
+rect metal1 15508 3602 19612 3648
+rect metal1 15508 3486 15554 3648
+rect metal1 19566 3486 19612 3648
+rect metal1 19566 3486 19755 3570
+
+# row 0, D S0 S1 S2 S3 D
+device switch_dummy0_0 sky130_fd_pr__nfet_g5v0d10v5 15736 5954 w 1 l 0.5 nf 1 m 1 guard 0 topc 1 botc 1
+device switch_unit1_0 sky130_fd_pr__nfet_g5v0d10v5 16226 5954 w 1 l 0.5 nf 1 m 1 guard 0 topc 1 botc 1
+device switch_unit2_0 sky130_fd_pr__nfet_g5v0d10v5 16716 5954 w 1 l 0.5 nf 1 m 1 guard 0 topc 1 botc 1
+device switch_unit3_0 sky130_fd_pr__nfet_g5v0d10v5 17206 5954 w 1 l 0.5 nf 1 m 1 guard 0 topc 1 botc 1
+device switch_unit4_0 sky130_fd_pr__nfet_g5v0d10v5 17696 5954 w 1 l 0.5 nf 1 m 1 guard 0 topc 1 botc 1
+device switch_dummy5_0 sky130_fd_pr__nfet_g5v0d10v5 18186 5954 w 1 l 0.5 nf 1 m 1 guard 0 topc 1 botc 1
+
+# ptap guard ring
+rect mvpsd 15371 5542 18551 5662
+rect locali 15371 5542 18551 5662
+rect metal1 15371 5542 18551 5662
+rect mvpsd 15371 6246 18551 6366
+rect locali 15371 6246 18551 6366
+rect metal1 15371 6246 18551 6366
+rect mvpsd 15371 5662 15491 6246
+rect locali 15371 5662 15491 6246
+rect metal1 15371 5662 15491 6246
+rect mvpsd 18431 5662 18551 6246
+rect locali 18431 5662 18551 6246
+rect metal1 18431 5662 18551 6246
+rect mvpsc 15491 5585 18431 5619
+rect viali 15491 5585 18431 5619
+rect mvpsc 15491 6289 18431 6323
+rect viali 15491 6289 18431 6323
+rect mvpsc 15414 5722 15448 6186
+rect viali 15414 5722 15448 6186
+rect mvpsc 18474 5722 18508 6186
+rect viali 18474 5722 18508 6186
+
+# switch dummies
+rect metal1 15634 6086 15838 6132
+rect metal1 15634 5854 15680 6132
+rect metal1 15792 5854 15838 6132
+rect metal1 15491 5854 15680 6054
+rect metal1 18084 6086 18288 6132
+rect metal1 18084 5854 18130 6132
+rect metal1 18242 5854 18288 6132
+rect metal1 18242 5854 18431 6054
+
+# trunks
+rect metal3 -2315 -614 19875 -454
+rect metal3 -2315 3982 19875 4142
+rect metal3 -2315 4242 19875 4402
+rect metal3 -2315 4502 19875 4662
+rect metal3 -2315 4762 19875 4922
+rect metal3 -2315 5022 19875 5182
+rect metal3 -2315 5282 19875 5442
+rect metal3 -2315 6466 19875 6626
+rect metal3 -2315 6726 19875 6886
+rect metal3 -2315 6986 19875 7146
+rect metal3 -2315 7246 19875 7406
+rect metal3 -2315 7506 19875 7666
+rect metal3 -2547 -614 -2315 -454
+rect metal3 -2547 6466 -2315 6626
+rect via2 -2507 -574 -2427 -494
+rect metal2 -2499 -566 -2435 6586
+rect via2 -2507 6506 -2427 6586
+
+# sources and links
+rect via1 2329 -42 2393 22
+rect metal2 2329 -574 2393 22
+rect via2 2321 -574 2401 -494
+rect via1 6719 -42 6783 22
+rect metal2 6719 -574 6783 22
+rect via2 6711 -574 6791 -494
+rect via1 11109 -42 11173 22
+rect metal2 11109 -574 11173 22
+rect via2 11101 -574 11181 -494
+rect via1 2329 546 2393 610
+rect metal2 2329 -574 2393 610
+rect via2 2321 -574 2401 -494
+rect via1 6719 546 6783 610
+rect metal2 6719 -574 6783 610
+rect via2 6711 -574 6791 -494
+rect via1 11109 546 11173 610
+rect metal2 11109 -574 11173 610
+rect via2 11101 -574 11181 -494
+rect via1 2329 1134 2393 1198
+rect metal2 2329 -574 2393 1198
+rect via2 2321 -574 2401 -494
+rect via1 6719 1134 6783 1198
+rect metal2 6719 -574 6783 1198
+rect via2 6711 -574 6791 -494
+rect via1 11109 1134 11173 1198
+rect metal2 11109 -574 11173 1198
+rect via2 11101 -574 11181 -494
+rect via1 2329 1722 2393 1786
+rect metal2 2329 -574 2393 1786
+rect via2 2321 -574 2401 -494
+rect via1 6719 1722 6783 1786
+rect metal2 6719 -574 6783 1786
+rect via2 6711 -574 6791 -494
+rect via1 11109 1722 11173 1786
+rect metal2 11109 -574 11173 1786
+rect via2 11101 -574 11181 -494
+rect via1 2329 2310 2393 2374
+rect metal2 2329 -574 2393 2374
+rect via2 2321 -574 2401 -494
+rect via1 6719 2310 6783 2374
+rect metal2 6719 -574 6783 2374
+rect via2 6711 -574 6791 -494
+rect via1 11109 2310 11173 2374
+rect metal2 11109 -574 11173 2374
+rect via2 11101 -574 11181 -494
+rect via1 2329 2898 2393 2962
+rect metal2 2329 -574 2393 2962
+rect via2 2321 -574 2401 -494
+rect via1 6719 2898 6783 2962
+rect metal2 6719 -574 6783 2962
+rect via2 6711 -574 6791 -494
+rect via1 11109 2898 11173 2962
+rect metal2 11109 -574 11173 2962
+rect via2 11101 -574 11181 -494
+rect via1 2329 3486 2393 3550
+rect metal2 2329 -574 2393 3550
+rect via2 2321 -574 2401 -494
+rect via1 6719 3486 6783 3550
+rect metal2 6719 -574 6783 3550
+rect via2 6711 -574 6791 -494
+rect via1 11109 3486 11173 3550
+rect metal2 11109 -574 11173 3550
+rect via2 11101 -574 11181 -494
+
+# drain tracks
+rect metal1 6227 -42 6451 22
+rect via1 6227 -42 6291 22
+rect metal2 6227 -42 6291 5142
+rect via2 6219 5062 6299 5142
+rect metal1 10617 -42 10841 22
+rect via1 10617 -42 10681 22
+rect metal2 10617 -42 10681 4102
+rect via2 10609 4022 10689 4102
+rect metal1 15007 -42 15231 22
+rect via1 15007 -42 15071 22
+rect metal2 15007 -42 15071 4882
+rect via2 14999 4802 15079 4882
+rect metal1 6067 546 6451 610
+rect via1 6067 546 6131 610
+rect metal2 6067 546 6131 5142
+rect via2 6059 5062 6139 5142
+rect metal1 10457 546 10841 610
+rect via1 10457 546 10521 610
+rect metal2 10457 546 10521 4102
+rect via2 10449 4022 10529 4102
+rect metal1 14847 546 15231 610
+rect via1 14847 546 14911 610
+rect metal2 14847 546 14911 4622
+rect via2 14839 4542 14919 4622
+rect metal1 5907 1134 6451 1198
+rect via1 5907 1134 5971 1198
+rect metal2 5907 1134 5971 5142
+rect via2 5899 5062 5979 5142
+rect metal1 10297 1134 10841 1198
+rect via1 10297 1134 10361 1198
+rect metal2 10297 1134 10361 4882
+rect via2 10289 4802 10369 4882
+rect metal1 14687 1134 15231 1198
+rect via1 14687 1134 14751 1198
+rect metal2 14687 1134 14751 4102
+rect via2 14679 4022 14759 4102
+rect metal1 5747 1722 6451 1786
+rect via1 5747 1722 5811 1786
+rect metal2 5747 1722 5811 5142
+rect via2 5739 5062 5819 5142
+rect metal1 10137 1722 10841 1786
+rect via1 10137 1722 10201 1786
+rect metal2 10137 1722 10201 4362
+rect via2 10129 4282 10209 4362
+rect metal1 14527 1722 15231 1786
+rect via1 14527 1722 14591 1786
+rect metal2 14527 1722 14591 5142
+rect via2 14519 5062 14599 5142
+rect metal1 5587 2310 6451 2374
+rect via1 5587 2310 5651 2374
+rect metal2 5587 2310 5651 4102
+rect via2 5579 4022 5659 4102
+rect metal1 9977 2310 10841 2374
+rect via1 9977 2310 10041 2374
+rect metal2 9977 2310 10041 4882
+rect via2 9969 4802 10049 4882
+rect metal1 14367 2310 15231 2374
+rect via1 14367 2310 14431 2374
+rect metal2 14367 2310 14431 5142
+rect via2 14359 5062 14439 5142
+rect metal1 5427 2898 6451 2962
+rect via1 5427 2898 5491 2962
+rect metal2 5427 2898 5491 4622
+rect via2 5419 4542 5499 4622
+rect metal1 9817 2898 10841 2962
+rect via1 9817 2898 9881 2962
+rect metal2 9817 2898 9881 4102
+rect via2 9809 4022 9889 4102
+rect metal1 14207 2898 15231 2962
+rect via1 14207 2898 14271 2962
+rect metal2 14207 2898 14271 5142
+rect via2 14199 5062 14279 5142
+rect metal1 5267 3486 6451 3550
+rect via1 5267 3486 5331 3550
+rect metal2 5267 3486 5331 4882
+rect via2 5259 4802 5339 4882
+rect metal1 9657 3486 10841 3550
+rect via1 9657 3486 9721 3550
+rect metal2 9657 3486 9721 4102
+rect via2 9649 4022 9729 4102
+rect metal1 14047 3486 15231 3550
+rect via1 14047 3486 14111 3550
+rect metal2 14047 3486 14111 5142
+rect via2 14039 5062 14119 5142
+
+# gate riser
+rect via1 6553 65 6617 129
+rect via1 6553 653 6617 717
+rect via1 6553 1241 6617 1305
+rect via1 6553 1829 6617 1893
+rect via1 6553 2417 6617 2481
+rect via1 6553 3005 6617 3069
+rect via1 6553 3593 6617 3657
+rect metal2 6553 65 6617 4102
+rect via2 6545 4022 6625 4102
+
+# switches
+rect via1 16115 5854 16179 5918
+rect metal2 16115 5322 16179 5918
+rect via2 16107 5322 16187 5402
+rect via1 16273 5854 16337 5918
+rect metal2 16273 4282 16337 5918
+rect via2 16265 4282 16345 4362
+rect metal1 16180 6086 16272 6132
+rect via1 16194 6077 16258 6141
+rect metal2 16194 6077 16258 6846
+rect via2 16186 6766 16266 6846
+rect via1 16605 5854 16669 5918
+rect metal2 16605 5322 16669 5918
+rect via2 16597 5322 16677 5402
+rect via1 16763 5854 16827 5918
+rect metal2 16763 4542 16827 5918
+rect via2 16755 4542 16835 4622
+rect metal1 16670 6086 16762 6132
+rect via1 16684 6077 16748 6141
+rect metal2 16684 6077 16748 7106
+rect via2 16676 7026 16756 7106
+rect via1 17095 5854 17159 5918
+rect metal2 17095 5322 17159 5918
+rect via2 17087 5322 17167 5402
+rect via1 17253 5854 17317 5918
+rect metal2 17253 4802 17317 5918
+rect via2 17245 4802 17325 4882
+rect metal1 17160 6086 17252 6132
+rect via1 17174 6077 17238 6141
+rect metal2 17174 6077 17238 7366
+rect via2 17166 7286 17246 7366
+rect via1 17585 5854 17649 5918
+rect metal2 17585 5322 17649 5918
+rect via2 17577 5322 17657 5402
+rect via1 17743 5854 17807 5918
+rect metal2 17743 5062 17807 5918
+rect via2 17735 5062 17815 5142
+rect metal1 17650 6086 17742 6132
+rect via1 17664 6077 17728 6141
+rect metal2 17664 6077 17728 7626
+rect via2 17656 7546 17736 7626
+
+# rings to rails, bit nets, ports
+rect via1 -2287 -326 -2223 -262
+rect metal2 -2287 -574 -2223 -262
+rect via2 -2295 -574 -2215 -494
+rect via1 19783 -326 19847 -262
+rect metal2 19783 -574 19847 -262
+rect via2 19775 -574 19855 -494
+rect via1 15399 5570 15463 5634
+rect metal2 15399 5570 15463 6586
+rect via2 15391 6506 15471 6586
+rect via1 18459 5570 18523 5634
+rect metal2 18459 5570 18523 6586
+rect via2 18451 6506 18531 6586
+box -2315 4242 19875 4402
+label B0 c metal3
+box -2315 4502 19875 4662
+label B1 c metal3
+box -2315 4762 19875 4922
+label B2 c metal3
+box -2315 5022 19875 5182
+label B3 c metal3
+pin IN metal3 -2315 3982 19875 4142 1 signal
+pin OUT metal3 -2315 5282 19875 5442 2 signal
+pin TRIM0 metal3 -2315 6726 19875 6886 3 signal
+pin TRIM1 metal3 -2315 6986 19875 7146 4 signal
+pin TRIM2 metal3 -2315 7246 19875 7406 5 signal
+pin TRIM3 metal3 -2315 7506 19875 7666 6 signal
+pin VSS metal3 -2315 -614 19875 -454 7 ground
+
+# cell delay_bias_distribution
+load delay_bias_distribution
+
+# devices, diode_a0 diode_b0 diode_cascode0 trim_copy0 trim_copy1 trim_copy2
+device diode_a0 sky130_fd_pr__nfet_g5v0d10v5 0 0 w 1.75 l 10 nf 1 m 1 guard 0 topc 1 botc 1
+device diode_b0 sky130_fd_pr__nfet_g5v0d10v5 2390 0 w 1.75 l 10 nf 1 m 1 guard 0 topc 1 botc 1
+device diode_cascode0 sky130_fd_pr__nfet_g5v0d10v5 3980 0 w 4 l 2 nf 1 m 1 guard 0 topc 1 botc 1
+device trim_copy0 sky130_fd_pr__nfet_g5v0d10v5 6570 0 w 2 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device trim_copy1 sky130_fd_pr__nfet_g5v0d10v5 10960 0 w 2 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device trim_copy2 sky130_fd_pr__nfet_g5v0d10v5 15350 0 w 2 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+
+# ptap guard ring
+rect mvpsd -1315 -712 17665 -592
+rect locali -1315 -712 17665 -592
+rect metal1 -1315 -712 17665 -592
+rect mvpsd -1315 592 17665 712
+rect locali -1315 592 17665 712
+rect metal1 -1315 592 17665 712
+rect mvpsd -1315 -592 -1195 592
+rect locali -1315 -592 -1195 592
+rect metal1 -1315 -592 -1195 592
+rect mvpsd 17545 -592 17665 592
+rect locali 17545 -592 17665 592
+rect metal1 17545 -592 17665 592
+rect mvpsc -1195 -669 17545 -635
+rect viali -1195 -669 17545 -635
+rect mvpsc -1195 635 17545 669
+rect viali -1195 635 17545 669
+rect mvpsc -1272 -532 -1238 532
+rect viali -1272 -532 -1238 532
+rect mvpsc 17588 -532 17622 532
+rect viali 17588 -532 17622 532
+
+# trunks
+rect metal3 -1315 -972 17665 -812
+rect metal3 -1315 812 17665 972
+rect metal3 -1315 1072 17665 1232
+rect metal3 -1315 1592 17665 1752
+rect metal3 -1315 2112 17665 2272
+
+# straps
+rect via1 -1061 -175 -997 -111
+rect metal2 -1061 -932 -997 -111
+rect via2 -1069 -932 -989 -852
+rect via1 997 111 1061 175
+rect metal2 997 111 1061 932
+rect via2 989 852 1069 932
+rect metal1 -996 207 996 253
+rect via1 -32 198 32 262
+rect metal2 -32 198 32 1192
+rect via2 -40 1112 40 1192
+rect via1 1329 -175 1393 -111
+rect metal2 1329 -932 1393 -111
+rect via2 1321 -932 1401 -852
+rect via1 3387 111 3451 175
+rect metal2 3387 111 3451 932
+rect via2 3379 852 3459 932
+rect metal1 1394 207 3386 253
+rect via1 2358 198 2422 262
+rect metal2 2358 198 2422 1192
+rect via2 2350 1112 2430 1192
+rect via1 3719 336 3783 400
+rect metal2 3719 336 3783 932
+rect via2 3711 852 3791 932
+rect via1 4177 336 4241 400
+rect metal2 4177 336 4241 1192
+rect via2 4169 1112 4249 1192
+rect metal1 3784 432 4176 478
+rect via1 3948 423 4012 487
+rect metal2 3948 423 4012 1712
+rect via2 3940 1632 4020 1712
+rect via1 4509 -200 4573 -136
+rect metal2 4509 -932 4573 -136
+rect via2 4501 -932 4581 -852
+rect metal1 8576 -32 8954 32
+rect metal1 4574 232 12956 278
+rect via1 6538 223 6602 287
+rect metal2 6538 223 6602 1192
+rect via2 6530 1112 6610 1192
+rect metal1 12966 -32 13344 32
+rect metal1 8964 232 17346 278
+rect via1 17347 136 17411 200
+rect metal2 17347 136 17411 2232
+rect via2 17339 2152 17419 2232
+rect metal1 13354 232 17346 278
+
+# ring to body, ports
+rect via1 -1287 -684 -1223 -620
+rect metal2 -1287 -932 -1223 -620
+rect via2 -1295 -932 -1215 -852
+rect via1 17573 -684 17637 -620
+rect metal2 17573 -932 17637 -620
+rect via2 17565 -932 17645 -852
+pin IBIAS metal3 -1315 1072 17665 1232 1 signal
+pin VCN metal3 -1315 1592 17665 1752 2 signal
+pin TP metal3 -1315 2112 17665 2272 3 signal
+pin VSS metal3 -1315 -972 17665 -812 4 ground
+box -1315 812 17665 972
+label NBM c metal3
+
+# cell delay_bias_core_nmos
+load delay_bias_core_nmos
+
+# row 0, D B A B C B B D
+device dummy0_0 sky130_fd_pr__nfet_g5v0d10v5 0 0 w 2 l 4 nf 1 m 1 guard 0 topc 1 botc 1
+device unit1_0 sky130_fd_pr__nfet_g5v0d10v5 1190 0 w 2 l 4 nf 1 m 1 guard 0 topc 1 botc 1
+device unit2_0 sky130_fd_pr__nfet_g5v0d10v5 2380 0 w 2 l 4 nf 1 m 1 guard 0 topc 1 botc 1
+device unit3_0 sky130_fd_pr__nfet_g5v0d10v5 3570 0 w 2 l 4 nf 1 m 1 guard 0 topc 1 botc 1
+device unit4_0 sky130_fd_pr__nfet_g5v0d10v5 4760 0 w 2 l 4 nf 1 m 1 guard 0 topc 1 botc 1
+device unit5_0 sky130_fd_pr__nfet_g5v0d10v5 5950 0 w 2 l 4 nf 1 m 1 guard 0 topc 1 botc 1
+device unit6_0 sky130_fd_pr__nfet_g5v0d10v5 7140 0 w 2 l 4 nf 1 m 1 guard 0 topc 1 botc 1
+device dummy7_0 sky130_fd_pr__nfet_g5v0d10v5 8330 0 w 2 l 4 nf 1 m 1 guard 0 topc 1 botc 1
+
+# row 1, D B A B C B B D
+device dummy0_1 sky130_fd_pr__nfet_g5v0d10v5 0 904 w 2 l 4 nf 1 m 1 guard 0 topc 1 botc 1
+device unit1_1 sky130_fd_pr__nfet_g5v0d10v5 1190 904 w 2 l 4 nf 1 m 1 guard 0 topc 1 botc 1
+device unit2_1 sky130_fd_pr__nfet_g5v0d10v5 2380 904 w 2 l 4 nf 1 m 1 guard 0 topc 1 botc 1
+device unit3_1 sky130_fd_pr__nfet_g5v0d10v5 3570 904 w 2 l 4 nf 1 m 1 guard 0 topc 1 botc 1
+device unit4_1 sky130_fd_pr__nfet_g5v0d10v5 4760 904 w 2 l 4 nf 1 m 1 guard 0 topc 1 botc 1
+device unit5_1 sky130_fd_pr__nfet_g5v0d10v5 5950 904 w 2 l 4 nf 1 m 1 guard 0 topc 1 botc 1
+device unit6_1 sky130_fd_pr__nfet_g5v0d10v5 7140 904 w 2 l 4 nf 1 m 1 guard 0 topc 1 botc 1
+device dummy7_1 sky130_fd_pr__nfet_g5v0d10v5 8330 904 w 2 l 4 nf 1 m 1 guard 0 topc 1 botc 1
+
+# ptap guard ring
+rect mvpsd -715 -512 9045 -392
+rect locali -715 -512 9045 -392
+rect metal1 -715 -512 9045 -392
+rect mvpsd -715 1296 9045 1416
+rect locali -715 1296 9045 1416
+rect metal1 -715 1296 9045 1416
+rect mvpsd -715 -392 -595 1296
+rect locali -715 -392 -595 1296
+rect metal1 -715 -392 -595 1296
+rect mvpsd 8925 -392 9045 1296
+rect locali 8925 -392 9045 1296
+rect metal1 8925 -392 9045 1296
+rect mvpsd -595 392 8925 512
+rect locali -595 392 8925 512
+rect metal1 -595 392 8925 512
+rect mvpsc -595 -469 8925 -435
+rect viali -595 -469 8925 -435
+rect mvpsc -595 1339 8925 1373
+rect viali -595 1339 8925 1373
+rect mvpsc -672 -332 -638 1236
+rect viali -672 -332 -638 1236
+rect mvpsc 8968 -332 9002 1236
+rect viali 8968 -332 9002 1236
+rect mvpsc -535 435 8865 469
+rect viali -535 435 8865 469
+
+# gate buses and dummies
+rect metal1 794 232 7536 278
+rect metal1 -452 232 452 278
+rect metal1 -452 -200 -406 278
+rect metal1 406 -200 452 278
+rect metal1 -595 -200 -406 200
+rect metal1 7878 232 8782 278
+rect metal1 7878 -200 7924 278
+rect metal1 8736 -200 8782 278
+rect metal1 8736 -200 8925 200
+rect metal1 794 1136 7536 1182
+rect metal1 -452 1136 452 1182
+rect metal1 -452 704 -406 1182
+rect metal1 406 704 452 1182
+rect metal1 -595 704 -406 1104
+rect metal1 7878 1136 8782 1182
+rect metal1 7878 704 7924 1182
+rect metal1 8736 704 8782 1182
+rect metal1 8736 704 8925 1104
+
+# trunks
+rect metal3 -715 -772 9045 -612
+rect metal3 -715 -1032 9045 -872
+rect metal3 -715 -1292 9045 -1132
+rect metal3 -715 -1552 9045 -1392
+rect metal3 -715 1516 9045 1676
+rect metal3 -715 1776 9045 1936
+rect metal3 -715 2036 9045 2196
+rect metal3 -715 2296 9045 2456
+
+# straps and links
+rect via1 729 -200 793 -136
+rect metal2 729 -1252 793 -136
+rect via2 721 -1252 801 -1172
+rect via1 1587 136 1651 200
+rect via1 1587 704 1651 768
+rect metal2 1587 136 1651 768
+rect via1 729 1040 793 1104
+rect metal2 729 1040 793 1896
+rect via2 721 1816 801 1896
+rect via1 1919 -200 1983 -136
+rect metal2 1919 -992 1983 -136
+rect via2 1911 -992 1991 -912
+rect via1 2777 136 2841 200
+rect via1 2777 704 2841 768
+rect metal2 2777 136 2841 768
+rect via1 1919 1040 1983 1104
+rect metal2 1919 1040 1983 1636
+rect via2 1911 1556 1991 1636
+rect via1 3109 -200 3173 -136
+rect metal2 3109 -1252 3173 -136
+rect via2 3101 -1252 3181 -1172
+rect via1 3967 136 4031 200
+rect via1 3967 704 4031 768
+rect metal2 3967 136 4031 768
+rect via1 3109 1040 3173 1104
+rect metal2 3109 1040 3173 1896
+rect via2 3101 1816 3181 1896
+rect via1 4299 -200 4363 -136
+rect metal2 4299 -1512 4363 -136
+rect via2 4291 -1512 4371 -1432
+rect via1 5157 136 5221 200
+rect via1 5157 704 5221 768
+rect metal2 5157 136 5221 768
+rect via1 4299 1040 4363 1104
+rect metal2 4299 1040 4363 2156
+rect via2 4291 2076 4371 2156
+rect via1 5489 -200 5553 -136
+rect metal2 5489 -1252 5553 -136
+rect via2 5481 -1252 5561 -1172
+rect via1 6347 136 6411 200
+rect via1 6347 704 6411 768
+rect metal2 6347 136 6411 768
+rect via1 5489 1040 5553 1104
+rect metal2 5489 1040 5553 1896
+rect via2 5481 1816 5561 1896
+rect via1 6679 -200 6743 -136
+rect metal2 6679 -1252 6743 -136
+rect via2 6671 -1252 6751 -1172
+rect via1 7537 136 7601 200
+rect via1 7537 704 7601 768
+rect metal2 7537 136 7601 768
+rect via1 6679 1040 6743 1104
+rect metal2 6679 1040 6743 1896
+rect via2 6671 1816 6751 1896
+
+# gate straps
+rect via1 4077 223 4141 287
+rect metal2 4077 223 4141 1636
+rect via2 4069 1556 4149 1636
+rect via1 4189 1127 4253 1191
+rect metal2 4189 1127 4253 2416
+rect via2 4181 2336 4261 2416
+
+# ring to rail, ports
+rect via1 -687 -484 -623 -420
+rect metal2 -687 -732 -623 -420
+rect via2 -695 -732 -615 -652
+rect via1 8953 -484 9017 -420
+rect metal2 8953 -732 9017 -420
+rect via2 8945 -732 9025 -652
+pin IN metal3 -715 1516 9045 1676 1 signal
+pin OUT1 metal3 -715 1776 9045 1936 2 signal
+pin OUT2 metal3 -715 2036 9045 2196 3 signal
+pin VCAS metal3 -715 2296 9045 2456 4 signal
+pin SIN metal3 -715 -1032 9045 -872 5 signal
+pin SOUT1 metal3 -715 -1292 9045 -1132 6 signal
+pin SOUT2 metal3 -715 -1552 9045 -1392 7 signal
+pin VSS metal3 -715 -772 9045 -612 8 ground
+
+# cell delay_bias_beta_resistor
+load delay_bias_beta_resistor
+
+# strips, D U U U U U U U U U U U U D
+device dummy0 sky130_fd_pr__res_xhigh_po_1p41 0 0 w 1.41 l 5 m 1 nx 1 guard 0
+device unit1 sky130_fd_pr__res_xhigh_po_1p41 378 0 w 1.41 l 5 m 1 nx 1 guard 0
+device unit2 sky130_fd_pr__res_xhigh_po_1p41 756 0 w 1.41 l 5 m 1 nx 1 guard 0
+device unit3 sky130_fd_pr__res_xhigh_po_1p41 1134 0 w 1.41 l 5 m 1 nx 1 guard 0
+device unit4 sky130_fd_pr__res_xhigh_po_1p41 1512 0 w 1.41 l 5 m 1 nx 1 guard 0
+device unit5 sky130_fd_pr__res_xhigh_po_1p41 1890 0 w 1.41 l 5 m 1 nx 1 guard 0
+device unit6 sky130_fd_pr__res_xhigh_po_1p41 2268 0 w 1.41 l 5 m 1 nx 1 guard 0
+device unit7 sky130_fd_pr__res_xhigh_po_1p41 2646 0 w 1.41 l 5 m 1 nx 1 guard 0
+device unit8 sky130_fd_pr__res_xhigh_po_1p41 3024 0 w 1.41 l 5 m 1 nx 1 guard 0
+device unit9 sky130_fd_pr__res_xhigh_po_1p41 3402 0 w 1.41 l 5 m 1 nx 1 guard 0
+device unit10 sky130_fd_pr__res_xhigh_po_1p41 3780 0 w 1.41 l 5 m 1 nx 1 guard 0
+device unit11 sky130_fd_pr__res_xhigh_po_1p41 4158 0 w 1.41 l 5 m 1 nx 1 guard 0
+device unit12 sky130_fd_pr__res_xhigh_po_1p41 4536 0 w 1.41 l 5 m 1 nx 1 guard 0
+device dummy13 sky130_fd_pr__res_xhigh_po_1p41 4914 0 w 1.41 l 5 m 1 nx 1 guard 0
+
+# ptap guard ring
+rect mvpsd -361 -1136 5275 -1016
+rect locali -361 -1136 5275 -1016
+rect metal1 -361 -1136 5275 -1016
+rect mvpsd -361 1016 5275 1136
+rect locali -361 1016 5275 1136
+rect metal1 -361 1016 5275 1136
+rect mvpsd -361 -1016 -241 1016
+rect locali -361 -1016 -241 1016
+rect metal1 -361 -1016 -241 1016
+rect mvpsd 5155 -1016 5275 1016
+rect locali 5155 -1016 5275 1016
+rect metal1 5155 -1016 5275 1016
+rect mvpsc -241 -1093 5155 -1059
+rect viali -241 -1093 5155 -1059
+rect mvpsc -241 1059 5155 1093
+rect viali -241 1059 5155 1093
+rect mvpsc -318 -956 -284 956
+rect viali -318 -956 -284 956
+rect mvpsc 5198 -956 5232 956
+rect viali 5198 -956 5232 956
+
+# dummies to the ring
+rect metal1 -241 496 137 904
+rect metal1 4777 496 5155 904
+rect metal1 -241 -904 137 -496
+rect metal1 4777 -904 5155 -496
+
+# series links
+rect metal1 241 -904 515 -496
+rect metal1 241 496 893 904
+rect metal1 619 -904 1271 -496
+rect metal1 997 496 1649 904
+rect metal1 1375 -904 2027 -496
+rect metal1 1753 496 2405 904
+rect metal1 2131 -904 2783 -496
+rect metal1 2509 496 3161 904
+rect metal1 2887 -904 3539 -496
+rect metal1 3265 496 3917 904
+rect metal1 3643 -904 4295 -496
+rect metal1 4021 496 4673 904
+rect metal1 4399 -904 4673 -496
+
+# trunks
+rect metal3 -361 -1396 5275 -1236
+rect metal3 -361 -1656 5275 -1496
+rect metal3 -361 -1916 5275 -1756
+
+# straps
+rect via1 346 -732 410 -668
+rect metal2 346 -1616 410 -668
+rect via2 338 -1616 418 -1536
+rect via1 4504 -732 4568 -668
+rect metal2 4504 -1876 4568 -668
+rect via2 4496 -1876 4576 -1796
+
+# ring to rail, ports
+rect via1 -333 -1108 -269 -1044
+rect metal2 -333 -1356 -269 -1044
+rect via2 -341 -1356 -261 -1276
+rect via1 5183 -1108 5247 -1044
+rect metal2 5183 -1356 5247 -1044
+rect via2 5175 -1356 5255 -1276
+pin A metal3 -361 -1656 5275 -1496 1 signal
+pin B metal3 -361 -1916 5275 -1756 2 signal
+pin VSS metal3 -361 -1396 5275 -1236 3 ground
+
+# cell delay_bias_bias_n
+load delay_bias_bias_n
+
+# devices, sense0 start_gate0 start_cascode0 cascode_copy0 shift_copy0 cascode_diode0
+device sense0 sky130_fd_pr__nfet_g5v0d10v5 0 0 w 2 l 4 nf 1 m 1 guard 0 topc 1 botc 1
+device start_gate0 sky130_fd_pr__nfet_g5v0d10v5 1190 0 w 2 l 4 nf 1 m 1 guard 0 topc 1 botc 1
+device start_cascode0 sky130_fd_pr__nfet_g5v0d10v5 2380 0 w 2 l 4 nf 1 m 1 guard 0 topc 1 botc 1
+device cascode_copy0 sky130_fd_pr__nfet_g5v0d10v5 3970 0 w 2 l 8 nf 1 m 1 guard 0 topc 1 botc 1
+device shift_copy0 sky130_fd_pr__nfet_g5v0d10v5 5960 0 w 2 l 8 nf 1 m 1 guard 0 topc 1 botc 1
+device cascode_diode0 sky130_fd_pr__nfet_g5v0d10v5 9150 0 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+
+# ptap guard ring
+rect mvpsd -715 -512 11465 -392
+rect locali -715 -512 11465 -392
+rect metal1 -715 -512 11465 -392
+rect mvpsd -715 392 11465 512
+rect locali -715 392 11465 512
+rect metal1 -715 392 11465 512
+rect mvpsd -715 -392 -595 392
+rect locali -715 -392 -595 392
+rect metal1 -715 -392 -595 392
+rect mvpsd 11345 -392 11465 392
+rect locali 11345 -392 11465 392
+rect metal1 11345 -392 11465 392
+rect mvpsc -595 -469 11345 -435
+rect viali -595 -469 11345 -435
+rect mvpsc -595 435 11345 469
+rect viali -595 435 11345 469
+rect mvpsc -672 -332 -638 332
+rect viali -672 -332 -638 332
+rect mvpsc 11388 -332 11422 332
+rect viali 11388 -332 11422 332
+
+# trunks
+rect metal3 -715 -772 11465 -612
+rect metal3 -715 612 11465 772
+rect metal3 -715 872 11465 1032
+rect metal3 -715 1132 11465 1292
+rect metal3 -715 1392 11465 1552
+rect metal3 -715 1652 11465 1812
+rect metal3 -715 2172 11465 2332
+
+# straps
+rect via1 -461 -200 -397 -136
+rect metal2 -461 -732 -397 -136
+rect via2 -469 -732 -389 -652
+rect via1 397 136 461 200
+rect metal2 397 136 461 732
+rect via2 389 652 469 732
+rect metal1 -396 232 396 278
+rect via1 -32 223 32 287
+rect metal2 -32 223 32 992
+rect via2 -40 912 40 992
+rect via1 729 -200 793 -136
+rect metal2 729 -732 793 -136
+rect via2 721 -732 801 -652
+rect via1 1587 136 1651 200
+rect metal2 1587 136 1651 1252
+rect via2 1579 1172 1659 1252
+rect metal1 794 232 1586 278
+rect via1 1158 223 1222 287
+rect metal2 1158 223 1222 732
+rect via2 1150 652 1230 732
+rect via1 1919 -200 1983 -136
+rect metal2 1919 -732 1983 -136
+rect via2 1911 -732 1991 -652
+rect via1 2777 136 2841 200
+rect metal2 2777 136 2841 1512
+rect via2 2769 1432 2849 1512
+rect metal1 1984 232 2776 278
+rect via1 2348 223 2412 287
+rect metal2 2348 223 2412 732
+rect via2 2340 652 2420 732
+rect via1 3109 -200 3173 -136
+rect metal2 3109 -732 3173 -136
+rect via2 3101 -732 3181 -652
+rect via1 4767 136 4831 200
+rect metal2 4767 136 4831 1512
+rect via2 4759 1432 4839 1512
+rect metal1 3174 232 4766 278
+rect via1 3938 223 4002 287
+rect metal2 3938 223 4002 992
+rect via2 3930 912 4010 992
+rect via1 5099 -200 5163 -136
+rect metal2 5099 -732 5163 -136
+rect via2 5091 -732 5171 -652
+rect via1 6757 136 6821 200
+rect metal2 6757 136 6821 1772
+rect via2 6749 1692 6829 1772
+rect metal1 5164 232 6756 278
+rect via1 5928 223 5992 287
+rect metal2 5928 223 5992 992
+rect via2 5920 912 6000 992
+rect via1 7089 -42 7153 22
+rect metal2 7089 -732 7153 22
+rect via2 7081 -732 7161 -652
+rect via1 11147 -22 11211 42
+rect metal2 11147 -22 11211 2292
+rect via2 11139 2212 11219 2292
+rect metal1 7154 74 11146 120
+rect via1 9118 65 9182 129
+rect metal2 9118 65 9182 2292
+rect via2 9110 2212 9190 2292
+
+# ring to body, ports
+rect via1 -687 -484 -623 -420
+rect metal2 -687 -732 -623 -420
+rect via2 -695 -732 -615 -652
+rect via1 11373 -484 11437 -420
+rect metal2 11373 -732 11437 -420
+rect via2 11365 -732 11445 -652
+pin SU metal3 -715 612 11465 772 1 signal
+pin NG metal3 -715 872 11465 1032 2 signal
+pin PG metal3 -715 1132 11465 1292 3 signal
+pin VCASP metal3 -715 1392 11465 1552 4 signal
+pin VCO metal3 -715 1652 11465 1812 5 signal
+pin VCN metal3 -715 2172 11465 2332 6 signal
+pin VSS metal3 -715 -772 11465 -612 7 ground
+
 # cell delay_bias_trim
 load delay_bias_trim
 
@@ -1061,501 +3071,425 @@ pin TRIM4 metal3 -2315 8447 63775 8607 7 signal
 pin VDD metal3 -2315 -631 63775 -471 8 power
 pin VSS metal3 -2315 7147 63775 7307 9 ground
 
-# cell delay_bias_core_nmos
-load delay_bias_core_nmos
+# cell delay_bias_cap1
+load delay_bias_cap1
 
-# row 0, D B A B C B B D
-device dummy0_0 sky130_fd_pr__nfet_g5v0d10v5 0 0 w 2 l 4 nf 1 m 1 guard 0 topc 1 botc 1
-device unit1_0 sky130_fd_pr__nfet_g5v0d10v5 1190 0 w 2 l 4 nf 1 m 1 guard 0 topc 1 botc 1
-device unit2_0 sky130_fd_pr__nfet_g5v0d10v5 2380 0 w 2 l 4 nf 1 m 1 guard 0 topc 1 botc 1
-device unit3_0 sky130_fd_pr__nfet_g5v0d10v5 3570 0 w 2 l 4 nf 1 m 1 guard 0 topc 1 botc 1
-device unit4_0 sky130_fd_pr__nfet_g5v0d10v5 4760 0 w 2 l 4 nf 1 m 1 guard 0 topc 1 botc 1
-device unit5_0 sky130_fd_pr__nfet_g5v0d10v5 5950 0 w 2 l 4 nf 1 m 1 guard 0 topc 1 botc 1
-device unit6_0 sky130_fd_pr__nfet_g5v0d10v5 7140 0 w 2 l 4 nf 1 m 1 guard 0 topc 1 botc 1
-device dummy7_0 sky130_fd_pr__nfet_g5v0d10v5 8330 0 w 2 l 4 nf 1 m 1 guard 0 topc 1 botc 1
-
-# row 1, D B A B C B B D
-device dummy0_1 sky130_fd_pr__nfet_g5v0d10v5 0 904 w 2 l 4 nf 1 m 1 guard 0 topc 1 botc 1
-device unit1_1 sky130_fd_pr__nfet_g5v0d10v5 1190 904 w 2 l 4 nf 1 m 1 guard 0 topc 1 botc 1
-device unit2_1 sky130_fd_pr__nfet_g5v0d10v5 2380 904 w 2 l 4 nf 1 m 1 guard 0 topc 1 botc 1
-device unit3_1 sky130_fd_pr__nfet_g5v0d10v5 3570 904 w 2 l 4 nf 1 m 1 guard 0 topc 1 botc 1
-device unit4_1 sky130_fd_pr__nfet_g5v0d10v5 4760 904 w 2 l 4 nf 1 m 1 guard 0 topc 1 botc 1
-device unit5_1 sky130_fd_pr__nfet_g5v0d10v5 5950 904 w 2 l 4 nf 1 m 1 guard 0 topc 1 botc 1
-device unit6_1 sky130_fd_pr__nfet_g5v0d10v5 7140 904 w 2 l 4 nf 1 m 1 guard 0 topc 1 botc 1
-device dummy7_1 sky130_fd_pr__nfet_g5v0d10v5 8330 904 w 2 l 4 nf 1 m 1 guard 0 topc 1 botc 1
+# capacitor
+device cap sky130_fd_pr__cap_mim_m3_1 0 0 w 22.2 l 22.2 nx 1 ny 1 dummy 0 square 0 bconnect 1 tconnect 1
 
 # ptap guard ring
-rect mvpsd -715 -512 9045 -392
-rect locali -715 -512 9045 -392
-rect metal1 -715 -512 9045 -392
-rect mvpsd -715 1296 9045 1416
-rect locali -715 1296 9045 1416
-rect metal1 -715 1296 9045 1416
-rect mvpsd -715 -392 -595 1296
-rect locali -715 -392 -595 1296
-rect metal1 -715 -392 -595 1296
-rect mvpsd 8925 -392 9045 1296
-rect locali 8925 -392 9045 1296
-rect metal1 8925 -392 9045 1296
-rect mvpsd -595 392 8925 512
-rect locali -595 392 8925 512
-rect metal1 -595 392 8925 512
-rect mvpsc -595 -469 8925 -435
-rect viali -595 -469 8925 -435
-rect mvpsc -595 1339 8925 1373
-rect viali -595 1339 8925 1373
-rect mvpsc -672 -332 -638 1236
-rect viali -672 -332 -638 1236
-rect mvpsc 8968 -332 9002 1236
-rect viali 8968 -332 9002 1236
-rect mvpsc -535 435 8865 469
-rect viali -535 435 8865 469
-
-# gate buses and dummies
-rect metal1 794 232 7536 278
-rect metal1 -452 232 452 278
-rect metal1 -452 -200 -406 278
-rect metal1 406 -200 452 278
-rect metal1 -595 -200 -406 200
-rect metal1 7878 232 8782 278
-rect metal1 7878 -200 7924 278
-rect metal1 8736 -200 8782 278
-rect metal1 8736 -200 8925 200
-rect metal1 794 1136 7536 1182
-rect metal1 -452 1136 452 1182
-rect metal1 -452 704 -406 1182
-rect metal1 406 704 452 1182
-rect metal1 -595 704 -406 1104
-rect metal1 7878 1136 8782 1182
-rect metal1 7878 704 7924 1182
-rect metal1 8736 704 8782 1182
-rect metal1 8736 704 8925 1104
+rect mvpsd -2626 -2480 2626 -2360
+rect locali -2626 -2480 2626 -2360
+rect metal1 -2626 -2480 2626 -2360
+rect mvpsd -2626 2360 2626 2480
+rect locali -2626 2360 2626 2480
+rect metal1 -2626 2360 2626 2480
+rect mvpsd -2626 -2360 -2506 2360
+rect locali -2626 -2360 -2506 2360
+rect metal1 -2626 -2360 -2506 2360
+rect mvpsd 2506 -2360 2626 2360
+rect locali 2506 -2360 2626 2360
+rect metal1 2506 -2360 2626 2360
+rect mvpsc -2506 -2437 2506 -2403
+rect viali -2506 -2437 2506 -2403
+rect mvpsc -2506 2403 2506 2437
+rect viali -2506 2403 2506 2437
+rect mvpsc -2583 -2300 -2549 2300
+rect viali -2583 -2300 -2549 2300
+rect mvpsc 2549 -2300 2583 2300
+rect viali 2549 -2300 2583 2300
 
 # trunks
-rect metal3 -715 -772 9045 -612
-rect metal3 -715 -1032 9045 -872
-rect metal3 -715 -1292 9045 -1132
-rect metal3 -715 -1552 9045 -1392
-rect metal3 -715 1516 9045 1676
-rect metal3 -715 1776 9045 1936
-rect metal3 -715 2036 9045 2196
-rect metal3 -715 2296 9045 2456
+rect metal3 -2626 -2740 2626 -2580
+rect metal3 -2626 2580 2626 2740
 
-# straps and links
-rect via1 729 -200 793 -136
-rect metal2 729 -1252 793 -136
-rect via2 721 -1252 801 -1172
-rect via1 1587 136 1651 200
-rect via1 1587 704 1651 768
-rect metal2 1587 136 1651 768
-rect via1 729 1040 793 1104
-rect metal2 729 1040 793 1896
-rect via2 721 1816 801 1896
-rect via1 1919 -200 1983 -136
-rect metal2 1919 -992 1983 -136
-rect via2 1911 -992 1991 -912
-rect via1 2777 136 2841 200
-rect via1 2777 704 2841 768
-rect metal2 2777 136 2841 768
-rect via1 1919 1040 1983 1104
-rect metal2 1919 1040 1983 1636
-rect via2 1911 1556 1991 1636
-rect via1 3109 -200 3173 -136
-rect metal2 3109 -1252 3173 -136
-rect via2 3101 -1252 3181 -1172
-rect via1 3967 136 4031 200
-rect via1 3967 704 4031 768
-rect metal2 3967 136 4031 768
-rect via1 3109 1040 3173 1104
-rect metal2 3109 1040 3173 1896
-rect via2 3101 1816 3181 1896
-rect via1 4299 -200 4363 -136
-rect metal2 4299 -1512 4363 -136
-rect via2 4291 -1512 4371 -1432
-rect via1 5157 136 5221 200
-rect via1 5157 704 5221 768
-rect metal2 5157 136 5221 768
-rect via1 4299 1040 4363 1104
-rect metal2 4299 1040 4363 2156
-rect via2 4291 2076 4371 2156
-rect via1 5489 -200 5553 -136
-rect metal2 5489 -1252 5553 -136
-rect via2 5481 -1252 5561 -1172
-rect via1 6347 136 6411 200
-rect via1 6347 704 6411 768
-rect metal2 6347 136 6411 768
-rect via1 5489 1040 5553 1104
-rect metal2 5489 1040 5553 1896
-rect via2 5481 1816 5561 1896
-rect via1 6679 -200 6743 -136
-rect metal2 6679 -1252 6743 -136
-rect via2 6671 -1252 6751 -1172
-rect via1 7537 136 7601 200
-rect via1 7537 704 7601 768
-rect metal2 7537 136 7601 768
-rect via1 6679 1040 6743 1104
-rect metal2 6679 1040 6743 1896
-rect via2 6671 1816 6751 1896
+# top plate to its trunk
+rect metal4 -200 2060 200 2740
+rect via3 -140 2620 -60 2700
+rect via3 60 2620 140 2700
 
-# gate straps
-rect via1 4077 223 4141 287
-rect metal2 4077 223 4141 1636
-rect via2 4069 1556 4149 1636
-rect via1 4189 1127 4253 1191
-rect metal2 4189 1127 4253 2416
-rect via2 4181 2336 4261 2416
+# bottom plate to its trunk
+rect metal3 -200 -2740 200 -2220
 
-# ring to rail, ports
-rect via1 -687 -484 -623 -420
-rect metal2 -687 -732 -623 -420
-rect via2 -695 -732 -615 -652
-rect via1 8953 -484 9017 -420
-rect metal2 8953 -732 9017 -420
-rect via2 8945 -732 9025 -652
-pin IN metal3 -715 1516 9045 1676 1 signal
-pin OUT1 metal3 -715 1776 9045 1936 2 signal
-pin OUT2 metal3 -715 2036 9045 2196 3 signal
-pin VCAS metal3 -715 2296 9045 2456 4 signal
-pin SIN metal3 -715 -1032 9045 -872 5 signal
-pin SOUT1 metal3 -715 -1292 9045 -1132 6 signal
-pin SOUT2 metal3 -715 -1552 9045 -1392 7 signal
-pin VSS metal3 -715 -772 9045 -612 8 ground
+# ring to VSS, ports
+rect via1 -2598 -2452 -2534 -2388
+rect metal2 -2598 -2700 -2534 -2388
+rect via2 -2606 -2700 -2526 -2620
+rect via1 2534 -2452 2598 -2388
+rect metal2 2534 -2700 2598 -2388
+rect via2 2526 -2700 2606 -2620
+pin TOP metal3 -2626 2580 2626 2740 1 signal
+pin VSS metal3 -2626 -2740 2626 -2580 2 ground
 
-# cell delay_bias_beta_resistor
-load delay_bias_beta_resistor
+# cell delay_bias_unit1_p
+load delay_bias_unit1_p
 
-# strips, D U U U U U U U U U U U U D
-device dummy0 sky130_fd_pr__res_xhigh_po_1p41 0 0 w 1.41 l 5 m 1 nx 1 guard 0
-device unit1 sky130_fd_pr__res_xhigh_po_1p41 378 0 w 1.41 l 5 m 1 nx 1 guard 0
-device unit2 sky130_fd_pr__res_xhigh_po_1p41 756 0 w 1.41 l 5 m 1 nx 1 guard 0
-device unit3 sky130_fd_pr__res_xhigh_po_1p41 1134 0 w 1.41 l 5 m 1 nx 1 guard 0
-device unit4 sky130_fd_pr__res_xhigh_po_1p41 1512 0 w 1.41 l 5 m 1 nx 1 guard 0
-device unit5 sky130_fd_pr__res_xhigh_po_1p41 1890 0 w 1.41 l 5 m 1 nx 1 guard 0
-device unit6 sky130_fd_pr__res_xhigh_po_1p41 2268 0 w 1.41 l 5 m 1 nx 1 guard 0
-device unit7 sky130_fd_pr__res_xhigh_po_1p41 2646 0 w 1.41 l 5 m 1 nx 1 guard 0
-device unit8 sky130_fd_pr__res_xhigh_po_1p41 3024 0 w 1.41 l 5 m 1 nx 1 guard 0
-device unit9 sky130_fd_pr__res_xhigh_po_1p41 3402 0 w 1.41 l 5 m 1 nx 1 guard 0
-device unit10 sky130_fd_pr__res_xhigh_po_1p41 3780 0 w 1.41 l 5 m 1 nx 1 guard 0
-device unit11 sky130_fd_pr__res_xhigh_po_1p41 4158 0 w 1.41 l 5 m 1 nx 1 guard 0
-device unit12 sky130_fd_pr__res_xhigh_po_1p41 4536 0 w 1.41 l 5 m 1 nx 1 guard 0
-device dummy13 sky130_fd_pr__res_xhigh_po_1p41 4914 0 w 1.41 l 5 m 1 nx 1 guard 0
-
-# ptap guard ring
-rect mvpsd -361 -1136 5275 -1016
-rect locali -361 -1136 5275 -1016
-rect metal1 -361 -1136 5275 -1016
-rect mvpsd -361 1016 5275 1136
-rect locali -361 1016 5275 1136
-rect metal1 -361 1016 5275 1136
-rect mvpsd -361 -1016 -241 1016
-rect locali -361 -1016 -241 1016
-rect metal1 -361 -1016 -241 1016
-rect mvpsd 5155 -1016 5275 1016
-rect locali 5155 -1016 5275 1016
-rect metal1 5155 -1016 5275 1016
-rect mvpsc -241 -1093 5155 -1059
-rect viali -241 -1093 5155 -1059
-rect mvpsc -241 1059 5155 1093
-rect viali -241 1059 5155 1093
-rect mvpsc -318 -956 -284 956
-rect viali -318 -956 -284 956
-rect mvpsc 5198 -956 5232 956
-rect viali 5198 -956 5232 956
-
-# dummies to the ring
-rect metal1 -241 496 137 904
-rect metal1 4777 496 5155 904
-rect metal1 -241 -904 137 -496
-rect metal1 4777 -904 5155 -496
-
-# series links
-rect metal1 241 -904 515 -496
-rect metal1 241 496 893 904
-rect metal1 619 -904 1271 -496
-rect metal1 997 496 1649 904
-rect metal1 1375 -904 2027 -496
-rect metal1 1753 496 2405 904
-rect metal1 2131 -904 2783 -496
-rect metal1 2509 496 3161 904
-rect metal1 2887 -904 3539 -496
-rect metal1 3265 496 3917 904
-rect metal1 3643 -904 4295 -496
-rect metal1 4021 496 4673 904
-rect metal1 4399 -904 4673 -496
-
-# trunks
-rect metal3 -361 -1396 5275 -1236
-rect metal3 -361 -1656 5275 -1496
-rect metal3 -361 -1916 5275 -1756
-
-# straps
-rect via1 346 -732 410 -668
-rect metal2 346 -1616 410 -668
-rect via2 338 -1616 418 -1536
-rect via1 4504 -732 4568 -668
-rect metal2 4504 -1876 4568 -668
-rect via2 4496 -1876 4576 -1796
-
-# ring to rail, ports
-rect via1 -333 -1108 -269 -1044
-rect metal2 -333 -1356 -269 -1044
-rect via2 -341 -1356 -261 -1276
-rect via1 5183 -1108 5247 -1044
-rect metal2 5183 -1356 5247 -1044
-rect via2 5175 -1356 5255 -1276
-pin A metal3 -361 -1656 5275 -1496 1 signal
-pin B metal3 -361 -1916 5275 -1756 2 signal
-pin VSS metal3 -361 -1396 5275 -1236 3 ground
-
-# cell delay_bias_bias_n
-load delay_bias_bias_n
-
-# devices, sense0 start_gate0 start_cascode0 cascode_copy0 shift_copy0 cascode_diode0
-device sense0 sky130_fd_pr__nfet_g5v0d10v5 0 0 w 2 l 4 nf 1 m 1 guard 0 topc 1 botc 1
-device start_gate0 sky130_fd_pr__nfet_g5v0d10v5 1190 0 w 2 l 4 nf 1 m 1 guard 0 topc 1 botc 1
-device start_cascode0 sky130_fd_pr__nfet_g5v0d10v5 2380 0 w 2 l 4 nf 1 m 1 guard 0 topc 1 botc 1
-device cascode_copy0 sky130_fd_pr__nfet_g5v0d10v5 3970 0 w 2 l 8 nf 1 m 1 guard 0 topc 1 botc 1
-device shift_copy0 sky130_fd_pr__nfet_g5v0d10v5 5960 0 w 2 l 8 nf 1 m 1 guard 0 topc 1 botc 1
-device cascode_diode0 sky130_fd_pr__nfet_g5v0d10v5 9150 0 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-
-# ptap guard ring
-rect mvpsd -715 -512 11465 -392
-rect locali -715 -512 11465 -392
-rect metal1 -715 -512 11465 -392
-rect mvpsd -715 392 11465 512
-rect locali -715 392 11465 512
-rect metal1 -715 392 11465 512
-rect mvpsd -715 -392 -595 392
-rect locali -715 -392 -595 392
-rect metal1 -715 -392 -595 392
-rect mvpsd 11345 -392 11465 392
-rect locali 11345 -392 11465 392
-rect metal1 11345 -392 11465 392
-rect mvpsc -595 -469 11345 -435
-rect viali -595 -469 11345 -435
-rect mvpsc -595 435 11345 469
-rect viali -595 435 11345 469
-rect mvpsc -672 -332 -638 332
-rect viali -672 -332 -638 332
-rect mvpsc 11388 -332 11422 332
-rect viali 11388 -332 11422 332
-
-# trunks
-rect metal3 -715 -772 11465 -612
-rect metal3 -715 612 11465 772
-rect metal3 -715 872 11465 1032
-rect metal3 -715 1132 11465 1292
-rect metal3 -715 1392 11465 1552
-rect metal3 -715 1652 11465 1812
-rect metal3 -715 1912 11465 2072
-
-# straps
-rect via1 -461 -200 -397 -136
-rect metal2 -461 -732 -397 -136
-rect via2 -469 -732 -389 -652
-rect via1 397 136 461 200
-rect metal2 397 136 461 732
-rect via2 389 652 469 732
-rect metal1 -396 232 396 278
-rect via1 -32 223 32 287
-rect metal2 -32 223 32 992
-rect via2 -40 912 40 992
-rect via1 729 -200 793 -136
-rect metal2 729 -732 793 -136
-rect via2 721 -732 801 -652
-rect via1 1587 136 1651 200
-rect metal2 1587 136 1651 1252
-rect via2 1579 1172 1659 1252
-rect metal1 794 232 1586 278
-rect via1 1158 223 1222 287
-rect metal2 1158 223 1222 732
-rect via2 1150 652 1230 732
-rect via1 1919 -200 1983 -136
-rect metal2 1919 -732 1983 -136
-rect via2 1911 -732 1991 -652
-rect via1 2777 136 2841 200
-rect metal2 2777 136 2841 1512
-rect via2 2769 1432 2849 1512
-rect metal1 1984 232 2776 278
-rect via1 2348 223 2412 287
-rect metal2 2348 223 2412 732
-rect via2 2340 652 2420 732
-rect via1 3109 -200 3173 -136
-rect metal2 3109 -732 3173 -136
-rect via2 3101 -732 3181 -652
-rect via1 4767 136 4831 200
-rect metal2 4767 136 4831 1512
-rect via2 4759 1432 4839 1512
-rect metal1 3174 232 4766 278
-rect via1 3938 223 4002 287
-rect metal2 3938 223 4002 992
-rect via2 3930 912 4010 992
-rect via1 5099 -200 5163 -136
-rect metal2 5099 -732 5163 -136
-rect via2 5091 -732 5171 -652
-rect via1 6757 136 6821 200
-rect metal2 6757 136 6821 1772
-rect via2 6749 1692 6829 1772
-rect metal1 5164 232 6756 278
-rect via1 5928 223 5992 287
-rect metal2 5928 223 5992 992
-rect via2 5920 912 6000 992
-rect via1 7089 -42 7153 22
-rect metal2 7089 -732 7153 22
-rect via2 7081 -732 7161 -652
-rect via1 11147 -22 11211 42
-rect metal2 11147 -22 11211 2032
-rect via2 11139 1952 11219 2032
-rect metal1 7154 74 11146 120
-rect via1 9118 65 9182 129
-rect metal2 9118 65 9182 2032
-rect via2 9110 1952 9190 2032
-
-# ring to body, ports
-rect via1 -687 -484 -623 -420
-rect metal2 -687 -732 -623 -420
-rect via2 -695 -732 -615 -652
-rect via1 11373 -484 11437 -420
-rect metal2 11373 -732 11437 -420
-rect via2 11365 -732 11445 -652
-pin SU metal3 -715 612 11465 772 1 signal
-pin NG metal3 -715 872 11465 1032 2 signal
-pin PG metal3 -715 1132 11465 1292 3 signal
-pin VCASP metal3 -715 1392 11465 1552 4 signal
-pin VCO metal3 -715 1652 11465 1812 5 signal
-pin VCN metal3 -715 1912 11465 2072 6 signal
-pin VSS metal3 -715 -772 11465 -612 7 ground
-
-# cell delay_bias_bias_p
-load delay_bias_bias_p
-
-# devices, start0 start1 start2 start3 start4 start5 start6 start7 start8 start9 start10 start11 start12 start13 start14 start15 cascode_diode0 cascode_diode1 shift_diode0
-device start0 sky130_fd_pr__pfet_g5v0d10v5 0 0 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device start1 sky130_fd_pr__pfet_g5v0d10v5 4390 0 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device start2 sky130_fd_pr__pfet_g5v0d10v5 8780 0 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device start3 sky130_fd_pr__pfet_g5v0d10v5 13170 0 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device start4 sky130_fd_pr__pfet_g5v0d10v5 17560 0 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device start5 sky130_fd_pr__pfet_g5v0d10v5 21950 0 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device start6 sky130_fd_pr__pfet_g5v0d10v5 26340 0 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device start7 sky130_fd_pr__pfet_g5v0d10v5 30730 0 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device start8 sky130_fd_pr__pfet_g5v0d10v5 35120 0 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device start9 sky130_fd_pr__pfet_g5v0d10v5 39510 0 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device start10 sky130_fd_pr__pfet_g5v0d10v5 43900 0 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device start11 sky130_fd_pr__pfet_g5v0d10v5 48290 0 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device start12 sky130_fd_pr__pfet_g5v0d10v5 52680 0 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device start13 sky130_fd_pr__pfet_g5v0d10v5 57070 0 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device start14 sky130_fd_pr__pfet_g5v0d10v5 61460 0 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device start15 sky130_fd_pr__pfet_g5v0d10v5 65850 0 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device cascode_diode0 sky130_fd_pr__pfet_g5v0d10v5 69840 0 w 2 l 16 nf 1 m 1 guard 0 topc 1 botc 1
-device cascode_diode1 sky130_fd_pr__pfet_g5v0d10v5 73430 0 w 2 l 16 nf 1 m 1 guard 0 topc 1 botc 1
-device shift_diode0 sky130_fd_pr__pfet_g5v0d10v5 77420 0 w 2 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+# devices, sample0 sample_inv0 start_inv0 detector0 done_inv0 out_inv0
+device sample0 sky130_fd_pr__pfet_g5v0d10v5 0 0 w 2 l 0.8 nf 1 m 1 guard 0 topc 1 botc 1
+device sample_inv0 sky130_fd_pr__pfet_g5v0d10v5 550 0 w 2 l 0.8 nf 1 m 1 guard 0 topc 1 botc 1
+device start_inv0 sky130_fd_pr__pfet_g5v0d10v5 1100 0 w 2 l 0.8 nf 1 m 1 guard 0 topc 1 botc 1
+device detector0 sky130_fd_pr__pfet_g5v0d10v5 3570 0 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device done_inv0 sky130_fd_pr__pfet_g5v0d10v5 6160 0 w 0.42 l 2 nf 1 m 1 guard 0 topc 1 botc 1
+device out_inv0 sky130_fd_pr__pfet_g5v0d10v5 6830 0 w 2 l 0.8 nf 1 m 1 guard 0 topc 1 botc 1
 
 # nwell guard ring
-rect mvnsd -2315 -521 79735 -401
-rect locali -2315 -521 79735 -401
-rect metal1 -2315 -521 79735 -401
-rect mvnsd -2315 401 79735 521
-rect locali -2315 401 79735 521
-rect metal1 -2315 401 79735 521
-rect mvnsd -2315 -401 -2195 401
-rect locali -2315 -401 -2195 401
-rect metal1 -2315 -401 -2195 401
-rect mvnsd 79615 -401 79735 401
-rect locali 79615 -401 79735 401
-rect metal1 79615 -401 79735 401
-rect mvnsc -2195 -478 79615 -444
-rect viali -2195 -478 79615 -444
-rect mvnsc -2195 444 79615 478
-rect viali -2195 444 79615 478
-rect mvnsc -2272 -341 -2238 341
-rect viali -2272 -341 -2238 341
-rect mvnsc 79658 -341 79692 341
-rect viali 79658 -341 79692 341
-rect nwell -2395 -601 79815 601
+rect mvnsd -395 -521 7225 -401
+rect locali -395 -521 7225 -401
+rect metal1 -395 -521 7225 -401
+rect mvnsd -395 401 7225 521
+rect locali -395 401 7225 521
+rect metal1 -395 401 7225 521
+rect mvnsd -395 -401 -275 401
+rect locali -395 -401 -275 401
+rect metal1 -395 -401 -275 401
+rect mvnsd 7105 -401 7225 401
+rect locali 7105 -401 7225 401
+rect metal1 7105 -401 7225 401
+rect mvnsc -275 -478 7105 -444
+rect viali -275 -478 7105 -444
+rect mvnsc -275 444 7105 478
+rect viali -275 444 7105 478
+rect mvnsc -352 -341 -318 341
+rect viali -352 -341 -318 341
+rect mvnsc 7148 -341 7182 341
+rect viali 7148 -341 7182 341
+rect nwell -475 -601 7305 601
 
 # trunks
-rect metal3 -2315 -781 79735 -621
-rect metal3 -2315 621 79735 781
-rect metal3 -2315 881 79735 1041
-rect metal3 -2315 1141 79735 1301
-rect metal3 -2315 1401 79735 1561
+rect metal3 -395 -781 7225 -621
+rect metal3 -395 881 7225 1041
+rect metal3 -395 1401 7225 1561
+rect metal3 -395 1661 7225 1821
+rect metal3 -395 1921 7225 2081
+rect metal3 -395 2181 7225 2341
+rect metal3 -395 2441 7225 2601
+rect metal3 -395 2961 7225 3121
+rect metal3 -395 3481 7225 3641
+rect metal3 -395 3741 7225 3901
 
 # straps
-rect via1 -2061 -42 -1997 22
-rect metal2 -2061 -741 -1997 22
-rect via2 -2069 -741 -1989 -661
-rect metal1 2006 -32 2384 32
-rect metal1 -1996 83 6386 129
-rect via1 -32 74 32 138
-rect metal2 -32 74 32 1001
-rect via2 -40 921 40 1001
-rect metal1 6396 -32 6774 32
-rect metal1 2394 83 10776 129
-rect metal1 10786 -32 11164 32
-rect metal1 6784 83 15166 129
-rect metal1 15176 -32 15554 32
-rect metal1 11174 83 19556 129
-rect metal1 19566 -32 19944 32
-rect metal1 15564 83 23946 129
-rect metal1 23956 -32 24334 32
-rect metal1 19954 83 28336 129
-rect metal1 28346 -32 28724 32
-rect metal1 24344 83 32726 129
-rect metal1 32736 -32 33114 32
-rect metal1 28734 83 37116 129
-rect metal1 37126 -32 37504 32
-rect metal1 33124 83 41506 129
-rect metal1 41516 -32 41894 32
-rect metal1 37514 83 45896 129
-rect metal1 45906 -32 46284 32
-rect metal1 41904 83 50286 129
-rect metal1 50296 -32 50674 32
-rect metal1 46294 83 54676 129
-rect metal1 54686 -32 55064 32
-rect metal1 50684 83 59066 129
-rect metal1 59076 -32 59454 32
-rect metal1 55074 83 63456 129
-rect metal1 63466 -32 63844 32
-rect metal1 59464 83 67846 129
-rect via1 67847 -22 67911 42
-rect metal2 67847 -22 67911 741
-rect via2 67839 661 67919 741
-rect metal1 63854 83 67846 129
-rect via1 68179 -200 68243 -136
-rect metal2 68179 -741 68243 -136
-rect via2 68171 -741 68251 -661
-rect metal1 71446 -32 71824 32
-rect metal1 68244 241 75026 287
-rect via1 69808 232 69872 296
-rect metal2 69808 232 69872 1261
-rect via2 69800 1181 69880 1261
-rect via1 75027 136 75091 200
-rect metal2 75027 136 75091 1261
-rect via2 75019 1181 75099 1261
-rect metal1 71834 241 75026 287
-rect via1 75359 -200 75423 -136
-rect metal2 75359 -741 75423 -136
-rect via2 75351 -741 75431 -661
-rect via1 79417 136 79481 200
-rect metal2 79417 136 79481 1521
-rect via2 79409 1441 79489 1521
-rect metal1 75424 241 79416 287
-rect via1 77388 232 77452 296
-rect metal2 77388 232 77452 1521
-rect via2 77380 1441 77460 1521
+rect via1 -141 136 -77 200
+rect metal2 -141 136 -77 1781
+rect via2 -149 1701 -69 1781
+rect via1 77 136 141 200
+rect metal2 77 136 141 1001
+rect via2 69 921 149 1001
+rect metal1 -76 241 76 287
+rect via1 -32 232 32 296
+rect metal2 -32 232 32 1521
+rect via2 -40 1441 40 1521
+rect via1 409 -200 473 -136
+rect metal2 409 -741 473 -136
+rect via2 401 -741 481 -661
+rect via1 627 136 691 200
+rect metal2 627 136 691 1521
+rect via2 619 1441 699 1521
+rect metal1 474 241 626 287
+rect via1 518 232 582 296
+rect metal2 518 232 582 2041
+rect via2 510 1961 590 2041
+rect via1 959 -200 1023 -136
+rect metal2 959 -741 1023 -136
+rect via2 951 -741 1031 -661
+rect via1 1177 136 1241 200
+rect metal2 1177 136 1241 2301
+rect via2 1169 2221 1249 2301
+rect metal1 1024 241 1176 287
+rect via1 1068 232 1132 296
+rect metal2 1068 232 1132 2561
+rect via2 1060 2481 1140 2561
+rect via1 1509 -42 1573 22
+rect metal2 1509 -741 1573 22
+rect via2 1501 -741 1581 -661
+rect via1 5567 -22 5631 42
+rect metal2 5567 -22 5631 3081
+rect via2 5559 3001 5639 3081
+rect metal1 1574 83 5566 129
+rect via1 3538 74 3602 138
+rect metal2 3538 74 3602 1001
+rect via2 3530 921 3610 1001
+rect via1 5899 -42 5963 22
+rect metal2 5899 -741 5963 22
+rect via2 5891 -741 5971 -661
+rect via1 6357 -22 6421 42
+rect metal2 6357 -22 6421 3601
+rect via2 6349 3521 6429 3601
+rect metal1 5964 83 6356 129
+rect via1 6128 74 6192 138
+rect metal2 6128 74 6192 3081
+rect via2 6120 3001 6200 3081
+rect via1 6689 -200 6753 -136
+rect metal2 6689 -741 6753 -136
+rect via2 6681 -741 6761 -661
+rect via1 6907 136 6971 200
+rect metal2 6907 136 6971 3861
+rect via2 6899 3781 6979 3861
+rect metal1 6754 241 6906 287
+rect via1 6798 232 6862 296
+rect metal2 6798 232 6862 3601
+rect via2 6790 3521 6870 3601
 
 # ring to body, ports
-rect via1 -2287 -493 -2223 -429
-rect metal2 -2287 -741 -2223 -429
-rect via2 -2295 -741 -2215 -661
-rect via1 79643 -493 79707 -429
-rect metal2 79643 -741 79707 -429
-rect via2 79635 -741 79715 -661
-pin SU metal3 -2315 621 79735 781 1 signal
-pin VSS metal3 -2315 881 79735 1041 2 ground
-pin VCASP metal3 -2315 1141 79735 1301 3 signal
-pin DA metal3 -2315 1401 79735 1561 4 signal
-pin VDD metal3 -2315 -781 79735 -621 5 power
+rect via1 -367 -493 -303 -429
+rect metal2 -367 -741 -303 -429
+rect via2 -375 -741 -295 -661
+rect via1 7133 -493 7197 -429
+rect metal2 7133 -741 7197 -429
+rect via2 7125 -741 7205 -661
+pin X1 metal3 -395 881 7225 1041 1 signal
+pin SMPB1 metal3 -395 1401 7225 1561 2 signal
+pin VC1 metal3 -395 1661 7225 1821 3 signal
+pin SMP metal3 -395 1921 7225 2081 4 signal
+pin STARTB1 metal3 -395 2181 7225 2341 5 signal
+pin START1 metal3 -395 2441 7225 2601 6 signal
+pin DONE1 metal3 -395 2961 7225 3121 7 signal
+pin DONEB1 metal3 -395 3481 7225 3641 8 signal
+pin OUT1 metal3 -395 3741 7225 3901 9 signal
+pin VDD metal3 -395 -781 7225 -621 10 power
+
+# cell delay_bias_unit2_p
+load delay_bias_unit2_p
+
+# devices, sample0 sample_inv0 start_inv0 detector0 done_inv0 out_inv0
+device sample0 sky130_fd_pr__pfet_g5v0d10v5 0 0 w 2 l 0.8 nf 1 m 1 guard 0 topc 1 botc 1
+device sample_inv0 sky130_fd_pr__pfet_g5v0d10v5 550 0 w 2 l 0.8 nf 1 m 1 guard 0 topc 1 botc 1
+device start_inv0 sky130_fd_pr__pfet_g5v0d10v5 1100 0 w 2 l 0.8 nf 1 m 1 guard 0 topc 1 botc 1
+device detector0 sky130_fd_pr__pfet_g5v0d10v5 3570 0 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device done_inv0 sky130_fd_pr__pfet_g5v0d10v5 6160 0 w 0.42 l 2 nf 1 m 1 guard 0 topc 1 botc 1
+device out_inv0 sky130_fd_pr__pfet_g5v0d10v5 6830 0 w 2 l 0.8 nf 1 m 1 guard 0 topc 1 botc 1
+
+# nwell guard ring
+rect mvnsd -395 -521 7225 -401
+rect locali -395 -521 7225 -401
+rect metal1 -395 -521 7225 -401
+rect mvnsd -395 401 7225 521
+rect locali -395 401 7225 521
+rect metal1 -395 401 7225 521
+rect mvnsd -395 -401 -275 401
+rect locali -395 -401 -275 401
+rect metal1 -395 -401 -275 401
+rect mvnsd 7105 -401 7225 401
+rect locali 7105 -401 7225 401
+rect metal1 7105 -401 7225 401
+rect mvnsc -275 -478 7105 -444
+rect viali -275 -478 7105 -444
+rect mvnsc -275 444 7105 478
+rect viali -275 444 7105 478
+rect mvnsc -352 -341 -318 341
+rect viali -352 -341 -318 341
+rect mvnsc 7148 -341 7182 341
+rect viali 7148 -341 7182 341
+rect nwell -475 -601 7305 601
+
+# trunks
+rect metal3 -395 -781 7225 -621
+rect metal3 -395 881 7225 1041
+rect metal3 -395 1401 7225 1561
+rect metal3 -395 1661 7225 1821
+rect metal3 -395 1921 7225 2081
+rect metal3 -395 2181 7225 2341
+rect metal3 -395 2441 7225 2601
+rect metal3 -395 2961 7225 3121
+rect metal3 -395 3481 7225 3641
+rect metal3 -395 3741 7225 3901
+
+# straps
+rect via1 -141 136 -77 200
+rect metal2 -141 136 -77 1781
+rect via2 -149 1701 -69 1781
+rect via1 77 136 141 200
+rect metal2 77 136 141 1001
+rect via2 69 921 149 1001
+rect metal1 -76 241 76 287
+rect via1 -32 232 32 296
+rect metal2 -32 232 32 1521
+rect via2 -40 1441 40 1521
+rect via1 409 -200 473 -136
+rect metal2 409 -741 473 -136
+rect via2 401 -741 481 -661
+rect via1 627 136 691 200
+rect metal2 627 136 691 1521
+rect via2 619 1441 699 1521
+rect metal1 474 241 626 287
+rect via1 518 232 582 296
+rect metal2 518 232 582 2041
+rect via2 510 1961 590 2041
+rect via1 959 -200 1023 -136
+rect metal2 959 -741 1023 -136
+rect via2 951 -741 1031 -661
+rect via1 1177 136 1241 200
+rect metal2 1177 136 1241 2301
+rect via2 1169 2221 1249 2301
+rect metal1 1024 241 1176 287
+rect via1 1068 232 1132 296
+rect metal2 1068 232 1132 2561
+rect via2 1060 2481 1140 2561
+rect via1 1509 -42 1573 22
+rect metal2 1509 -741 1573 22
+rect via2 1501 -741 1581 -661
+rect via1 5567 -22 5631 42
+rect metal2 5567 -22 5631 3081
+rect via2 5559 3001 5639 3081
+rect metal1 1574 83 5566 129
+rect via1 3538 74 3602 138
+rect metal2 3538 74 3602 1001
+rect via2 3530 921 3610 1001
+rect via1 5899 -42 5963 22
+rect metal2 5899 -741 5963 22
+rect via2 5891 -741 5971 -661
+rect via1 6357 -22 6421 42
+rect metal2 6357 -22 6421 3601
+rect via2 6349 3521 6429 3601
+rect metal1 5964 83 6356 129
+rect via1 6128 74 6192 138
+rect metal2 6128 74 6192 3081
+rect via2 6120 3001 6200 3081
+rect via1 6689 -200 6753 -136
+rect metal2 6689 -741 6753 -136
+rect via2 6681 -741 6761 -661
+rect via1 6907 136 6971 200
+rect metal2 6907 136 6971 3861
+rect via2 6899 3781 6979 3861
+rect metal1 6754 241 6906 287
+rect via1 6798 232 6862 296
+rect metal2 6798 232 6862 3601
+rect via2 6790 3521 6870 3601
+
+# ring to body, ports
+rect via1 -367 -493 -303 -429
+rect metal2 -367 -741 -303 -429
+rect via2 -375 -741 -295 -661
+rect via1 7133 -493 7197 -429
+rect metal2 7133 -741 7197 -429
+rect via2 7125 -741 7205 -661
+pin X2 metal3 -395 881 7225 1041 1 signal
+pin SMPB2 metal3 -395 1401 7225 1561 2 signal
+pin VC2 metal3 -395 1661 7225 1821 3 signal
+pin SMP metal3 -395 1921 7225 2081 4 signal
+pin STARTB2 metal3 -395 2181 7225 2341 5 signal
+pin START2 metal3 -395 2441 7225 2601 6 signal
+pin DONE2 metal3 -395 2961 7225 3121 7 signal
+pin DONEB2 metal3 -395 3481 7225 3641 8 signal
+pin OUT2 metal3 -395 3741 7225 3901 9 signal
+pin VDD metal3 -395 -781 7225 -621 10 power
+
+# cell delay_bias_cap2
+load delay_bias_cap2
+
+# capacitor
+device cap sky130_fd_pr__cap_mim_m3_1 0 0 w 22.2 l 22.2 nx 1 ny 1 dummy 0 square 0 bconnect 1 tconnect 1
+
+# ptap guard ring
+rect mvpsd -2626 -2480 2626 -2360
+rect locali -2626 -2480 2626 -2360
+rect metal1 -2626 -2480 2626 -2360
+rect mvpsd -2626 2360 2626 2480
+rect locali -2626 2360 2626 2480
+rect metal1 -2626 2360 2626 2480
+rect mvpsd -2626 -2360 -2506 2360
+rect locali -2626 -2360 -2506 2360
+rect metal1 -2626 -2360 -2506 2360
+rect mvpsd 2506 -2360 2626 2360
+rect locali 2506 -2360 2626 2360
+rect metal1 2506 -2360 2626 2360
+rect mvpsc -2506 -2437 2506 -2403
+rect viali -2506 -2437 2506 -2403
+rect mvpsc -2506 2403 2506 2437
+rect viali -2506 2403 2506 2437
+rect mvpsc -2583 -2300 -2549 2300
+rect viali -2583 -2300 -2549 2300
+rect mvpsc 2549 -2300 2583 2300
+rect viali 2549 -2300 2583 2300
+
+# trunks
+rect metal3 -2626 -2740 2626 -2580
+rect metal3 -2626 2580 2626 2740
+
+# top plate to its trunk
+rect metal4 -200 2060 200 2740
+rect via3 -140 2620 -60 2700
+rect via3 60 2620 140 2700
+
+# bottom plate to its trunk
+rect metal3 -200 -2740 200 -2220
+
+# ring to VSS, ports
+rect via1 -2598 -2452 -2534 -2388
+rect metal2 -2598 -2700 -2534 -2388
+rect via2 -2606 -2700 -2526 -2620
+rect via1 2534 -2452 2598 -2388
+rect metal2 2534 -2700 2598 -2388
+rect via2 2526 -2700 2606 -2620
+pin TOP metal3 -2626 2580 2626 2740 1 signal
+pin VSS metal3 -2626 -2740 2626 -2580 2 ground
+
+# cell delay_bias_turnaround
+load delay_bias_turnaround
+
+# devices, trim_diode0 trim_mirror0
+device trim_diode0 sky130_fd_pr__pfet_g5v0d10v5 0 0 w 2 l 8 nf 1 m 1 guard 0 topc 1 botc 1
+device trim_mirror0 sky130_fd_pr__pfet_g5v0d10v5 1990 0 w 2 l 8 nf 1 m 1 guard 0 topc 1 botc 1
+
+# nwell guard ring
+rect mvnsd -1115 -521 3105 -401
+rect locali -1115 -521 3105 -401
+rect metal1 -1115 -521 3105 -401
+rect mvnsd -1115 401 3105 521
+rect locali -1115 401 3105 521
+rect metal1 -1115 401 3105 521
+rect mvnsd -1115 -401 -995 401
+rect locali -1115 -401 -995 401
+rect metal1 -1115 -401 -995 401
+rect mvnsd 2985 -401 3105 401
+rect locali 2985 -401 3105 401
+rect metal1 2985 -401 3105 401
+rect mvnsc -995 -478 2985 -444
+rect viali -995 -478 2985 -444
+rect mvnsc -995 444 2985 478
+rect viali -995 444 2985 478
+rect mvnsc -1072 -341 -1038 341
+rect viali -1072 -341 -1038 341
+rect mvnsc 3028 -341 3062 341
+rect viali 3028 -341 3062 341
+rect nwell -1195 -601 3185 601
+
+# trunks
+rect metal3 -1115 -781 3105 -621
+rect metal3 -1115 621 3105 781
+rect metal3 -1115 881 3105 1041
+
+# straps
+rect via1 -861 -200 -797 -136
+rect metal2 -861 -741 -797 -136
+rect via2 -869 -741 -789 -661
+rect via1 797 136 861 200
+rect metal2 797 136 861 741
+rect via2 789 661 869 741
+rect metal1 -796 241 796 287
+rect via1 -32 232 32 296
+rect metal2 -32 232 32 741
+rect via2 -40 661 40 741
+rect via1 1129 -200 1193 -136
+rect metal2 1129 -741 1193 -136
+rect via2 1121 -741 1201 -661
+rect via1 2787 136 2851 200
+rect metal2 2787 136 2851 1001
+rect via2 2779 921 2859 1001
+rect metal1 1194 241 2786 287
+rect via1 1958 232 2022 296
+rect metal2 1958 232 2022 741
+rect via2 1950 661 2030 741
+
+# ring to body, ports
+rect via1 -1087 -493 -1023 -429
+rect metal2 -1087 -741 -1023 -429
+rect via2 -1095 -741 -1015 -661
+rect via1 3013 -493 3077 -429
+rect metal2 3013 -741 3077 -429
+rect via2 3005 -741 3085 -661
+pin TP metal3 -1115 621 3105 781 1 signal
+pin TN metal3 -1115 881 3105 1041 2 signal
+pin VDD metal3 -1115 -781 3105 -621 3 power
 
 # cell delay_bias_core_pmos
 load delay_bias_core_pmos
@@ -1813,276 +3747,839 @@ pin IREF metal3 -415 821 415 981 1 signal
 pin VCO metal3 -415 1081 415 1241 2 signal
 pin AOUT metal3 -415 -981 415 -821 3 signal
 
+# cell delay_bias_bias_p
+load delay_bias_bias_p
+
+# devices, start0 start1 start2 start3 start4 start5 start6 start7 start8 start9 start10 start11 start12 start13 start14 start15 cascode_diode0 cascode_diode1 shift_diode0
+device start0 sky130_fd_pr__pfet_g5v0d10v5 0 0 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device start1 sky130_fd_pr__pfet_g5v0d10v5 4390 0 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device start2 sky130_fd_pr__pfet_g5v0d10v5 8780 0 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device start3 sky130_fd_pr__pfet_g5v0d10v5 13170 0 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device start4 sky130_fd_pr__pfet_g5v0d10v5 17560 0 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device start5 sky130_fd_pr__pfet_g5v0d10v5 21950 0 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device start6 sky130_fd_pr__pfet_g5v0d10v5 26340 0 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device start7 sky130_fd_pr__pfet_g5v0d10v5 30730 0 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device start8 sky130_fd_pr__pfet_g5v0d10v5 35120 0 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device start9 sky130_fd_pr__pfet_g5v0d10v5 39510 0 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device start10 sky130_fd_pr__pfet_g5v0d10v5 43900 0 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device start11 sky130_fd_pr__pfet_g5v0d10v5 48290 0 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device start12 sky130_fd_pr__pfet_g5v0d10v5 52680 0 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device start13 sky130_fd_pr__pfet_g5v0d10v5 57070 0 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device start14 sky130_fd_pr__pfet_g5v0d10v5 61460 0 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device start15 sky130_fd_pr__pfet_g5v0d10v5 65850 0 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device cascode_diode0 sky130_fd_pr__pfet_g5v0d10v5 69840 0 w 2 l 16 nf 1 m 1 guard 0 topc 1 botc 1
+device cascode_diode1 sky130_fd_pr__pfet_g5v0d10v5 73430 0 w 2 l 16 nf 1 m 1 guard 0 topc 1 botc 1
+device shift_diode0 sky130_fd_pr__pfet_g5v0d10v5 77420 0 w 2 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+
+# nwell guard ring
+rect mvnsd -2315 -521 79735 -401
+rect locali -2315 -521 79735 -401
+rect metal1 -2315 -521 79735 -401
+rect mvnsd -2315 401 79735 521
+rect locali -2315 401 79735 521
+rect metal1 -2315 401 79735 521
+rect mvnsd -2315 -401 -2195 401
+rect locali -2315 -401 -2195 401
+rect metal1 -2315 -401 -2195 401
+rect mvnsd 79615 -401 79735 401
+rect locali 79615 -401 79735 401
+rect metal1 79615 -401 79735 401
+rect mvnsc -2195 -478 79615 -444
+rect viali -2195 -478 79615 -444
+rect mvnsc -2195 444 79615 478
+rect viali -2195 444 79615 478
+rect mvnsc -2272 -341 -2238 341
+rect viali -2272 -341 -2238 341
+rect mvnsc 79658 -341 79692 341
+rect viali 79658 -341 79692 341
+rect nwell -2395 -601 79815 601
+
+# trunks
+rect metal3 -2315 -781 79735 -621
+rect metal3 -2315 621 79735 781
+rect metal3 -2315 881 79735 1041
+rect metal3 -2315 1141 79735 1301
+rect metal3 -2315 1401 79735 1561
+
+# straps
+rect via1 -2061 -42 -1997 22
+rect metal2 -2061 -741 -1997 22
+rect via2 -2069 -741 -1989 -661
+rect metal1 2006 -32 2384 32
+rect metal1 -1996 83 6386 129
+rect via1 -32 74 32 138
+rect metal2 -32 74 32 1001
+rect via2 -40 921 40 1001
+rect metal1 6396 -32 6774 32
+rect metal1 2394 83 10776 129
+rect metal1 10786 -32 11164 32
+rect metal1 6784 83 15166 129
+rect metal1 15176 -32 15554 32
+rect metal1 11174 83 19556 129
+rect metal1 19566 -32 19944 32
+rect metal1 15564 83 23946 129
+rect metal1 23956 -32 24334 32
+rect metal1 19954 83 28336 129
+rect metal1 28346 -32 28724 32
+rect metal1 24344 83 32726 129
+rect metal1 32736 -32 33114 32
+rect metal1 28734 83 37116 129
+rect metal1 37126 -32 37504 32
+rect metal1 33124 83 41506 129
+rect metal1 41516 -32 41894 32
+rect metal1 37514 83 45896 129
+rect metal1 45906 -32 46284 32
+rect metal1 41904 83 50286 129
+rect metal1 50296 -32 50674 32
+rect metal1 46294 83 54676 129
+rect metal1 54686 -32 55064 32
+rect metal1 50684 83 59066 129
+rect metal1 59076 -32 59454 32
+rect metal1 55074 83 63456 129
+rect metal1 63466 -32 63844 32
+rect metal1 59464 83 67846 129
+rect via1 67847 -22 67911 42
+rect metal2 67847 -22 67911 741
+rect via2 67839 661 67919 741
+rect metal1 63854 83 67846 129
+rect via1 68179 -200 68243 -136
+rect metal2 68179 -741 68243 -136
+rect via2 68171 -741 68251 -661
+rect metal1 71446 -32 71824 32
+rect metal1 68244 241 75026 287
+rect via1 69808 232 69872 296
+rect metal2 69808 232 69872 1261
+rect via2 69800 1181 69880 1261
+rect via1 75027 136 75091 200
+rect metal2 75027 136 75091 1261
+rect via2 75019 1181 75099 1261
+rect metal1 71834 241 75026 287
+rect via1 75359 -200 75423 -136
+rect metal2 75359 -741 75423 -136
+rect via2 75351 -741 75431 -661
+rect via1 79417 136 79481 200
+rect metal2 79417 136 79481 1521
+rect via2 79409 1441 79489 1521
+rect metal1 75424 241 79416 287
+rect via1 77388 232 77452 296
+rect metal2 77388 232 77452 1521
+rect via2 77380 1441 77460 1521
+
+# ring to body, ports
+rect via1 -2287 -493 -2223 -429
+rect metal2 -2287 -741 -2223 -429
+rect via2 -2295 -741 -2215 -661
+rect via1 79643 -493 79707 -429
+rect metal2 79643 -741 79707 -429
+rect via2 79635 -741 79715 -661
+pin SU metal3 -2315 621 79735 781 1 signal
+pin VSS metal3 -2315 881 79735 1041 2 ground
+pin VCASP metal3 -2315 1141 79735 1301 3 signal
+pin DA metal3 -2315 1401 79735 1561 4 signal
+pin VDD metal3 -2315 -781 79735 -621 5 power
+
 load delay_bias
 
-# instance trim
+# instance unit1_n
 box 0 0 0 0
-getcell delay_bias_trim child 0 0 parent 4395 -9007
-rect metal3 1760 -4804 2280 -4644
-rect metal3 1560 -3244 2280 -3084
-rect metal3 1360 -1600 2280 -1440
-rect metal3 1160 -1340 2280 -1180
-rect metal3 960 -1080 2280 -920
-rect metal3 760 -820 2280 -660
-rect metal3 560 -560 2280 -400
-rect metal3 360 -9638 2280 -9478
-rect metal3 160 -1860 2280 -1700
+getcell delay_bias_unit1_n child 0 0 parent 2995 -5532
+rect metal3 2360 -4720 2800 -4560
+rect via2 2360 -4680 2440 -4600
+rect metal3 2160 -4460 2800 -4300
+rect via2 2160 -4420 2240 -4340
+rect metal3 1960 -4200 2800 -4040
+rect via2 1960 -4160 2040 -4080
+rect metal3 1760 -3940 2800 -3780
+rect via2 1760 -3900 1840 -3820
+rect metal3 1560 -3420 2800 -3260
+rect via2 1560 -3380 1640 -3300
+rect metal3 1360 -2900 2800 -2740
+rect via2 1360 -2860 1440 -2780
+rect metal3 1160 -2380 2800 -2220
+rect via2 1160 -2340 1240 -2260
+rect metal3 960 -2120 2800 -1960
+rect via2 960 -2080 1040 -2000
+rect metal3 760 -1340 2800 -1180
+rect via2 760 -1300 840 -1220
+rect metal3 560 -820 2800 -660
+rect via2 560 -780 640 -700
+rect metal3 360 -560 2800 -400
+rect via2 360 -520 440 -440
+rect metal3 160 -6504 2800 -6344
+rect via2 160 -6464 240 -6384
+
+# instance unit2_n
+box 0 0 0 0
+getcell delay_bias_unit2_n child 0 0 parent 18205 -5532
+rect metal3 17570 -4720 18010 -4560
+rect via2 17570 -4680 17650 -4600
+rect metal3 17370 -4460 18010 -4300
+rect via2 17370 -4420 17450 -4340
+rect metal3 17170 -4200 18010 -4040
+rect via2 17170 -4160 17250 -4080
+rect metal3 16970 -3940 18010 -3780
+rect via2 16970 -3900 17050 -3820
+rect metal3 16770 -3420 18010 -3260
+rect via2 16770 -3380 16850 -3300
+rect metal3 16570 -2900 18010 -2740
+rect via2 16570 -2860 16650 -2780
+rect metal3 16370 -2380 18010 -2220
+rect via2 16370 -2340 16450 -2260
+rect metal3 16170 -2120 18010 -1960
+rect via2 16170 -2080 16250 -2000
+rect metal3 15970 -1340 18010 -1180
+rect via2 15970 -1300 16050 -1220
+rect metal3 15770 -820 18010 -660
+rect via2 15770 -780 15850 -700
+rect metal3 15570 -560 18010 -400
+rect via2 15570 -520 15650 -440
+rect metal3 15370 -6504 18010 -6344
+rect via2 15370 -6464 15450 -6384
+
+# instance sink_pair
+box 0 0 0 0
+getcell delay_bias_sink_pair child 0 0 parent 33999 -4924
+rect metal3 31580 -6216 32020 -6056
+rect via2 31580 -6176 31660 -6096
+rect metal3 31380 -6476 32020 -6316
+rect via2 31380 -6436 31460 -6356
+rect metal3 31180 -6736 32020 -6576
+rect via2 31180 -6696 31260 -6616
+rect metal3 30980 -6996 32020 -6836
+rect via2 30980 -6956 31060 -6876
+rect metal3 30780 -5956 32020 -5796
+rect via2 30780 -5916 30860 -5836
+rect metal3 30580 -5696 32020 -5536
+rect via2 30580 -5656 30660 -5576
+
+# instance leg1
+box 0 0 0 0
+getcell delay_bias_leg1 child 0 0 parent 47231 -8066
+rect metal3 44444 -4084 45116 -3924
+rect via2 44444 -4044 44524 -3964
+rect metal3 44244 -2784 45116 -2624
+rect via2 44244 -2744 44324 -2664
+rect metal3 44044 -1340 45116 -1180
+rect via2 44044 -1300 44124 -1220
+rect metal3 43844 -1080 45116 -920
+rect via2 43844 -1040 43924 -960
+rect metal3 43644 -820 45116 -660
+rect via2 43644 -780 43724 -700
+rect metal3 43444 -560 45116 -400
+rect via2 43444 -520 43524 -440
+rect metal3 43244 -8680 45116 -8520
+rect via2 43244 -8640 43324 -8560
+
+# instance leg2
+box 0 0 0 0
+getcell delay_bias_leg2 child 0 0 parent 71853 -8066
+rect metal3 69066 -4084 69738 -3924
+rect via2 69066 -4044 69146 -3964
+rect metal3 68866 -2784 69738 -2624
+rect via2 68866 -2744 68946 -2664
+rect metal3 68666 -1340 69738 -1180
+rect via2 68666 -1300 68746 -1220
+rect metal3 68466 -1080 69738 -920
+rect via2 68466 -1040 68546 -960
+rect metal3 68266 -820 69738 -660
+rect via2 68266 -780 68346 -700
+rect metal3 68066 -560 69738 -400
+rect via2 68066 -520 68146 -440
+rect metal3 67866 -8680 69738 -8520
+rect via2 67866 -8640 67946 -8560
+
+# instance distribution
+box 0 0 0 0
+getcell delay_bias_distribution child 0 0 parent 94643 -2672
+rect metal3 93088 -1600 93528 -1440
+rect via2 93088 -1560 93168 -1480
+rect metal3 92888 -1080 93528 -920
+rect via2 92888 -1040 92968 -960
+rect metal3 92688 -560 93528 -400
+rect via2 92688 -520 92768 -440
+rect metal3 92488 -3644 93528 -3484
+rect via2 92488 -3604 92568 -3524
 
 # instance core_nmos
 box 0 0 0 0
-getcell delay_bias_core_nmos child 0 0 parent 71365 -2856
-rect metal3 70410 -1340 70850 -1180
-rect metal3 70210 -1080 70850 -920
-rect metal3 70010 -820 70850 -660
-rect metal3 69810 -560 70850 -400
-rect metal3 69610 -3888 70850 -3728
-rect metal3 69410 -4148 70850 -3988
-rect metal3 69210 -4408 70850 -4248
-rect metal3 69010 -3628 70850 -3468
+getcell delay_bias_core_nmos child 0 0 parent 115423 -2856
+rect metal3 114468 -1340 114908 -1180
+rect via2 114468 -1300 114548 -1220
+rect metal3 114268 -1080 114908 -920
+rect via2 114268 -1040 114348 -960
+rect metal3 114068 -820 114908 -660
+rect via2 114068 -780 114148 -700
+rect metal3 113868 -560 114908 -400
+rect via2 113868 -520 113948 -440
+rect metal3 113668 -3888 114908 -3728
+rect via2 113668 -3848 113748 -3768
+rect metal3 113468 -4148 114908 -3988
+rect via2 113468 -4108 113548 -4028
+rect metal3 113268 -4408 114908 -4248
+rect via2 113268 -4368 113348 -4288
+rect metal3 113068 -3628 114908 -3468
+rect via2 113068 -3588 113148 -3508
 
 # instance beta_resistor
 box 0 0 0 0
-getcell delay_bias_beta_resistor child 0 0 parent 82171 -1536
-rect metal3 81570 -3192 82010 -3032
-rect metal3 81370 -3452 82010 -3292
-rect metal3 81170 -2932 82010 -2772
+getcell delay_bias_beta_resistor child 0 0 parent 126229 -1536
+rect metal3 125628 -3192 126068 -3032
+rect via2 125628 -3152 125708 -3072
+rect metal3 125428 -3452 126068 -3292
+rect via2 125428 -3412 125508 -3332
+rect metal3 125228 -2932 126068 -2772
+rect via2 125228 -2892 125308 -2812
 
 # instance bias_n
 box 0 0 0 0
-getcell delay_bias_bias_n child 0 0 parent 90361 -2472
-rect metal3 89406 -1860 89846 -1700
-rect metal3 89206 -1600 89846 -1440
-rect metal3 89006 -1340 89846 -1180
-rect metal3 88806 -1080 89846 -920
-rect metal3 88606 -820 89846 -660
-rect metal3 88406 -560 89846 -400
-rect metal3 88206 -3244 89846 -3084
+getcell delay_bias_bias_n child 0 0 parent 134419 -2732
+rect metal3 133464 -2120 133904 -1960
+rect via2 133464 -2080 133544 -2000
+rect metal3 133264 -1860 133904 -1700
+rect via2 133264 -1820 133344 -1740
+rect metal3 133064 -1600 133904 -1440
+rect via2 133064 -1560 133144 -1480
+rect metal3 132864 -1340 133904 -1180
+rect via2 132864 -1300 132944 -1220
+rect metal3 132664 -1080 133904 -920
+rect via2 132664 -1040 132744 -960
+rect metal3 132464 -560 133904 -400
+rect via2 132464 -520 132544 -440
+rect metal3 132264 -3504 133904 -3344
+rect via2 132264 -3464 132344 -3384
 
-# instance bias_p
+# instance trim
 box 0 0 0 0
-getcell delay_bias_bias_p child 0 0 parent 5795 4781
-rect metal3 3160 5402 3680 5562
-rect metal3 2960 5662 3680 5822
-rect metal3 2760 5922 3680 6082
-rect metal3 2560 6182 3680 6342
-rect metal3 2360 4000 3680 4160
+getcell delay_bias_trim child 0 0 parent 150879 -9007
+rect metal3 148244 -4804 148764 -4644
+rect via2 148244 -4764 148324 -4684
+rect metal3 148044 -3244 148764 -3084
+rect via2 148044 -3204 148124 -3124
+rect metal3 147844 -1600 148764 -1440
+rect via2 147844 -1560 147924 -1480
+rect metal3 147644 -1340 148764 -1180
+rect via2 147644 -1300 147724 -1220
+rect metal3 147444 -1080 148764 -920
+rect via2 147444 -1040 147524 -960
+rect metal3 147244 -820 148764 -660
+rect via2 147244 -780 147324 -700
+rect metal3 147044 -560 148764 -400
+rect via2 147044 -520 147124 -440
+rect metal3 146844 -9638 148764 -9478
+rect via2 146844 -9598 146924 -9518
+rect metal3 146644 -1860 148764 -1700
+rect via2 146644 -1820 146724 -1740
+
+# instance cap1
+box 0 0 0 0
+getcell delay_bias_cap1 child 0 0 parent 6026 13540
+rect metal3 3160 16120 3600 16280
+rect via2 3160 16160 3240 16240
+rect metal3 2960 10800 3600 10960
+rect via2 2960 10840 3040 10920
+
+# instance unit1_p
+box 0 0 0 0
+getcell delay_bias_unit1_p child 0 0 parent 11927 11581
+rect metal3 11212 12462 11732 12622
+rect via2 11212 12502 11292 12582
+rect metal3 11012 12982 11732 13142
+rect via2 11012 13022 11092 13102
+rect metal3 10812 13242 11732 13402
+rect via2 10812 13282 10892 13362
+rect metal3 10612 13502 11732 13662
+rect via2 10612 13542 10692 13622
+rect metal3 10412 13762 11732 13922
+rect via2 10412 13802 10492 13882
+rect metal3 10212 14022 11732 14182
+rect via2 10212 14062 10292 14142
+rect metal3 10012 14542 11732 14702
+rect via2 10012 14582 10092 14662
+rect metal3 9812 15062 11732 15222
+rect via2 9812 15102 9892 15182
+rect metal3 9612 15322 11732 15482
+rect via2 9612 15362 9692 15442
+rect metal3 9412 10800 11732 10960
+rect via2 9412 10840 9492 10920
+
+# instance unit2_p
+box 0 0 0 0
+getcell delay_bias_unit2_p child 0 0 parent 22507 11581
+rect metal3 21792 12462 22312 12622
+rect via2 21792 12502 21872 12582
+rect metal3 21592 12982 22312 13142
+rect via2 21592 13022 21672 13102
+rect metal3 21392 13242 22312 13402
+rect via2 21392 13282 21472 13362
+rect metal3 21192 13502 22312 13662
+rect via2 21192 13542 21272 13622
+rect metal3 20992 13762 22312 13922
+rect via2 20992 13802 21072 13882
+rect metal3 20792 14022 22312 14182
+rect via2 20792 14062 20872 14142
+rect metal3 20592 14542 22312 14702
+rect via2 20592 14582 20672 14662
+rect metal3 20392 15062 22312 15222
+rect via2 20392 15102 20472 15182
+rect metal3 20192 15322 22312 15482
+rect via2 20192 15362 20272 15442
+rect metal3 19992 10800 22312 10960
+rect via2 19992 10840 20072 10920
+
+# instance cap2
+box 0 0 0 0
+getcell delay_bias_cap2 child 0 0 parent 35246 13540
+rect metal3 32380 16120 32820 16280
+rect via2 32380 16160 32460 16240
+rect metal3 32180 10800 32820 10960
+rect via2 32180 10840 32260 10920
+
+# instance turnaround
+box 0 0 0 0
+getcell delay_bias_turnaround child 0 0 parent 40467 11581
+rect metal3 39032 12202 39552 12362
+rect via2 39032 12242 39112 12322
+rect metal3 38832 12462 39552 12622
+rect via2 38832 12502 38912 12582
+rect metal3 38632 10800 39552 10960
+rect via2 38632 10840 38712 10920
 
 # instance core_pmos
 box 0 0 0 0
-getcell delay_bias_core_pmos child 0 0 parent 88605 4781
-rect metal3 87170 6324 87690 6484
-rect metal3 86970 6584 87690 6744
-rect metal3 86770 6844 87690 7004
-rect metal3 86570 7104 87690 7264
-rect metal3 86370 4000 87690 4160
+getcell delay_bias_core_pmos child 0 0 parent 47279 11581
+rect metal3 45844 13124 46364 13284
+rect via2 45844 13164 45924 13244
+rect metal3 45644 13384 46364 13544
+rect via2 45644 13424 45724 13504
+rect metal3 45444 13644 46364 13804
+rect via2 45444 13684 45524 13764
+rect metal3 45244 13904 46364 14064
+rect via2 45244 13944 45324 14024
+rect metal3 45044 10800 46364 10960
+rect via2 45044 10840 45124 10920
 
 # instance level_shift
 box 0 0 0 0
-getcell delay_bias_level_shift child 0 0 parent 103435 4681
-rect metal3 102700 5202 103220 5362
-rect metal3 102500 4000 103220 4160
+getcell delay_bias_level_shift child 0 0 parent 62109 11481
+rect metal3 61374 12002 61894 12162
+rect via2 61374 12042 61454 12122
+rect metal3 61174 10800 61894 10960
+rect via2 61174 10840 61254 10920
 
 # instance output_cascode
 box 0 0 0 0
-getcell delay_bias_output_cascode child 0 0 parent 105825 4981
-rect metal3 105090 5802 105610 5962
-rect metal3 104890 6062 105610 6222
-rect metal3 104690 4000 105610 4160
+getcell delay_bias_output_cascode child 0 0 parent 64499 11781
+rect metal3 63764 12602 64284 12762
+rect via2 63764 12642 63844 12722
+rect metal3 63564 12862 64284 13022
+rect via2 63564 12902 63644 12982
+rect metal3 63364 10800 64284 10960
+rect via2 63364 10840 63444 10920
+
+# instance bias_p
+box 0 0 0 0
+getcell delay_bias_bias_p child 0 0 parent 69189 11581
+rect metal3 66554 12202 67074 12362
+rect via2 66554 12242 66634 12322
+rect metal3 66354 12462 67074 12622
+rect via2 66354 12502 66434 12582
+rect metal3 66154 12722 67074 12882
+rect via2 66154 12762 66234 12842
+rect metal3 65954 12982 67074 13142
+rect via2 65954 13022 66034 13102
+rect metal3 65754 10800 67074 10960
+rect via2 65754 10840 65834 10920
 
 # risers and tracks
-rect metal2 1768 -4764 1832 100
-rect via2 1760 -4764 1840 -4684
-rect via2 1760 20 1840 100
-rect metal2 1568 -3204 1632 300
-rect via2 1560 -3204 1640 -3124
-rect via2 1560 220 1640 300
-rect metal2 1368 -1560 1432 500
-rect via2 1360 -1560 1440 -1480
-rect via2 1360 420 1440 500
-rect metal2 1168 -1300 1232 700
-rect via2 1160 -1300 1240 -1220
-rect via2 1160 620 1240 700
-rect metal2 968 -1040 1032 900
-rect via2 960 -1040 1040 -960
-rect via2 960 820 1040 900
-rect metal2 768 -780 832 1100
-rect via2 760 -780 840 -700
-rect via2 760 1020 840 1100
-rect metal2 568 -520 632 1300
-rect via2 560 -520 640 -440
-rect via2 560 1220 640 1300
-rect metal2 368 -9598 432 1500
-rect via2 360 -9598 440 -9518
-rect via2 360 1420 440 1500
-rect metal2 168 -1820 232 1700
-rect via2 160 -1820 240 -1740
-rect via2 160 1620 240 1700
-rect metal2 70418 -1300 70482 1900
-rect via2 70410 -1300 70490 -1220
-rect via2 70410 1820 70490 1900
-rect metal2 70218 -1040 70282 2100
-rect via2 70210 -1040 70290 -960
-rect via2 70210 2020 70290 2100
-rect metal2 70018 -780 70082 100
-rect via2 70010 -780 70090 -700
-rect via2 70010 20 70090 100
-rect metal2 69818 -520 69882 2300
-rect via2 69810 -520 69890 -440
-rect via2 69810 2220 69890 2300
-rect metal2 69618 -3848 69682 1700
-rect via2 69610 -3848 69690 -3768
-rect via2 69610 1620 69690 1700
-rect metal2 69418 -4108 69482 2500
-rect via2 69410 -4108 69490 -4028
-rect via2 69410 2420 69490 2500
-rect metal2 69218 -4368 69282 1700
-rect via2 69210 -4368 69290 -4288
-rect via2 69210 1620 69290 1700
-rect metal2 69018 -3588 69082 1700
-rect via2 69010 -3588 69090 -3508
-rect via2 69010 1620 69090 1700
-rect metal2 81578 -3152 81642 2500
-rect via2 81570 -3152 81650 -3072
-rect via2 81570 2420 81650 2500
-rect metal2 81378 -3412 81442 1700
-rect via2 81370 -3412 81450 -3332
-rect via2 81370 1620 81450 1700
-rect metal2 81178 -2892 81242 1700
-rect via2 81170 -2892 81250 -2812
-rect via2 81170 1620 81250 1700
-rect metal2 89414 -1820 89478 2700
-rect via2 89406 -1820 89486 -1740
-rect via2 89406 2620 89486 2700
-rect metal2 89214 -1560 89278 1900
-rect via2 89206 -1560 89286 -1480
-rect via2 89206 1820 89286 1900
-rect metal2 89014 -1300 89078 2100
-rect via2 89006 -1300 89086 -1220
-rect via2 89006 2020 89086 2100
-rect metal2 88814 -1040 88878 2900
-rect via2 88806 -1040 88886 -960
-rect via2 88806 2820 88886 2900
-rect metal2 88614 -780 88678 3100
-rect via2 88606 -780 88686 -700
-rect via2 88606 3020 88686 3100
-rect metal2 88414 -520 88478 2300
-rect via2 88406 -520 88486 -440
-rect via2 88406 2220 88486 2300
-rect metal2 88214 -3204 88278 1700
-rect via2 88206 -3204 88286 -3124
-rect via2 88206 1620 88286 1700
-rect metal2 3168 2620 3232 5522
-rect via2 3160 2620 3240 2700
-rect via2 3160 5442 3240 5522
-rect metal2 2968 1620 3032 5782
-rect via2 2960 1620 3040 1700
-rect via2 2960 5702 3040 5782
-rect metal2 2768 2820 2832 6042
-rect via2 2760 2820 2840 2900
-rect via2 2760 5962 2840 6042
-rect metal2 2568 3220 2632 6302
-rect via2 2560 3220 2640 3300
-rect via2 2560 6222 2640 6302
-rect metal2 2368 1420 2432 4120
-rect via2 2360 1420 2440 1500
-rect via2 2360 4040 2440 4120
-rect metal2 87178 2020 87242 6444
-rect via2 87170 2020 87250 2100
-rect via2 87170 6364 87250 6444
-rect metal2 86978 1820 87042 6704
-rect via2 86970 1820 87050 1900
-rect via2 86970 6624 87050 6704
-rect metal2 86778 2220 86842 6964
-rect via2 86770 2220 86850 2300
-rect via2 86770 6884 86850 6964
-rect metal2 86578 2820 86642 7224
-rect via2 86570 2820 86650 2900
-rect via2 86570 7144 86650 7224
-rect metal2 86378 1420 86442 4120
-rect via2 86370 1420 86450 1500
-rect via2 86370 4040 86450 4120
-rect metal2 102708 3020 102772 5322
-rect via2 102700 3020 102780 3100
-rect via2 102700 5242 102780 5322
-rect metal2 102508 3220 102572 4120
-rect via2 102500 3220 102580 3300
-rect via2 102500 4040 102580 4120
-rect metal2 105098 3420 105162 5922
-rect via2 105090 3420 105170 3500
-rect via2 105090 5842 105170 5922
-rect metal2 104898 3020 104962 6182
-rect via2 104890 3020 104970 3100
-rect via2 104890 6102 104970 6182
-rect metal2 104698 220 104762 4120
-rect via2 104690 220 104770 300
-rect via2 104690 4040 104770 4120
-rect metal3 1720 0 70130 120
-rect metal3 1520 200 104810 320
-rect metal3 1320 400 1720 520
-rect metal3 1120 600 1520 720
-rect metal3 920 800 1320 920
-rect metal3 720 1000 1120 1120
-rect metal3 520 1200 920 1320
-rect metal3 320 1400 86490 1520
-rect metal3 120 1600 88326 1720
-rect metal3 70370 1800 89326 1920
-rect metal3 70170 2000 89126 2120
-rect metal3 69770 2200 88526 2320
-rect metal3 69370 2400 81690 2520
-rect metal3 3120 2600 89526 2720
-rect metal3 2720 2800 88926 2920
-rect metal3 88566 3000 105010 3120
-rect metal3 2520 3200 102620 3320
-rect metal3 105050 3400 105450 3520
+rect metal2 2368 -4680 2432 100
+rect metal2 2168 -4420 2232 300
+rect metal2 1968 -4160 2032 500
+rect metal2 1768 -3900 1832 700
+rect metal2 1568 -3380 1632 1100
+rect metal2 1368 -2860 1432 1500
+rect metal2 1168 -2340 1232 1900
+rect metal2 968 -2080 1032 2100
+rect metal2 768 -1300 832 2500
+rect metal2 568 -780 632 2900
+rect metal2 368 -520 432 3100
+rect metal2 168 -6464 232 3300
+rect metal2 17578 -4680 17642 3500
+rect metal2 17378 -4420 17442 300
+rect metal2 17178 -4160 17242 3700
+rect metal2 16978 -3900 17042 3900
+rect metal2 16778 -3380 16842 4300
+rect metal2 16578 -2860 16642 4700
+rect metal2 16378 -2340 16442 5100
+rect metal2 16178 -2080 16242 5300
+rect metal2 15978 -1300 16042 2500
+rect metal2 15778 -780 15842 5500
+rect metal2 15578 -520 15642 3100
+rect metal2 15378 -6464 15442 3300
+rect metal2 31588 -6176 31652 2900
+rect metal2 31388 -6436 31452 5500
+rect metal2 31188 -6696 31252 5700
+rect metal2 30988 -6956 31052 5700
+rect metal2 30788 -5916 30852 3300
+rect metal2 30588 -5656 30652 3300
+rect metal2 44452 -4044 44516 5900
+rect metal2 44252 -2744 44316 2900
+rect metal2 44052 -1300 44116 3300
+rect metal2 43852 -1040 43916 3300
+rect metal2 43652 -780 43716 3300
+rect metal2 43452 -520 43516 3100
+rect metal2 43252 -8640 43316 3300
+rect metal2 69074 -4044 69138 5900
+rect metal2 68874 -2744 68938 5500
+rect metal2 68674 -1300 68738 6100
+rect metal2 68474 -1040 68538 6300
+rect metal2 68274 -780 68338 6500
+rect metal2 68074 -520 68138 6700
+rect metal2 67874 -8640 67938 3300
+rect metal2 93096 -1560 93160 5700
+rect metal2 92896 -1040 92960 2500
+rect metal2 92696 -520 92760 6900
+rect metal2 92496 -3604 92560 3300
+rect metal2 114476 -1300 114540 7100
+rect metal2 114276 -1040 114340 7300
+rect metal2 114076 -780 114140 7500
+rect metal2 113876 -520 113940 2500
+rect metal2 113676 -3848 113740 3300
+rect metal2 113476 -4108 113540 7700
+rect metal2 113276 -4368 113340 3300
+rect metal2 113076 -3588 113140 3300
+rect metal2 125636 -3152 125700 7700
+rect metal2 125436 -3412 125500 3300
+rect metal2 125236 -2892 125300 3300
+rect metal2 133472 -2080 133536 7900
+rect metal2 133272 -1820 133336 7100
+rect metal2 133072 -1560 133136 7300
+rect metal2 132872 -1300 132936 8100
+rect metal2 132672 -1040 132736 8300
+rect metal2 132472 -520 132536 2500
+rect metal2 132272 -3464 132336 3300
+rect metal2 148252 -4764 148316 7500
+rect metal2 148052 -3204 148116 8500
+rect metal2 147852 -1560 147916 8700
+rect metal2 147652 -1300 147716 8900
+rect metal2 147452 -1040 147516 9100
+rect metal2 147252 -780 147316 9300
+rect metal2 147052 -520 147116 9500
+rect metal2 146852 -9598 146916 3100
+rect metal2 146652 -1820 146716 3300
+rect metal2 3168 1420 3232 16240
+rect metal2 2968 3220 3032 10920
+rect metal2 11220 1420 11284 12582
+rect metal2 11020 20 11084 13102
+rect metal2 10820 9620 10884 13362
+rect metal2 10620 220 10684 13622
+rect metal2 10420 420 10484 13882
+rect metal2 10220 620 10284 14142
+rect metal2 10020 1020 10084 14662
+rect metal2 9820 1820 9884 15182
+rect metal2 9620 2020 9684 15442
+rect metal2 9420 3020 9484 10920
+rect metal2 21800 4620 21864 12582
+rect metal2 21600 3420 21664 13102
+rect metal2 21400 9820 21464 13362
+rect metal2 21200 220 21264 13622
+rect metal2 21000 3620 21064 13882
+rect metal2 20800 3820 20864 14142
+rect metal2 20600 4220 20664 14662
+rect metal2 20400 5020 20464 15182
+rect metal2 20200 5220 20264 15442
+rect metal2 20000 3020 20064 10920
+rect metal2 32388 4620 32452 16240
+rect metal2 32188 3220 32252 10920
+rect metal2 39040 6820 39104 12322
+rect metal2 38840 5820 38904 12582
+rect metal2 38640 3020 38704 10920
+rect metal2 45852 7220 45916 13244
+rect metal2 45652 7020 45716 13504
+rect metal2 45452 2420 45516 13764
+rect metal2 45252 8020 45316 14024
+rect metal2 45052 3020 45116 10920
+rect metal2 61382 8220 61446 12122
+rect metal2 61182 10020 61246 10920
+rect metal2 63772 10220 63836 12722
+rect metal2 63572 8220 63636 12982
+rect metal2 63372 8420 63436 10920
+rect metal2 66562 7820 66626 12322
+rect metal2 66362 3220 66426 12582
+rect metal2 66162 8020 66226 12842
+rect metal2 65962 10020 66026 13102
+rect metal2 65762 3020 65826 10920
+rect via2 2360 20 2440 100
+rect via2 2160 220 2240 300
+rect via2 1960 420 2040 500
+rect via2 1760 620 1840 700
+rect via2 1560 1020 1640 1100
+rect via2 1360 1420 1440 1500
+rect via2 1160 1820 1240 1900
+rect via2 960 2020 1040 2100
+rect via2 760 2420 840 2500
+rect via2 560 2820 640 2900
+rect via2 360 3020 440 3100
+rect via2 160 3220 240 3300
+rect via2 17570 3420 17650 3500
+rect via2 17370 220 17450 300
+rect via2 17170 3620 17250 3700
+rect via2 16970 3820 17050 3900
+rect via2 16770 4220 16850 4300
+rect via2 16570 4620 16650 4700
+rect via2 16370 5020 16450 5100
+rect via2 16170 5220 16250 5300
+rect via2 15970 2420 16050 2500
+rect via2 15770 5420 15850 5500
+rect via2 15570 3020 15650 3100
+rect via2 15370 3220 15450 3300
+rect via2 31580 2820 31660 2900
+rect via2 31380 5420 31460 5500
+rect via2 31180 5620 31260 5700
+rect via2 30980 5620 31060 5700
+rect via2 30780 3220 30860 3300
+rect via2 30580 3220 30660 3300
+rect via2 44444 5820 44524 5900
+rect via2 44244 2820 44324 2900
+rect via2 44044 3220 44124 3300
+rect via2 43844 3220 43924 3300
+rect via2 43644 3220 43724 3300
+rect via2 43444 3020 43524 3100
+rect via2 43244 3220 43324 3300
+rect via2 69066 5820 69146 5900
+rect via2 68866 5420 68946 5500
+rect via2 68666 6020 68746 6100
+rect via2 68466 6220 68546 6300
+rect via2 68266 6420 68346 6500
+rect via2 68066 6620 68146 6700
+rect via2 67866 3220 67946 3300
+rect via2 93088 5620 93168 5700
+rect via2 92888 2420 92968 2500
+rect via2 92688 6820 92768 6900
+rect via2 92488 3220 92568 3300
+rect via2 114468 7020 114548 7100
+rect via2 114268 7220 114348 7300
+rect via2 114068 7420 114148 7500
+rect via2 113868 2420 113948 2500
+rect via2 113668 3220 113748 3300
+rect via2 113468 7620 113548 7700
+rect via2 113268 3220 113348 3300
+rect via2 113068 3220 113148 3300
+rect via2 125628 7620 125708 7700
+rect via2 125428 3220 125508 3300
+rect via2 125228 3220 125308 3300
+rect via2 133464 7820 133544 7900
+rect via2 133264 7020 133344 7100
+rect via2 133064 7220 133144 7300
+rect via2 132864 8020 132944 8100
+rect via2 132664 8220 132744 8300
+rect via2 132464 2420 132544 2500
+rect via2 132264 3220 132344 3300
+rect via2 148244 7420 148324 7500
+rect via2 148044 8420 148124 8500
+rect via2 147844 8620 147924 8700
+rect via2 147644 8820 147724 8900
+rect via2 147444 9020 147524 9100
+rect via2 147244 9220 147324 9300
+rect via2 147044 9420 147124 9500
+rect via2 146844 3020 146924 3100
+rect via2 146644 3220 146724 3300
+rect via2 3160 1420 3240 1500
+rect via2 2960 3220 3040 3300
+rect via2 11212 1420 11292 1500
+rect via2 11012 20 11092 100
+rect via2 10812 9620 10892 9700
+rect via2 10612 220 10692 300
+rect via2 10412 420 10492 500
+rect via2 10212 620 10292 700
+rect via2 10012 1020 10092 1100
+rect via2 9812 1820 9892 1900
+rect via2 9612 2020 9692 2100
+rect via2 9412 3020 9492 3100
+rect via2 21792 4620 21872 4700
+rect via2 21592 3420 21672 3500
+rect via2 21392 9820 21472 9900
+rect via2 21192 220 21272 300
+rect via2 20992 3620 21072 3700
+rect via2 20792 3820 20872 3900
+rect via2 20592 4220 20672 4300
+rect via2 20392 5020 20472 5100
+rect via2 20192 5220 20272 5300
+rect via2 19992 3020 20072 3100
+rect via2 32380 4620 32460 4700
+rect via2 32180 3220 32260 3300
+rect via2 39032 6820 39112 6900
+rect via2 38832 5820 38912 5900
+rect via2 38632 3020 38712 3100
+rect via2 45844 7220 45924 7300
+rect via2 45644 7020 45724 7100
+rect via2 45444 2420 45524 2500
+rect via2 45244 8020 45324 8100
+rect via2 45044 3020 45124 3100
+rect via2 61374 8220 61454 8300
+rect via2 61174 10020 61254 10100
+rect via2 63764 10220 63844 10300
+rect via2 63564 8220 63644 8300
+rect via2 63364 8420 63444 8500
+rect via2 66554 7820 66634 7900
+rect via2 66354 3220 66434 3300
+rect via2 66154 8020 66234 8100
+rect via2 65954 10020 66034 10100
+rect via2 65754 3020 65834 3100
+rect metal3 2320 0 11132 120
+rect metal3 2120 200 21312 320
+rect metal3 1920 400 10532 520
+rect metal3 1720 600 10332 720
+rect metal3 1520 1000 10132 1120
+rect metal3 1320 1400 11332 1520
+rect metal3 1120 1800 9932 1920
+rect metal3 920 2000 9732 2120
+rect metal3 720 2400 132584 2520
+rect metal3 520 2800 44364 2920
+rect metal3 320 3000 146964 3120
+rect metal3 120 3200 146764 3320
+rect metal3 17530 3400 21712 3520
+rect metal3 17130 3600 21112 3720
+rect metal3 16930 3800 20912 3920
+rect metal3 16730 4200 20712 4320
+rect metal3 16530 4600 32500 4720
+rect metal3 16330 5000 20512 5120
+rect metal3 16130 5200 20312 5320
+rect metal3 15730 5400 68986 5520
+rect metal3 30940 5600 93208 5720
+rect metal3 38792 5800 69186 5920
+rect metal3 68626 6000 69026 6120
+rect metal3 68426 6200 68826 6320
+rect metal3 68226 6400 68626 6520
+rect metal3 68026 6600 68426 6720
+rect metal3 38992 6800 92808 6920
+rect metal3 45604 7000 133384 7120
+rect metal3 45804 7200 133184 7320
+rect metal3 114028 7400 148364 7520
+rect metal3 113428 7600 125748 7720
+rect metal3 66514 7800 133584 7920
+rect metal3 45204 8000 132984 8120
+rect metal3 61334 8200 132784 8320
+rect metal3 63324 8400 148164 8520
+rect metal3 147804 8600 148204 8720
+rect metal3 147604 8800 148004 8920
+rect metal3 147404 9000 147804 9120
+rect metal3 147204 9200 147604 9320
+rect metal3 147004 9400 147404 9520
+rect metal3 10772 9600 11172 9720
+rect metal3 21352 9800 21752 9920
+rect metal3 61134 10000 66074 10120
+rect metal3 63724 10200 64124 10320
 
 # ports and nets
-box 1720 0 70130 120
-label AIN c metal3
-box 1520 200 104810 320
-label AOUT c metal3
-pin TRIM0 metal3 1320 400 1720 520 1 signal
-pin TRIM1 metal3 1120 600 1520 720 2 signal
-pin TRIM2 metal3 920 800 1320 920 3 signal
-pin TRIM3 metal3 720 1000 1120 1120 4 signal
-pin TRIM4 metal3 520 1200 920 1320 5 signal
-pin VDD metal3 320 1400 86490 1520 6 power
-pin VSS metal3 120 1600 88326 1720 7 ground
-box 70370 1800 89326 1920
-label NG c metal3
-box 70170 2000 89126 2120
-label PG c metal3
-box 69770 2200 88526 2320
+box 2320 0 11132 120
+label SMPB1 c metal3
+pin SMP metal3 2120 200 21312 320 1 signal
+box 1920 400 10532 520
+label STARTB1 c metal3
+pin START1 metal3 1720 600 10332 720 2 signal
+box 1520 1000 10132 1120
+label DONE1 c metal3
+box 1320 1400 11332 1520
+label X1 c metal3
+box 1120 1800 9932 1920
+label DONEB1 c metal3
+pin OUT1 metal3 920 2000 9732 2120 3 signal
+box 720 2400 132584 2520
 label VCN c metal3
-box 69370 2400 81690 2520
+box 520 2800 44364 2920
+label SM1 c metal3
+pin VDD metal3 320 3000 146964 3120 4 power
+pin VSS metal3 120 3200 146764 3320 5 ground
+box 17530 3400 21712 3520
+label SMPB2 c metal3
+box 17130 3600 21112 3720
+label STARTB2 c metal3
+pin START2 metal3 16930 3800 20912 3920 6 signal
+box 16730 4200 20712 4320
+label DONE2 c metal3
+box 16530 4600 32500 4720
+label X2 c metal3
+box 16330 5000 20512 5120
+label DONEB2 c metal3
+pin OUT2 metal3 16130 5200 20312 5320 7 signal
+box 15730 5400 68986 5520
+label SM2 c metal3
+pin IBIAS metal3 30940 5600 93208 5720 8 signal
+box 38792 5800 69186 5920
+label TN c metal3
+pin PTRIM0 metal3 68626 6000 69026 6120 9 signal
+pin PTRIM1 metal3 68426 6200 68826 6320 10 signal
+pin PTRIM2 metal3 68226 6400 68626 6520 11 signal
+pin PTRIM3 metal3 68026 6600 68426 6720 12 signal
+box 38992 6800 92808 6920
+label TP c metal3
+box 45604 7000 133384 7120
+label NG c metal3
+box 45804 7200 133184 7320
+label PG c metal3
+box 114028 7400 148364 7520
+label AIN c metal3
+box 113428 7600 125748 7720
 label SR c metal3
-box 3120 2600 89526 2720
+box 66514 7800 133584 7920
 label SU c metal3
-box 2720 2800 88926 2920
+box 45204 8000 132984 8120
 label VCASP c metal3
-box 88566 3000 105010 3120
+box 61334 8200 132784 8320
 label VCO c metal3
-box 2520 3200 102620 3320
+box 63324 8400 148164 8520
+label AOUT c metal3
+pin TRIM0 metal3 147804 8600 148204 8720 13 signal
+pin TRIM1 metal3 147604 8800 148004 8920 14 signal
+pin TRIM2 metal3 147404 9000 147804 9120 15 signal
+pin TRIM3 metal3 147204 9200 147604 9320 16 signal
+pin TRIM4 metal3 147004 9400 147404 9520 17 signal
+pin VC1 metal3 10772 9600 11172 9720 18 signal
+pin VC2 metal3 21352 9800 21752 9920 19 signal
+box 61134 10000 66074 10120
 label DA c metal3
-pin IREF metal3 105050 3400 105450 3520 8 signal
+pin IREF metal3 63724 10200 64124 10320 20 signal
 
 select top cell
 expand
 gds write build/gds/delay_bias.gds
 lef write [file join [file dirname [info script]] delay_bias.lef]
-load delay_bias_trim
-gds write build/gds/delay_bias_trim.gds
+load delay_bias_unit1_n
+gds write build/gds/delay_bias_unit1_n.gds
+load delay_bias_unit2_n
+gds write build/gds/delay_bias_unit2_n.gds
+load delay_bias_sink_pair
+gds write build/gds/delay_bias_sink_pair.gds
+load delay_bias_leg1
+gds write build/gds/delay_bias_leg1.gds
+load delay_bias_leg2
+gds write build/gds/delay_bias_leg2.gds
+load delay_bias_distribution
+gds write build/gds/delay_bias_distribution.gds
 load delay_bias_core_nmos
 gds write build/gds/delay_bias_core_nmos.gds
 load delay_bias_beta_resistor
 gds write build/gds/delay_bias_beta_resistor.gds
 load delay_bias_bias_n
 gds write build/gds/delay_bias_bias_n.gds
-load delay_bias_bias_p
-gds write build/gds/delay_bias_bias_p.gds
+load delay_bias_trim
+gds write build/gds/delay_bias_trim.gds
+load delay_bias_cap1
+gds write build/gds/delay_bias_cap1.gds
+load delay_bias_unit1_p
+gds write build/gds/delay_bias_unit1_p.gds
+load delay_bias_unit2_p
+gds write build/gds/delay_bias_unit2_p.gds
+load delay_bias_cap2
+gds write build/gds/delay_bias_cap2.gds
+load delay_bias_turnaround
+gds write build/gds/delay_bias_turnaround.gds
 load delay_bias_core_pmos
 gds write build/gds/delay_bias_core_pmos.gds
 load delay_bias_level_shift
 gds write build/gds/delay_bias_level_shift.gds
 load delay_bias_output_cascode
 gds write build/gds/delay_bias_output_cascode.gds
+load delay_bias_bias_p
+gds write build/gds/delay_bias_bias_p.gds
 quit -noprompt

@@ -1,5 +1,6 @@
 * delay_bias stand-in with a behavioural reference
-.subckt delay_bias vdd vss trim0 trim1 trim2 trim3 trim4 iref
+.subckt delay_bias vdd vss trim0 trim1 trim2 trim3 trim4 iref ibias ptrim0 ptrim1 ptrim2 ptrim3 vc1 vc2 smp
++ start1 start2 out1 out2
 
 * Set the core voltage and decode the trim bits
 bsr sr vss v = {ref_core_mv} / 1000
@@ -17,4 +18,9 @@ bunits units vss v = {ref_base} + {ref_w0} * v(bit0) + {ref_w1} * v(bit1) + {ref
 * Scale with the supply about 3.30 V
 bsupply supply vss v = 1 + {ref_slope} * (v(vdd, vss) - 3.3) + {ref_curve} * (v(vdd, vss) - 3.3) * (v(vdd, vss) - 3.3)
 bout vdd iref i = {ref_lsb} * v(units) * v(supply)
+
+* Load IBIAS like the distribution diode, 2 uA at about 1.13 V, and hold both outputs low
+bdiode ibias vss i = 18.4u * pow(max(v(ibias, vss) - 0.8, 0), 2) + v(ibias, vss) / 10meg
+bout1 out1 vss v = 0
+bout2 out2 vss v = 0
 .ends

@@ -1,5 +1,6 @@
 * delay_bias stand-in that starts a set time after VDD reaches 90 %
-.subckt delay_bias vdd vss trim0 trim1 trim2 trim3 trim4 iref
+.subckt delay_bias vdd vss trim0 trim1 trim2 trim3 trim4 iref ibias ptrim0 ptrim1 ptrim2 ptrim3 vc1 vc2 smp
++ start1 start2 out1 out2
 
 * Decode the trim code
 bunits units vss v = 36 + (v(trim4, vss) > v(vdd, vss) / 2 ? 16 : 0) + (v(trim3, vss) > v(vdd, vss) / 2 ? 8 : 0)
@@ -16,4 +17,9 @@ rclock clock vss 1e12
 bon on vss v = v(clock, vss) > {start_delay_us} ? 1 - exp(-(v(clock, vss) - {start_delay_us}) / {start_tau_us}) : 0
 bsr sr vss v = {start_core_mv} / 1000 * v(on)
 bout vdd iref i = 40n * v(units) * v(on)
+
+* Load IBIAS like the distribution diode, 2 uA at about 1.13 V, and hold both outputs low
+bdiode ibias vss i = 18.4u * pow(max(v(ibias, vss) - 0.8, 0), 2) + v(ibias, vss) / 10meg
+bout1 out1 vss v = 0
+bout2 out2 vss v = 0
 .ends

@@ -3,7 +3,8 @@
 Dintrel is a SKY130 bias-and-trim primitive library. From one parameter file per block in `blocks/` it writes an
 Hdl21 netlist, a Magic layout script around the kit's device generators, and the layout itself, and it proves each
 block with `signoff`. The deliverable block is a calibrated bias for a pair of time-mode delay units (`delay_bias`),
-of which the reference core and the current trim are drawn. The library holds the current mirror (NMOS or PMOS, with an optional cascode and stacked
+whose reference core, current trim, distribution, pair trim and two delay units are drawn. Its calibration is not
+written yet. The library holds the current mirror (NMOS or PMOS, with an optional cascode and stacked
 units), the common-centroid pair, the binary-weighted mirror array, the resistor array with dummy ends and the
 p-tap and n-well guard rings, with the test cells `mirror_n4`, `mirror_ncas`, `mirror_pcas`, `mirror_nlong`,
 `ccpair_n`, `bwarray_p5`, `resarray_x8` and `mirror_nsep`.
@@ -81,6 +82,15 @@ together:
     devices = [{ name = "sense", w = 2.0, l = 4.0, stack = 1 }]
     ring = { kind = "ptap", width = 0.6, space = 0.5 }
 
+    [cap1]
+    primitive = "capacitor" # one cap_mim_m3_1, bottom plate on VSS, top plate reached on met4
+    w = 22.2                # 2 to 30 um a side
+    l = 22.2
+    ring = { kind = "ptap", width = 0.6, space = 0.5 }
+
+A stack of single devices shares one gate unless the block's module wires it a list of gates, one per level from
+the source up, which makes it a series switch.
+
 The netlist holds one subcircuit per instance and a top subcircuit that instantiates them. The layout script draws
 each instance as a subcell, places the subcells in two rows around one routing channel, and joins their trunks on
 met2 risers and met3 tracks, with every port and inner net labelled on its track.
@@ -94,7 +104,7 @@ are written to a staging folder and moved into place only when every block has s
 |---|---|
 | parameter files | `blocks/*.toml` |
 | primitives | `dintrel/primitives/` (mirror, pair, binary array, resistor array, guard ring), one page each in `doc/primitives/` |
-| composed blocks | `dintrel/blocks/` (single devices, placement and routing, the delay_bias block), page `doc/delay_bias.md` |
+| composed blocks | `dintrel/blocks/` (single devices, the MiM capacitor, placement and routing, the delay_bias block), page `doc/delay_bias.md` |
 | geometric check | `dintrel/geometry.py`, run by `make check-geometry`, described in `doc/geometry.md` |
 | netlister | `dintrel/netlist/hdl21_emit.py`, run in build/venv-hdl21; nothing else imports Hdl21 |
 | views | `views/NAME/` (netlist, netlist report, layout script, LEF) and `views/kit_constants.toml`, all generated |

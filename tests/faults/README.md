@@ -13,8 +13,12 @@ or command to fail. `tests/test_faults.py` applies the geometry patches to a cop
 | mirror_rows_sorted.patch | tests/test_faults.py only | `make check-geometry` on each matched mirror |
 | trim_msb_half.patch | signoff (delay_bias) | spec:trim_dnl |
 | beta_resistor_half.patch | signoff (delay_bias) | spec:iref_trimmed |
+| discharge_via_open.patch | signoff (delay_bias, twice), tests/test_faults.py | spec:delay_gain, and lvs |
 
 The first two block faults change one parameter of `blocks/delay_bias.toml`. The MSB of the current trim keeps its
 unit and loses half its count, because a unit of half width (0.25 um) is under the kit's minimum, and the 8 units
 move to the base to keep the array's rows full. tests/test_faults.py checks that each patch applies and changes only
-that parameter. The locked fault discharge_via_open has no patch yet, because the delay units are not built.
+that parameter. discharge_via_open leaves out one via in the block's sink pair, the drain contact of one of the two
+units of side A, and tests/test_faults.py checks that the patch changes that one line of the layout script. The
+fault must leave delay_gain a value to judge, so it halves unit 1's sink rather than cutting it off: a vcdu run
+that gives no value counts as an error, not as a caught fault.

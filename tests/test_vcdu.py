@@ -532,3 +532,14 @@ def test_average_current_over_window():
 def test_larger_magnitude_both_orders(values, expected):
     print(f"larger magnitude of {values}")
     assert vcdu.larger_magnitude(values) == expected
+
+
+def test_six_code_search_picks_the_bracketed_code():
+    code, iref = vcdu.search_code(CASES / "search_six.txt")
+    print(f"six-code search gives code {code}, {iref} uA")
+    assert (code, iref) == (14, pytest.approx(1.9907))
+
+
+def test_search_without_a_neighbour_of_its_code_fails():
+    with pytest.raises(vcdu.BenchError, match="did not read code 14"):
+        vcdu.search_code(CASES / "search_unbracketed.txt")

@@ -162,21 +162,29 @@ def larger_magnitude(values):
     return max(values, key=abs)
 
 
+# The code nearest the target among those the search read, which must hold both ends and both neighbours of it
 def search_code(path):
     table = read_columns(path, SEARCH_COLUMNS)
-    if len(table["trim_code"]) != CODES:
-        raise BenchError(f"{path}: {len(table['trim_code'])} codes, {CODES} needed")
+    codes = [int(round(code)) for code in table["trim_code"]]
+    if any(code < 0 or code >= CODES or code != value for code, value in zip(codes, table["trim_code"])):
+        raise BenchError(f"{path}: trim codes {codes} are not all whole codes from 0 to {CODES - 1}")
 
     # Check the core at every code of the search
     core = table["core_mv"] / 1000
     off = np.nonzero((core <= CORE_LOW_V) | (core >= CORE_HIGH_V))[0]
     if len(off):
-        code = int(off[0])
-        raise BenchError(f"search: core resistor at {core[code] * 1000:.4g} mV at code {code}, outside "
+        code = codes[int(off[0])]
+        raise BenchError(f"search: core resistor at {core[off[0]] * 1000:.4g} mV at code {code}, outside "
                          f"{CORE_LOW_V * 1000:g} mV to {CORE_HIGH_V:g} V")
 
-    code = int(np.argmin(np.abs(table["iref_ua"] - TARGET_UA)))
-    return code, float(table["iref_ua"][code])
+    nearest = int(np.argmin(np.abs(table["iref_ua"] - TARGET_UA)))
+    code = codes[nearest]
+    needed = {0, CODES - 1} | {neighbour for neighbour in (code - 1, code + 1) if 0 <= neighbour < CODES}
+    missing = sorted(needed - set(codes))
+    if missing:
+        raise BenchError(f"{path}: the search did not read code {', '.join(map(str, missing))}, so code {code} "
+                         "may not be the nearest")
+    return code, float(table["iref_ua"][nearest])
 
 
 def pulses(time, wave, level):

@@ -3,14 +3,12 @@ vsup vdd 0 pwl(0 0 1u {vdd})
 vss vss 0 0
 vref iref ibias 0
 
-* Count the current trim codes, one every 10 us from 1 us
-* Each code is read 9 us after its edge, on the 10 us grid of the search run. After the largest code steps Iref on the
-* extracted block was 0.33 % short 5 us after the edge and within 0.001 % after 8 us.
-vcount0 count0 0 pulse(0 1 11u 1n 1n 9.999u 20u)
-vcount1 count1 0 pulse(0 1 21u 1n 1n 19.999u 40u)
-vcount2 count2 0 pulse(0 1 41u 1n 1n 39.999u 80u)
-vcount3 count3 0 pulse(0 1 81u 1n 1n 79.999u 160u)
-vcount4 count4 0 pulse(0 1 161u 1n 1n 159.999u 320u)
+* Set the current trim code through five levels, which the search and then the cycles program
+vcount0 count0 0 pwl(0 0 20u 0 20.001u 1)
+vcount1 count1 0 pwl(0 0 20u 0 20.001u 1)
+vcount2 count2 0 pwl(0 0 20u 0 20.001u 1)
+vcount3 count3 0 pwl(0 0 20u 0 20.001u 1)
+vcount4 count4 0 pwl(0 0 20u 0 20.001u 1)
 btrim0 trim0 0 v = v(vdd) * v(count0)
 btrim1 trim1 0 v = v(vdd) * v(count1)
 btrim2 trim2 0 v = v(vdd) * v(count2)
@@ -26,37 +24,37 @@ bptrim3 ptrim3 0 v = v(vdd)
 * Hold SMP and START low until the cycles run
 vrun run 0 0
 
-* Start cycle k at 12 + 4 (k - 1) us
-* VDD ramps in 1 us and the gate line of the pair-trim legs settles last. At ss and 2.97 V, the slowest of the five FET
-* corners tried, it was 1.7 mV from final at 11.2 us and 0.16 mV at 12.2 us, so cycle 1's START waits until 13.2 us.
-vsmpl smpl 0 pulse(0 1 12u 1n 1n 0.999u 4u)
+* Start cycle k at 1 + 4 (k - 1) us, from the operating point at the corner's supply
+* A supply ramp would leave the gate line of the pair-trim legs settling for 12 us (1.7 mV short at 11.2 us at ss and
+* 2.97 V). The operating point found the running core at the nine corners tried.
+vsmpl smpl 0 pulse(0 1 1u 1n 1n 0.999u 4u)
 bsmp smp 0 v = v(vdd) * v(smpl) * v(run)
 
 * Raise START at 1.2 us and drop it at 3.5 us
 * Cycle 16 holds START until 0.5 us into cycle 17's SMP, and cycle 17 drops it at 1.5 us, short of the delay.
-vstartl startl 0 pwl(0 0 13.2u 0 13.201u 1 15.5u 1 15.501u 0
-+ 17.2u 0 17.201u 1 19.5u 1 19.501u 0 21.2u 0 21.201u 1 23.5u 1 23.501u 0
-+ 25.2u 0 25.201u 1 27.5u 1 27.501u 0 29.2u 0 29.201u 1 31.5u 1 31.501u 0
-+ 33.2u 0 33.201u 1 35.5u 1 35.501u 0 37.2u 0 37.201u 1 39.5u 1 39.501u 0
-+ 41.2u 0 41.201u 1 43.5u 1 43.501u 0 45.2u 0 45.201u 1 47.5u 1 47.501u 0
-+ 49.2u 0 49.201u 1 51.5u 1 51.501u 0 53.2u 0 53.201u 1 55.5u 1 55.501u 0
-+ 57.2u 0 57.201u 1 59.5u 1 59.501u 0 61.2u 0 61.201u 1 63.5u 1 63.501u 0
-+ 65.2u 0 65.201u 1 67.5u 1 67.501u 0 69.2u 0 69.201u 1 71.5u 1 71.501u 0
-+ 73.2u 0 73.201u 1 76.5u 1 76.501u 0
-+ 77.2u 0 77.201u 1 77.5u 1 77.501u 0)
+vstartl startl 0 pwl(0 0 2.2u 0 2.201u 1 4.5u 1 4.501u 0
++ 6.2u 0 6.201u 1 8.5u 1 8.501u 0 10.2u 0 10.201u 1 12.5u 1 12.501u 0
++ 14.2u 0 14.201u 1 16.5u 1 16.501u 0 18.2u 0 18.201u 1 20.5u 1 20.501u 0
++ 22.2u 0 22.201u 1 24.5u 1 24.501u 0 26.2u 0 26.201u 1 28.5u 1 28.501u 0
++ 30.2u 0 30.201u 1 32.5u 1 32.501u 0 34.2u 0 34.201u 1 36.5u 1 36.501u 0
++ 38.2u 0 38.201u 1 40.5u 1 40.501u 0 42.2u 0 42.201u 1 44.5u 1 44.501u 0
++ 46.2u 0 46.201u 1 48.5u 1 48.501u 0 50.2u 0 50.201u 1 52.5u 1 52.501u 0
++ 54.2u 0 54.201u 1 56.5u 1 56.501u 0 58.2u 0 58.201u 1 60.5u 1 60.501u 0
++ 62.2u 0 62.201u 1 65.5u 1 65.501u 0
++ 66.2u 0 66.201u 1 66.5u 1 66.501u 0)
 bstart1 start1 0 v = v(vdd) * v(startl) * v(run)
 bstart2 start2 0 v = v(vdd) * v(startl) * v(run)
 
 * Step VC at 2.0 us of the cycle before, while SMP is low
 * Cycles 1 to 11 run 2.0 to 3.0 V on both units, 12 to 15 cross them, 16 is at 2.5 V and 17 at 3.0 V.
-vvc1 vc1 0 pwl(0 0 1u 2.0 14u 2.0 14.001u 2.1 18u 2.1 18.001u 2.2
-+ 22u 2.2 22.001u 2.3 26u 2.3 26.001u 2.4 30u 2.4 30.001u 2.5 34u 2.5 34.001u 2.6
-+ 38u 2.6 38.001u 2.7 42u 2.7 42.001u 2.8 46u 2.8 46.001u 2.9 50u 2.9 50.001u 3.0
-+ 54u 3.0 54.001u 2.0 58u 2.0 58.001u 3.0 70u 3.0 70.001u 2.5 74u 2.5 74.001u 3.0)
-vvc2 vc2 0 pwl(0 0 1u 2.0 14u 2.0 14.001u 2.1 18u 2.1 18.001u 2.2
-+ 22u 2.2 22.001u 2.3 26u 2.3 26.001u 2.4 30u 2.4 30.001u 2.5 34u 2.5 34.001u 2.6
-+ 38u 2.6 38.001u 2.7 42u 2.7 42.001u 2.8 46u 2.8 46.001u 2.9 50u 2.9 50.001u 3.0
-+ 62u 3.0 62.001u 2.0 66u 2.0 66.001u 3.0 70u 3.0 70.001u 2.5 74u 2.5 74.001u 3.0)
+vvc1 vc1 0 pwl(0 0 1u 2.0 3u 2.0 3.001u 2.1 7u 2.1 7.001u 2.2
++ 11u 2.2 11.001u 2.3 15u 2.3 15.001u 2.4 19u 2.4 19.001u 2.5 23u 2.5 23.001u 2.6
++ 27u 2.6 27.001u 2.7 31u 2.7 31.001u 2.8 35u 2.8 35.001u 2.9 39u 2.9 39.001u 3.0
++ 43u 3.0 43.001u 2.0 47u 2.0 47.001u 3.0 59u 3.0 59.001u 2.5 63u 2.5 63.001u 3.0)
+vvc2 vc2 0 pwl(0 0 1u 2.0 3u 2.0 3.001u 2.1 7u 2.1 7.001u 2.2
++ 11u 2.2 11.001u 2.3 15u 2.3 15.001u 2.4 19u 2.4 19.001u 2.5 23u 2.5 23.001u 2.6
++ 27u 2.6 27.001u 2.7 31u 2.7 31.001u 2.8 35u 2.8 35.001u 2.9 39u 2.9 39.001u 3.0
++ 51u 3.0 51.001u 2.0 55u 2.0 55.001u 3.0 59u 3.0 59.001u 2.5 63u 2.5 63.001u 3.0)
 
 xdut vdd vss trim0 trim1 trim2 trim3 trim4 iref ibias ptrim0 ptrim1 ptrim2 ptrim3 vc1 vc2 smp start1 start2
 + out1 out2 delay_bias
@@ -71,28 +69,105 @@ let ramp = @vsup[pwl]
 let vcorner = ramp[3]
 alter @vsup[pwl] = [ 0 0 1u 3.3 ]
 
-* Step the 32 codes at default tolerances
-* The trapezoidal rule rang in the supply and trim currents, alternating by 3 % of Iref from one step to the
-* next, so both runs use Gear.
+* Search the code nearest 2.0 uA at 3.30 V, reading each code 9 us after it is set
+* Iref is linear in the code (trim_dnl at most 0.0043 LSB), so after codes 0 and 31 the search reads the four codes
+* around the line's estimate, and the nearest of those is the nearest of all 32; vcdu.py checks that it has a read
+* code on either side. After the largest code steps Iref on the extracted block was 0.33 % short 5 us after the
+* step and within 0.001 % after 8 us. The trapezoidal rule rang in the supply and trim currents, alternating by 3 %
+* of Iref from one step to the next, so every run uses Gear.
 option method=gear
-tran 10u 321u 0 0.5u uic
-linearize vref#branch xdut.sr
-set search = $curplot
+tran 1u 30u 0 0.5u uic
+meas tran iref_low find vref#branch at=19u
+meas tran iref_high find vref#branch at=29u
+meas tran core_low find xdut.sr at=19u
+meas tran core_high find xdut.sr at=29u
+set iref_low = $&iref_low
+set iref_high = $&iref_high
+set core_low = $&core_low
+set core_high = $&core_high
 
-* Pick the code nearest 2.0 uA
-let iref = vref#branch[1,32]
-let core = xdut.sr[1,32]
-let miss = abs(iref - 2e-6)
-let code = vecmax((miss eq vecmin(miss)) * vector(32))
-print code
+* Read the four codes from one below the estimate
+let estimate = floor(31 * (2e-6 - iref_low) / (iref_high - iref_low))
+let first = estimate - 1
+let first = (first gt 0) * first
+let first = (first lt 28) * first + (first ge 28) * 28
+let c0 = first
+let c1 = first + 1
+let c2 = first + 2
+let c3 = first + 3
+set c0 = $&c0
+set c1 = $&c1
+set c2 = $&c2
+set c3 = $&c3
+let b00 = c0 - 2 * floor(c0 / 2)
+let b01 = c1 - 2 * floor(c1 / 2)
+let b02 = c2 - 2 * floor(c2 / 2)
+let b03 = c3 - 2 * floor(c3 / 2)
+let b10 = floor(c0 / 2) - 2 * floor(c0 / 4)
+let b11 = floor(c1 / 2) - 2 * floor(c1 / 4)
+let b12 = floor(c2 / 2) - 2 * floor(c2 / 4)
+let b13 = floor(c3 / 2) - 2 * floor(c3 / 4)
+let b20 = floor(c0 / 4) - 2 * floor(c0 / 8)
+let b21 = floor(c1 / 4) - 2 * floor(c1 / 8)
+let b22 = floor(c2 / 4) - 2 * floor(c2 / 8)
+let b23 = floor(c3 / 4) - 2 * floor(c3 / 8)
+let b30 = floor(c0 / 8) - 2 * floor(c0 / 16)
+let b31 = floor(c1 / 8) - 2 * floor(c1 / 16)
+let b32 = floor(c2 / 8) - 2 * floor(c2 / 16)
+let b33 = floor(c3 / 8) - 2 * floor(c3 / 16)
+let b40 = floor(c0 / 16)
+let b41 = floor(c1 / 16)
+let b42 = floor(c2 / 16)
+let b43 = floor(c3 / 16)
+alter @vcount0[pwl] = [ 0 $&b00 20u $&b00 20.001u $&b01 30u $&b01 30.001u $&b02 40u $&b02 40.001u $&b03 ]
+alter @vcount1[pwl] = [ 0 $&b10 20u $&b10 20.001u $&b11 30u $&b11 30.001u $&b12 40u $&b12 40.001u $&b13 ]
+alter @vcount2[pwl] = [ 0 $&b20 20u $&b20 20.001u $&b21 30u $&b21 30.001u $&b22 40u $&b22 40.001u $&b23 ]
+alter @vcount3[pwl] = [ 0 $&b30 20u $&b30 20.001u $&b31 30u $&b31 30.001u $&b32 40u $&b32 40.001u $&b33 ]
+alter @vcount4[pwl] = [ 0 $&b40 20u $&b40 20.001u $&b41 30u $&b41 30.001u $&b42 40u $&b42 40.001u $&b43 ]
+tran 1u 50u 0 0.5u uic
+meas tran iref_c0 find vref#branch at=19u
+meas tran iref_c1 find vref#branch at=29u
+meas tran iref_c2 find vref#branch at=39u
+meas tran iref_c3 find vref#branch at=49u
+meas tran core_c0 find xdut.sr at=19u
+meas tran core_c1 find xdut.sr at=29u
+meas tran core_c2 find xdut.sr at=39u
+meas tran core_c3 find xdut.sr at=49u
+set iref_c0 = $&iref_c0
+set iref_c1 = $&iref_c1
+set iref_c2 = $&iref_c2
+set iref_c3 = $&iref_c3
+set core_c0 = $&core_c0
+set core_c1 = $&core_c1
+set core_c2 = $&core_c2
+set core_c3 = $&core_c3
 
-* Keep Iref and the core at each code for the post script
+* Keep the six read codes, Iref and the core for the post script, and pick the nearest
 setplot new
-let trim_code = vector(32)
-let iref_ua = 1e6 * {$search}.iref
-let core_mv = 1000 * {$search}.core
+let trim_code = vector(6)
+let iref_ua = vector(6)
+let core_mv = vector(6)
+let trim_code[0] = 0
+let trim_code[1] = 31
+let trim_code[2] = $c0
+let trim_code[3] = $c1
+let trim_code[4] = $c2
+let trim_code[5] = $c3
+let iref_ua[0] = 1e6 * $iref_low
+let iref_ua[1] = 1e6 * $iref_high
+let iref_ua[2] = 1e6 * $iref_c0
+let iref_ua[3] = 1e6 * $iref_c1
+let iref_ua[4] = 1e6 * $iref_c2
+let iref_ua[5] = 1e6 * $iref_c3
+let core_mv[0] = 1000 * $core_low
+let core_mv[1] = 1000 * $core_high
+let core_mv[2] = 1000 * $core_c0
+let core_mv[3] = 1000 * $core_c1
+let core_mv[4] = 1000 * $core_c2
+let core_mv[5] = 1000 * $core_c3
 wrdata search.txt iref_ua core_mv
-setplot $search
+let miss = abs(iref_ua - 2)
+let code = vecmax((miss eq vecmin(miss)) * trim_code)
 
 * Set the code, the corner supply and release SMP and START
 let bit0 = code - 2 * floor(code / 2)
@@ -100,12 +175,12 @@ let bit1 = floor(code / 2) - 2 * floor(code / 4)
 let bit2 = floor(code / 4) - 2 * floor(code / 8)
 let bit3 = floor(code / 8) - 2 * floor(code / 16)
 let bit4 = floor(code / 16)
-alter @vcount0[pulse] = [ $&bit0 $&bit0 0 1n 1n 1u 2u ]
-alter @vcount1[pulse] = [ $&bit1 $&bit1 0 1n 1n 1u 2u ]
-alter @vcount2[pulse] = [ $&bit2 $&bit2 0 1n 1n 1u 2u ]
-alter @vcount3[pulse] = [ $&bit3 $&bit3 0 1n 1n 1u 2u ]
-alter @vcount4[pulse] = [ $&bit4 $&bit4 0 1n 1n 1u 2u ]
-alter @vsup[pwl] = [ 0 0 1u $&vcorner ]
+alter @vcount0[pwl] = [ 0 $&bit0 1u $&bit0 ]
+alter @vcount1[pwl] = [ 0 $&bit1 1u $&bit1 ]
+alter @vcount2[pwl] = [ 0 $&bit2 1u $&bit2 ]
+alter @vcount3[pwl] = [ 0 $&bit3 1u $&bit3 ]
+alter @vcount4[pwl] = [ 0 $&bit4 1u $&bit4 ]
+alter @vsup[pwl] = [ 0 $&vcorner 1u $&vcorner ]
 alter vrun dc = 1
 
 * Run the 17 cycles at default tolerances
@@ -113,7 +188,7 @@ alter vrun dc = 1
 * every edge (the steps bench), which the slopes, residuals and differences below do not see. The tight tolerances
 * took four times the CPU time.
 option method=gear
-tran 10n 80u 0 10n uic
+tran 10n 69u 0 10n
 wrdata vcdu.txt v(out1) v(out2) v(start1) v(start2) v(smp) v(vc1) v(vc2) v(xdut.x1) v(xdut.x2) i(vsup) v(xdut.sr) v(vdd)
 .endc
 .end

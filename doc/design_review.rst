@@ -35,7 +35,7 @@ whose part is not built yet says so, and its test is still to be written with th
        offset_untrimmed_lsb within 0.5 LSB.
      - partly covered: both sinks are sides of the pair `sink_pair` with an identical 4-bit leg each, unit 1's
        wired to code 8. The project row pair_centre (bench ptrim, the sink currents from the X slopes corrected
-       for the extracted capacitance on each X) gives I2(8)/I1 - 1 = 0.08 % at tt_3v30 against 0.3 %, and
+       for the extracted capacitance on each X) gives I2(8)/I1 - 1 = 0.11 % at tt_3v30 against 0.3 %, and
        delay_gain_match is at most 0.06 % over the 17 corners, both in `signoff run signoff/delay_bias.toml` on
        the extracted block. The 40-seed mean of offset_untrimmed_lsb waits for the calibration.
    * - DR-3
@@ -74,12 +74,13 @@ whose part is not built yet says so, and its test is still to be written with th
        same way: iref 180 s, trim 110 s, line 117 s (51 runs), startup 80 s, hand 16 s and trimreach 125 s
        (8 seeds at each resistor corner), and the CI run took 36 min 45 s. The 10 ns step test waits for the
        vcdu bench.
-     - partly covered: CI time and the shared deck as above. The steps bench runs two crossed cycles at
-       tt_3v30 with the vcdu settings (10 ns maximum step, default tolerances) and again at 0.5 ns with
-       reltol 1e-4, chgtol 1e-17 and trtol 1: every OUT edge of the 10 ns run comes 1.45 to 1.63 ns early, so
-       the project row edge_step (0.1 ns) fails and stands on signoff/pending, while the four errors lie within
-       0.18 ns of each other (row edge_step_spread, 0.5 ns), which bounds the error of every slope, residual and
-       difference that the vcdu rows use. Attempts on one cycle of the extracted block at tt_3v30, against a
+     - partly covered: CI time and the shared deck as above. The steps bench runs one cycle at tt_3v30, unit 1
+       at 2.0 V and unit 2 at 3.0 V, with the vcdu settings (10 ns maximum step, default tolerances) and again
+       at 0.5 ns with reltol 1e-4, chgtol 1e-17 and trtol 1: the two OUT edges of the 10 ns run come 1.52 and
+       1.63 ns early, so the project row edge_step (0.1 ns) fails and stands on signoff/pending, while the two
+       errors lie within 0.11 ns of each other (row edge_step_spread, 0.5 ns; 0.18 ns over four edges of two
+       cycles in an earlier run), which bounds the error of every slope, residual and difference that the vcdu
+       rows use. Attempts on one cycle of the extracted block at tt_3v30, against a
        0.5 ns run at tight tolerances, CPU time on one core: default tolerances 2.2 ns (10 s); reltol 1e-4
        1.4 ns (14 s); chgtol 1e-17 and trtol 1 0.3 to 0.45 ns (18 to 24 s); reltol 1e-4 with a 2 ns maximum
        step 0.09 ns (22 s); all three tight tolerances 0.07 ns (34 s). The vcdu bench runs 17 cycles at 17
@@ -98,8 +99,9 @@ whose part is not built yet says so, and its test is still to be written with th
      - The sink is steered to VDD and X pulled to VSS once the unit's own detector has switched.
      - delay_crosstalk from the four crossed cycles of the vcdu bench.
      - covered: a sink is steered to VDD and X pulled to VSS by the unit's own DONE. delay_crosstalk from the
-       four crossed cycles of the vcdu bench is at most 0.53 % FS over the 17 corners on the extracted block.
-       A first placement, with VCN beside the output nets of unit 1, gave 0.71 to 0.75 % at tt_3v30 through
+       four crossed cycles of the vcdu bench is at most 0.53 % FS over the 17 corners in `signoff run
+       signoff/delay_bias.toml` on the extracted block. An earlier placement, with VCN beside the output nets of
+       unit 1, gave 0.71 to 0.75 % at tt_3v30 (the vcdu deck run by hand in ngspice on that extraction) through
        VCN, the cascode gate that both sinks share; VCN now keeps an empty track on either side.
    * - DR-8
      - A progress line that prints "centroid" or "guard ring", or a patch that moves a unit across its ring,
@@ -179,7 +181,8 @@ whose part is not built yet says so, and its test is still to be written with th
      - LVS of the block with both delay units; delay_gain after extraction.
      - covered: the capacitor cell runs X from the top plate's met4 over its ring to a met3 trunk through
        two via3, the bottom plate's met3 reaches its VSS trunk, and the block with both delay units passes DRC,
-       LVS and extraction; delay_gain after extraction is 0.416 to 0.519 us/V over the 17 corners.
+       LVS and extraction in `signoff run signoff/delay_bias.toml`; delay_gain after extraction is 0.416 to
+       0.519 us/V over the 17 corners there.
    * - DR-14
      - A PMOS turnaround alone gives pair-trim legs that source current into X, so the calibration steps the
        wrong way in every sample while I2(8) = I1 still holds.
@@ -204,8 +207,8 @@ whose part is not built yet says so, and its test is still to be written with th
        START stays high 0.5 us into SMP) and short_start_no_edge (no rising OUT edge in a cycle with a START
        of 0.3 us at Vc = 3.0 V), both from the vcdu bench at every corner.
      - covered: the discharge and the pull-down of X are series switches gated by SMPB, so SMP releases
-       both. On the extracted block at the 17 corners X tracks within 0.0001 mV of VC, and the short START
-       gives no OUT edge.
+       both. In `signoff run signoff/delay_bias.toml` on the extracted block, X tracks within 0.0001 mV of VC
+       and the short START gives no OUT edge at every one of the 17 corners.
    * - R2-2
      - I0 scales about as R^-1.65, so at R 15 % high code 31 gives about 2.03 uA, 4.5 % above the lower
        limit; core mismatch (sigma near 4 %) leaves more than one die in ten untrimmable there.

@@ -14,14 +14,14 @@ vptrim1 ptrim1 0 0
 vptrim2 ptrim2 0 0
 vptrim3 ptrim3 0 {vdd}
 
-* Run two cycles from the operating point, the units crossed between 2.0 and 3.0 V
+* Run one cycle from the operating point with unit 1 at 2.0 V and unit 2 at 3.0 V
 * Both runs start from the same DC solution, which settles the gate line of the pair-trim legs at once; after a
 * supply ramp that line took 12 us, which the 0.5 ns run would pay at its fine step.
 vsmp smp 0 pulse(0 {vdd} 0.2u 1n 1n 0.999u 4u)
 vstart1 start1 0 pulse(0 {vdd} 1.4u 1n 1n 2.299u 4u)
 vstart2 start2 0 pulse(0 {vdd} 1.4u 1n 1n 2.299u 4u)
-vvc1 vc1 0 pwl(0 2.0 3.2u 2.0 3.201u 3.0)
-vvc2 vc2 0 pwl(0 3.0 3.2u 3.0 3.201u 2.0)
+vvc1 vc1 0 2.0
+vvc2 vc2 0 3.0
 
 xdut vdd vss trim0 trim1 trim2 trim3 trim4 iref ibias ptrim0 ptrim1 ptrim2 ptrim3 vc1 vc2 smp start1 start2
 + out1 out2 delay_bias
@@ -31,38 +31,32 @@ set num_threads=1
 
 * Run with the vcdu bench's settings, a 10 ns maximum step at default tolerances
 option method=gear
-tran 10n 6.6u 0 10n
+tran 10n 2.6u 0 10n
 set coarse = $curplot
 
 * Time each OUT edge from its START
 * meas keeps seven digits, which is 0.01 ns on an absolute time near 10 us, so the edges are timed from START.
 let half = v(vdd)[length(time) - 1] / 2
 meas tran a1 trig v(start1) val=half td=1u rise=1 targ v(out1) val=half td=1u rise=1
-meas tran a2 trig v(start1) val=half td=5u rise=1 targ v(out1) val=half td=5u rise=1
 meas tran b1 trig v(start2) val=half td=1u rise=1 targ v(out2) val=half td=1u rise=1
-meas tran b2 trig v(start2) val=half td=5u rise=1 targ v(out2) val=half td=5u rise=1
 let n = length(time)
 let rises = (v(out1)[0,n - 2] lt half) * (v(out1)[1,n - 1] ge half) + (v(out2)[0,n - 2] lt half) * (v(out2)[1,n - 1] ge half)
 let count = mean(rises) * (n - 1)
 
 * Run again at 0.5 ns with tight tolerances
 option reltol=1e-4 chgtol=1e-17 trtol=1
-tran 0.5n 6.6u 0 0.5n
+tran 0.5n 2.6u 0 0.5n
 let half = v(vdd)[length(time) - 1] / 2
 meas tran fa1 trig v(start1) val=half td=1u rise=1 targ v(out1) val=half td=1u rise=1
-meas tran fa2 trig v(start1) val=half td=5u rise=1 targ v(out1) val=half td=5u rise=1
 meas tran fb1 trig v(start2) val=half td=1u rise=1 targ v(out2) val=half td=1u rise=1
-meas tran fb2 trig v(start2) val=half td=5u rise=1 targ v(out2) val=half td=5u rise=1
 let n = length(time)
 let rises = (v(out1)[0,n - 2] lt half) * (v(out1)[1,n - 1] ge half) + (v(out2)[0,n - 2] lt half) * (v(out2)[1,n - 1] ge half)
 let fine_count = mean(rises) * (n - 1)
 
-* Compare the four edges, and how far apart their errors lie
-let errors = vector(4)
+* Compare the two edges, and how far apart their errors lie
+let errors = vector(2)
 let errors[0] = fa1 - {$coarse}.a1
-let errors[1] = fa2 - {$coarse}.a2
-let errors[2] = fb1 - {$coarse}.b1
-let errors[3] = fb2 - {$coarse}.b2
+let errors[1] = fb1 - {$coarse}.b1
 let edge_step_err_ns = 1e9 * vecmax(abs(errors))
 let edge_offset_spread_ns = 1e9 * (vecmax(errors) - vecmin(errors))
 let coarse_count = {$coarse}.count

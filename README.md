@@ -33,7 +33,7 @@ committed ones. CI runs `bash .ci/run`, which calls `make test`, then `make` and
 | `klayout` | DRC, through `signoff`, and reading GDS in the tests |
 | `ngspice` | every simulation, through `signoff` |
 | `openvaf` | compiling the Verilog-A model (not written yet) |
-| Python 3.11 | Dintrel itself, with numpy, klayout, matplotlib and pytest in build/venv, and hdl21 7.0.0 with sky130-hdl21 7.0.0 in build/venv-hdl21 |
+| Python 3.11 | Dintrel itself, with numpy, klayout, matplotlib, pytest and pytest-xdist in build/venv, and hdl21 7.0.0 with sky130-hdl21 7.0.0 in build/venv-hdl21 |
 
 The kit is sky130A under `$PDK_ROOT` (default `/opt/pdk`). When a tool is missing, `make` stops before it writes
 anything, with a message that names the tool. Every package that the architecture names is served by PyPI, so none

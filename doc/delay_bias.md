@@ -172,12 +172,12 @@ the risers and the channel track. With the detector gates, X carries about 1.16 
 | trimreach | `benches/delay_bias/trimreach.py`, the code search at a resistor corner with each FET corner, under mismatch | trim_reach (the project's own row) |
 | vcdu | the code nearest 2.0 uA at 3.30 V, read from codes 0 and 31 and the four codes around the line between them (the nearest of all 32 while the trim is monotonic and nearly linear), then 17 cycles of 4 us from the operating point at the corner's supply: Vc = 2.0 to 3.0 V on both units, four crossed cycles, a START held 0.5 us into the next SMP and a START of 0.3 us; `benches/delay_bias/vcdu.py` reads the waveforms | delay_linearity, delay_gain, delay_gain_match, supply_current, delay_crosstalk, and the project's start_overlap_track and short_start_no_edge |
 | ptrim | `benches/delay_bias/ptrim.py`, 16 cycles at Vc = 3.0 V with pcode 0 to 15, the sink currents from the X slopes between 2.8 and 2.0 V, corrected for the extracted capacitance on each X (tt_3v30) | the project's pair_centre and pair_trim_rising |
-| steps | two crossed cycles from the operating point with the vcdu settings (10 ns maximum step, default tolerances), then with a 0.5 ns step and tight tolerances (tt_3v30) | the project's edge_step |
+| steps | one cycle from the operating point, unit 1 at 2.0 V and unit 2 at 3.0 V, with the vcdu settings (10 ns maximum step, default tolerances), then with a 0.5 ns step and tight tolerances (tt_3v30) | the project's edge_step and edge_step_spread |
 
 The deck benches step the codes and the supply in a transient that starts every node at 0 V, so the core has to
 start by itself in each of them. The cycles of the vcdu bench and both runs of the steps bench start from the DC
 operating point instead, which found the running core at every corner tried; the vcdu bench checks v(SR) over all
-its cycles, and the steps bench needs all four OUT edges in both runs. A DC sweep of the block fell into states of the kit's xhigh_po model with v(SR)
+its cycles, and the steps bench needs both OUT edges in both runs. A DC sweep of the block fell into states of the kit's xhigh_po model with v(SR)
 near -0.8 V at some corners, which the core check rejected. If a transient leaves the supplies on v(SR), the deck
 runs it again with finer steps.
 
@@ -205,7 +205,7 @@ passed there, and every row that failed stands on `signoff/pending`.
 | hand_beta_current (tt_3v30 only) | 15 % | 13.5 % | hand 0.820 uA, simulated 0.948 uA |
 
 The project's own rows: start_overlap_track 0.00004 mV against 1 mV and short_start_no_edge 0 at every corner,
-pair_centre 0.11 % against 0.3 % and pair_trim_rising 1 at tt_3v30, edge_step_spread 0.18 ns against 0.5 ns, and
+pair_centre 0.11 % against 0.3 % and pair_trim_rising 1 at tt_3v30, edge_step_spread 0.11 ns against 0.5 ns, and
 edge_step 1.63 ns against 0.1 ns, which stands on `signoff/pending` (see the design review, DR-5).
 
 The searched code is 14 at tt, ss, sf and fs, 15 at ff, 3 at tt_rclo_3v30 and 26 at tt_rchi_3v30. The gain follows

@@ -136,7 +136,7 @@ def layout(script, rows, ports, source, gds_folder, isolated=()):
     height = len(nets) * TRACK_PITCH
     bottom_row_top = -CHANNEL_GAP
     top_row_bottom = height + CHANNEL_GAP
-    risers, margins, track_vias = [], [], []
+    risers, margins = [], []
     for row, upward in ((below, True), (above, False)):
         x = 0
         taken = list(margins)
@@ -163,11 +163,9 @@ def layout(script, rows, ports, source, gds_folder, isolated=()):
                 trunk = (pin[0] + instance.x, pin[1] + instance.y, pin[2] + instance.x, pin[3] + instance.y)
                 level = middle_of(trunk[1], trunk[3])
                 script.rect("metal3", (column - VIA2 // 2, trunk[1], trunk[0] + PITCH, trunk[3]))
-                script.rect("via2", via_at(column, level))
                 track = nets.index(net) * TRACK_PITCH + TRACK // 2
                 low, high = sorted((level, track))
                 risers.append((column, low, high, net))
-                track_vias.append((column, track))
             x += box[2] - box[0] + CELL_GAP
     check_risers(risers)
 
@@ -175,8 +173,8 @@ def layout(script, rows, ports, source, gds_folder, isolated=()):
     script.comment("risers and tracks")
     for column, low, high, net in risers:
         script.rect("metal2", (column - STRAP // 2, low - VIA2 // 2, column + STRAP // 2, high + VIA2 // 2))
-    for column, level in track_vias:
-        script.rect("via2", via_at(column, level))
+        for level in (low, high):
+            script.rect("via2", (column - VIA2 // 2, level - VIA2 // 2, column + VIA2 // 2, level + VIA2 // 2))
     tracks = {}
     for index, net in enumerate(nets):
         if net is None:
@@ -199,10 +197,6 @@ def layout(script, rows, ports, source, gds_folder, isolated=()):
     if missing:
         raise LayoutError(f"{script.cell}: no cell reaches the port {', '.join(missing)}")
     return tracks
-
-
-def via_at(x, y):
-    return x - VIA2 // 2, y - VIA2 // 2, x + VIA2 // 2, y + VIA2 // 2
 
 
 def channel_nets(instances, isolated=()):

@@ -85,6 +85,14 @@ whose part is not built yet says so, and its test is still to be written with th
        1.4 ns (14 s); chgtol 1e-17 and trtol 1 0.3 to 0.45 ns (18 to 24 s); reltol 1e-4 with a 2 ns maximum
        step 0.09 ns (22 s); all three tight tolerances 0.07 ns (34 s). The vcdu bench runs 17 cycles at 17
        corners, so the tolerances that meet 0.1 ns would cost 2.3 to 3.5 times its 2 CPU-minutes a corner.
+       With the delay units drawn, `taskset -c 2,3 signoff sim signoff/delay_bias.toml BENCH` on commit 13bfe85,
+       with a CI run on two other cores beside it, took: vcdu 998 s (17 corners), steps 191 s (the two-cycle
+       form, one run), ptrim 88 s, iref 349 s, trim 196 s, line 260 s (51 runs), startup 184 s, hand 30 s and
+       trimreach 227 s, each with its extraction. The iref bench has since read only the searched code at the
+       corner supply (23 s a corner against 36 s), and the steps bench runs one cycle (58 s of CPU). The block's
+       extraction holds 335 devices against about 180 before the delay units, so every block bench costs about
+       twice what it did, and the vcdu bench's cycles sit near the floor of the 10 ns step (8 700 time points for
+       69 us). The CI time is not within the 30-minute working budget: see the closing note of this change.
    * - DR-6
      - Detector gates, the MiM's edge term and the junctions add 5 to 8 % to C on X, against the 5 % of
        hand_delay_gain.

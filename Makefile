@@ -49,7 +49,7 @@ check-geometry: setup
 
 # Run the tests on every core, each worker in its own run folder
 pytest: setup
-	$(PY) -m pytest -q -n auto tests
+	$(PY) -m pytest -q -n auto --dist worksteal tests
 
 pending:
 	@echo "signoff/pending, the open items:"

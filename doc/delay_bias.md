@@ -153,8 +153,8 @@ its own column of met2 risers, and each net has one met3 track in the channel, o
 only one cell of single devices uses (a sink's cascode output SK, the IBIAS diode's inner drain) stays in that cell.
 X1, X2, DONE1, DONE2 and VCN keep an empty track on either side, in the channel and in the cells.
 
-The first placement measures 137 970 um2 (1102 by 125 um), of which the trim array holds 15 300 um2 and the start-up
-stack of bias_p runs 411 um long. The floorplan is not done, and the stretch row area stands on `signoff/pending`.
+The first placement measures 139 059 um2 (1073 by 130 um, the area figure of `signoff run`), of which the trim array
+holds 15 300 um2 and the start-up stack of bias_p runs 411 um long. The floorplan is not done, and the stretch row area stands on `signoff/pending`.
 
 The extraction finds about 110 fF of wiring on each X net. About 44 fF of it is the capacitor's own perimeter, which
 Magic extracts from the top plate to the bottom plate on top of the model's value, and the rest is the met4 stripe,

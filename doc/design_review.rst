@@ -93,11 +93,11 @@ whose part is not built yet says so, and its test is still to be written with th
        extraction holds 335 devices against about 180 before the delay units, so every block bench costs about
        twice what it did, and the vcdu bench's cycles sit near the floor of the 10 ns step (8 700 time points for
        69 us). `taskset -c 0,1 bash .ci/run` with an empty HOME on a fresh clone of commit 8408cd1, with those
-       bench runs and other simulations beside it, passed in 106 min: 24 min to the end of the primitives'
-       sign-off, 42 min for the block's rows and 43 min for its six faults, of which discharge_via_open_gain runs
+       bench runs and other simulations beside it, passed in 106 min: 42 min for the block's rows and 43 min for
+       its six faults in `signoff run signoff/delay_bias.toml`, of which discharge_via_open_gain runs
        the vcdu bench at 17 corners one after another on the one core that signoff gives each fault. That is
-       outside both the 30-minute working budget and the 60-minute limit; the later commits of the change cut
-       the vcdu search and power-up, the iref count and the steps bench, which do not close the gap.
+       outside both the 30-minute working budget and the 60-minute limit. The later commits of the change cut
+       the vcdu search and power-up, the iref count and the steps bench.
    * - DR-6
      - Detector gates, the MiM's edge term and the junctions add 5 to 8 % to C on X, against the 5 % of
        hand_delay_gain.

@@ -237,3 +237,21 @@ whose part is not built yet says so, and its test is still to be written with th
        the five FET corners, but at 40 seeds (`signoff sim signoff/delay_bias.toml trimreach --samples 40`)
        9 and 8 of 40 seeds miss the range at one FET corner or more (1.797 to 2.237 uA). The core's mismatch is
        near 8 %, not 4 %, mostly from M1's single 2/4 unit; see the block's page.
+   * - OP-1
+     - The benches that start from the DC operating point (the vcdu cycles, steps, ptrim) solved it from zero.
+       Newton's method failed there at nearly every corner and fell back to gmin stepping, whose iterates can
+       overflow the body resistor of the kit's xhigh_po model (`out of range for ^`), an error that voids a
+       signoff run, or settle in a state with the core off. One CI run lost the vcdu run at fs_3v30 of the
+       fault discharge_via_open_gain this way, so the fault counted as missed.
+     - The three decks give ngspice one guess (.nodeset) for each of 16 nets labelled in the top cell: the
+       tt_3v30 solution, with the PMOS-side nets a fixed drop below the supply.
+     - `benches/delay_bias/opstart.py` on the extracted block of the signoff run at commit 077f913 (the clean
+       vcdu netlist and the one of discharge_via_open_gain), 125 cases each: processes tt, ff, ss, sf and fs,
+       2.97 to 3.63 V, -40 to 125 C, trim code 14, pcode 8; tests/test_ptrim.py holds the three decks to the
+       same guesses and every guessed net to a label of the top cell.
+     - covered: from zero, 122 and 121 of 125 cases needed gmin stepping, 1 (ss, 3.0 V, 27 C, clean) printed
+       the overflow error and 2 on each netlist found the core off (SR near -0.8 V, up to 1.05 V from the
+       running solution); from the guesses, 5 of 125 needed gmin stepping (fs at -40 C), none printed an
+       error and none found the core off. A copy of that signoff run's vcdu deck of the fault, set to fs_3v30
+       and run outside the signoff command from zero and from the guesses, printed the same figures to the
+       last digit (lin_err_pct_fs 0.110707, gain_us_per_v 0.886028 and 0.466040).

@@ -318,3 +318,35 @@ def test_bench_fails_without_figures(tmp_path, capsys, case, word):
     assert status == 1
     assert figures == {}
     assert "ptrim: error:" in errors and word in errors
+
+
+# Operating-point guesses, shared by the decks that start from a DC solution (case OP-1)
+NODESET_WORD = re.compile(r"v\(([\w.]+)\)=(\{vdd-)?([\d.]+)\}?")
+
+
+def deck_nodeset(text, vdd):
+    logical = re.sub(r"\n\+", " ", text)
+    lines = [line for line in logical.splitlines() if line.startswith(".nodeset ")]
+    assert len(lines) == 1
+    return {net: vdd - float(volts) if below else float(volts)
+            for net, below, volts in NODESET_WORD.findall(lines[0])}
+
+
+@pytest.mark.parametrize("vdd", [2.97, 3.63])
+def test_decks_share_the_operating_point_guesses(vdd):
+    ours = deck_nodeset(ptrim.deck("header.spice", "cells.spice", vdd), vdd)
+    assert len(ours) == 16
+    assert ours["xdut.pg"] == pytest.approx(vdd - 1.33)
+    for bench in ("vcdu", "steps"):
+        theirs = deck_nodeset((ROOT / "benches" / "delay_bias" / f"{bench}.sp").read_text(), vdd)
+        assert theirs == pytest.approx(ours), bench
+
+
+def test_operating_point_guesses_name_nets_of_the_top_cell():
+    # ngspice only warns about a guess on a missing node, so a renamed label would drop it silently
+    script = (ROOT / "views" / "delay_bias" / "delay_bias.tcl").read_text()
+    top = script[script.rindex("\nload delay_bias\n"):]
+    labels = set(re.findall(r"^label (\w+) ", top, re.MULTILINE))
+    for net in deck_nodeset(ptrim.deck("header.spice", "cells.spice", 3.3), 3.3):
+        name = net.removeprefix("xdut.").upper()
+        assert name in labels if net.startswith("xdut.") else name in ptrim.trimreach.PORTS, net

@@ -37,6 +37,14 @@ LOW_VOLTS = 2.0
 # Capacitance on X before extraction: the MiM with its edge term, the detector gates and the switch junctions
 X_FARADS = 1.05e-12
 
+# Operating-point guesses of the vcdu and steps decks, in volts or in volts below the supply
+# From zero, Newton's method fell back to gmin stepping, whose iterates can overflow the kit's poly body resistor
+# (doc/design_review.rst, case OP-1).
+NODESET_VOLTS = {"xdut.ng": 1.0, "xdut.sr": 0.085, "xdut.su": 0.01, "xdut.tn": 0.9, "xdut.vcn": 1.5, "ibias": 1.15,
+                 "xdut.sm1": 0.45, "xdut.sm2": 0.45, "xdut.x1": 0.3, "xdut.x2": 0.3}
+NODESET_BELOW_VDD = {"xdut.pg": 1.33, "xdut.vcasp": 1.7, "xdut.tp": 1.2, "xdut.da": 1.55, "xdut.ain": 1.23,
+                     "xdut.aout": 1.47}
+
 CORE_OFF_MV = 20.0
 CORE_CEILING_MV = 1000.0
 
@@ -233,6 +241,11 @@ def bit_source(name, bit, vdd):
     return f"{name} ptrim{bit} 0 pwl({' '.join(f'{time:.6g} {level:g}' for time, level in points)})"
 
 
+def nodeset(vdd):
+    guesses = {**NODESET_VOLTS, **{net: vdd - below for net, below in NODESET_BELOW_VDD.items()}}
+    return ".nodeset " + " ".join(f"v({net})={volts:.4g}" for net, volts in sorted(guesses.items()))
+
+
 def deck(header, netlist, vdd):
     stop = cycle_start(PCODES)
     trims = [f"vtrim{bit} trim{bit} 0 {vdd * (TRIM_CODE >> bit & 1):g}" for bit in range(5)]
@@ -252,6 +265,7 @@ def deck(header, netlist, vdd):
         f"{CYCLE_US:g}u)",
         f"xdut vdd vss trim0 trim1 trim2 trim3 trim4 iref ibias ptrim0 ptrim1 ptrim2 ptrim3 vc vc smp start start "
         f"out1 out2 {CELL}",
+        nodeset(vdd),
         "",
         ".control",
         "set num_threads=1",

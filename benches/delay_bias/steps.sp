@@ -26,6 +26,14 @@ vvc2 vc2 0 3.0
 xdut vdd vss trim0 trim1 trim2 trim3 trim4 iref ibias ptrim0 ptrim1 ptrim2 ptrim3 vc1 vc2 smp start1 start2
 + out1 out2 delay_bias
 
+* Start the operating point near the running core: the tt_3v30 solution, with the PMOS side tracking the supply
+* From zero, Newton's method failed at 249 of 250 corner and supply cases and fell back to gmin stepping, whose
+* iterates overflowed the kit's poly body resistor in 3 (out of range for ^), an error that voids the run. With
+* these guesses it converged directly at 241 and found the same core (doc/design_review.rst, case OP-1).
+.nodeset v(xdut.pg)={vdd-1.33} v(xdut.ng)=1.0 v(xdut.sr)=0.085 v(xdut.su)=0.01 v(xdut.vcasp)={vdd-1.7}
++ v(xdut.tn)=0.9 v(xdut.tp)={vdd-1.2} v(xdut.vcn)=1.5 v(ibias)=1.15 v(xdut.da)={vdd-1.55} v(xdut.ain)={vdd-1.23}
++ v(xdut.aout)={vdd-1.47} v(xdut.sm1)=0.45 v(xdut.sm2)=0.45 v(xdut.x1)=0.3 v(xdut.x2)=0.3
+
 .control
 set num_threads=1
 

@@ -181,6 +181,14 @@ its cycles, and the steps bench needs both OUT edges in both runs. A DC sweep of
 near -0.8 V at some corners, which the core check rejected. If a transient leaves the supplies on v(SR), the deck
 runs it again with finer steps.
 
+The three benches that start from the operating point (the vcdu cycles, steps and ptrim) give ngspice one guess
+for each of 16 labelled nets: the tt_3v30 solution, with the PMOS-side nets a fixed drop below the supply. From
+zero, Newton's method failed and fell back to gmin stepping at nearly every corner, and at a few the stepping's
+iterates overflowed the body resistor of the kit's xhigh_po model (`out of range for ^`), an error that voids a
+signoff run; this voided the vcdu run at fs_3v30 of the fault discharge_via_open_gain in one CI run. The study
+`benches/delay_bias/opstart.py` counts both starts over processes, supplies and temperatures (case OP-1 of the
+design review).
+
 ## Results
 
 The figures below come from `taskset -c 0-5 signoff run signoff/delay_bias.toml -v` on the working tree of the

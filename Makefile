@@ -9,7 +9,7 @@ CELLS := $(basename $(notdir $(BLOCKS)))
 CONFIGS := signoff/primitives.toml signoff/delay_bias.toml
 TOOLS := magic netgen klayout ngspice openvaf signoff
 
-.PHONY: all setup tools kit-constants views layout check-geometry test pytest pending signoff clean
+.PHONY: all setup tools kit-constants views layout check-geometry check-3sigma test pytest pending signoff clean
 
 all: views
 
@@ -47,6 +47,10 @@ layout: setup
 check-geometry: setup
 	$(PY) -m dintrel.geometry $(CELLS)
 
+# Search the trim under the worst-case 3 sigma vector of gate offsets on the schematic, both resistor corners
+check-3sigma: setup
+	$(PY) benches/delay_bias/worst3s.py --jobs 2
+
 # Run the tests on every core, each worker in its own run folder
 pytest: setup
 	$(PY) -m pytest -q -n auto --dist worksteal tests
@@ -61,6 +65,7 @@ signoff: setup
 test: setup
 	$(MAKE) --no-print-directory layout VIEWS=build/views
 	$(MAKE) --no-print-directory check-geometry
+	$(MAKE) --no-print-directory check-3sigma
 	$(MAKE) --no-print-directory pytest
 	$(MAKE) --no-print-directory pending
 	$(MAKE) --no-print-directory signoff

@@ -229,3 +229,45 @@ def core_current_weak(k, resistance, ut=UT):
 
 def core_current_strong(k, resistance, device, w, l):
     return 2.0 * (1.0 - 1.0 / math.sqrt(k)) ** 2 / (resistance ** 2 * device.n * device.mu_cox * w / l)
+
+
+# Current trim window (architecture, Current trim): Iref = I0 (N_base + code) / M must reach the target from the
+# lowest to the highest core current, so N_base I0,max / M <= target and (N_base + 31) I0,min / M >= target, with
+# the corner extremes widened by 3 sigma at its 95 % upper bound
+TRIM_TARGET = 2.0e-6
+TRIM_CODES = 31
+# Half an LSB at code 0 is 1 / (2 N_base) of Iref: 2.5 % at 20, against the +/-3 % of iref_trimmed
+TRIM_MIN_BASE = 20
+# The binary array fills its rows alike and keeps the odd LSB at the centre, so its odd total of units needs an
+# odd number of rows
+TRIM_ROWS = (3, 5, 7, 9)
+
+
+def trim_extremes(i0_low, i0_high, sigma):
+    if not 0 < i0_low <= i0_high or not 0 <= sigma < 1 / 3:
+        raise HandError(f"corner currents {i0_low:g} to {i0_high:g} A with sigma {sigma:g} make no window")
+    return i0_low * (1 - 3 * sigma), i0_high * (1 + 3 * sigma)
+
+
+def trim_margins(base, inputs, i0_min, i0_max, target=TRIM_TARGET):
+    """Relative margins of the low end (code 0 at I0,max) and the high end (code 31 at I0,min); both >= 0 hold"""
+    return target / (base * i0_max / inputs) - 1, (base + TRIM_CODES) * i0_min / inputs / target - 1
+
+
+def array_rows(total):
+    """The fewest odd rows that a binary array of this many units fills alike, or None"""
+    return next((rows for rows in TRIM_ROWS if total % rows == 0 and total > rows), None)
+
+
+def trim_size(i0_min, i0_max, target=TRIM_TARGET, bases=range(TRIM_MIN_BASE, 41, 2), inputs=range(4, 65, 2)):
+    """The even N_base and even input units M, in an array whose rows fill alike, whose smaller margin is largest"""
+    sizes = [(base, count) for base in bases for count in inputs if array_rows(base + count + TRIM_CODES)]
+    if not sizes:
+        raise HandError("no size of the search fills the rows of a binary array")
+    best = max(((min(trim_margins(base, count, i0_min, i0_max, target)), base, count) for base, count in sizes),
+               key=lambda item: (item[0], -item[1], -item[2]))
+    if best[0] < 0:
+        raise HandError(f"no N_base in {bases.start} to {bases.stop - 1} and M in {inputs.start} to "
+                        f"{inputs.stop - 1} reaches {target * 1e6:g} uA from {i0_min * 1e6:.4f} to "
+                        f"{i0_max * 1e6:.4f} uA")
+    return best[1], best[2], best[0]

@@ -33,6 +33,27 @@ def models(corner="tt"):
     return f".lib {library} {corner}"
 
 
+# The kit's split model files, included one by one as the signoff decks do, without a compatibility mode, for a FET
+# corner and a resistor and capacitor corner
+SPLIT_MODELS = ("continuous/parameters_fet_{fet}", "continuous/parameters_res_{res}", "continuous/parameters_cap_{res}",
+                "continuous/models_global", "continuous/models_fet", "continuous/models_bjt",
+                "continuous/models_diodes", "continuous/models_resistors", "continuous/models_capacitors",
+                "corners/{fet}", "corners/{fet}/specialized_cells", "rescap/{rescap}", "rescap/{rescap}__lin")
+RESCAP = {"nom": "res_typical__cap_typical", "high": "res_high__cap_high", "low": "res_low__cap_low"}
+SWITCHES = ("MC_MM_SWITCH=0", "MC_PR_SWITCH=0", "corner_factor=1", "process_mc_factor=1", "mismatch_factor=1")
+
+
+def split_models(fet, res="nom"):
+    if res not in RESCAP:
+        raise NgspiceError(f"resistor corner {res!r} is not one of {', '.join(RESCAP)}")
+    folder = kit.pdk_root() / "sky130A" / "libs.tech" / "combined"
+    paths = [folder / (name.format(fet=fet, res=res, rescap=RESCAP[res]) + ".spice") for name in SPLIT_MODELS]
+    missing = [str(path) for path in paths if not path.is_file()]
+    if missing:
+        raise NgspiceError(f"the kit's model file {missing[0]} is missing")
+    return [f".param {switch}" for switch in SWITCHES] + [f".include {path}" for path in paths]
+
+
 def parse(text):
     values = {}
     for line in text.splitlines():

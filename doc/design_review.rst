@@ -153,7 +153,7 @@ whose part is not built yet says so, and its test is still to be written with th
    * - DR-10
      - The centroid sub-check grouped sides by one drain net, so a cascoded or stacked side, whose units each
        have an inner net, gave no pair: mirror_pcas drawn D A A B B D passed with "pairs found: 0".
-     - not rated
+     - high
      - A side is followed through inner nets (two channel terminals, no gate, no port) to the net where it
        ends. Every group of two or more sides on one source net is held, every side against every other. A
        pair or a mirror with `pattern = "centroid"` that gives no group fails. mirror_ncas is drawn 2:2:2 of
@@ -168,17 +168,18 @@ whose part is not built yet says so, and its test is still to be written with th
    * - DR-11
      - The plan gave N_base as 34, 36 and 36 to 38. 34 reaches only 2.03 uA at code 31 with R 15 % high, 38
        stops the search at code 0 with R 15 % low, and an odd count cannot put the LSB on the array centre.
-     - not rated
+     - medium
      - N_base = 36 everywhere, an even count enforced by the parameter check, and the tt window 15 +/- 4.
      - The codes that the iref bench prints; a parameter case with an odd base count, which must fail.
      - covered: the parameter check of the binary-weighted array refuses an odd base count (case
-       bwarray_base_odd), and the block's trim has 36 base units and 24 input units. The iref bench prints the
-       searched code at every corner: 14 at tt_3v30, inside 15 +/- 4, and 3 and 26 at the resistor corners,
-       inside 1 to 30, in `signoff run signoff/delay_bias.toml`.
+       bwarray_base_odd). The test cell bwarray_p5 keeps 36 base and 24 input units; the block's trim now
+       takes its counts from the end conditions of DR-16 (22 base, 16 input units), which replace the tt
+       window. The iref bench prints the searched code at every corner: 12 at tt_3v30, and 4 and 20 at the
+       resistor corners, in `signoff run signoff/delay_bias.toml`.
    * - DR-12
      - The mirror put every branch on one source rail, so M2's source, which must sit at I0 R, would land on
        VSS and bypass R.
-     - not rated
+     - high
      - A separate-source option of the mirror, with no diffusion shared between branches of different
        sources, and a test cell of its own.
      - The option's test cell through DRC, LVS and extraction; iref_trimmed and hand_beta_current.
@@ -189,7 +190,7 @@ whose part is not built yet says so, and its test is still to be written with th
    * - DR-13
      - cap_mim_m3_1's top plate is reached only by via3 from met4, so routes on met2 and met3 cannot reach it,
        and a met3 trunk across the capacitor merges with its bottom plate.
-     - not rated
+     - high
      - X on met4 to the top plate, the bottom plate on VSS, met3 trunks outside at the kit's spacing.
      - LVS of the block with both delay units; delay_gain after extraction.
      - covered: the capacitor cell runs X from the top plate's met4 over its ring to a met3 trunk through
@@ -199,13 +200,73 @@ whose part is not built yet says so, and its test is still to be written with th
    * - DR-14
      - A PMOS turnaround alone gives pair-trim legs that source current into X, so the calibration steps the
        wrong way in every sample while I2(8) = I1 still holds.
-     - not rated
+     - high
      - NMOS legs, mirrored from an NMOS trim diode behind a PMOS turnaround or stacked on the IBIAS gate line.
      - The DC check of I2 rising with pcode at every step; the calibration's wrong-way step fails the run.
      - covered: the legs are NMOS units of the binary array on an NMOS trim diode behind a PMOS turnaround.
        The project row pair_trim_rising (bench ptrim) finds I2 rising at every step of pcode 0 to 15 at
        tt_3v30 on the extracted block, with a mean step of 15 nA. The calibration's wrong-way step waits for
        the calibration.
+   * - DR-15
+     - Units added in parallel lower the core's inversion level and raise its sensitivities, so sigma of I0
+       reaches about 5.9 %.
+     - high
+     - The gate area grows at constant W/L per branch: M1 and M3 two 3/12 um units each, M2 eight, in one
+       common-centroid group with the separate-source option; each PMOS side four 2/8 um units.
+     - sigma of I0 over 40 seeds at tt_3v30 on the drawn core, at or below 3.5 %, with its command on the
+       block page; the geometric check of the three branches on one centroid and a case with M2's side 6 nm
+       off.
+     - covered: `signoff sim signoff/delay_bias.toml hand --corner tt_3v30 --samples 40` on the extracted
+       block gives the core current 0.9466 uA with sigma 0.0288 uA, 3.04 % (the hand bench's i_sim_ua, V(SR)
+       over the nominal R). `make check-geometry` holds the three branches on one centroid (0.0 nm, sources
+       SIN, SOUT1 and SOUT2 joined); tests/test_geometry.py passes three branches of 2, 8 and 2 gates on their
+       own sources and fails the same row with the 8-gate side 6.0 nm off. The NMOS copies on NG (start-up
+       sense and the two bias copies) moved to M1's 12 um length.
+   * - DR-16
+     - N_base 28 with 20 input units misses both ends of its own window, while a centring rule passes it.
+     - high
+     - N_base and M from the two end conditions, N_base I0,max / M <= 2.0 uA and (N_base + 31) I0,min / M
+       >= 2.0 uA, with sigma at its 95 % upper bound; N_base even.
+     - The searched codes at every corner, and both conditions from the measured corner currents on the block
+       page.
+     - covered: `dintrel.hand.trim_size` with I0 from 0.7666 to 1.2471 uA (trimreach at --samples 0 on the
+       extracted block) and sigma 3.74 % (3.04 % x 1.23) gives N_base 22 and M 16, 69 units in three rows,
+       with margins of 4.9 % and 12.7 %; tests/test_blocks.py holds the block to that result. In
+       `signoff run signoff/delay_bias.toml` the searched code is 12 at tt_3v30 (11 at ss, 12 at the other
+       FET corners), 4 at tt_rclo_3v30 and 20 at tt_rchi_3v30, and iref_trimmed lies within 1.977 to
+       2.022 uA at all 17 corners.
+   * - DR-17
+     - A 40-seed run cannot show that the trim holds 3 sigma: at sigma 4.4 % all 40 seeds still pass 83 % of
+       the time with the low end reached to only 2.6 sigma.
+     - medium
+     - A design check on the schematic with the worst-case 3 sigma vector of gate offsets (3 s_i sigma_Vi^2 /
+       sigma_I each, both signs) at the two resistor corners and the four FET corners, 16 runs.
+     - Those 16 runs reach 1.94 to 2.06 uA; trim_reach over 40 seeds on the block page.
+     - covered: `make check-3sigma` (benches/delay_bias/worst3s.py, with its tests in tests/test_worst3s.py)
+       runs in `make test`. It measures the sensitivity of Iref to 1 mV on each of twelve matched groups (M1,
+       M2, M3, both PMOS sides, the trim's input, base and five bits) and takes sigma_Vi from 8.2 mV um (NMOS)
+       and 12 mV um (PMOS), which gives sigma of Iref 5.02 % at the high resistor corner and 4.37 % at the low
+       one, above the 3.04 % measured for the core current. All 16 searches land within 1.966 to 2.021 uA.
+       signoff does not run it: it refused the check as a command bench because the check reads the schematic
+       and not the extracted netlist that signoff hands it.
+   * - DR-18
+     - 40 seeds of trim_reach at two resistor corners and four FET corners cost about 35 CPU minutes, past the
+       CI budget.
+     - medium
+     - CI keeps 8 seeds; the 40-seed run stays on the block page; the 16-run check of DR-17 carries the 3 sigma
+       claim.
+     - The CI time in each closing note.
+     - covered: trim_reach keeps samples = 8 in signoff/delay_bias.toml; the 40-seed run is on the block page.
+   * - DR-19
+     - The same CI took 36 min 48 s with other runs on the machine and 18 min 50 s idle, so a 45-minute idle
+       target can become 88 minutes on a loaded host.
+     - medium
+     - CI on an idle machine, held under 30 minutes on 2 cores; a patched copy builds only what its patch
+       touches; pytest on every core; every view built once.
+     - The 2-core CI time of each closing note, idle and loaded.
+     - open: pytest runs on every core (pytest-xdist with work stealing, a run folder per worker) since the
+       delay units landed; the CI time on 2 cores is above 30 minutes (see DR-5), and the patched copies and
+       the single build of the views wait for the calibration's issue.
    * - case
      - failing case
      - rule now in the block description (doc/delay_bias.md)
@@ -225,18 +286,18 @@ whose part is not built yet says so, and its test is still to be written with th
    * - R2-2
      - I0 scales about as R^-1.65, so at R 15 % high code 31 gives about 2.03 uA, 4.5 % above the lower
        limit; core mismatch (sigma near 4 %) leaves more than one die in ten untrimmable there.
-     - The trim range is centred for resistor, FET corner and mismatch together (N_base = 36, see DR-11), and
-       the code search is run at the high and low resistor corners with each FET corner. The trim array's input
-       diode has 24 units (I_LSB = I0 / 24), which by the same hand scaling gives 2.13 uA at code 31 with R 15 %
-       high and 1.93 uA at code 0 with R 15 % low.
+     - The trim range holds resistor, FET corner and mismatch together: N_base and the input units come from the
+       two end conditions of DR-16 (now N_base = 22 and 16 input units, I_LSB = I0 / 16), and the code search is
+       run at the high and low resistor corners with each FET corner.
      - The project row trim_reach in signoff/delay_bias.toml: the code search at tt_rchi_3v30 and
        tt_rclo_3v30 with each FET corner under mismatch, Iref within 1.94 to 2.06 uA; 8 seeds in CI, 40 in a
-       longer run. The row stands on signoff/pending.
-     - fails: without mismatch (the trimreach bench on the schematic) the searched codes are 25 to 27 at
-       tt_rchi_3v30 and 2 to 3 at tt_rclo_3v30 over
-       the five FET corners, but at 40 seeds (`signoff sim signoff/delay_bias.toml trimreach --samples 40`)
-       9 and 8 of 40 seeds miss the range at one FET corner or more (1.797 to 2.237 uA). The core's mismatch is
-       near 8 %, not 4 %, mostly from M1's single 2/4 unit; see the block's page.
+       longer run; the 3 sigma check of DR-17.
+     - covered on the re-sized core (the core repair: DR-15, DR-16, DR-17): in `signoff run
+       signoff/delay_bias.toml` trim_reach passes at 8 seeds (1.959 to 2.041 uA), and `signoff sim
+       signoff/delay_bias.toml trimreach --samples 40` meets it at all 400 searches (1.959 to 2.041 uA,
+       codes 15 to 24 at tt_rchi_3v30 and 1 to 7 at tt_rclo_3v30), so the row left signoff/pending. On the
+       first core, with M1 a single 2/4 unit, 9 and 8 of 40 seeds missed the range at one FET corner or more
+       (1.797 to 2.237 uA) with the core's mismatch near 8 %.
    * - OP-1
      - The benches that start from the DC operating point (the vcdu cycles, steps, ptrim) solved it from zero.
        Newton's method failed there at nearly every corner and fell back to gmin stepping, whose iterates can

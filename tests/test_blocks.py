@@ -160,7 +160,7 @@ def test_committed_view_holds_every_cell():
 
 def test_core_hand_inputs():
     k, resistance, w, l = delay_bias.core_hand_inputs()
-    assert (k, w, l) == (4.0, 2.0, 4.0)
+    assert (k, w, l) == (4.0, 6.0, 12.0)
     assert resistance == pytest.approx(12 * hand.resistor_unit("1p41", 5.0))
     print(f"K = {k:g}, R = {resistance / 1e3:.2f} kohm")
 
@@ -246,3 +246,20 @@ def test_unit_1_leg_is_wired_to_code_8():
     assert [legs["leg1"][f"TRIM{bit}"] for bit in range(4)] == ["VSS", "VSS", "VSS", "VDD"]
     assert [legs["leg2"][f"TRIM{bit}"] for bit in range(4)] == [f"PTRIM{bit}" for bit in range(4)]
     assert legs["leg1"]["IN"] == legs["leg2"]["IN"] == "TN"
+
+
+# The block's trim from the end conditions: the corner extremes of the drawn core (trimreach at --samples 0) and
+# sigma of the core current over 40 seeds at tt_3v30, both on the block page
+CORE_EXTREMES = (0.76659e-6, 1.24705e-6)
+CORE_SIGMA = 0.0288 / 0.9466
+SIGMA_UPPER = 1.23
+
+
+def test_delay_bias_trim_meets_both_end_conditions():
+    trim = delay_bias.load()["trim"]["binary_array"]
+    low, high = hand.trim_extremes(*CORE_EXTREMES, SIGMA_UPPER * CORE_SIGMA)
+    base, inputs, margin = hand.trim_size(low, high)
+    print(f"window {low * 1e6:.4f} to {high * 1e6:.4f} uA: N_base {base}, M {inputs}, margin {margin * 100:.2f} %")
+    assert (trim["base_units"], trim["input_units"]) == (base, inputs)
+    assert trim["rows"] == hand.array_rows(base + inputs + sum(trim["bits"]))
+    assert min(hand.trim_margins(base, inputs, low, high)) > 0.04

@@ -100,6 +100,10 @@ def block(monkeypatch):
 
 
 def hand_current():
+    return hand.core_current_charge(CORE[0], CORE[1], hand.load_constants()["nmos"], CORE[2], CORE[3])
+
+
+def interpolated_current():
     return hand.core_current(CORE[0], CORE[1], hand.load_constants()["nmos"], CORE[2], CORE[3])
 
 
@@ -128,29 +132,31 @@ def resistance_for(ic, k):
     return hand.core_voltage_charge(ic, k) / (ic * spec), ic * spec
 
 
-def test_core_current_charge_weak_inversion_limit():
-    resistance, current = resistance_for(0.01, 4)
+# Each limit holds within its tolerance where it should, and a case just past it lies outside: the ln q term fades
+# only as 1/sqrt(ic) toward the square law
+CHARGE_WEAK_TOLERANCE = 0.01
+CHARGE_STRONG_TOLERANCE = 0.015
+
+
+@pytest.mark.parametrize("ic, holds", [(0.01, True), (0.02, False)])
+def test_core_current_charge_weak_inversion_limit(ic, holds):
+    resistance, current = resistance_for(ic, 4)
     found = hand.core_current_charge(4, resistance, hand.load_constants()["nmos"], 2.0, 4.0)
     weak = hand.core_current_weak(4, resistance)
-    print(f"ic 0.01: charge-based {found * 1e9:.3f} nA, weak-inversion form {weak * 1e9:.3f} nA")
+    print(f"ic {ic:g}: charge-based {found * 1e9:.3f} nA, weak-inversion form {weak * 1e9:.3f} nA")
     assert found == pytest.approx(current, rel=1e-6)
-    assert found == pytest.approx(weak, rel=0.01)
+    assert (abs(found / weak - 1) <= CHARGE_WEAK_TOLERANCE) == holds
 
 
-def test_core_current_charge_strong_inversion_limit():
+@pytest.mark.parametrize("ic, holds", [(1e4, True), (8e3, False)])
+def test_core_current_charge_strong_inversion_limit(ic, holds):
     device = hand.load_constants()["nmos"]
-    apart = {}
-    for ic in (100.0, 1e6):
-        resistance, current = resistance_for(ic, 4)
-        found = hand.core_current_charge(4, resistance, device, 2.0, 4.0)
-        strong = hand.core_current_strong(4, resistance, device, 2.0, 4.0)
-        print(f"ic {ic:g}: charge-based {found * 1e6:.4f} uA, strong-inversion form {strong * 1e6:.4f} uA")
-        assert found == pytest.approx(current, rel=1e-6)
-        apart[ic] = abs(strong / found - 1)
-
-    # The ln q term fades only as 1/sqrt(ic)
-    assert apart[1e6] < 0.005
-    assert apart[100.0] > 0.05
+    resistance, current = resistance_for(ic, 4)
+    found = hand.core_current_charge(4, resistance, device, 2.0, 4.0)
+    strong = hand.core_current_strong(4, resistance, device, 2.0, 4.0)
+    print(f"ic {ic:g}: charge-based {found * 1e6:.4f} uA, strong-inversion form {strong * 1e6:.4f} uA")
+    assert found == pytest.approx(current, rel=1e-6)
+    assert (abs(found / strong - 1) <= CHARGE_STRONG_TOLERANCE) == holds
 
 
 @pytest.mark.parametrize("k, resistance, word", [(1, 89e3, "more than one unit"), (4, 0.0, "not positive")])
@@ -160,7 +166,7 @@ def test_core_current_charge_refusals(k, resistance, word):
 
 
 def test_core_current_unchanged():
-    assert hand_current() == pytest.approx(0.820057e-6, rel=1e-5)
+    assert interpolated_current() == pytest.approx(0.820057e-6, rel=1e-5)
 
 
 # Hand bench
@@ -176,8 +182,8 @@ def test_hand_bench_at_a_known_point(tmp_path, capsys, block):
     status, figures, _ = hand_run(tmp_path, capsys, 0.085, "known_point")
     values = dict(figures)
     assert status == 0
-    assert [name for name, _ in figures] == ["beta_err_pct", "i_hand_ua", "i_sim_ua", "core_mv", "i_charge_ua",
-                                             "charge_err_pct"]
+    assert [name for name, _ in figures] == ["beta_err_pct", "i_hand_ua", "i_sim_ua", "core_mv", "i_interp_ua",
+                                             "interp_err_pct"]
 
     # The probe chain of 12 units at 85 mV, by the kit's resistor formula
     expected = 0.085 / CORE[1]
@@ -188,12 +194,17 @@ def test_hand_bench_at_a_known_point(tmp_path, capsys, block):
     assert values["beta_err_pct"] == pytest.approx(100 * abs(hand_current() / expected - 1), abs=0.2)
     assert values["beta_err_pct"] == pytest.approx(100 * abs(values["i_hand_ua"] / values["i_sim_ua"] - 1),
                                                    abs=1e-3)
+    assert values["i_interp_ua"] * 1e-6 == pytest.approx(interpolated_current(), rel=1e-4)
 
 
 @pytest.mark.parametrize("side", [1, -1], ids=["hand_high", "hand_low"])
-@pytest.mark.parametrize("error_pct", [14.9, 15.1], ids=["under", "over"])
-def test_hand_bench_at_the_limit(tmp_path, capsys, block, side, error_pct):
-    limit = row_limits("signoff/delay_bias.limits.toml", "hand_beta_current")["max"]
+@pytest.mark.parametrize("config, row, error_pct", [
+    ("signoff/delay_bias.limits.toml", "hand_beta_current", 14.9), ("signoff/delay_bias.limits.toml",
+                                                                    "hand_beta_current", 15.1),
+    ("signoff/delay_bias.toml", "hand_beta_tight", 4.9), ("signoff/delay_bias.toml", "hand_beta_tight", 5.1),
+], ids=["under", "over", "tight_under", "tight_over"])
+def test_hand_bench_at_the_limit(tmp_path, capsys, block, side, config, row, error_pct):
+    limit = row_limits(config, row)["max"]
     simulated = hand_current() / (1 + side * error_pct / 100)
     status, figures, _ = hand_run(tmp_path, capsys, simulated * CORE[1], f"limit_{side}_{error_pct}")
     values = dict(figures)

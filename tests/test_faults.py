@@ -18,8 +18,8 @@ FAULTS = [("pair_unit_off_centroid", "centroid", "guard ring", ["ccpair_n", "del
           ("cascode_mirror_off_centroid", "centroid", "guard ring", ["mirror_pcas"]),
           ("array_lsb_off_centroid", "centroid", "guard ring",
            ["bwarray_p5", "delay_bias_trim", "delay_bias_leg1", "delay_bias_leg2"])]
-# The block's PMOS core mirror is drawn to match; its NMOS pair holds three branches in a linear row
-MIRRORS = [cell for cell in CELLS if cell.startswith("mirror_")] + ["delay_bias_core_pmos"]
+# Both core mirrors of the block are drawn to match, the NMOS pair with its three branches on one centroid
+MIRRORS = [cell for cell in CELLS if cell.startswith("mirror_")] + ["delay_bias_core_nmos", "delay_bias_core_pmos"]
 
 
 def copy_project(target):

@@ -412,3 +412,19 @@ def test_separate_source_missing_from_ports_fails(tmp_path):
     print("checking the pair against a source port that the extraction lacks")
     with pytest.raises(GeometryError, match="no port SC"):
         check("separate_sources", tmp_path, joined=("SA", "SC"))
+
+
+def test_three_separate_sources_joined_form_one_group(tmp_path):
+    print("checking three branches of 2, 8 and 2 gates, a source net each, the sources joined")
+    summary, failures = check("separate_sources_three", tmp_path, joined=("SA", "SB", "SC"))
+    assert failures == []
+    assert "groups found: 1" in summary
+    assert "on SA+SB+SC" in summary
+
+
+def test_three_separate_sources_middle_side_six_nm_off_fails(tmp_path):
+    print("checking the same three branches with the 8-gate side on its own source 6 nm off")
+    _, failures = check("separate_sources_three_6nm", tmp_path, joined=("SA", "SB", "SC"))
+    assert len(failures) == 1
+    assert "centroid" in failures[0] and "DB" in failures[0]
+    assert "6.0 nm" in failures[0]

@@ -375,3 +375,64 @@ def test_core_current_against_simulation():
     assert abs(error) < CORE_TOLERANCE
     assert abs(2 * found / simulated - 1) > CORE_TOLERANCE
     assert abs(hand.core_current(2, resistance, nmos(), *CORE_UNIT) / simulated - 1) > CORE_TOLERANCE
+
+
+# Current trim window
+def test_trim_extremes_hand_point():
+    # 0.82 and 1.30 uA widened by 3 x 4.3 %
+    low, high = hand.trim_extremes(0.82e-6, 1.30e-6, 0.043)
+    assert low == pytest.approx(0.82e-6 * 0.871, rel=1e-12)
+    assert high == pytest.approx(1.30e-6 * 1.129, rel=1e-12)
+
+
+@pytest.mark.parametrize("low, high, sigma", [(1.3e-6, 0.82e-6, 0.04), (0.0, 1e-6, 0.04), (0.8e-6, 1e-6, 0.34),
+                                              (0.8e-6, 1e-6, -0.01)])
+def test_trim_extremes_refusals(low, high, sigma):
+    with pytest.raises(hand.HandError, match="make no window"):
+        hand.trim_extremes(low, high, sigma)
+
+
+def test_trim_margins_architecture_point():
+    # N_base 24 with M = 18 at extremes 0.70 and 1.49 uA: 24 x 1.49 / 18 = 1.9867 uA, 55 x 0.70 / 18 = 2.1389 uA
+    low_end, high_end = hand.trim_margins(24, 18, 0.70e-6, 1.49e-6)
+    assert low_end == pytest.approx(2.0 / (24 * 1.49 / 18) - 1, rel=1e-12)
+    assert high_end == pytest.approx(55 * 0.70 / 18 / 2.0 - 1, rel=1e-12)
+    assert low_end == pytest.approx(0.00671, abs=1e-5) and high_end == pytest.approx(0.06944, abs=1e-5)
+
+
+@pytest.mark.parametrize("i0_max, holds", [(1.49e-6, True), (1.5001e-6, False)])
+def test_trim_margins_just_past_the_low_end(i0_max, holds):
+    # 24 x 1.5 / 18 = 2.0 uA exactly
+    assert (hand.trim_margins(24, 18, 0.70e-6, i0_max)[0] >= 0) == holds
+
+
+@pytest.mark.parametrize("i0_min, holds", [(0.6546e-6, True), (0.6544e-6, False)])
+def test_trim_margins_just_past_the_high_end(i0_min, holds):
+    # 55 x I0,min / 18 = 2.0 uA at I0,min = 0.65455 uA
+    assert (hand.trim_margins(24, 18, i0_min, 1.49e-6)[1] >= 0) == holds
+
+
+@pytest.mark.parametrize("total, rows", [(73, None), (69, 3), (75, 3), (77, 7), (91, 7), (3, None)])
+def test_array_rows(total, rows):
+    assert hand.array_rows(total) == rows
+
+
+def test_trim_size_balances_both_ends():
+    # 0.68 and 1.39 uA: N_base 22 with M = 16 (69 units in 3 rows) gives 4.9 % and 12.7 %
+    base, inputs, margin = hand.trim_size(0.68e-6, 1.39e-6)
+    low_end, high_end = hand.trim_margins(base, inputs, 0.68e-6, 1.39e-6)
+    print(f"N_base {base}, M {inputs}: margins {low_end * 100:.2f} % and {high_end * 100:.2f} %")
+    assert (base, inputs) == (22, 16)
+    assert margin == pytest.approx(min(low_end, high_end)) and margin > 0
+    # every other size that fills its rows holds a smaller margin at one end, and N_base 24 with M 18 (73 units)
+    # would not fill them
+    for other_base in range(20, 41, 2):
+        for other_inputs in range(4, 65, 2):
+            if hand.array_rows(other_base + other_inputs + 31):
+                assert min(hand.trim_margins(other_base, other_inputs, 0.68e-6, 1.39e-6)) <= margin + 1e-12
+    assert hand.array_rows(24 + 18 + 31) is None
+
+
+def test_trim_size_fails_where_no_window_reaches():
+    with pytest.raises(hand.HandError, match="reaches 2 uA"):
+        hand.trim_size(0.5e-6, 1.5e-6)

@@ -48,5 +48,18 @@ def test_a_missing_netlist_fails(tmp_path, capsys):
 
 
 def test_models_of_an_unknown_process_fail():
-    with pytest.raises(opstart.BenchError, match="parameters_fet_nokit.spice is missing"):
-        opstart.models("nokit")
+    with pytest.raises(opstart.ngspice.NgspiceError, match="parameters_fet_nokit.spice is missing"):
+        opstart.ngspice.split_models("nokit")
+
+
+def test_models_of_an_unknown_resistor_corner_fail():
+    with pytest.raises(opstart.ngspice.NgspiceError, match="resistor corner 'nokit'"):
+        opstart.ngspice.split_models("tt", "nokit")
+
+
+def test_models_of_the_high_resistor_corner():
+    lines = opstart.ngspice.split_models("ss", "high")
+    assert lines[0] == ".param MC_MM_SWITCH=0"
+    assert sum("parameters_fet_ss.spice" in line for line in lines) == 1
+    assert sum(line.endswith("parameters_res_high.spice") for line in lines) == 1
+    assert sum(line.endswith("rescap/res_high__cap_high__lin.spice") for line in lines) == 1

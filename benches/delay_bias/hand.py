@@ -106,7 +106,7 @@ def main(environment=None):
         if abs(chain / resistance - 1) > CHAIN_MATCH:
             raise BenchError(f"the block's core resistor is {resistance:.1f} ohm, but the probe chain of "
                              f"{CHAIN_UNITS} {CHAIN_WIDTH} units of {CHAIN_LENGTH:g} um is {chain:.1f} ohm")
-        progress(f"K {k:g}, R {resistance / 1e3:.3f} kohm, unit {w:g}/{l:g} um")
+        progress(f"K {k:g}, R {resistance / 1e3:.3f} kohm, M1 {w:g}/{l:g} um")
 
         # Simulate the cell
         folder = Path(inputs["SIGNOFF_DIR"]).resolve() / "hand"
@@ -123,13 +123,14 @@ def main(environment=None):
         return 1
 
     # Figures
-    progress(f"core at {core_mv:.2f} mV carries {simulated * 1e6:.4f} uA, hand gives {found * 1e6:.4f} uA")
-    print(f"beta_err_pct = {100 * abs(found / simulated - 1):.4f}")
-    print(f"i_hand_ua = {found * 1e6:.5f}")
+    progress(f"core at {core_mv:.2f} mV carries {simulated * 1e6:.4f} uA, the charge-based hand form gives "
+             f"{charge * 1e6:.4f} uA and the interpolated one {found * 1e6:.4f} uA")
+    print(f"beta_err_pct = {100 * abs(charge / simulated - 1):.4f}")
+    print(f"i_hand_ua = {charge * 1e6:.5f}")
     print(f"i_sim_ua = {simulated * 1e6:.5f}")
     print(f"core_mv = {core_mv:.4f}")
-    print(f"i_charge_ua = {charge * 1e6:.5f}")
-    print(f"charge_err_pct = {100 * abs(charge / simulated - 1):.4f}", flush=True)
+    print(f"i_interp_ua = {found * 1e6:.5f}")
+    print(f"interp_err_pct = {100 * abs(found / simulated - 1):.4f}", flush=True)
     return 0
 
 

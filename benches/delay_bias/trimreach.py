@@ -237,6 +237,13 @@ def nearest(currents):
 
 
 def search(header, netlist, folder, seed=None, report=progress):
+    currents, used = sweep_codes(header, netlist, folder, seed, report)
+    code = nearest(currents)
+    return code, currents[code], used
+
+
+def sweep_codes(header, netlist, folder, seed=None, report=progress):
+    """Iref at each of the 32 codes, every one a DC solution with the core running, and the seed used"""
     folder = Path(folder)
     sources = [f"{SEARCH_VDD:g}", f"{IREF_VOLTS:g}"]
 
@@ -274,9 +281,7 @@ def search(header, netlist, folder, seed=None, report=progress):
             return {"i(viref)": values["iref"], "v(xdut.sr)": values["core_mv"] / 1000}
 
         points[code], _ = first_solution(neighbours, operating_point, folder / f"code{code}", report)
-    currents = [point["i(viref)"] for point in points]
-    code = nearest(currents)
-    return code, currents[code], used
+    return [point["i(viref)"] for point in points], used
 
 
 def main(environment=None):

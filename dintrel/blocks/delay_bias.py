@@ -109,10 +109,10 @@ def layout(composite, script, gds_folder):
     return compose.layout(script, rows, PORTS, script.source, gds_folder, ISOLATED)
 
 
-# Core pair and resistor for the hand relation: K, R in ohm, unit W and L in um
+# Core pair and resistor for the hand relation: K, R in ohm, and M1's W and L in um, its units in parallel
 def core_hand_inputs(path=ROOT / "blocks" / "delay_bias.toml"):
     composite = load(path)
     pair, resistor = composite["core_nmos"]["mirror"], composite["beta_resistor"]["resistor_array"]
     reference, core = pair["ratio"][:2]
     resistance = hand.resistor_section(resistor["width"], resistor["unit_l"], resistor["units"], "series")
-    return core / reference, resistance, pair["unit"]["w"], pair["unit"]["l"]
+    return core / reference, resistance, reference * pair["unit"]["w"], pair["unit"]["l"]

@@ -1675,162 +1675,228 @@ label NBM c metal3
 # cell delay_bias_core_nmos
 load delay_bias_core_nmos
 
-# row 0, D B A B C B B D
-device dummy0_0 sky130_fd_pr__nfet_g5v0d10v5 0 0 w 2 l 4 nf 1 m 1 guard 0 topc 1 botc 1
-device unit1_0 sky130_fd_pr__nfet_g5v0d10v5 1190 0 w 2 l 4 nf 1 m 1 guard 0 topc 1 botc 1
-device unit2_0 sky130_fd_pr__nfet_g5v0d10v5 2380 0 w 2 l 4 nf 1 m 1 guard 0 topc 1 botc 1
-device unit3_0 sky130_fd_pr__nfet_g5v0d10v5 3570 0 w 2 l 4 nf 1 m 1 guard 0 topc 1 botc 1
-device unit4_0 sky130_fd_pr__nfet_g5v0d10v5 4760 0 w 2 l 4 nf 1 m 1 guard 0 topc 1 botc 1
-device unit5_0 sky130_fd_pr__nfet_g5v0d10v5 5950 0 w 2 l 4 nf 1 m 1 guard 0 topc 1 botc 1
-device unit6_0 sky130_fd_pr__nfet_g5v0d10v5 7140 0 w 2 l 4 nf 1 m 1 guard 0 topc 1 botc 1
-device dummy7_0 sky130_fd_pr__nfet_g5v0d10v5 8330 0 w 2 l 4 nf 1 m 1 guard 0 topc 1 botc 1
+# row 0, D B A B C B B B B C B A B D
+device dummy0_0 sky130_fd_pr__nfet_g5v0d10v5 0 0 w 3 l 12 nf 1 m 1 guard 0 topc 1 botc 1
+device unit1_0 sky130_fd_pr__nfet_g5v0d10v5 2790 0 w 3 l 12 nf 1 m 1 guard 0 topc 1 botc 1
+device unit2_0 sky130_fd_pr__nfet_g5v0d10v5 5580 0 w 3 l 12 nf 1 m 1 guard 0 topc 1 botc 1
+device unit3_0 sky130_fd_pr__nfet_g5v0d10v5 8370 0 w 3 l 12 nf 1 m 1 guard 0 topc 1 botc 1
+device unit4_0 sky130_fd_pr__nfet_g5v0d10v5 11160 0 w 3 l 12 nf 1 m 1 guard 0 topc 1 botc 1
+device unit5_0 sky130_fd_pr__nfet_g5v0d10v5 13950 0 w 3 l 12 nf 1 m 1 guard 0 topc 1 botc 1
+device unit6_0 sky130_fd_pr__nfet_g5v0d10v5 16740 0 w 3 l 12 nf 1 m 1 guard 0 topc 1 botc 1
+device unit7_0 sky130_fd_pr__nfet_g5v0d10v5 19530 0 w 3 l 12 nf 1 m 1 guard 0 topc 1 botc 1
+device unit8_0 sky130_fd_pr__nfet_g5v0d10v5 22320 0 w 3 l 12 nf 1 m 1 guard 0 topc 1 botc 1
+device unit9_0 sky130_fd_pr__nfet_g5v0d10v5 25110 0 w 3 l 12 nf 1 m 1 guard 0 topc 1 botc 1
+device unit10_0 sky130_fd_pr__nfet_g5v0d10v5 27900 0 w 3 l 12 nf 1 m 1 guard 0 topc 1 botc 1
+device unit11_0 sky130_fd_pr__nfet_g5v0d10v5 30690 0 w 3 l 12 nf 1 m 1 guard 0 topc 1 botc 1
+device unit12_0 sky130_fd_pr__nfet_g5v0d10v5 33480 0 w 3 l 12 nf 1 m 1 guard 0 topc 1 botc 1
+device dummy13_0 sky130_fd_pr__nfet_g5v0d10v5 36270 0 w 3 l 12 nf 1 m 1 guard 0 topc 1 botc 1
 
-# row 1, D B A B C B B D
-device dummy0_1 sky130_fd_pr__nfet_g5v0d10v5 0 904 w 2 l 4 nf 1 m 1 guard 0 topc 1 botc 1
-device unit1_1 sky130_fd_pr__nfet_g5v0d10v5 1190 904 w 2 l 4 nf 1 m 1 guard 0 topc 1 botc 1
-device unit2_1 sky130_fd_pr__nfet_g5v0d10v5 2380 904 w 2 l 4 nf 1 m 1 guard 0 topc 1 botc 1
-device unit3_1 sky130_fd_pr__nfet_g5v0d10v5 3570 904 w 2 l 4 nf 1 m 1 guard 0 topc 1 botc 1
-device unit4_1 sky130_fd_pr__nfet_g5v0d10v5 4760 904 w 2 l 4 nf 1 m 1 guard 0 topc 1 botc 1
-device unit5_1 sky130_fd_pr__nfet_g5v0d10v5 5950 904 w 2 l 4 nf 1 m 1 guard 0 topc 1 botc 1
-device unit6_1 sky130_fd_pr__nfet_g5v0d10v5 7140 904 w 2 l 4 nf 1 m 1 guard 0 topc 1 botc 1
-device dummy7_1 sky130_fd_pr__nfet_g5v0d10v5 8330 904 w 2 l 4 nf 1 m 1 guard 0 topc 1 botc 1
+# row 1, D B A B C B B B B C B A B D
+device dummy0_1 sky130_fd_pr__nfet_g5v0d10v5 0 1104 w 3 l 12 nf 1 m 1 guard 0 topc 1 botc 1
+device unit1_1 sky130_fd_pr__nfet_g5v0d10v5 2790 1104 w 3 l 12 nf 1 m 1 guard 0 topc 1 botc 1
+device unit2_1 sky130_fd_pr__nfet_g5v0d10v5 5580 1104 w 3 l 12 nf 1 m 1 guard 0 topc 1 botc 1
+device unit3_1 sky130_fd_pr__nfet_g5v0d10v5 8370 1104 w 3 l 12 nf 1 m 1 guard 0 topc 1 botc 1
+device unit4_1 sky130_fd_pr__nfet_g5v0d10v5 11160 1104 w 3 l 12 nf 1 m 1 guard 0 topc 1 botc 1
+device unit5_1 sky130_fd_pr__nfet_g5v0d10v5 13950 1104 w 3 l 12 nf 1 m 1 guard 0 topc 1 botc 1
+device unit6_1 sky130_fd_pr__nfet_g5v0d10v5 16740 1104 w 3 l 12 nf 1 m 1 guard 0 topc 1 botc 1
+device unit7_1 sky130_fd_pr__nfet_g5v0d10v5 19530 1104 w 3 l 12 nf 1 m 1 guard 0 topc 1 botc 1
+device unit8_1 sky130_fd_pr__nfet_g5v0d10v5 22320 1104 w 3 l 12 nf 1 m 1 guard 0 topc 1 botc 1
+device unit9_1 sky130_fd_pr__nfet_g5v0d10v5 25110 1104 w 3 l 12 nf 1 m 1 guard 0 topc 1 botc 1
+device unit10_1 sky130_fd_pr__nfet_g5v0d10v5 27900 1104 w 3 l 12 nf 1 m 1 guard 0 topc 1 botc 1
+device unit11_1 sky130_fd_pr__nfet_g5v0d10v5 30690 1104 w 3 l 12 nf 1 m 1 guard 0 topc 1 botc 1
+device unit12_1 sky130_fd_pr__nfet_g5v0d10v5 33480 1104 w 3 l 12 nf 1 m 1 guard 0 topc 1 botc 1
+device dummy13_1 sky130_fd_pr__nfet_g5v0d10v5 36270 1104 w 3 l 12 nf 1 m 1 guard 0 topc 1 botc 1
 
 # ptap guard ring
-rect mvpsd -715 -512 9045 -392
-rect locali -715 -512 9045 -392
-rect metal1 -715 -512 9045 -392
-rect mvpsd -715 1296 9045 1416
-rect locali -715 1296 9045 1416
-rect metal1 -715 1296 9045 1416
-rect mvpsd -715 -392 -595 1296
-rect locali -715 -392 -595 1296
-rect metal1 -715 -392 -595 1296
-rect mvpsd 8925 -392 9045 1296
-rect locali 8925 -392 9045 1296
-rect metal1 8925 -392 9045 1296
-rect mvpsd -595 392 8925 512
-rect locali -595 392 8925 512
-rect metal1 -595 392 8925 512
-rect mvpsc -595 -469 8925 -435
-rect viali -595 -469 8925 -435
-rect mvpsc -595 1339 8925 1373
-rect viali -595 1339 8925 1373
-rect mvpsc -672 -332 -638 1236
-rect viali -672 -332 -638 1236
-rect mvpsc 8968 -332 9002 1236
-rect viali 8968 -332 9002 1236
-rect mvpsc -535 435 8865 469
-rect viali -535 435 8865 469
+rect mvpsd -1515 -612 37785 -492
+rect locali -1515 -612 37785 -492
+rect metal1 -1515 -612 37785 -492
+rect mvpsd -1515 1596 37785 1716
+rect locali -1515 1596 37785 1716
+rect metal1 -1515 1596 37785 1716
+rect mvpsd -1515 -492 -1395 1596
+rect locali -1515 -492 -1395 1596
+rect metal1 -1515 -492 -1395 1596
+rect mvpsd 37665 -492 37785 1596
+rect locali 37665 -492 37785 1596
+rect metal1 37665 -492 37785 1596
+rect mvpsd -1395 492 37665 612
+rect locali -1395 492 37665 612
+rect metal1 -1395 492 37665 612
+rect mvpsc -1395 -569 37665 -535
+rect viali -1395 -569 37665 -535
+rect mvpsc -1395 1639 37665 1673
+rect viali -1395 1639 37665 1673
+rect mvpsc -1472 -432 -1438 1536
+rect viali -1472 -432 -1438 1536
+rect mvpsc 37708 -432 37742 1536
+rect viali 37708 -432 37742 1536
+rect mvpsc -1335 535 37605 569
+rect viali -1335 535 37605 569
 
 # gate buses and dummies
-rect metal1 794 232 7536 278
-rect metal1 -452 232 452 278
-rect metal1 -452 -200 -406 278
-rect metal1 406 -200 452 278
-rect metal1 -595 -200 -406 200
-rect metal1 7878 232 8782 278
-rect metal1 7878 -200 7924 278
-rect metal1 8736 -200 8782 278
-rect metal1 8736 -200 8925 200
-rect metal1 794 1136 7536 1182
-rect metal1 -452 1136 452 1182
-rect metal1 -452 704 -406 1182
-rect metal1 406 704 452 1182
-rect metal1 -595 704 -406 1104
-rect metal1 7878 1136 8782 1182
-rect metal1 7878 704 7924 1182
-rect metal1 8736 704 8782 1182
-rect metal1 8736 704 8925 1104
+rect metal1 1594 332 34676 378
+rect metal1 -1252 332 1252 378
+rect metal1 -1252 -300 -1206 378
+rect metal1 1206 -300 1252 378
+rect metal1 -1395 -300 -1206 300
+rect metal1 35018 332 37522 378
+rect metal1 35018 -300 35064 378
+rect metal1 37476 -300 37522 378
+rect metal1 37476 -300 37665 300
+rect metal1 1594 1436 34676 1482
+rect metal1 -1252 1436 1252 1482
+rect metal1 -1252 804 -1206 1482
+rect metal1 1206 804 1252 1482
+rect metal1 -1395 804 -1206 1404
+rect metal1 35018 1436 37522 1482
+rect metal1 35018 804 35064 1482
+rect metal1 37476 804 37522 1482
+rect metal1 37476 804 37665 1404
 
 # trunks
-rect metal3 -715 -772 9045 -612
-rect metal3 -715 -1032 9045 -872
-rect metal3 -715 -1292 9045 -1132
-rect metal3 -715 -1552 9045 -1392
-rect metal3 -715 1516 9045 1676
-rect metal3 -715 1776 9045 1936
-rect metal3 -715 2036 9045 2196
-rect metal3 -715 2296 9045 2456
+rect metal3 -1515 -872 37785 -712
+rect metal3 -1515 -1132 37785 -972
+rect metal3 -1515 -1392 37785 -1232
+rect metal3 -1515 -1652 37785 -1492
+rect metal3 -1515 1816 37785 1976
+rect metal3 -1515 2076 37785 2236
+rect metal3 -1515 2336 37785 2496
+rect metal3 -1515 2596 37785 2756
 
 # straps and links
-rect via1 729 -200 793 -136
-rect metal2 729 -1252 793 -136
-rect via2 721 -1252 801 -1172
-rect via1 1587 136 1651 200
-rect via1 1587 704 1651 768
-rect metal2 1587 136 1651 768
-rect via1 729 1040 793 1104
-rect metal2 729 1040 793 1896
-rect via2 721 1816 801 1896
-rect via1 1919 -200 1983 -136
-rect metal2 1919 -992 1983 -136
-rect via2 1911 -992 1991 -912
-rect via1 2777 136 2841 200
-rect via1 2777 704 2841 768
-rect metal2 2777 136 2841 768
-rect via1 1919 1040 1983 1104
-rect metal2 1919 1040 1983 1636
-rect via2 1911 1556 1991 1636
-rect via1 3109 -200 3173 -136
-rect metal2 3109 -1252 3173 -136
-rect via2 3101 -1252 3181 -1172
-rect via1 3967 136 4031 200
-rect via1 3967 704 4031 768
-rect metal2 3967 136 4031 768
-rect via1 3109 1040 3173 1104
-rect metal2 3109 1040 3173 1896
-rect via2 3101 1816 3181 1896
-rect via1 4299 -200 4363 -136
-rect metal2 4299 -1512 4363 -136
-rect via2 4291 -1512 4371 -1432
-rect via1 5157 136 5221 200
-rect via1 5157 704 5221 768
-rect metal2 5157 136 5221 768
-rect via1 4299 1040 4363 1104
-rect metal2 4299 1040 4363 2156
-rect via2 4291 2076 4371 2156
-rect via1 5489 -200 5553 -136
-rect metal2 5489 -1252 5553 -136
-rect via2 5481 -1252 5561 -1172
-rect via1 6347 136 6411 200
-rect via1 6347 704 6411 768
-rect metal2 6347 136 6411 768
-rect via1 5489 1040 5553 1104
-rect metal2 5489 1040 5553 1896
-rect via2 5481 1816 5561 1896
-rect via1 6679 -200 6743 -136
-rect metal2 6679 -1252 6743 -136
-rect via2 6671 -1252 6751 -1172
-rect via1 7537 136 7601 200
-rect via1 7537 704 7601 768
-rect metal2 7537 136 7601 768
-rect via1 6679 1040 6743 1104
-rect metal2 6679 1040 6743 1896
-rect via2 6671 1816 6751 1896
+rect via1 1529 -300 1593 -236
+rect metal2 1529 -1352 1593 -236
+rect via2 1521 -1352 1601 -1272
+rect via1 3987 236 4051 300
+rect via1 3987 804 4051 868
+rect metal2 3987 236 4051 868
+rect via1 1529 1340 1593 1404
+rect metal2 1529 1340 1593 2196
+rect via2 1521 2116 1601 2196
+rect via1 4319 -300 4383 -236
+rect metal2 4319 -1092 4383 -236
+rect via2 4311 -1092 4391 -1012
+rect via1 6777 236 6841 300
+rect via1 6777 804 6841 868
+rect metal2 6777 236 6841 868
+rect via1 4319 1340 4383 1404
+rect metal2 4319 1340 4383 1936
+rect via2 4311 1856 4391 1936
+rect via1 7109 -300 7173 -236
+rect metal2 7109 -1352 7173 -236
+rect via2 7101 -1352 7181 -1272
+rect via1 9567 236 9631 300
+rect via1 9567 804 9631 868
+rect metal2 9567 236 9631 868
+rect via1 7109 1340 7173 1404
+rect metal2 7109 1340 7173 2196
+rect via2 7101 2116 7181 2196
+rect via1 9899 -300 9963 -236
+rect metal2 9899 -1612 9963 -236
+rect via2 9891 -1612 9971 -1532
+rect via1 12357 236 12421 300
+rect via1 12357 804 12421 868
+rect metal2 12357 236 12421 868
+rect via1 9899 1340 9963 1404
+rect metal2 9899 1340 9963 2456
+rect via2 9891 2376 9971 2456
+rect via1 12689 -300 12753 -236
+rect metal2 12689 -1352 12753 -236
+rect via2 12681 -1352 12761 -1272
+rect via1 15147 236 15211 300
+rect via1 15147 804 15211 868
+rect metal2 15147 236 15211 868
+rect via1 12689 1340 12753 1404
+rect metal2 12689 1340 12753 2196
+rect via2 12681 2116 12761 2196
+rect via1 15479 -300 15543 -236
+rect metal2 15479 -1352 15543 -236
+rect via2 15471 -1352 15551 -1272
+rect via1 17937 236 18001 300
+rect via1 17937 804 18001 868
+rect metal2 17937 236 18001 868
+rect via1 15479 1340 15543 1404
+rect metal2 15479 1340 15543 2196
+rect via2 15471 2116 15551 2196
+rect via1 18269 -300 18333 -236
+rect metal2 18269 -1352 18333 -236
+rect via2 18261 -1352 18341 -1272
+rect via1 20727 236 20791 300
+rect via1 20727 804 20791 868
+rect metal2 20727 236 20791 868
+rect via1 18269 1340 18333 1404
+rect metal2 18269 1340 18333 2196
+rect via2 18261 2116 18341 2196
+rect via1 21059 -300 21123 -236
+rect metal2 21059 -1352 21123 -236
+rect via2 21051 -1352 21131 -1272
+rect via1 23517 236 23581 300
+rect via1 23517 804 23581 868
+rect metal2 23517 236 23581 868
+rect via1 21059 1340 21123 1404
+rect metal2 21059 1340 21123 2196
+rect via2 21051 2116 21131 2196
+rect via1 23849 -300 23913 -236
+rect metal2 23849 -1612 23913 -236
+rect via2 23841 -1612 23921 -1532
+rect via1 26307 236 26371 300
+rect via1 26307 804 26371 868
+rect metal2 26307 236 26371 868
+rect via1 23849 1340 23913 1404
+rect metal2 23849 1340 23913 2456
+rect via2 23841 2376 23921 2456
+rect via1 26639 -300 26703 -236
+rect metal2 26639 -1352 26703 -236
+rect via2 26631 -1352 26711 -1272
+rect via1 29097 236 29161 300
+rect via1 29097 804 29161 868
+rect metal2 29097 236 29161 868
+rect via1 26639 1340 26703 1404
+rect metal2 26639 1340 26703 2196
+rect via2 26631 2116 26711 2196
+rect via1 29429 -300 29493 -236
+rect metal2 29429 -1092 29493 -236
+rect via2 29421 -1092 29501 -1012
+rect via1 31887 236 31951 300
+rect via1 31887 804 31951 868
+rect metal2 31887 236 31951 868
+rect via1 29429 1340 29493 1404
+rect metal2 29429 1340 29493 1936
+rect via2 29421 1856 29501 1936
+rect via1 32219 -300 32283 -236
+rect metal2 32219 -1352 32283 -236
+rect via2 32211 -1352 32291 -1272
+rect via1 34677 236 34741 300
+rect via1 34677 804 34741 868
+rect metal2 34677 236 34741 868
+rect via1 32219 1340 32283 1404
+rect metal2 32219 1340 32283 2196
+rect via2 32211 2116 32291 2196
 
 # gate straps
-rect via1 4077 223 4141 287
-rect metal2 4077 223 4141 1636
-rect via2 4069 1556 4149 1636
-rect via1 4189 1127 4253 1191
-rect metal2 4189 1127 4253 2416
-rect via2 4181 2336 4261 2416
+rect via1 18047 323 18111 387
+rect metal2 18047 323 18111 1936
+rect via2 18039 1856 18119 1936
+rect via1 18159 1427 18223 1491
+rect metal2 18159 1427 18223 2716
+rect via2 18151 2636 18231 2716
 
 # ring to rail, ports
-rect via1 -687 -484 -623 -420
-rect metal2 -687 -732 -623 -420
-rect via2 -695 -732 -615 -652
-rect via1 8953 -484 9017 -420
-rect metal2 8953 -732 9017 -420
-rect via2 8945 -732 9025 -652
-pin IN metal3 -715 1516 9045 1676 1 signal
-pin OUT1 metal3 -715 1776 9045 1936 2 signal
-pin OUT2 metal3 -715 2036 9045 2196 3 signal
-pin VCAS metal3 -715 2296 9045 2456 4 signal
-pin SIN metal3 -715 -1032 9045 -872 5 signal
-pin SOUT1 metal3 -715 -1292 9045 -1132 6 signal
-pin SOUT2 metal3 -715 -1552 9045 -1392 7 signal
-pin VSS metal3 -715 -772 9045 -612 8 ground
+rect via1 -1487 -584 -1423 -520
+rect metal2 -1487 -832 -1423 -520
+rect via2 -1495 -832 -1415 -752
+rect via1 37693 -584 37757 -520
+rect metal2 37693 -832 37757 -520
+rect via2 37685 -832 37765 -752
+pin IN metal3 -1515 1816 37785 1976 1 signal
+pin OUT1 metal3 -1515 2076 37785 2236 2 signal
+pin OUT2 metal3 -1515 2336 37785 2496 3 signal
+pin VCAS metal3 -1515 2596 37785 2756 4 signal
+pin SIN metal3 -1515 -1132 37785 -972 5 signal
+pin SOUT1 metal3 -1515 -1392 37785 -1232 6 signal
+pin SOUT2 metal3 -1515 -1652 37785 -1492 7 signal
+pin VSS metal3 -1515 -872 37785 -712 8 ground
 
 # cell delay_bias_beta_resistor
 load delay_bias_beta_resistor
@@ -1922,1154 +1988,902 @@ pin VSS metal3 -361 -1396 5275 -1236 3 ground
 load delay_bias_bias_n
 
 # devices, sense0 start_gate0 start_cascode0 cascode_copy0 shift_copy0 cascode_diode0
-device sense0 sky130_fd_pr__nfet_g5v0d10v5 0 0 w 2 l 4 nf 1 m 1 guard 0 topc 1 botc 1
-device start_gate0 sky130_fd_pr__nfet_g5v0d10v5 1190 0 w 2 l 4 nf 1 m 1 guard 0 topc 1 botc 1
-device start_cascode0 sky130_fd_pr__nfet_g5v0d10v5 2380 0 w 2 l 4 nf 1 m 1 guard 0 topc 1 botc 1
-device cascode_copy0 sky130_fd_pr__nfet_g5v0d10v5 3970 0 w 2 l 8 nf 1 m 1 guard 0 topc 1 botc 1
-device shift_copy0 sky130_fd_pr__nfet_g5v0d10v5 5960 0 w 2 l 8 nf 1 m 1 guard 0 topc 1 botc 1
-device cascode_diode0 sky130_fd_pr__nfet_g5v0d10v5 9150 0 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device sense0 sky130_fd_pr__nfet_g5v0d10v5 0 0 w 6 l 12 nf 1 m 1 guard 0 topc 1 botc 1
+device start_gate0 sky130_fd_pr__nfet_g5v0d10v5 1990 0 w 2 l 4 nf 1 m 1 guard 0 topc 1 botc 1
+device start_cascode0 sky130_fd_pr__nfet_g5v0d10v5 3180 0 w 2 l 4 nf 1 m 1 guard 0 topc 1 botc 1
+device cascode_copy0 sky130_fd_pr__nfet_g5v0d10v5 5170 0 w 3 l 12 nf 1 m 1 guard 0 topc 1 botc 1
+device shift_copy0 sky130_fd_pr__nfet_g5v0d10v5 7960 0 w 3 l 12 nf 1 m 1 guard 0 topc 1 botc 1
+device cascode_diode0 sky130_fd_pr__nfet_g5v0d10v5 11550 0 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
 
 # ptap guard ring
-rect mvpsd -715 -512 11465 -392
-rect locali -715 -512 11465 -392
-rect metal1 -715 -512 11465 -392
-rect mvpsd -715 392 11465 512
-rect locali -715 392 11465 512
-rect metal1 -715 392 11465 512
-rect mvpsd -715 -392 -595 392
-rect locali -715 -392 -595 392
-rect metal1 -715 -392 -595 392
-rect mvpsd 11345 -392 11465 392
-rect locali 11345 -392 11465 392
-rect metal1 11345 -392 11465 392
-rect mvpsc -595 -469 11345 -435
-rect viali -595 -469 11345 -435
-rect mvpsc -595 435 11345 469
-rect viali -595 435 11345 469
-rect mvpsc -672 -332 -638 332
-rect viali -672 -332 -638 332
-rect mvpsc 11388 -332 11422 332
-rect viali 11388 -332 11422 332
+rect mvpsd -1515 -912 13865 -792
+rect locali -1515 -912 13865 -792
+rect metal1 -1515 -912 13865 -792
+rect mvpsd -1515 792 13865 912
+rect locali -1515 792 13865 912
+rect metal1 -1515 792 13865 912
+rect mvpsd -1515 -792 -1395 792
+rect locali -1515 -792 -1395 792
+rect metal1 -1515 -792 -1395 792
+rect mvpsd 13745 -792 13865 792
+rect locali 13745 -792 13865 792
+rect metal1 13745 -792 13865 792
+rect mvpsc -1395 -869 13745 -835
+rect viali -1395 -869 13745 -835
+rect mvpsc -1395 835 13745 869
+rect viali -1395 835 13745 869
+rect mvpsc -1472 -732 -1438 732
+rect viali -1472 -732 -1438 732
+rect mvpsc 13788 -732 13822 732
+rect viali 13788 -732 13822 732
 
 # trunks
-rect metal3 -715 -772 11465 -612
-rect metal3 -715 612 11465 772
-rect metal3 -715 872 11465 1032
-rect metal3 -715 1132 11465 1292
-rect metal3 -715 1392 11465 1552
-rect metal3 -715 1652 11465 1812
-rect metal3 -715 2172 11465 2332
+rect metal3 -1515 -1172 13865 -1012
+rect metal3 -1515 1012 13865 1172
+rect metal3 -1515 1272 13865 1432
+rect metal3 -1515 1532 13865 1692
+rect metal3 -1515 1792 13865 1952
+rect metal3 -1515 2052 13865 2212
+rect metal3 -1515 2572 13865 2732
 
 # straps
-rect via1 -461 -200 -397 -136
-rect metal2 -461 -732 -397 -136
-rect via2 -469 -732 -389 -652
-rect via1 397 136 461 200
-rect metal2 397 136 461 732
-rect via2 389 652 469 732
-rect metal1 -396 232 396 278
-rect via1 -32 223 32 287
-rect metal2 -32 223 32 992
-rect via2 -40 912 40 992
-rect via1 729 -200 793 -136
-rect metal2 729 -732 793 -136
-rect via2 721 -732 801 -652
-rect via1 1587 136 1651 200
-rect metal2 1587 136 1651 1252
-rect via2 1579 1172 1659 1252
-rect metal1 794 232 1586 278
-rect via1 1158 223 1222 287
-rect metal2 1158 223 1222 732
-rect via2 1150 652 1230 732
-rect via1 1919 -200 1983 -136
-rect metal2 1919 -732 1983 -136
-rect via2 1911 -732 1991 -652
-rect via1 2777 136 2841 200
-rect metal2 2777 136 2841 1512
-rect via2 2769 1432 2849 1512
-rect metal1 1984 232 2776 278
-rect via1 2348 223 2412 287
-rect metal2 2348 223 2412 732
-rect via2 2340 652 2420 732
-rect via1 3109 -200 3173 -136
-rect metal2 3109 -732 3173 -136
-rect via2 3101 -732 3181 -652
-rect via1 4767 136 4831 200
-rect metal2 4767 136 4831 1512
-rect via2 4759 1432 4839 1512
-rect metal1 3174 232 4766 278
-rect via1 3938 223 4002 287
-rect metal2 3938 223 4002 992
-rect via2 3930 912 4010 992
-rect via1 5099 -200 5163 -136
-rect metal2 5099 -732 5163 -136
-rect via2 5091 -732 5171 -652
-rect via1 6757 136 6821 200
-rect metal2 6757 136 6821 1772
-rect via2 6749 1692 6829 1772
-rect metal1 5164 232 6756 278
-rect via1 5928 223 5992 287
-rect metal2 5928 223 5992 992
-rect via2 5920 912 6000 992
-rect via1 7089 -42 7153 22
-rect metal2 7089 -732 7153 22
-rect via2 7081 -732 7161 -652
-rect via1 11147 -22 11211 42
-rect metal2 11147 -22 11211 2292
-rect via2 11139 2212 11219 2292
-rect metal1 7154 74 11146 120
-rect via1 9118 65 9182 129
-rect metal2 9118 65 9182 2292
-rect via2 9110 2212 9190 2292
+rect via1 -1261 -600 -1197 -536
+rect metal2 -1261 -1132 -1197 -536
+rect via2 -1269 -1132 -1189 -1052
+rect via1 1197 536 1261 600
+rect metal2 1197 536 1261 1132
+rect via2 1189 1052 1269 1132
+rect metal1 -1196 632 1196 678
+rect via1 -32 623 32 687
+rect metal2 -32 623 32 1392
+rect via2 -40 1312 40 1392
+rect via1 1529 -200 1593 -136
+rect metal2 1529 -1132 1593 -136
+rect via2 1521 -1132 1601 -1052
+rect via1 2387 136 2451 200
+rect metal2 2387 136 2451 1652
+rect via2 2379 1572 2459 1652
+rect metal1 1594 232 2386 278
+rect via1 1958 223 2022 287
+rect metal2 1958 223 2022 1132
+rect via2 1950 1052 2030 1132
+rect via1 2719 -200 2783 -136
+rect metal2 2719 -1132 2783 -136
+rect via2 2711 -1132 2791 -1052
+rect via1 3577 136 3641 200
+rect metal2 3577 136 3641 1912
+rect via2 3569 1832 3649 1912
+rect metal1 2784 232 3576 278
+rect via1 3148 223 3212 287
+rect metal2 3148 223 3212 1132
+rect via2 3140 1052 3220 1132
+rect via1 3909 -300 3973 -236
+rect metal2 3909 -1132 3973 -236
+rect via2 3901 -1132 3981 -1052
+rect via1 6367 236 6431 300
+rect metal2 6367 236 6431 1912
+rect via2 6359 1832 6439 1912
+rect metal1 3974 332 6366 378
+rect via1 5138 323 5202 387
+rect metal2 5138 323 5202 1392
+rect via2 5130 1312 5210 1392
+rect via1 6699 -300 6763 -236
+rect metal2 6699 -1132 6763 -236
+rect via2 6691 -1132 6771 -1052
+rect via1 9157 236 9221 300
+rect metal2 9157 236 9221 2172
+rect via2 9149 2092 9229 2172
+rect metal1 6764 332 9156 378
+rect via1 7928 323 7992 387
+rect metal2 7928 323 7992 1392
+rect via2 7920 1312 8000 1392
+rect via1 9489 -42 9553 22
+rect metal2 9489 -1132 9553 22
+rect via2 9481 -1132 9561 -1052
+rect via1 13547 -22 13611 42
+rect metal2 13547 -22 13611 2692
+rect via2 13539 2612 13619 2692
+rect metal1 9554 74 13546 120
+rect via1 11518 65 11582 129
+rect metal2 11518 65 11582 2692
+rect via2 11510 2612 11590 2692
 
 # ring to body, ports
-rect via1 -687 -484 -623 -420
-rect metal2 -687 -732 -623 -420
-rect via2 -695 -732 -615 -652
-rect via1 11373 -484 11437 -420
-rect metal2 11373 -732 11437 -420
-rect via2 11365 -732 11445 -652
-pin SU metal3 -715 612 11465 772 1 signal
-pin NG metal3 -715 872 11465 1032 2 signal
-pin PG metal3 -715 1132 11465 1292 3 signal
-pin VCASP metal3 -715 1392 11465 1552 4 signal
-pin VCO metal3 -715 1652 11465 1812 5 signal
-pin VCN metal3 -715 2172 11465 2332 6 signal
-pin VSS metal3 -715 -772 11465 -612 7 ground
+rect via1 -1487 -884 -1423 -820
+rect metal2 -1487 -1132 -1423 -820
+rect via2 -1495 -1132 -1415 -1052
+rect via1 13773 -884 13837 -820
+rect metal2 13773 -1132 13837 -820
+rect via2 13765 -1132 13845 -1052
+pin SU metal3 -1515 1012 13865 1172 1 signal
+pin NG metal3 -1515 1272 13865 1432 2 signal
+pin PG metal3 -1515 1532 13865 1692 3 signal
+pin VCASP metal3 -1515 1792 13865 1952 4 signal
+pin VCO metal3 -1515 2052 13865 2212 5 signal
+pin VCN metal3 -1515 2572 13865 2732 6 signal
+pin VSS metal3 -1515 -1172 13865 -1012 7 ground
 
 # cell delay_bias_trim
 load delay_bias_trim
 
-# row 0, D B I 4 B 3 I B 4 B I 2 B I D
-device dummy0_0 sky130_fd_pr__pfet_g5v0d10v5 0 0 w 0.5 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device unit1_0 sky130_fd_pr__pfet_g5v0d10v5 4390 0 w 0.5 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device unit2_0 sky130_fd_pr__pfet_g5v0d10v5 8780 0 w 0.5 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device unit3_0 sky130_fd_pr__pfet_g5v0d10v5 13170 0 w 0.5 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device unit4_0 sky130_fd_pr__pfet_g5v0d10v5 17560 0 w 0.5 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device unit5_0 sky130_fd_pr__pfet_g5v0d10v5 21950 0 w 0.5 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device unit6_0 sky130_fd_pr__pfet_g5v0d10v5 26340 0 w 0.5 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device unit7_0 sky130_fd_pr__pfet_g5v0d10v5 30730 0 w 0.5 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device unit8_0 sky130_fd_pr__pfet_g5v0d10v5 35120 0 w 0.5 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device unit9_0 sky130_fd_pr__pfet_g5v0d10v5 39510 0 w 0.5 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device unit10_0 sky130_fd_pr__pfet_g5v0d10v5 43900 0 w 0.5 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device unit11_0 sky130_fd_pr__pfet_g5v0d10v5 48290 0 w 0.5 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device unit12_0 sky130_fd_pr__pfet_g5v0d10v5 52680 0 w 0.5 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device unit13_0 sky130_fd_pr__pfet_g5v0d10v5 57070 0 w 0.5 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device dummy14_0 sky130_fd_pr__pfet_g5v0d10v5 61460 0 w 0.5 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+# row 0, D B I 4 3 B I 4 B 2 I 4 B 3 B I 4 B 1 I 4 B 3 B D
+device dummy0_0 sky130_fd_pr__pfet_g5v0d10v5 0 0 w 0.75 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device unit1_0 sky130_fd_pr__pfet_g5v0d10v5 4390 0 w 0.75 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device unit2_0 sky130_fd_pr__pfet_g5v0d10v5 8780 0 w 0.75 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device unit3_0 sky130_fd_pr__pfet_g5v0d10v5 13170 0 w 0.75 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device unit4_0 sky130_fd_pr__pfet_g5v0d10v5 17560 0 w 0.75 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device unit5_0 sky130_fd_pr__pfet_g5v0d10v5 21950 0 w 0.75 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device unit6_0 sky130_fd_pr__pfet_g5v0d10v5 26340 0 w 0.75 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device unit7_0 sky130_fd_pr__pfet_g5v0d10v5 30730 0 w 0.75 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device unit8_0 sky130_fd_pr__pfet_g5v0d10v5 35120 0 w 0.75 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device unit9_0 sky130_fd_pr__pfet_g5v0d10v5 39510 0 w 0.75 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device unit10_0 sky130_fd_pr__pfet_g5v0d10v5 43900 0 w 0.75 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device unit11_0 sky130_fd_pr__pfet_g5v0d10v5 48290 0 w 0.75 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device unit12_0 sky130_fd_pr__pfet_g5v0d10v5 52680 0 w 0.75 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device unit13_0 sky130_fd_pr__pfet_g5v0d10v5 57070 0 w 0.75 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device unit14_0 sky130_fd_pr__pfet_g5v0d10v5 61460 0 w 0.75 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device unit15_0 sky130_fd_pr__pfet_g5v0d10v5 65850 0 w 0.75 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device unit16_0 sky130_fd_pr__pfet_g5v0d10v5 70240 0 w 0.75 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device unit17_0 sky130_fd_pr__pfet_g5v0d10v5 74630 0 w 0.75 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device unit18_0 sky130_fd_pr__pfet_g5v0d10v5 79020 0 w 0.75 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device unit19_0 sky130_fd_pr__pfet_g5v0d10v5 83410 0 w 0.75 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device unit20_0 sky130_fd_pr__pfet_g5v0d10v5 87800 0 w 0.75 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device unit21_0 sky130_fd_pr__pfet_g5v0d10v5 92190 0 w 0.75 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device unit22_0 sky130_fd_pr__pfet_g5v0d10v5 96580 0 w 0.75 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device unit23_0 sky130_fd_pr__pfet_g5v0d10v5 100970 0 w 0.75 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device dummy24_0 sky130_fd_pr__pfet_g5v0d10v5 105360 0 w 0.75 l 20 nf 1 m 1 guard 0 topc 1 botc 1
 
-# row 1, D B 4 3 B I B 4 I B 1 B I 4 D
-device dummy0_1 sky130_fd_pr__pfet_g5v0d10v5 0 622 w 0.5 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device unit1_1 sky130_fd_pr__pfet_g5v0d10v5 4390 622 w 0.5 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device unit2_1 sky130_fd_pr__pfet_g5v0d10v5 8780 622 w 0.5 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device unit3_1 sky130_fd_pr__pfet_g5v0d10v5 13170 622 w 0.5 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device unit4_1 sky130_fd_pr__pfet_g5v0d10v5 17560 622 w 0.5 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device unit5_1 sky130_fd_pr__pfet_g5v0d10v5 21950 622 w 0.5 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device unit6_1 sky130_fd_pr__pfet_g5v0d10v5 26340 622 w 0.5 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device unit7_1 sky130_fd_pr__pfet_g5v0d10v5 30730 622 w 0.5 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device unit8_1 sky130_fd_pr__pfet_g5v0d10v5 35120 622 w 0.5 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device unit9_1 sky130_fd_pr__pfet_g5v0d10v5 39510 622 w 0.5 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device unit10_1 sky130_fd_pr__pfet_g5v0d10v5 43900 622 w 0.5 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device unit11_1 sky130_fd_pr__pfet_g5v0d10v5 48290 622 w 0.5 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device unit12_1 sky130_fd_pr__pfet_g5v0d10v5 52680 622 w 0.5 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device unit13_1 sky130_fd_pr__pfet_g5v0d10v5 57070 622 w 0.5 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device dummy14_1 sky130_fd_pr__pfet_g5v0d10v5 61460 622 w 0.5 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+# row 1, D I 4 2 B I 4 B 3 I 4 B 0 B 4 I 3 B 4 I B 2 4 I D
+device dummy0_1 sky130_fd_pr__pfet_g5v0d10v5 0 672 w 0.75 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device unit1_1 sky130_fd_pr__pfet_g5v0d10v5 4390 672 w 0.75 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device unit2_1 sky130_fd_pr__pfet_g5v0d10v5 8780 672 w 0.75 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device unit3_1 sky130_fd_pr__pfet_g5v0d10v5 13170 672 w 0.75 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device unit4_1 sky130_fd_pr__pfet_g5v0d10v5 17560 672 w 0.75 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device unit5_1 sky130_fd_pr__pfet_g5v0d10v5 21950 672 w 0.75 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device unit6_1 sky130_fd_pr__pfet_g5v0d10v5 26340 672 w 0.75 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device unit7_1 sky130_fd_pr__pfet_g5v0d10v5 30730 672 w 0.75 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device unit8_1 sky130_fd_pr__pfet_g5v0d10v5 35120 672 w 0.75 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device unit9_1 sky130_fd_pr__pfet_g5v0d10v5 39510 672 w 0.75 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device unit10_1 sky130_fd_pr__pfet_g5v0d10v5 43900 672 w 0.75 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device unit11_1 sky130_fd_pr__pfet_g5v0d10v5 48290 672 w 0.75 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device unit12_1 sky130_fd_pr__pfet_g5v0d10v5 52680 672 w 0.75 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device unit13_1 sky130_fd_pr__pfet_g5v0d10v5 57070 672 w 0.75 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device unit14_1 sky130_fd_pr__pfet_g5v0d10v5 61460 672 w 0.75 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device unit15_1 sky130_fd_pr__pfet_g5v0d10v5 65850 672 w 0.75 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device unit16_1 sky130_fd_pr__pfet_g5v0d10v5 70240 672 w 0.75 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device unit17_1 sky130_fd_pr__pfet_g5v0d10v5 74630 672 w 0.75 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device unit18_1 sky130_fd_pr__pfet_g5v0d10v5 79020 672 w 0.75 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device unit19_1 sky130_fd_pr__pfet_g5v0d10v5 83410 672 w 0.75 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device unit20_1 sky130_fd_pr__pfet_g5v0d10v5 87800 672 w 0.75 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device unit21_1 sky130_fd_pr__pfet_g5v0d10v5 92190 672 w 0.75 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device unit22_1 sky130_fd_pr__pfet_g5v0d10v5 96580 672 w 0.75 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device unit23_1 sky130_fd_pr__pfet_g5v0d10v5 100970 672 w 0.75 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device dummy24_1 sky130_fd_pr__pfet_g5v0d10v5 105360 672 w 0.75 l 20 nf 1 m 1 guard 0 topc 1 botc 1
 
-# row 2, D B 3 I B 4 B I B 2 I B 4 B D
-device dummy0_2 sky130_fd_pr__pfet_g5v0d10v5 0 1244 w 0.5 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device unit1_2 sky130_fd_pr__pfet_g5v0d10v5 4390 1244 w 0.5 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device unit2_2 sky130_fd_pr__pfet_g5v0d10v5 8780 1244 w 0.5 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device unit3_2 sky130_fd_pr__pfet_g5v0d10v5 13170 1244 w 0.5 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device unit4_2 sky130_fd_pr__pfet_g5v0d10v5 17560 1244 w 0.5 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device unit5_2 sky130_fd_pr__pfet_g5v0d10v5 21950 1244 w 0.5 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device unit6_2 sky130_fd_pr__pfet_g5v0d10v5 26340 1244 w 0.5 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device unit7_2 sky130_fd_pr__pfet_g5v0d10v5 30730 1244 w 0.5 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device unit8_2 sky130_fd_pr__pfet_g5v0d10v5 35120 1244 w 0.5 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device unit9_2 sky130_fd_pr__pfet_g5v0d10v5 39510 1244 w 0.5 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device unit10_2 sky130_fd_pr__pfet_g5v0d10v5 43900 1244 w 0.5 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device unit11_2 sky130_fd_pr__pfet_g5v0d10v5 48290 1244 w 0.5 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device unit12_2 sky130_fd_pr__pfet_g5v0d10v5 52680 1244 w 0.5 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device unit13_2 sky130_fd_pr__pfet_g5v0d10v5 57070 1244 w 0.5 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device dummy14_2 sky130_fd_pr__pfet_g5v0d10v5 61460 1244 w 0.5 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-
-# row 3, D I 3 B 4 I B 0 B I 4 B 3 I D
-device dummy0_3 sky130_fd_pr__pfet_g5v0d10v5 0 1866 w 0.5 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device unit1_3 sky130_fd_pr__pfet_g5v0d10v5 4390 1866 w 0.5 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device unit2_3 sky130_fd_pr__pfet_g5v0d10v5 8780 1866 w 0.5 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device unit3_3 sky130_fd_pr__pfet_g5v0d10v5 13170 1866 w 0.5 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device unit4_3 sky130_fd_pr__pfet_g5v0d10v5 17560 1866 w 0.5 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device unit5_3 sky130_fd_pr__pfet_g5v0d10v5 21950 1866 w 0.5 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device unit6_3 sky130_fd_pr__pfet_g5v0d10v5 26340 1866 w 0.5 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device unit7_3 sky130_fd_pr__pfet_g5v0d10v5 30730 1866 w 0.5 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device unit8_3 sky130_fd_pr__pfet_g5v0d10v5 35120 1866 w 0.5 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device unit9_3 sky130_fd_pr__pfet_g5v0d10v5 39510 1866 w 0.5 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device unit10_3 sky130_fd_pr__pfet_g5v0d10v5 43900 1866 w 0.5 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device unit11_3 sky130_fd_pr__pfet_g5v0d10v5 48290 1866 w 0.5 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device unit12_3 sky130_fd_pr__pfet_g5v0d10v5 52680 1866 w 0.5 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device unit13_3 sky130_fd_pr__pfet_g5v0d10v5 57070 1866 w 0.5 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device dummy14_3 sky130_fd_pr__pfet_g5v0d10v5 61460 1866 w 0.5 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-
-# row 4, D B 4 B I 2 B I B 4 B I 3 B D
-device dummy0_4 sky130_fd_pr__pfet_g5v0d10v5 0 2488 w 0.5 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device unit1_4 sky130_fd_pr__pfet_g5v0d10v5 4390 2488 w 0.5 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device unit2_4 sky130_fd_pr__pfet_g5v0d10v5 8780 2488 w 0.5 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device unit3_4 sky130_fd_pr__pfet_g5v0d10v5 13170 2488 w 0.5 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device unit4_4 sky130_fd_pr__pfet_g5v0d10v5 17560 2488 w 0.5 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device unit5_4 sky130_fd_pr__pfet_g5v0d10v5 21950 2488 w 0.5 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device unit6_4 sky130_fd_pr__pfet_g5v0d10v5 26340 2488 w 0.5 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device unit7_4 sky130_fd_pr__pfet_g5v0d10v5 30730 2488 w 0.5 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device unit8_4 sky130_fd_pr__pfet_g5v0d10v5 35120 2488 w 0.5 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device unit9_4 sky130_fd_pr__pfet_g5v0d10v5 39510 2488 w 0.5 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device unit10_4 sky130_fd_pr__pfet_g5v0d10v5 43900 2488 w 0.5 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device unit11_4 sky130_fd_pr__pfet_g5v0d10v5 48290 2488 w 0.5 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device unit12_4 sky130_fd_pr__pfet_g5v0d10v5 52680 2488 w 0.5 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device unit13_4 sky130_fd_pr__pfet_g5v0d10v5 57070 2488 w 0.5 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device dummy14_4 sky130_fd_pr__pfet_g5v0d10v5 61460 2488 w 0.5 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-
-# row 5, D 4 I B 1 B I 4 B I B 3 4 B D
-device dummy0_5 sky130_fd_pr__pfet_g5v0d10v5 0 3110 w 0.5 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device unit1_5 sky130_fd_pr__pfet_g5v0d10v5 4390 3110 w 0.5 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device unit2_5 sky130_fd_pr__pfet_g5v0d10v5 8780 3110 w 0.5 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device unit3_5 sky130_fd_pr__pfet_g5v0d10v5 13170 3110 w 0.5 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device unit4_5 sky130_fd_pr__pfet_g5v0d10v5 17560 3110 w 0.5 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device unit5_5 sky130_fd_pr__pfet_g5v0d10v5 21950 3110 w 0.5 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device unit6_5 sky130_fd_pr__pfet_g5v0d10v5 26340 3110 w 0.5 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device unit7_5 sky130_fd_pr__pfet_g5v0d10v5 30730 3110 w 0.5 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device unit8_5 sky130_fd_pr__pfet_g5v0d10v5 35120 3110 w 0.5 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device unit9_5 sky130_fd_pr__pfet_g5v0d10v5 39510 3110 w 0.5 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device unit10_5 sky130_fd_pr__pfet_g5v0d10v5 43900 3110 w 0.5 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device unit11_5 sky130_fd_pr__pfet_g5v0d10v5 48290 3110 w 0.5 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device unit12_5 sky130_fd_pr__pfet_g5v0d10v5 52680 3110 w 0.5 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device unit13_5 sky130_fd_pr__pfet_g5v0d10v5 57070 3110 w 0.5 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device dummy14_5 sky130_fd_pr__pfet_g5v0d10v5 61460 3110 w 0.5 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-
-# row 6, D I B 2 I B 4 B I 3 B 4 I B D
-device dummy0_6 sky130_fd_pr__pfet_g5v0d10v5 0 3732 w 0.5 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device unit1_6 sky130_fd_pr__pfet_g5v0d10v5 4390 3732 w 0.5 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device unit2_6 sky130_fd_pr__pfet_g5v0d10v5 8780 3732 w 0.5 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device unit3_6 sky130_fd_pr__pfet_g5v0d10v5 13170 3732 w 0.5 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device unit4_6 sky130_fd_pr__pfet_g5v0d10v5 17560 3732 w 0.5 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device unit5_6 sky130_fd_pr__pfet_g5v0d10v5 21950 3732 w 0.5 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device unit6_6 sky130_fd_pr__pfet_g5v0d10v5 26340 3732 w 0.5 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device unit7_6 sky130_fd_pr__pfet_g5v0d10v5 30730 3732 w 0.5 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device unit8_6 sky130_fd_pr__pfet_g5v0d10v5 35120 3732 w 0.5 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device unit9_6 sky130_fd_pr__pfet_g5v0d10v5 39510 3732 w 0.5 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device unit10_6 sky130_fd_pr__pfet_g5v0d10v5 43900 3732 w 0.5 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device unit11_6 sky130_fd_pr__pfet_g5v0d10v5 48290 3732 w 0.5 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device unit12_6 sky130_fd_pr__pfet_g5v0d10v5 52680 3732 w 0.5 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device unit13_6 sky130_fd_pr__pfet_g5v0d10v5 57070 3732 w 0.5 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device dummy14_6 sky130_fd_pr__pfet_g5v0d10v5 61460 3732 w 0.5 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+# row 2, D B 3 B 4 I 1 B 4 I B 3 B 4 I 2 B 4 I B 3 4 I B D
+device dummy0_2 sky130_fd_pr__pfet_g5v0d10v5 0 1344 w 0.75 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device unit1_2 sky130_fd_pr__pfet_g5v0d10v5 4390 1344 w 0.75 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device unit2_2 sky130_fd_pr__pfet_g5v0d10v5 8780 1344 w 0.75 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device unit3_2 sky130_fd_pr__pfet_g5v0d10v5 13170 1344 w 0.75 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device unit4_2 sky130_fd_pr__pfet_g5v0d10v5 17560 1344 w 0.75 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device unit5_2 sky130_fd_pr__pfet_g5v0d10v5 21950 1344 w 0.75 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device unit6_2 sky130_fd_pr__pfet_g5v0d10v5 26340 1344 w 0.75 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device unit7_2 sky130_fd_pr__pfet_g5v0d10v5 30730 1344 w 0.75 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device unit8_2 sky130_fd_pr__pfet_g5v0d10v5 35120 1344 w 0.75 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device unit9_2 sky130_fd_pr__pfet_g5v0d10v5 39510 1344 w 0.75 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device unit10_2 sky130_fd_pr__pfet_g5v0d10v5 43900 1344 w 0.75 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device unit11_2 sky130_fd_pr__pfet_g5v0d10v5 48290 1344 w 0.75 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device unit12_2 sky130_fd_pr__pfet_g5v0d10v5 52680 1344 w 0.75 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device unit13_2 sky130_fd_pr__pfet_g5v0d10v5 57070 1344 w 0.75 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device unit14_2 sky130_fd_pr__pfet_g5v0d10v5 61460 1344 w 0.75 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device unit15_2 sky130_fd_pr__pfet_g5v0d10v5 65850 1344 w 0.75 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device unit16_2 sky130_fd_pr__pfet_g5v0d10v5 70240 1344 w 0.75 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device unit17_2 sky130_fd_pr__pfet_g5v0d10v5 74630 1344 w 0.75 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device unit18_2 sky130_fd_pr__pfet_g5v0d10v5 79020 1344 w 0.75 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device unit19_2 sky130_fd_pr__pfet_g5v0d10v5 83410 1344 w 0.75 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device unit20_2 sky130_fd_pr__pfet_g5v0d10v5 87800 1344 w 0.75 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device unit21_2 sky130_fd_pr__pfet_g5v0d10v5 92190 1344 w 0.75 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device unit22_2 sky130_fd_pr__pfet_g5v0d10v5 96580 1344 w 0.75 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device unit23_2 sky130_fd_pr__pfet_g5v0d10v5 100970 1344 w 0.75 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device dummy24_2 sky130_fd_pr__pfet_g5v0d10v5 105360 1344 w 0.75 l 20 nf 1 m 1 guard 0 topc 1 botc 1
 
 # nwell guard ring
-rect mvnsd -2315 -371 63775 -251
-rect locali -2315 -371 63775 -251
-rect metal1 -2315 -371 63775 -251
-rect mvnsd -2315 3983 63775 4103
-rect locali -2315 3983 63775 4103
-rect metal1 -2315 3983 63775 4103
-rect mvnsd -2315 -251 -2195 3983
-rect locali -2315 -251 -2195 3983
-rect metal1 -2315 -251 -2195 3983
-rect mvnsd 63655 -251 63775 3983
-rect locali 63655 -251 63775 3983
-rect metal1 63655 -251 63775 3983
-rect mvnsd -2195 251 63655 371
-rect locali -2195 251 63655 371
-rect metal1 -2195 251 63655 371
-rect mvnsd -2195 873 63655 993
-rect locali -2195 873 63655 993
-rect metal1 -2195 873 63655 993
-rect mvnsd -2195 1495 63655 1615
-rect locali -2195 1495 63655 1615
-rect metal1 -2195 1495 63655 1615
-rect mvnsd -2195 2117 63655 2237
-rect locali -2195 2117 63655 2237
-rect metal1 -2195 2117 63655 2237
-rect mvnsd -2195 2739 63655 2859
-rect locali -2195 2739 63655 2859
-rect metal1 -2195 2739 63655 2859
-rect mvnsd -2195 3361 63655 3481
-rect locali -2195 3361 63655 3481
-rect metal1 -2195 3361 63655 3481
-rect mvnsc -2195 -328 63655 -294
-rect viali -2195 -328 63655 -294
-rect mvnsc -2195 4026 63655 4060
-rect viali -2195 4026 63655 4060
-rect mvnsc -2272 -191 -2238 3923
-rect viali -2272 -191 -2238 3923
-rect mvnsc 63698 -191 63732 3923
-rect viali 63698 -191 63732 3923
-rect mvnsc -2135 294 63595 328
-rect viali -2135 294 63595 328
-rect mvnsc -2135 916 63595 950
-rect viali -2135 916 63595 950
-rect mvnsc -2135 1538 63595 1572
-rect viali -2135 1538 63595 1572
-rect mvnsc -2135 2160 63595 2194
-rect viali -2135 2160 63595 2194
-rect mvnsc -2135 2782 63595 2816
-rect viali -2135 2782 63595 2816
-rect mvnsc -2135 3404 63595 3438
-rect viali -2135 3404 63595 3438
-rect nwell -2395 -451 63855 4183
+rect mvnsd -2315 -396 107675 -276
+rect locali -2315 -396 107675 -276
+rect metal1 -2315 -396 107675 -276
+rect mvnsd -2315 1620 107675 1740
+rect locali -2315 1620 107675 1740
+rect metal1 -2315 1620 107675 1740
+rect mvnsd -2315 -276 -2195 1620
+rect locali -2315 -276 -2195 1620
+rect metal1 -2315 -276 -2195 1620
+rect mvnsd 107555 -276 107675 1620
+rect locali 107555 -276 107675 1620
+rect metal1 107555 -276 107675 1620
+rect mvnsd -2195 276 107555 396
+rect locali -2195 276 107555 396
+rect metal1 -2195 276 107555 396
+rect mvnsd -2195 948 107555 1068
+rect locali -2195 948 107555 1068
+rect metal1 -2195 948 107555 1068
+rect mvnsc -2195 -353 107555 -319
+rect viali -2195 -353 107555 -319
+rect mvnsc -2195 1663 107555 1697
+rect viali -2195 1663 107555 1697
+rect mvnsc -2272 -216 -2238 1560
+rect viali -2272 -216 -2238 1560
+rect mvnsc 107598 -216 107632 1560
+rect viali 107598 -216 107632 1560
+rect mvnsc -2135 319 107495 353
+rect viali -2135 319 107495 353
+rect mvnsc -2135 991 107495 1025
+rect viali -2135 991 107495 1025
+rect nwell -2395 -476 107755 1820
 
 # gate buses and dummies
-rect metal1 2394 91 59066 137
-rect metal1 -2052 91 2052 137
-rect metal1 -2052 -50 -2006 137
-rect metal1 2006 -50 2052 137
-rect metal1 -2195 -50 -2006 50
-rect metal1 59408 91 63512 137
-rect metal1 59408 -50 59454 137
-rect metal1 63466 -50 63512 137
-rect metal1 63466 -50 63655 50
-rect metal1 2394 713 59066 759
-rect metal1 -2052 713 2052 759
-rect metal1 -2052 572 -2006 759
-rect metal1 2006 572 2052 759
-rect metal1 -2195 572 -2006 672
-rect metal1 59408 713 63512 759
-rect metal1 59408 572 59454 759
-rect metal1 63466 572 63512 759
-rect metal1 63466 572 63655 672
-rect metal1 2394 1335 59066 1381
-rect metal1 -2052 1335 2052 1381
-rect metal1 -2052 1194 -2006 1381
-rect metal1 2006 1194 2052 1381
-rect metal1 -2195 1194 -2006 1294
-rect metal1 59408 1335 63512 1381
-rect metal1 59408 1194 59454 1381
-rect metal1 63466 1194 63512 1381
-rect metal1 63466 1194 63655 1294
-rect metal1 2394 1957 59066 2003
-rect metal1 -2052 1957 2052 2003
-rect metal1 -2052 1816 -2006 2003
-rect metal1 2006 1816 2052 2003
-rect metal1 -2195 1816 -2006 1916
-rect metal1 59408 1957 63512 2003
-rect metal1 59408 1816 59454 2003
-rect metal1 63466 1816 63512 2003
-rect metal1 63466 1816 63655 1916
-rect metal1 2394 2579 59066 2625
-rect metal1 -2052 2579 2052 2625
-rect metal1 -2052 2438 -2006 2625
-rect metal1 2006 2438 2052 2625
-rect metal1 -2195 2438 -2006 2538
-rect metal1 59408 2579 63512 2625
-rect metal1 59408 2438 59454 2625
-rect metal1 63466 2438 63512 2625
-rect metal1 63466 2438 63655 2538
-rect metal1 2394 3201 59066 3247
-rect metal1 -2052 3201 2052 3247
-rect metal1 -2052 3060 -2006 3247
-rect metal1 2006 3060 2052 3247
-rect metal1 -2195 3060 -2006 3160
-rect metal1 59408 3201 63512 3247
-rect metal1 59408 3060 59454 3247
-rect metal1 63466 3060 63512 3247
-rect metal1 63466 3060 63655 3160
-rect metal1 2394 3823 59066 3869
-rect metal1 -2052 3823 2052 3869
-rect metal1 -2052 3682 -2006 3869
-rect metal1 2006 3682 2052 3869
-rect metal1 -2195 3682 -2006 3782
-rect metal1 59408 3823 63512 3869
-rect metal1 59408 3682 59454 3869
-rect metal1 63466 3682 63512 3869
-rect metal1 63466 3682 63655 3782
+rect metal1 2394 116 102966 162
+rect metal1 -2052 116 2052 162
+rect metal1 -2052 -75 -2006 162
+rect metal1 2006 -75 2052 162
+rect metal1 -2195 -75 -2006 75
+rect metal1 103308 116 107412 162
+rect metal1 103308 -75 103354 162
+rect metal1 107366 -75 107412 162
+rect metal1 107366 -75 107555 75
+rect metal1 2394 788 102966 834
+rect metal1 -2052 788 2052 834
+rect metal1 -2052 597 -2006 834
+rect metal1 2006 597 2052 834
+rect metal1 -2195 597 -2006 747
+rect metal1 103308 788 107412 834
+rect metal1 103308 597 103354 834
+rect metal1 107366 597 107412 834
+rect metal1 107366 597 107555 747
+rect metal1 2394 1460 102966 1506
+rect metal1 -2052 1460 2052 1506
+rect metal1 -2052 1269 -2006 1506
+rect metal1 2006 1269 2052 1506
+rect metal1 -2195 1269 -2006 1419
+rect metal1 103308 1460 107412 1506
+rect metal1 103308 1269 103354 1506
+rect metal1 107366 1269 107412 1506
+rect metal1 107366 1269 107555 1419
 
 # row 0, D S0 S1 S2 S3 S4 D
-device switch_dummy0_0 sky130_fd_pr__nfet_g5v0d10v5 59636 6535 w 2 l 0.5 nf 1 m 1 guard 0 topc 1 botc 1
-device switch_unit1_0 sky130_fd_pr__nfet_g5v0d10v5 60126 6535 w 2 l 0.5 nf 1 m 1 guard 0 topc 1 botc 1
-device switch_unit2_0 sky130_fd_pr__nfet_g5v0d10v5 60616 6535 w 2 l 0.5 nf 1 m 1 guard 0 topc 1 botc 1
-device switch_unit3_0 sky130_fd_pr__nfet_g5v0d10v5 61106 6535 w 2 l 0.5 nf 1 m 1 guard 0 topc 1 botc 1
-device switch_unit4_0 sky130_fd_pr__nfet_g5v0d10v5 61596 6535 w 2 l 0.5 nf 1 m 1 guard 0 topc 1 botc 1
-device switch_unit5_0 sky130_fd_pr__nfet_g5v0d10v5 62086 6535 w 2 l 0.5 nf 1 m 1 guard 0 topc 1 botc 1
-device switch_dummy6_0 sky130_fd_pr__nfet_g5v0d10v5 62576 6535 w 2 l 0.5 nf 1 m 1 guard 0 topc 1 botc 1
+device switch_dummy0_0 sky130_fd_pr__nfet_g5v0d10v5 103536 4572 w 6 l 0.5 nf 1 m 1 guard 0 topc 1 botc 1
+device switch_unit1_0 sky130_fd_pr__nfet_g5v0d10v5 104026 4572 w 6 l 0.5 nf 1 m 1 guard 0 topc 1 botc 1
+device switch_unit2_0 sky130_fd_pr__nfet_g5v0d10v5 104516 4572 w 6 l 0.5 nf 1 m 1 guard 0 topc 1 botc 1
+device switch_unit3_0 sky130_fd_pr__nfet_g5v0d10v5 105006 4572 w 6 l 0.5 nf 1 m 1 guard 0 topc 1 botc 1
+device switch_unit4_0 sky130_fd_pr__nfet_g5v0d10v5 105496 4572 w 6 l 0.5 nf 1 m 1 guard 0 topc 1 botc 1
+device switch_unit5_0 sky130_fd_pr__nfet_g5v0d10v5 105986 4572 w 6 l 0.5 nf 1 m 1 guard 0 topc 1 botc 1
+device switch_dummy6_0 sky130_fd_pr__nfet_g5v0d10v5 106476 4572 w 6 l 0.5 nf 1 m 1 guard 0 topc 1 botc 1
 
 # ptap guard ring
-rect mvpsd 59271 6023 62941 6143
-rect locali 59271 6023 62941 6143
-rect metal1 59271 6023 62941 6143
-rect mvpsd 59271 6927 62941 7047
-rect locali 59271 6927 62941 7047
-rect metal1 59271 6927 62941 7047
-rect mvpsd 59271 6143 59391 6927
-rect locali 59271 6143 59391 6927
-rect metal1 59271 6143 59391 6927
-rect mvpsd 62821 6143 62941 6927
-rect locali 62821 6143 62941 6927
-rect metal1 62821 6143 62941 6927
-rect mvpsc 59391 6066 62821 6100
-rect viali 59391 6066 62821 6100
-rect mvpsc 59391 6970 62821 7004
-rect viali 59391 6970 62821 7004
-rect mvpsc 59314 6203 59348 6867
-rect viali 59314 6203 59348 6867
-rect mvpsc 62864 6203 62898 6867
-rect viali 62864 6203 62898 6867
+rect mvpsd 103171 3660 106841 3780
+rect locali 103171 3660 106841 3780
+rect metal1 103171 3660 106841 3780
+rect mvpsd 103171 5364 106841 5484
+rect locali 103171 5364 106841 5484
+rect metal1 103171 5364 106841 5484
+rect mvpsd 103171 3780 103291 5364
+rect locali 103171 3780 103291 5364
+rect metal1 103171 3780 103291 5364
+rect mvpsd 106721 3780 106841 5364
+rect locali 106721 3780 106841 5364
+rect metal1 106721 3780 106841 5364
+rect mvpsc 103291 3703 106721 3737
+rect viali 103291 3703 106721 3737
+rect mvpsc 103291 5407 106721 5441
+rect viali 103291 5407 106721 5441
+rect mvpsc 103214 3840 103248 5304
+rect viali 103214 3840 103248 5304
+rect mvpsc 106764 3840 106798 5304
+rect viali 106764 3840 106798 5304
 
 # switch dummies
-rect metal1 59534 6767 59738 6813
-rect metal1 59534 6335 59580 6813
-rect metal1 59692 6335 59738 6813
-rect metal1 59391 6335 59580 6735
-rect metal1 62474 6767 62678 6813
-rect metal1 62474 6335 62520 6813
-rect metal1 62632 6335 62678 6813
-rect metal1 62632 6335 62821 6735
+rect metal1 103434 5204 103638 5250
+rect metal1 103434 3972 103480 5250
+rect metal1 103592 3972 103638 5250
+rect metal1 103291 3972 103480 5172
+rect metal1 106374 5204 106578 5250
+rect metal1 106374 3972 106420 5250
+rect metal1 106532 3972 106578 5250
+rect metal1 106532 3972 106721 5172
 
 # trunks
-rect metal3 -2315 -631 63775 -471
-rect metal3 -2315 4203 63775 4363
-rect metal3 -2315 4463 63775 4623
-rect metal3 -2315 4723 63775 4883
-rect metal3 -2315 4983 63775 5143
-rect metal3 -2315 5243 63775 5403
-rect metal3 -2315 5503 63775 5663
-rect metal3 -2315 5763 63775 5923
-rect metal3 -2315 7147 63775 7307
-rect metal3 -2315 7407 63775 7567
-rect metal3 -2315 7667 63775 7827
-rect metal3 -2315 7927 63775 8087
-rect metal3 -2315 8187 63775 8347
-rect metal3 -2315 8447 63775 8607
+rect metal3 -2315 -656 107675 -496
+rect metal3 -2315 1840 107675 2000
+rect metal3 -2315 2100 107675 2260
+rect metal3 -2315 2360 107675 2520
+rect metal3 -2315 2620 107675 2780
+rect metal3 -2315 2880 107675 3040
+rect metal3 -2315 3140 107675 3300
+rect metal3 -2315 3400 107675 3560
+rect metal3 -2315 5584 107675 5744
+rect metal3 -2315 5844 107675 6004
+rect metal3 -2315 6104 107675 6264
+rect metal3 -2315 6364 107675 6524
+rect metal3 -2315 6624 107675 6784
+rect metal3 -2315 6884 107675 7044
 
 # sources and links
-rect via1 2329 -50 2393 14
-rect metal2 2329 -591 2393 14
-rect via2 2321 -591 2401 -511
-rect via1 6719 -50 6783 14
-rect metal2 6719 -591 6783 14
-rect via2 6711 -591 6791 -511
-rect via1 11109 -50 11173 14
-rect metal2 11109 -591 11173 14
-rect via2 11101 -591 11181 -511
-rect via1 15499 -50 15563 14
-rect metal2 15499 -591 15563 14
-rect via2 15491 -591 15571 -511
-rect via1 19889 -50 19953 14
-rect metal2 19889 -591 19953 14
-rect via2 19881 -591 19961 -511
-rect via1 24279 -50 24343 14
-rect metal2 24279 -591 24343 14
-rect via2 24271 -591 24351 -511
-rect via1 28669 -50 28733 14
-rect metal2 28669 -591 28733 14
-rect via2 28661 -591 28741 -511
-rect via1 33059 -50 33123 14
-rect metal2 33059 -591 33123 14
-rect via2 33051 -591 33131 -511
-rect via1 37449 -50 37513 14
-rect metal2 37449 -591 37513 14
-rect via2 37441 -591 37521 -511
-rect via1 41839 -50 41903 14
-rect metal2 41839 -591 41903 14
-rect via2 41831 -591 41911 -511
-rect via1 46229 -50 46293 14
-rect metal2 46229 -591 46293 14
-rect via2 46221 -591 46301 -511
-rect via1 50619 -50 50683 14
-rect metal2 50619 -591 50683 14
-rect via2 50611 -591 50691 -511
-rect via1 55009 -50 55073 14
-rect metal2 55009 -591 55073 14
-rect via2 55001 -591 55081 -511
-rect via1 2329 572 2393 636
-rect metal2 2329 -591 2393 636
-rect via2 2321 -591 2401 -511
-rect via1 6719 572 6783 636
-rect metal2 6719 -591 6783 636
-rect via2 6711 -591 6791 -511
-rect via1 11109 572 11173 636
-rect metal2 11109 -591 11173 636
-rect via2 11101 -591 11181 -511
-rect via1 15499 572 15563 636
-rect metal2 15499 -591 15563 636
-rect via2 15491 -591 15571 -511
-rect via1 19889 572 19953 636
-rect metal2 19889 -591 19953 636
-rect via2 19881 -591 19961 -511
-rect via1 24279 572 24343 636
-rect metal2 24279 -591 24343 636
-rect via2 24271 -591 24351 -511
-rect via1 28669 572 28733 636
-rect metal2 28669 -591 28733 636
-rect via2 28661 -591 28741 -511
-rect via1 33059 572 33123 636
-rect metal2 33059 -591 33123 636
-rect via2 33051 -591 33131 -511
-rect via1 37449 572 37513 636
-rect metal2 37449 -591 37513 636
-rect via2 37441 -591 37521 -511
-rect via1 41839 572 41903 636
-rect metal2 41839 -591 41903 636
-rect via2 41831 -591 41911 -511
-rect via1 46229 572 46293 636
-rect metal2 46229 -591 46293 636
-rect via2 46221 -591 46301 -511
-rect via1 50619 572 50683 636
-rect metal2 50619 -591 50683 636
-rect via2 50611 -591 50691 -511
-rect via1 55009 572 55073 636
-rect metal2 55009 -591 55073 636
-rect via2 55001 -591 55081 -511
-rect via1 2329 1194 2393 1258
-rect metal2 2329 -591 2393 1258
-rect via2 2321 -591 2401 -511
-rect via1 6719 1194 6783 1258
-rect metal2 6719 -591 6783 1258
-rect via2 6711 -591 6791 -511
-rect via1 11109 1194 11173 1258
-rect metal2 11109 -591 11173 1258
-rect via2 11101 -591 11181 -511
-rect via1 15499 1194 15563 1258
-rect metal2 15499 -591 15563 1258
-rect via2 15491 -591 15571 -511
-rect via1 19889 1194 19953 1258
-rect metal2 19889 -591 19953 1258
-rect via2 19881 -591 19961 -511
-rect via1 24279 1194 24343 1258
-rect metal2 24279 -591 24343 1258
-rect via2 24271 -591 24351 -511
-rect via1 28669 1194 28733 1258
-rect metal2 28669 -591 28733 1258
-rect via2 28661 -591 28741 -511
-rect via1 33059 1194 33123 1258
-rect metal2 33059 -591 33123 1258
-rect via2 33051 -591 33131 -511
-rect via1 37449 1194 37513 1258
-rect metal2 37449 -591 37513 1258
-rect via2 37441 -591 37521 -511
-rect via1 41839 1194 41903 1258
-rect metal2 41839 -591 41903 1258
-rect via2 41831 -591 41911 -511
-rect via1 46229 1194 46293 1258
-rect metal2 46229 -591 46293 1258
-rect via2 46221 -591 46301 -511
-rect via1 50619 1194 50683 1258
-rect metal2 50619 -591 50683 1258
-rect via2 50611 -591 50691 -511
-rect via1 55009 1194 55073 1258
-rect metal2 55009 -591 55073 1258
-rect via2 55001 -591 55081 -511
-rect via1 2329 1816 2393 1880
-rect metal2 2329 -591 2393 1880
-rect via2 2321 -591 2401 -511
-rect via1 6719 1816 6783 1880
-rect metal2 6719 -591 6783 1880
-rect via2 6711 -591 6791 -511
-rect via1 11109 1816 11173 1880
-rect metal2 11109 -591 11173 1880
-rect via2 11101 -591 11181 -511
-rect via1 15499 1816 15563 1880
-rect metal2 15499 -591 15563 1880
-rect via2 15491 -591 15571 -511
-rect via1 19889 1816 19953 1880
-rect metal2 19889 -591 19953 1880
-rect via2 19881 -591 19961 -511
-rect via1 24279 1816 24343 1880
-rect metal2 24279 -591 24343 1880
-rect via2 24271 -591 24351 -511
-rect via1 28669 1816 28733 1880
-rect metal2 28669 -591 28733 1880
-rect via2 28661 -591 28741 -511
-rect via1 33059 1816 33123 1880
-rect metal2 33059 -591 33123 1880
-rect via2 33051 -591 33131 -511
-rect via1 37449 1816 37513 1880
-rect metal2 37449 -591 37513 1880
-rect via2 37441 -591 37521 -511
-rect via1 41839 1816 41903 1880
-rect metal2 41839 -591 41903 1880
-rect via2 41831 -591 41911 -511
-rect via1 46229 1816 46293 1880
-rect metal2 46229 -591 46293 1880
-rect via2 46221 -591 46301 -511
-rect via1 50619 1816 50683 1880
-rect metal2 50619 -591 50683 1880
-rect via2 50611 -591 50691 -511
-rect via1 55009 1816 55073 1880
-rect metal2 55009 -591 55073 1880
-rect via2 55001 -591 55081 -511
-rect via1 2329 2438 2393 2502
-rect metal2 2329 -591 2393 2502
-rect via2 2321 -591 2401 -511
-rect via1 6719 2438 6783 2502
-rect metal2 6719 -591 6783 2502
-rect via2 6711 -591 6791 -511
-rect via1 11109 2438 11173 2502
-rect metal2 11109 -591 11173 2502
-rect via2 11101 -591 11181 -511
-rect via1 15499 2438 15563 2502
-rect metal2 15499 -591 15563 2502
-rect via2 15491 -591 15571 -511
-rect via1 19889 2438 19953 2502
-rect metal2 19889 -591 19953 2502
-rect via2 19881 -591 19961 -511
-rect via1 24279 2438 24343 2502
-rect metal2 24279 -591 24343 2502
-rect via2 24271 -591 24351 -511
-rect via1 28669 2438 28733 2502
-rect metal2 28669 -591 28733 2502
-rect via2 28661 -591 28741 -511
-rect via1 33059 2438 33123 2502
-rect metal2 33059 -591 33123 2502
-rect via2 33051 -591 33131 -511
-rect via1 37449 2438 37513 2502
-rect metal2 37449 -591 37513 2502
-rect via2 37441 -591 37521 -511
-rect via1 41839 2438 41903 2502
-rect metal2 41839 -591 41903 2502
-rect via2 41831 -591 41911 -511
-rect via1 46229 2438 46293 2502
-rect metal2 46229 -591 46293 2502
-rect via2 46221 -591 46301 -511
-rect via1 50619 2438 50683 2502
-rect metal2 50619 -591 50683 2502
-rect via2 50611 -591 50691 -511
-rect via1 55009 2438 55073 2502
-rect metal2 55009 -591 55073 2502
-rect via2 55001 -591 55081 -511
-rect via1 2329 3060 2393 3124
-rect metal2 2329 -591 2393 3124
-rect via2 2321 -591 2401 -511
-rect via1 6719 3060 6783 3124
-rect metal2 6719 -591 6783 3124
-rect via2 6711 -591 6791 -511
-rect via1 11109 3060 11173 3124
-rect metal2 11109 -591 11173 3124
-rect via2 11101 -591 11181 -511
-rect via1 15499 3060 15563 3124
-rect metal2 15499 -591 15563 3124
-rect via2 15491 -591 15571 -511
-rect via1 19889 3060 19953 3124
-rect metal2 19889 -591 19953 3124
-rect via2 19881 -591 19961 -511
-rect via1 24279 3060 24343 3124
-rect metal2 24279 -591 24343 3124
-rect via2 24271 -591 24351 -511
-rect via1 28669 3060 28733 3124
-rect metal2 28669 -591 28733 3124
-rect via2 28661 -591 28741 -511
-rect via1 33059 3060 33123 3124
-rect metal2 33059 -591 33123 3124
-rect via2 33051 -591 33131 -511
-rect via1 37449 3060 37513 3124
-rect metal2 37449 -591 37513 3124
-rect via2 37441 -591 37521 -511
-rect via1 41839 3060 41903 3124
-rect metal2 41839 -591 41903 3124
-rect via2 41831 -591 41911 -511
-rect via1 46229 3060 46293 3124
-rect metal2 46229 -591 46293 3124
-rect via2 46221 -591 46301 -511
-rect via1 50619 3060 50683 3124
-rect metal2 50619 -591 50683 3124
-rect via2 50611 -591 50691 -511
-rect via1 55009 3060 55073 3124
-rect metal2 55009 -591 55073 3124
-rect via2 55001 -591 55081 -511
-rect via1 2329 3682 2393 3746
-rect metal2 2329 -591 2393 3746
-rect via2 2321 -591 2401 -511
-rect via1 6719 3682 6783 3746
-rect metal2 6719 -591 6783 3746
-rect via2 6711 -591 6791 -511
-rect via1 11109 3682 11173 3746
-rect metal2 11109 -591 11173 3746
-rect via2 11101 -591 11181 -511
-rect via1 15499 3682 15563 3746
-rect metal2 15499 -591 15563 3746
-rect via2 15491 -591 15571 -511
-rect via1 19889 3682 19953 3746
-rect metal2 19889 -591 19953 3746
-rect via2 19881 -591 19961 -511
-rect via1 24279 3682 24343 3746
-rect metal2 24279 -591 24343 3746
-rect via2 24271 -591 24351 -511
-rect via1 28669 3682 28733 3746
-rect metal2 28669 -591 28733 3746
-rect via2 28661 -591 28741 -511
-rect via1 33059 3682 33123 3746
-rect metal2 33059 -591 33123 3746
-rect via2 33051 -591 33131 -511
-rect via1 37449 3682 37513 3746
-rect metal2 37449 -591 37513 3746
-rect via2 37441 -591 37521 -511
-rect via1 41839 3682 41903 3746
-rect metal2 41839 -591 41903 3746
-rect via2 41831 -591 41911 -511
-rect via1 46229 3682 46293 3746
-rect metal2 46229 -591 46293 3746
-rect via2 46221 -591 46301 -511
-rect via1 50619 3682 50683 3746
-rect metal2 50619 -591 50683 3746
-rect via2 50611 -591 50691 -511
-rect via1 55009 3682 55073 3746
-rect metal2 55009 -591 55073 3746
-rect via2 55001 -591 55081 -511
+rect via1 2329 -75 2393 -11
+rect metal2 2329 -616 2393 -11
+rect via2 2321 -616 2401 -536
+rect via1 6719 -75 6783 -11
+rect metal2 6719 -616 6783 -11
+rect via2 6711 -616 6791 -536
+rect via1 11109 -75 11173 -11
+rect metal2 11109 -616 11173 -11
+rect via2 11101 -616 11181 -536
+rect via1 15499 -75 15563 -11
+rect metal2 15499 -616 15563 -11
+rect via2 15491 -616 15571 -536
+rect via1 19889 -75 19953 -11
+rect metal2 19889 -616 19953 -11
+rect via2 19881 -616 19961 -536
+rect via1 24279 -75 24343 -11
+rect metal2 24279 -616 24343 -11
+rect via2 24271 -616 24351 -536
+rect via1 28669 -75 28733 -11
+rect metal2 28669 -616 28733 -11
+rect via2 28661 -616 28741 -536
+rect via1 33059 -75 33123 -11
+rect metal2 33059 -616 33123 -11
+rect via2 33051 -616 33131 -536
+rect via1 37449 -75 37513 -11
+rect metal2 37449 -616 37513 -11
+rect via2 37441 -616 37521 -536
+rect via1 41839 -75 41903 -11
+rect metal2 41839 -616 41903 -11
+rect via2 41831 -616 41911 -536
+rect via1 46229 -75 46293 -11
+rect metal2 46229 -616 46293 -11
+rect via2 46221 -616 46301 -536
+rect via1 50619 -75 50683 -11
+rect metal2 50619 -616 50683 -11
+rect via2 50611 -616 50691 -536
+rect via1 55009 -75 55073 -11
+rect metal2 55009 -616 55073 -11
+rect via2 55001 -616 55081 -536
+rect via1 59399 -75 59463 -11
+rect metal2 59399 -616 59463 -11
+rect via2 59391 -616 59471 -536
+rect via1 63789 -75 63853 -11
+rect metal2 63789 -616 63853 -11
+rect via2 63781 -616 63861 -536
+rect via1 68179 -75 68243 -11
+rect metal2 68179 -616 68243 -11
+rect via2 68171 -616 68251 -536
+rect via1 72569 -75 72633 -11
+rect metal2 72569 -616 72633 -11
+rect via2 72561 -616 72641 -536
+rect via1 76959 -75 77023 -11
+rect metal2 76959 -616 77023 -11
+rect via2 76951 -616 77031 -536
+rect via1 81349 -75 81413 -11
+rect metal2 81349 -616 81413 -11
+rect via2 81341 -616 81421 -536
+rect via1 85739 -75 85803 -11
+rect metal2 85739 -616 85803 -11
+rect via2 85731 -616 85811 -536
+rect via1 90129 -75 90193 -11
+rect metal2 90129 -616 90193 -11
+rect via2 90121 -616 90201 -536
+rect via1 94519 -75 94583 -11
+rect metal2 94519 -616 94583 -11
+rect via2 94511 -616 94591 -536
+rect via1 98909 -75 98973 -11
+rect metal2 98909 -616 98973 -11
+rect via2 98901 -616 98981 -536
+rect via1 2329 597 2393 661
+rect metal2 2329 -616 2393 661
+rect via2 2321 -616 2401 -536
+rect via1 6719 597 6783 661
+rect metal2 6719 -616 6783 661
+rect via2 6711 -616 6791 -536
+rect via1 11109 597 11173 661
+rect metal2 11109 -616 11173 661
+rect via2 11101 -616 11181 -536
+rect via1 15499 597 15563 661
+rect metal2 15499 -616 15563 661
+rect via2 15491 -616 15571 -536
+rect via1 19889 597 19953 661
+rect metal2 19889 -616 19953 661
+rect via2 19881 -616 19961 -536
+rect via1 24279 597 24343 661
+rect metal2 24279 -616 24343 661
+rect via2 24271 -616 24351 -536
+rect via1 28669 597 28733 661
+rect metal2 28669 -616 28733 661
+rect via2 28661 -616 28741 -536
+rect via1 33059 597 33123 661
+rect metal2 33059 -616 33123 661
+rect via2 33051 -616 33131 -536
+rect via1 37449 597 37513 661
+rect metal2 37449 -616 37513 661
+rect via2 37441 -616 37521 -536
+rect via1 41839 597 41903 661
+rect metal2 41839 -616 41903 661
+rect via2 41831 -616 41911 -536
+rect via1 46229 597 46293 661
+rect metal2 46229 -616 46293 661
+rect via2 46221 -616 46301 -536
+rect via1 50619 597 50683 661
+rect metal2 50619 -616 50683 661
+rect via2 50611 -616 50691 -536
+rect via1 55009 597 55073 661
+rect metal2 55009 -616 55073 661
+rect via2 55001 -616 55081 -536
+rect via1 59399 597 59463 661
+rect metal2 59399 -616 59463 661
+rect via2 59391 -616 59471 -536
+rect via1 63789 597 63853 661
+rect metal2 63789 -616 63853 661
+rect via2 63781 -616 63861 -536
+rect via1 68179 597 68243 661
+rect metal2 68179 -616 68243 661
+rect via2 68171 -616 68251 -536
+rect via1 72569 597 72633 661
+rect metal2 72569 -616 72633 661
+rect via2 72561 -616 72641 -536
+rect via1 76959 597 77023 661
+rect metal2 76959 -616 77023 661
+rect via2 76951 -616 77031 -536
+rect via1 81349 597 81413 661
+rect metal2 81349 -616 81413 661
+rect via2 81341 -616 81421 -536
+rect via1 85739 597 85803 661
+rect metal2 85739 -616 85803 661
+rect via2 85731 -616 85811 -536
+rect via1 90129 597 90193 661
+rect metal2 90129 -616 90193 661
+rect via2 90121 -616 90201 -536
+rect via1 94519 597 94583 661
+rect metal2 94519 -616 94583 661
+rect via2 94511 -616 94591 -536
+rect via1 98909 597 98973 661
+rect metal2 98909 -616 98973 661
+rect via2 98901 -616 98981 -536
+rect via1 2329 1269 2393 1333
+rect metal2 2329 -616 2393 1333
+rect via2 2321 -616 2401 -536
+rect via1 6719 1269 6783 1333
+rect metal2 6719 -616 6783 1333
+rect via2 6711 -616 6791 -536
+rect via1 11109 1269 11173 1333
+rect metal2 11109 -616 11173 1333
+rect via2 11101 -616 11181 -536
+rect via1 15499 1269 15563 1333
+rect metal2 15499 -616 15563 1333
+rect via2 15491 -616 15571 -536
+rect via1 19889 1269 19953 1333
+rect metal2 19889 -616 19953 1333
+rect via2 19881 -616 19961 -536
+rect via1 24279 1269 24343 1333
+rect metal2 24279 -616 24343 1333
+rect via2 24271 -616 24351 -536
+rect via1 28669 1269 28733 1333
+rect metal2 28669 -616 28733 1333
+rect via2 28661 -616 28741 -536
+rect via1 33059 1269 33123 1333
+rect metal2 33059 -616 33123 1333
+rect via2 33051 -616 33131 -536
+rect via1 37449 1269 37513 1333
+rect metal2 37449 -616 37513 1333
+rect via2 37441 -616 37521 -536
+rect via1 41839 1269 41903 1333
+rect metal2 41839 -616 41903 1333
+rect via2 41831 -616 41911 -536
+rect via1 46229 1269 46293 1333
+rect metal2 46229 -616 46293 1333
+rect via2 46221 -616 46301 -536
+rect via1 50619 1269 50683 1333
+rect metal2 50619 -616 50683 1333
+rect via2 50611 -616 50691 -536
+rect via1 55009 1269 55073 1333
+rect metal2 55009 -616 55073 1333
+rect via2 55001 -616 55081 -536
+rect via1 59399 1269 59463 1333
+rect metal2 59399 -616 59463 1333
+rect via2 59391 -616 59471 -536
+rect via1 63789 1269 63853 1333
+rect metal2 63789 -616 63853 1333
+rect via2 63781 -616 63861 -536
+rect via1 68179 1269 68243 1333
+rect metal2 68179 -616 68243 1333
+rect via2 68171 -616 68251 -536
+rect via1 72569 1269 72633 1333
+rect metal2 72569 -616 72633 1333
+rect via2 72561 -616 72641 -536
+rect via1 76959 1269 77023 1333
+rect metal2 76959 -616 77023 1333
+rect via2 76951 -616 77031 -536
+rect via1 81349 1269 81413 1333
+rect metal2 81349 -616 81413 1333
+rect via2 81341 -616 81421 -536
+rect via1 85739 1269 85803 1333
+rect metal2 85739 -616 85803 1333
+rect via2 85731 -616 85811 -536
+rect via1 90129 1269 90193 1333
+rect metal2 90129 -616 90193 1333
+rect via2 90121 -616 90201 -536
+rect via1 94519 1269 94583 1333
+rect metal2 94519 -616 94583 1333
+rect via2 94511 -616 94591 -536
+rect via1 98909 1269 98973 1333
+rect metal2 98909 -616 98973 1333
+rect via2 98901 -616 98981 -536
 
 # drain tracks
-rect metal1 6227 -50 6451 14
-rect via1 6227 -50 6291 14
-rect metal2 6227 -50 6291 5883
-rect via2 6219 5803 6299 5883
-rect metal1 10617 -50 10841 14
-rect via1 10617 -50 10681 14
-rect metal2 10617 -50 10681 4323
-rect via2 10609 4243 10689 4323
-rect metal1 15007 -50 15231 14
-rect via1 15007 -50 15071 14
-rect metal2 15007 -50 15071 5623
-rect via2 14999 5543 15079 5623
-rect metal1 19397 -50 19621 14
-rect via1 19397 -50 19461 14
-rect metal2 19397 -50 19461 5883
-rect via2 19389 5803 19469 5883
-rect metal1 23787 -50 24011 14
-rect via1 23787 -50 23851 14
-rect metal2 23787 -50 23851 5363
-rect via2 23779 5283 23859 5363
-rect metal1 28177 -50 28401 14
-rect via1 28177 -50 28241 14
-rect metal2 28177 -50 28241 4323
-rect via2 28169 4243 28249 4323
-rect metal1 32567 -50 32791 14
-rect via1 32567 -50 32631 14
-rect metal2 32567 -50 32631 5883
-rect via2 32559 5803 32639 5883
-rect metal1 36957 -50 37181 14
-rect via1 36957 -50 37021 14
-rect metal2 36957 -50 37021 5623
-rect via2 36949 5543 37029 5623
-rect metal1 41347 -50 41571 14
-rect via1 41347 -50 41411 14
-rect metal2 41347 -50 41411 5883
-rect via2 41339 5803 41419 5883
-rect metal1 45737 -50 45961 14
-rect via1 45737 -50 45801 14
-rect metal2 45737 -50 45801 4323
-rect via2 45729 4243 45809 4323
-rect metal1 50127 -50 50351 14
-rect via1 50127 -50 50191 14
-rect metal2 50127 -50 50191 5103
-rect via2 50119 5023 50199 5103
-rect metal1 54517 -50 54741 14
-rect via1 54517 -50 54581 14
-rect metal2 54517 -50 54581 5883
-rect via2 54509 5803 54589 5883
-rect metal1 58907 -50 59131 14
-rect via1 58907 -50 58971 14
-rect metal2 58907 -50 58971 4323
-rect via2 58899 4243 58979 4323
-rect metal1 6067 572 6451 636
-rect via1 6067 572 6131 636
-rect metal2 6067 572 6131 5883
-rect via2 6059 5803 6139 5883
-rect metal1 10457 572 10841 636
-rect via1 10457 572 10521 636
-rect metal2 10457 572 10521 5623
-rect via2 10449 5543 10529 5623
-rect metal1 14847 572 15231 636
-rect via1 14847 572 14911 636
-rect metal2 14847 572 14911 5363
-rect via2 14839 5283 14919 5363
-rect metal1 19237 572 19621 636
-rect via1 19237 572 19301 636
-rect metal2 19237 572 19301 5883
-rect via2 19229 5803 19309 5883
-rect metal1 23627 572 24011 636
-rect via1 23627 572 23691 636
-rect metal2 23627 572 23691 4323
-rect via2 23619 4243 23699 4323
-rect metal1 28017 572 28401 636
-rect via1 28017 572 28081 636
-rect metal2 28017 572 28081 5883
-rect via2 28009 5803 28089 5883
-rect metal1 32407 572 32791 636
-rect via1 32407 572 32471 636
-rect metal2 32407 572 32471 5623
-rect via2 32399 5543 32479 5623
-rect metal1 36797 572 37181 636
-rect via1 36797 572 36861 636
-rect metal2 36797 572 36861 4323
-rect via2 36789 4243 36869 4323
-rect metal1 41187 572 41571 636
-rect via1 41187 572 41251 636
-rect metal2 41187 572 41251 5883
-rect via2 41179 5803 41259 5883
-rect metal1 45577 572 45961 636
-rect via1 45577 572 45641 636
-rect metal2 45577 572 45641 4843
-rect via2 45569 4763 45649 4843
-rect metal1 49967 572 50351 636
-rect via1 49967 572 50031 636
-rect metal2 49967 572 50031 5883
-rect via2 49959 5803 50039 5883
-rect metal1 54357 572 54741 636
-rect via1 54357 572 54421 636
-rect metal2 54357 572 54421 4323
-rect via2 54349 4243 54429 4323
-rect metal1 58747 572 59131 636
-rect via1 58747 572 58811 636
-rect metal2 58747 572 58811 5623
-rect via2 58739 5543 58819 5623
-rect metal1 5907 1194 6451 1258
-rect via1 5907 1194 5971 1258
-rect metal2 5907 1194 5971 5883
-rect via2 5899 5803 5979 5883
-rect metal1 10297 1194 10841 1258
-rect via1 10297 1194 10361 1258
-rect metal2 10297 1194 10361 5363
-rect via2 10289 5283 10369 5363
-rect metal1 14687 1194 15231 1258
-rect via1 14687 1194 14751 1258
-rect metal2 14687 1194 14751 4323
-rect via2 14679 4243 14759 4323
-rect metal1 19077 1194 19621 1258
-rect via1 19077 1194 19141 1258
-rect metal2 19077 1194 19141 5883
-rect via2 19069 5803 19149 5883
-rect metal1 23467 1194 24011 1258
-rect via1 23467 1194 23531 1258
-rect metal2 23467 1194 23531 5623
-rect via2 23459 5543 23539 5623
-rect metal1 27857 1194 28401 1258
-rect via1 27857 1194 27921 1258
-rect metal2 27857 1194 27921 5883
-rect via2 27849 5803 27929 5883
-rect metal1 32247 1194 32791 1258
-rect via1 32247 1194 32311 1258
-rect metal2 32247 1194 32311 4323
-rect via2 32239 4243 32319 4323
-rect metal1 36637 1194 37181 1258
-rect via1 36637 1194 36701 1258
-rect metal2 36637 1194 36701 5883
-rect via2 36629 5803 36709 5883
-rect metal1 41027 1194 41571 1258
-rect via1 41027 1194 41091 1258
-rect metal2 41027 1194 41091 5103
-rect via2 41019 5023 41099 5103
-rect metal1 45417 1194 45961 1258
-rect via1 45417 1194 45481 1258
-rect metal2 45417 1194 45481 4323
-rect via2 45409 4243 45489 4323
-rect metal1 49807 1194 50351 1258
-rect via1 49807 1194 49871 1258
-rect metal2 49807 1194 49871 5883
-rect via2 49799 5803 49879 5883
-rect metal1 54197 1194 54741 1258
-rect via1 54197 1194 54261 1258
-rect metal2 54197 1194 54261 5623
-rect via2 54189 5543 54269 5623
-rect metal1 58587 1194 59131 1258
-rect via1 58587 1194 58651 1258
-rect metal2 58587 1194 58651 5883
-rect via2 58579 5803 58659 5883
-rect metal1 5747 1816 6451 1880
-rect via1 5747 1816 5811 1880
-rect metal2 5747 1816 5811 4323
-rect via2 5739 4243 5819 4323
-rect metal1 10137 1816 10841 1880
-rect via1 10137 1816 10201 1880
-rect metal2 10137 1816 10201 5363
-rect via2 10129 5283 10209 5363
-rect metal1 14527 1816 15231 1880
-rect via1 14527 1816 14591 1880
-rect metal2 14527 1816 14591 5883
-rect via2 14519 5803 14599 5883
-rect metal1 18917 1816 19621 1880
-rect via1 18917 1816 18981 1880
-rect metal2 18917 1816 18981 5623
-rect via2 18909 5543 18989 5623
-rect metal1 23307 1816 24011 1880
-rect via1 23307 1816 23371 1880
-rect metal2 23307 1816 23371 4323
-rect via2 23299 4243 23379 4323
-rect metal1 27697 1816 28401 1880
-rect via1 27697 1816 27761 1880
-rect metal2 27697 1816 27761 5883
-rect via2 27689 5803 27769 5883
-rect metal1 32087 1816 32791 1880
-rect via1 32087 1816 32151 1880
-rect metal2 32087 1816 32151 4583
-rect via2 32079 4503 32159 4583
-rect metal1 36477 1816 37181 1880
-rect via1 36477 1816 36541 1880
-rect metal2 36477 1816 36541 5883
-rect via2 36469 5803 36549 5883
-rect metal1 40867 1816 41571 1880
-rect via1 40867 1816 40931 1880
-rect metal2 40867 1816 40931 4323
-rect via2 40859 4243 40939 4323
-rect metal1 45257 1816 45961 1880
-rect via1 45257 1816 45321 1880
-rect metal2 45257 1816 45321 5623
-rect via2 45249 5543 45329 5623
-rect metal1 49647 1816 50351 1880
-rect via1 49647 1816 49711 1880
-rect metal2 49647 1816 49711 5883
-rect via2 49639 5803 49719 5883
-rect metal1 54037 1816 54741 1880
-rect via1 54037 1816 54101 1880
-rect metal2 54037 1816 54101 5363
-rect via2 54029 5283 54109 5363
-rect metal1 58427 1816 59131 1880
-rect via1 58427 1816 58491 1880
-rect metal2 58427 1816 58491 4323
-rect via2 58419 4243 58499 4323
-rect metal1 5587 2438 6451 2502
-rect via1 5587 2438 5651 2502
-rect metal2 5587 2438 5651 5883
-rect via2 5579 5803 5659 5883
-rect metal1 9977 2438 10841 2502
-rect via1 9977 2438 10041 2502
-rect metal2 9977 2438 10041 5623
-rect via2 9969 5543 10049 5623
-rect metal1 14367 2438 15231 2502
-rect via1 14367 2438 14431 2502
-rect metal2 14367 2438 14431 5883
-rect via2 14359 5803 14439 5883
-rect metal1 18757 2438 19621 2502
-rect via1 18757 2438 18821 2502
-rect metal2 18757 2438 18821 4323
-rect via2 18749 4243 18829 4323
-rect metal1 23147 2438 24011 2502
-rect via1 23147 2438 23211 2502
-rect metal2 23147 2438 23211 5103
-rect via2 23139 5023 23219 5103
-rect metal1 27537 2438 28401 2502
-rect via1 27537 2438 27601 2502
-rect metal2 27537 2438 27601 5883
-rect via2 27529 5803 27609 5883
-rect metal1 31927 2438 32791 2502
-rect via1 31927 2438 31991 2502
-rect metal2 31927 2438 31991 4323
-rect via2 31919 4243 31999 4323
-rect metal1 36317 2438 37181 2502
-rect via1 36317 2438 36381 2502
-rect metal2 36317 2438 36381 5883
-rect via2 36309 5803 36389 5883
-rect metal1 40707 2438 41571 2502
-rect via1 40707 2438 40771 2502
-rect metal2 40707 2438 40771 5623
-rect via2 40699 5543 40779 5623
-rect metal1 45097 2438 45961 2502
-rect via1 45097 2438 45161 2502
-rect metal2 45097 2438 45161 5883
-rect via2 45089 5803 45169 5883
-rect metal1 49487 2438 50351 2502
-rect via1 49487 2438 49551 2502
-rect metal2 49487 2438 49551 4323
-rect via2 49479 4243 49559 4323
-rect metal1 53877 2438 54741 2502
-rect via1 53877 2438 53941 2502
-rect metal2 53877 2438 53941 5363
-rect via2 53869 5283 53949 5363
-rect metal1 58267 2438 59131 2502
-rect via1 58267 2438 58331 2502
-rect metal2 58267 2438 58331 5883
-rect via2 58259 5803 58339 5883
-rect metal1 5427 3060 6451 3124
-rect via1 5427 3060 5491 3124
-rect metal2 5427 3060 5491 5623
-rect via2 5419 5543 5499 5623
-rect metal1 9817 3060 10841 3124
-rect via1 9817 3060 9881 3124
-rect metal2 9817 3060 9881 4323
-rect via2 9809 4243 9889 4323
-rect metal1 14207 3060 15231 3124
-rect via1 14207 3060 14271 3124
-rect metal2 14207 3060 14271 5883
-rect via2 14199 5803 14279 5883
-rect metal1 18597 3060 19621 3124
-rect via1 18597 3060 18661 3124
-rect metal2 18597 3060 18661 4843
-rect via2 18589 4763 18669 4843
-rect metal1 22987 3060 24011 3124
-rect via1 22987 3060 23051 3124
-rect metal2 22987 3060 23051 5883
-rect via2 22979 5803 23059 5883
-rect metal1 27377 3060 28401 3124
-rect via1 27377 3060 27441 3124
-rect metal2 27377 3060 27441 4323
-rect via2 27369 4243 27449 4323
-rect metal1 31767 3060 32791 3124
-rect via1 31767 3060 31831 3124
-rect metal2 31767 3060 31831 5623
-rect via2 31759 5543 31839 5623
-rect metal1 36157 3060 37181 3124
-rect via1 36157 3060 36221 3124
-rect metal2 36157 3060 36221 5883
-rect via2 36149 5803 36229 5883
-rect metal1 40547 3060 41571 3124
-rect via1 40547 3060 40611 3124
-rect metal2 40547 3060 40611 4323
-rect via2 40539 4243 40619 4323
-rect metal1 44937 3060 45961 3124
-rect via1 44937 3060 45001 3124
-rect metal2 44937 3060 45001 5883
-rect via2 44929 5803 45009 5883
-rect metal1 49327 3060 50351 3124
-rect via1 49327 3060 49391 3124
-rect metal2 49327 3060 49391 5363
-rect via2 49319 5283 49399 5363
-rect metal1 53717 3060 54741 3124
-rect via1 53717 3060 53781 3124
-rect metal2 53717 3060 53781 5623
-rect via2 53709 5543 53789 5623
-rect metal1 58107 3060 59131 3124
-rect via1 58107 3060 58171 3124
-rect metal2 58107 3060 58171 5883
-rect via2 58099 5803 58179 5883
-rect metal1 5267 3682 6451 3746
-rect via1 5267 3682 5331 3746
-rect metal2 5267 3682 5331 4323
-rect via2 5259 4243 5339 4323
-rect metal1 9657 3682 10841 3746
-rect via1 9657 3682 9721 3746
-rect metal2 9657 3682 9721 5883
-rect via2 9649 5803 9729 5883
-rect metal1 14047 3682 15231 3746
-rect via1 14047 3682 14111 3746
-rect metal2 14047 3682 14111 5103
-rect via2 14039 5023 14119 5103
-rect metal1 18437 3682 19621 3746
-rect via1 18437 3682 18501 3746
-rect metal2 18437 3682 18501 4323
-rect via2 18429 4243 18509 4323
-rect metal1 22827 3682 24011 3746
-rect via1 22827 3682 22891 3746
-rect metal2 22827 3682 22891 5883
-rect via2 22819 5803 22899 5883
-rect metal1 27217 3682 28401 3746
-rect via1 27217 3682 27281 3746
-rect metal2 27217 3682 27281 5623
-rect via2 27209 5543 27289 5623
-rect metal1 31607 3682 32791 3746
-rect via1 31607 3682 31671 3746
-rect metal2 31607 3682 31671 5883
-rect via2 31599 5803 31679 5883
-rect metal1 35997 3682 37181 3746
-rect via1 35997 3682 36061 3746
-rect metal2 35997 3682 36061 4323
-rect via2 35989 4243 36069 4323
-rect metal1 40387 3682 41571 3746
-rect via1 40387 3682 40451 3746
-rect metal2 40387 3682 40451 5363
-rect via2 40379 5283 40459 5363
-rect metal1 44777 3682 45961 3746
-rect via1 44777 3682 44841 3746
-rect metal2 44777 3682 44841 5883
-rect via2 44769 5803 44849 5883
-rect metal1 49167 3682 50351 3746
-rect via1 49167 3682 49231 3746
-rect metal2 49167 3682 49231 5623
-rect via2 49159 5543 49239 5623
-rect metal1 53557 3682 54741 3746
-rect via1 53557 3682 53621 3746
-rect metal2 53557 3682 53621 4323
-rect via2 53549 4243 53629 4323
-rect metal1 57947 3682 59131 3746
-rect via1 57947 3682 58011 3746
-rect metal2 57947 3682 58011 5883
-rect via2 57939 5803 58019 5883
+rect metal1 6227 -75 6451 -11
+rect via1 6227 -75 6291 -11
+rect metal2 6227 -75 6291 3520
+rect via2 6219 3440 6299 3520
+rect metal1 10617 -75 10841 -11
+rect via1 10617 -75 10681 -11
+rect metal2 10617 -75 10681 1960
+rect via2 10609 1880 10689 1960
+rect metal1 15007 -75 15231 -11
+rect via1 15007 -75 15071 -11
+rect metal2 15007 -75 15071 3260
+rect via2 14999 3180 15079 3260
+rect metal1 19397 -75 19621 -11
+rect via1 19397 -75 19461 -11
+rect metal2 19397 -75 19461 3000
+rect via2 19389 2920 19469 3000
+rect metal1 23787 -75 24011 -11
+rect via1 23787 -75 23851 -11
+rect metal2 23787 -75 23851 3520
+rect via2 23779 3440 23859 3520
+rect metal1 28177 -75 28401 -11
+rect via1 28177 -75 28241 -11
+rect metal2 28177 -75 28241 1960
+rect via2 28169 1880 28249 1960
+rect metal1 32567 -75 32791 -11
+rect via1 32567 -75 32631 -11
+rect metal2 32567 -75 32631 3260
+rect via2 32559 3180 32639 3260
+rect metal1 36957 -75 37181 -11
+rect via1 36957 -75 37021 -11
+rect metal2 36957 -75 37021 3520
+rect via2 36949 3440 37029 3520
+rect metal1 41347 -75 41571 -11
+rect via1 41347 -75 41411 -11
+rect metal2 41347 -75 41411 2740
+rect via2 41339 2660 41419 2740
+rect metal1 45737 -75 45961 -11
+rect via1 45737 -75 45801 -11
+rect metal2 45737 -75 45801 1960
+rect via2 45729 1880 45809 1960
+rect metal1 50127 -75 50351 -11
+rect via1 50127 -75 50191 -11
+rect metal2 50127 -75 50191 3260
+rect via2 50119 3180 50199 3260
+rect metal1 54517 -75 54741 -11
+rect via1 54517 -75 54581 -11
+rect metal2 54517 -75 54581 3520
+rect via2 54509 3440 54589 3520
+rect metal1 58907 -75 59131 -11
+rect via1 58907 -75 58971 -11
+rect metal2 58907 -75 58971 3000
+rect via2 58899 2920 58979 3000
+rect metal1 63297 -75 63521 -11
+rect via1 63297 -75 63361 -11
+rect metal2 63297 -75 63361 3520
+rect via2 63289 3440 63369 3520
+rect metal1 67687 -75 67911 -11
+rect via1 67687 -75 67751 -11
+rect metal2 67687 -75 67751 1960
+rect via2 67679 1880 67759 1960
+rect metal1 72077 -75 72301 -11
+rect via1 72077 -75 72141 -11
+rect metal2 72077 -75 72141 3260
+rect via2 72069 3180 72149 3260
+rect metal1 76467 -75 76691 -11
+rect via1 76467 -75 76531 -11
+rect metal2 76467 -75 76531 3520
+rect via2 76459 3440 76539 3520
+rect metal1 80857 -75 81081 -11
+rect via1 80857 -75 80921 -11
+rect metal2 80857 -75 80921 2480
+rect via2 80849 2400 80929 2480
+rect metal1 85247 -75 85471 -11
+rect via1 85247 -75 85311 -11
+rect metal2 85247 -75 85311 1960
+rect via2 85239 1880 85319 1960
+rect metal1 89637 -75 89861 -11
+rect via1 89637 -75 89701 -11
+rect metal2 89637 -75 89701 3260
+rect via2 89629 3180 89709 3260
+rect metal1 94027 -75 94251 -11
+rect via1 94027 -75 94091 -11
+rect metal2 94027 -75 94091 3520
+rect via2 94019 3440 94099 3520
+rect metal1 98417 -75 98641 -11
+rect via1 98417 -75 98481 -11
+rect metal2 98417 -75 98481 3000
+rect via2 98409 2920 98489 3000
+rect metal1 102807 -75 103031 -11
+rect via1 102807 -75 102871 -11
+rect metal2 102807 -75 102871 3520
+rect via2 102799 3440 102879 3520
+rect metal1 6067 597 6451 661
+rect via1 6067 597 6131 661
+rect metal2 6067 597 6131 1960
+rect via2 6059 1880 6139 1960
+rect metal1 10457 597 10841 661
+rect via1 10457 597 10521 661
+rect metal2 10457 597 10521 3260
+rect via2 10449 3180 10529 3260
+rect metal1 14847 597 15231 661
+rect via1 14847 597 14911 661
+rect metal2 14847 597 14911 2740
+rect via2 14839 2660 14919 2740
+rect metal1 19237 597 19621 661
+rect via1 19237 597 19301 661
+rect metal2 19237 597 19301 3520
+rect via2 19229 3440 19309 3520
+rect metal1 23627 597 24011 661
+rect via1 23627 597 23691 661
+rect metal2 23627 597 23691 1960
+rect via2 23619 1880 23699 1960
+rect metal1 28017 597 28401 661
+rect via1 28017 597 28081 661
+rect metal2 28017 597 28081 3260
+rect via2 28009 3180 28089 3260
+rect metal1 32407 597 32791 661
+rect via1 32407 597 32471 661
+rect metal2 32407 597 32471 3520
+rect via2 32399 3440 32479 3520
+rect metal1 36797 597 37181 661
+rect via1 36797 597 36861 661
+rect metal2 36797 597 36861 3000
+rect via2 36789 2920 36869 3000
+rect metal1 41187 597 41571 661
+rect via1 41187 597 41251 661
+rect metal2 41187 597 41251 1960
+rect via2 41179 1880 41259 1960
+rect metal1 45577 597 45961 661
+rect via1 45577 597 45641 661
+rect metal2 45577 597 45641 3260
+rect via2 45569 3180 45649 3260
+rect metal1 49967 597 50351 661
+rect via1 49967 597 50031 661
+rect metal2 49967 597 50031 3520
+rect via2 49959 3440 50039 3520
+rect metal1 54357 597 54741 661
+rect via1 54357 597 54421 661
+rect metal2 54357 597 54421 2220
+rect via2 54349 2140 54429 2220
+rect metal1 58747 597 59131 661
+rect via1 58747 597 58811 661
+rect metal2 58747 597 58811 3520
+rect via2 58739 3440 58819 3520
+rect metal1 63137 597 63521 661
+rect via1 63137 597 63201 661
+rect metal2 63137 597 63201 3260
+rect via2 63129 3180 63209 3260
+rect metal1 67527 597 67911 661
+rect via1 67527 597 67591 661
+rect metal2 67527 597 67591 1960
+rect via2 67519 1880 67599 1960
+rect metal1 71917 597 72301 661
+rect via1 71917 597 71981 661
+rect metal2 71917 597 71981 3000
+rect via2 71909 2920 71989 3000
+rect metal1 76307 597 76691 661
+rect via1 76307 597 76371 661
+rect metal2 76307 597 76371 3520
+rect via2 76299 3440 76379 3520
+rect metal1 80697 597 81081 661
+rect via1 80697 597 80761 661
+rect metal2 80697 597 80761 3260
+rect via2 80689 3180 80769 3260
+rect metal1 85087 597 85471 661
+rect via1 85087 597 85151 661
+rect metal2 85087 597 85151 1960
+rect via2 85079 1880 85159 1960
+rect metal1 89477 597 89861 661
+rect via1 89477 597 89541 661
+rect metal2 89477 597 89541 3520
+rect via2 89469 3440 89549 3520
+rect metal1 93867 597 94251 661
+rect via1 93867 597 93931 661
+rect metal2 93867 597 93931 2740
+rect via2 93859 2660 93939 2740
+rect metal1 98257 597 98641 661
+rect via1 98257 597 98321 661
+rect metal2 98257 597 98321 3260
+rect via2 98249 3180 98329 3260
+rect metal1 102647 597 103031 661
+rect via1 102647 597 102711 661
+rect metal2 102647 597 102711 1960
+rect via2 102639 1880 102719 1960
+rect metal1 5907 1269 6451 1333
+rect via1 5907 1269 5971 1333
+rect metal2 5907 1269 5971 3520
+rect via2 5899 3440 5979 3520
+rect metal1 10297 1269 10841 1333
+rect via1 10297 1269 10361 1333
+rect metal2 10297 1269 10361 3000
+rect via2 10289 2920 10369 3000
+rect metal1 14687 1269 15231 1333
+rect via1 14687 1269 14751 1333
+rect metal2 14687 1269 14751 3520
+rect via2 14679 3440 14759 3520
+rect metal1 19077 1269 19621 1333
+rect via1 19077 1269 19141 1333
+rect metal2 19077 1269 19141 3260
+rect via2 19069 3180 19149 3260
+rect metal1 23467 1269 24011 1333
+rect via1 23467 1269 23531 1333
+rect metal2 23467 1269 23531 1960
+rect via2 23459 1880 23539 1960
+rect metal1 27857 1269 28401 1333
+rect via1 27857 1269 27921 1333
+rect metal2 27857 1269 27921 2480
+rect via2 27849 2400 27929 2480
+rect metal1 32247 1269 32791 1333
+rect via1 32247 1269 32311 1333
+rect metal2 32247 1269 32311 3520
+rect via2 32239 3440 32319 3520
+rect metal1 36637 1269 37181 1333
+rect via1 36637 1269 36701 1333
+rect metal2 36637 1269 36701 3260
+rect via2 36629 3180 36709 3260
+rect metal1 41027 1269 41571 1333
+rect via1 41027 1269 41091 1333
+rect metal2 41027 1269 41091 1960
+rect via2 41019 1880 41099 1960
+rect metal1 45417 1269 45961 1333
+rect via1 45417 1269 45481 1333
+rect metal2 45417 1269 45481 3520
+rect via2 45409 3440 45489 3520
+rect metal1 49807 1269 50351 1333
+rect via1 49807 1269 49871 1333
+rect metal2 49807 1269 49871 3000
+rect via2 49799 2920 49879 3000
+rect metal1 54197 1269 54741 1333
+rect via1 54197 1269 54261 1333
+rect metal2 54197 1269 54261 3520
+rect via2 54189 3440 54269 3520
+rect metal1 58587 1269 59131 1333
+rect via1 58587 1269 58651 1333
+rect metal2 58587 1269 58651 3260
+rect via2 58579 3180 58659 3260
+rect metal1 62977 1269 63521 1333
+rect via1 62977 1269 63041 1333
+rect metal2 62977 1269 63041 1960
+rect via2 62969 1880 63049 1960
+rect metal1 67367 1269 67911 1333
+rect via1 67367 1269 67431 1333
+rect metal2 67367 1269 67431 2740
+rect via2 67359 2660 67439 2740
+rect metal1 71757 1269 72301 1333
+rect via1 71757 1269 71821 1333
+rect metal2 71757 1269 71821 3520
+rect via2 71749 3440 71829 3520
+rect metal1 76147 1269 76691 1333
+rect via1 76147 1269 76211 1333
+rect metal2 76147 1269 76211 3260
+rect via2 76139 3180 76219 3260
+rect metal1 80537 1269 81081 1333
+rect via1 80537 1269 80601 1333
+rect metal2 80537 1269 80601 1960
+rect via2 80529 1880 80609 1960
+rect metal1 84927 1269 85471 1333
+rect via1 84927 1269 84991 1333
+rect metal2 84927 1269 84991 3520
+rect via2 84919 3440 84999 3520
+rect metal1 89317 1269 89861 1333
+rect via1 89317 1269 89381 1333
+rect metal2 89317 1269 89381 3000
+rect via2 89309 2920 89389 3000
+rect metal1 93707 1269 94251 1333
+rect via1 93707 1269 93771 1333
+rect metal2 93707 1269 93771 3260
+rect via2 93699 3180 93779 3260
+rect metal1 98097 1269 98641 1333
+rect via1 98097 1269 98161 1333
+rect metal2 98097 1269 98161 1960
+rect via2 98089 1880 98169 1960
+rect metal1 102487 1269 103031 1333
+rect via1 102487 1269 102551 1333
+rect metal2 102487 1269 102551 3520
+rect via2 102479 3440 102559 3520
 
 # gate riser
-rect via1 28503 82 28567 146
-rect via1 28503 704 28567 768
-rect via1 28503 1326 28567 1390
-rect via1 28503 1948 28567 2012
-rect via1 28503 2570 28567 2634
-rect via1 28503 3192 28567 3256
-rect via1 28503 3814 28567 3878
-rect metal2 28503 82 28567 4323
-rect via2 28495 4243 28575 4323
+rect via1 50453 107 50517 171
+rect via1 50453 779 50517 843
+rect via1 50453 1451 50517 1515
+rect metal2 50453 107 50517 1960
+rect via2 50445 1880 50525 1960
 
 # switches
-rect via1 60015 6335 60079 6399
-rect metal2 60015 5803 60079 6399
-rect via2 60007 5803 60087 5883
-rect via1 60173 6335 60237 6399
-rect metal2 60173 4503 60237 6399
-rect via2 60165 4503 60245 4583
-rect metal1 60080 6767 60172 6813
-rect via1 60094 6758 60158 6822
-rect metal2 60094 6758 60158 7527
-rect via2 60086 7447 60166 7527
-rect via1 60505 6335 60569 6399
-rect metal2 60505 5803 60569 6399
-rect via2 60497 5803 60577 5883
-rect via1 60663 6335 60727 6399
-rect metal2 60663 4763 60727 6399
-rect via2 60655 4763 60735 4843
-rect metal1 60570 6767 60662 6813
-rect via1 60584 6758 60648 6822
-rect metal2 60584 6758 60648 7787
-rect via2 60576 7707 60656 7787
-rect via1 60995 6335 61059 6399
-rect metal2 60995 5803 61059 6399
-rect via2 60987 5803 61067 5883
-rect via1 61153 6335 61217 6399
-rect metal2 61153 5023 61217 6399
-rect via2 61145 5023 61225 5103
-rect metal1 61060 6767 61152 6813
-rect via1 61074 6758 61138 6822
-rect metal2 61074 6758 61138 8047
-rect via2 61066 7967 61146 8047
-rect via1 61485 6335 61549 6399
-rect metal2 61485 5803 61549 6399
-rect via2 61477 5803 61557 5883
-rect via1 61643 6335 61707 6399
-rect metal2 61643 5283 61707 6399
-rect via2 61635 5283 61715 5363
-rect metal1 61550 6767 61642 6813
-rect via1 61564 6758 61628 6822
-rect metal2 61564 6758 61628 8307
-rect via2 61556 8227 61636 8307
-rect via1 61975 6335 62039 6399
-rect metal2 61975 5803 62039 6399
-rect via2 61967 5803 62047 5883
-rect via1 62133 6335 62197 6399
-rect metal2 62133 5543 62197 6399
-rect via2 62125 5543 62205 5623
-rect metal1 62040 6767 62132 6813
-rect via1 62054 6758 62118 6822
-rect metal2 62054 6758 62118 8567
-rect via2 62046 8487 62126 8567
+rect via1 103915 3972 103979 4036
+rect metal2 103915 3440 103979 4036
+rect via2 103907 3440 103987 3520
+rect via1 104073 3972 104137 4036
+rect metal2 104073 2140 104137 4036
+rect via2 104065 2140 104145 2220
+rect metal1 103980 5204 104072 5250
+rect via1 103994 5195 104058 5259
+rect metal2 103994 5195 104058 5964
+rect via2 103986 5884 104066 5964
+rect via1 104405 3972 104469 4036
+rect metal2 104405 3440 104469 4036
+rect via2 104397 3440 104477 3520
+rect via1 104563 3972 104627 4036
+rect metal2 104563 2400 104627 4036
+rect via2 104555 2400 104635 2480
+rect metal1 104470 5204 104562 5250
+rect via1 104484 5195 104548 5259
+rect metal2 104484 5195 104548 6224
+rect via2 104476 6144 104556 6224
+rect via1 104895 3972 104959 4036
+rect metal2 104895 3440 104959 4036
+rect via2 104887 3440 104967 3520
+rect via1 105053 3972 105117 4036
+rect metal2 105053 2660 105117 4036
+rect via2 105045 2660 105125 2740
+rect metal1 104960 5204 105052 5250
+rect via1 104974 5195 105038 5259
+rect metal2 104974 5195 105038 6484
+rect via2 104966 6404 105046 6484
+rect via1 105385 3972 105449 4036
+rect metal2 105385 3440 105449 4036
+rect via2 105377 3440 105457 3520
+rect via1 105543 3972 105607 4036
+rect metal2 105543 2920 105607 4036
+rect via2 105535 2920 105615 3000
+rect metal1 105450 5204 105542 5250
+rect via1 105464 5195 105528 5259
+rect metal2 105464 5195 105528 6744
+rect via2 105456 6664 105536 6744
+rect via1 105875 3972 105939 4036
+rect metal2 105875 3440 105939 4036
+rect via2 105867 3440 105947 3520
+rect via1 106033 3972 106097 4036
+rect metal2 106033 3180 106097 4036
+rect via2 106025 3180 106105 3260
+rect metal1 105940 5204 106032 5250
+rect via1 105954 5195 106018 5259
+rect metal2 105954 5195 106018 7004
+rect via2 105946 6924 106026 7004
 
 # rings to rails, bit nets, ports
-rect via1 -2287 -343 -2223 -279
-rect metal2 -2287 -591 -2223 -279
-rect via2 -2295 -591 -2215 -511
-rect via1 63683 -343 63747 -279
-rect metal2 63683 -591 63747 -279
-rect via2 63675 -591 63755 -511
-rect via1 59299 6051 59363 6115
-rect metal2 59299 6051 59363 7267
-rect via2 59291 7187 59371 7267
-rect via1 62849 6051 62913 6115
-rect metal2 62849 6051 62913 7267
-rect via2 62841 7187 62921 7267
-box -2315 4463 63775 4623
+rect via1 -2287 -368 -2223 -304
+rect metal2 -2287 -616 -2223 -304
+rect via2 -2295 -616 -2215 -536
+rect via1 107583 -368 107647 -304
+rect metal2 107583 -616 107647 -304
+rect via2 107575 -616 107655 -536
+rect via1 103199 3688 103263 3752
+rect metal2 103199 3688 103263 5704
+rect via2 103191 5624 103271 5704
+rect via1 106749 3688 106813 3752
+rect metal2 106749 3688 106813 5704
+rect via2 106741 5624 106821 5704
+box -2315 2100 107675 2260
 label B0 c metal3
-box -2315 4723 63775 4883
+box -2315 2360 107675 2520
 label B1 c metal3
-box -2315 4983 63775 5143
+box -2315 2620 107675 2780
 label B2 c metal3
-box -2315 5243 63775 5403
+box -2315 2880 107675 3040
 label B3 c metal3
-box -2315 5503 63775 5663
+box -2315 3140 107675 3300
 label B4 c metal3
-pin IN metal3 -2315 4203 63775 4363 1 signal
-pin OUT metal3 -2315 5763 63775 5923 2 signal
-pin TRIM0 metal3 -2315 7407 63775 7567 3 signal
-pin TRIM1 metal3 -2315 7667 63775 7827 4 signal
-pin TRIM2 metal3 -2315 7927 63775 8087 5 signal
-pin TRIM3 metal3 -2315 8187 63775 8347 6 signal
-pin TRIM4 metal3 -2315 8447 63775 8607 7 signal
-pin VDD metal3 -2315 -631 63775 -471 8 power
-pin VSS metal3 -2315 7147 63775 7307 9 ground
+pin IN metal3 -2315 1840 107675 2000 1 signal
+pin OUT metal3 -2315 3400 107675 3560 2 signal
+pin TRIM0 metal3 -2315 5844 107675 6004 3 signal
+pin TRIM1 metal3 -2315 6104 107675 6264 4 signal
+pin TRIM2 metal3 -2315 6364 107675 6524 5 signal
+pin TRIM3 metal3 -2315 6624 107675 6784 6 signal
+pin TRIM4 metal3 -2315 6884 107675 7044 7 signal
+pin VDD metal3 -2315 -656 107675 -496 8 power
+pin VSS metal3 -2315 5584 107675 5744 9 ground
 
 # cell delay_bias_cap1
 load delay_bias_cap1
@@ -3494,78 +3308,88 @@ pin VDD metal3 -1115 -781 3105 -621 3 power
 # cell delay_bias_core_pmos
 load delay_bias_core_pmos
 
-# row 0, D A B C B A D
+# row 0, D A B C A B B A C B A D
 device dummy0_0 sky130_fd_pr__pfet_g5v0d10v5 0 0 w 2 l 8 nf 1 m 1 guard 0 topc 1 botc 1
 device unit1_0 sky130_fd_pr__pfet_g5v0d10v5 1990 0 w 2 l 8 nf 1 m 1 guard 0 topc 1 botc 1
 device unit2_0 sky130_fd_pr__pfet_g5v0d10v5 3980 0 w 2 l 8 nf 1 m 1 guard 0 topc 1 botc 1
 device unit3_0 sky130_fd_pr__pfet_g5v0d10v5 5970 0 w 2 l 8 nf 1 m 1 guard 0 topc 1 botc 1
 device unit4_0 sky130_fd_pr__pfet_g5v0d10v5 7960 0 w 2 l 8 nf 1 m 1 guard 0 topc 1 botc 1
 device unit5_0 sky130_fd_pr__pfet_g5v0d10v5 9950 0 w 2 l 8 nf 1 m 1 guard 0 topc 1 botc 1
-device dummy6_0 sky130_fd_pr__pfet_g5v0d10v5 11940 0 w 2 l 8 nf 1 m 1 guard 0 topc 1 botc 1
+device unit6_0 sky130_fd_pr__pfet_g5v0d10v5 11940 0 w 2 l 8 nf 1 m 1 guard 0 topc 1 botc 1
+device unit7_0 sky130_fd_pr__pfet_g5v0d10v5 13930 0 w 2 l 8 nf 1 m 1 guard 0 topc 1 botc 1
+device unit8_0 sky130_fd_pr__pfet_g5v0d10v5 15920 0 w 2 l 8 nf 1 m 1 guard 0 topc 1 botc 1
+device unit9_0 sky130_fd_pr__pfet_g5v0d10v5 17910 0 w 2 l 8 nf 1 m 1 guard 0 topc 1 botc 1
+device unit10_0 sky130_fd_pr__pfet_g5v0d10v5 19900 0 w 2 l 8 nf 1 m 1 guard 0 topc 1 botc 1
+device dummy11_0 sky130_fd_pr__pfet_g5v0d10v5 21890 0 w 2 l 8 nf 1 m 1 guard 0 topc 1 botc 1
 
-# row 1, D A B C B A D
+# row 1, D A B C A B B A C B A D
 device dummy0_1 sky130_fd_pr__pfet_g5v0d10v5 0 922 w 2 l 8 nf 1 m 1 guard 0 topc 1 botc 1
 device unit1_1 sky130_fd_pr__pfet_g5v0d10v5 1990 922 w 2 l 8 nf 1 m 1 guard 0 topc 1 botc 1
 device unit2_1 sky130_fd_pr__pfet_g5v0d10v5 3980 922 w 2 l 8 nf 1 m 1 guard 0 topc 1 botc 1
 device unit3_1 sky130_fd_pr__pfet_g5v0d10v5 5970 922 w 2 l 8 nf 1 m 1 guard 0 topc 1 botc 1
 device unit4_1 sky130_fd_pr__pfet_g5v0d10v5 7960 922 w 2 l 8 nf 1 m 1 guard 0 topc 1 botc 1
 device unit5_1 sky130_fd_pr__pfet_g5v0d10v5 9950 922 w 2 l 8 nf 1 m 1 guard 0 topc 1 botc 1
-device dummy6_1 sky130_fd_pr__pfet_g5v0d10v5 11940 922 w 2 l 8 nf 1 m 1 guard 0 topc 1 botc 1
+device unit6_1 sky130_fd_pr__pfet_g5v0d10v5 11940 922 w 2 l 8 nf 1 m 1 guard 0 topc 1 botc 1
+device unit7_1 sky130_fd_pr__pfet_g5v0d10v5 13930 922 w 2 l 8 nf 1 m 1 guard 0 topc 1 botc 1
+device unit8_1 sky130_fd_pr__pfet_g5v0d10v5 15920 922 w 2 l 8 nf 1 m 1 guard 0 topc 1 botc 1
+device unit9_1 sky130_fd_pr__pfet_g5v0d10v5 17910 922 w 2 l 8 nf 1 m 1 guard 0 topc 1 botc 1
+device unit10_1 sky130_fd_pr__pfet_g5v0d10v5 19900 922 w 2 l 8 nf 1 m 1 guard 0 topc 1 botc 1
+device dummy11_1 sky130_fd_pr__pfet_g5v0d10v5 21890 922 w 2 l 8 nf 1 m 1 guard 0 topc 1 botc 1
 
 # nwell guard ring
-rect mvnsd -1115 -521 13055 -401
-rect locali -1115 -521 13055 -401
-rect metal1 -1115 -521 13055 -401
-rect mvnsd -1115 1323 13055 1443
-rect locali -1115 1323 13055 1443
-rect metal1 -1115 1323 13055 1443
+rect mvnsd -1115 -521 23005 -401
+rect locali -1115 -521 23005 -401
+rect metal1 -1115 -521 23005 -401
+rect mvnsd -1115 1323 23005 1443
+rect locali -1115 1323 23005 1443
+rect metal1 -1115 1323 23005 1443
 rect mvnsd -1115 -401 -995 1323
 rect locali -1115 -401 -995 1323
 rect metal1 -1115 -401 -995 1323
-rect mvnsd 12935 -401 13055 1323
-rect locali 12935 -401 13055 1323
-rect metal1 12935 -401 13055 1323
-rect mvnsd -995 401 12935 521
-rect locali -995 401 12935 521
-rect metal1 -995 401 12935 521
-rect mvnsc -995 -478 12935 -444
-rect viali -995 -478 12935 -444
-rect mvnsc -995 1366 12935 1400
-rect viali -995 1366 12935 1400
+rect mvnsd 22885 -401 23005 1323
+rect locali 22885 -401 23005 1323
+rect metal1 22885 -401 23005 1323
+rect mvnsd -995 401 22885 521
+rect locali -995 401 22885 521
+rect metal1 -995 401 22885 521
+rect mvnsc -995 -478 22885 -444
+rect viali -995 -478 22885 -444
+rect mvnsc -995 1366 22885 1400
+rect viali -995 1366 22885 1400
 rect mvnsc -1072 -341 -1038 1263
 rect viali -1072 -341 -1038 1263
-rect mvnsc 12978 -341 13012 1263
-rect viali 12978 -341 13012 1263
-rect mvnsc -935 444 12875 478
-rect viali -935 444 12875 478
-rect nwell -1195 -601 13135 1523
+rect mvnsc 22928 -341 22962 1263
+rect viali 22928 -341 22962 1263
+rect mvnsc -935 444 22825 478
+rect viali -935 444 22825 478
+rect nwell -1195 -601 23085 1523
 
 # gate buses and dummies
-rect metal1 1194 241 10746 287
+rect metal1 1194 241 20696 287
 rect metal1 -852 241 852 287
 rect metal1 -852 -200 -806 287
 rect metal1 806 -200 852 287
 rect metal1 -995 -200 -806 200
-rect metal1 11088 241 12792 287
-rect metal1 11088 -200 11134 287
-rect metal1 12746 -200 12792 287
-rect metal1 12746 -200 12935 200
-rect metal1 1194 1163 10746 1209
+rect metal1 21038 241 22742 287
+rect metal1 21038 -200 21084 287
+rect metal1 22696 -200 22742 287
+rect metal1 22696 -200 22885 200
+rect metal1 1194 1163 20696 1209
 rect metal1 -852 1163 852 1209
 rect metal1 -852 722 -806 1209
 rect metal1 806 722 852 1209
 rect metal1 -995 722 -806 1122
-rect metal1 11088 1163 12792 1209
-rect metal1 11088 722 11134 1209
-rect metal1 12746 722 12792 1209
-rect metal1 12746 722 12935 1122
+rect metal1 21038 1163 22742 1209
+rect metal1 21038 722 21084 1209
+rect metal1 22696 722 22742 1209
+rect metal1 22696 722 22885 1122
 
 # trunks
-rect metal3 -1115 -781 13055 -621
-rect metal3 -1115 1543 13055 1703
-rect metal3 -1115 1803 13055 1963
-rect metal3 -1115 2063 13055 2223
-rect metal3 -1115 2323 13055 2483
+rect metal3 -1115 -781 23005 -621
+rect metal3 -1115 1543 23005 1703
+rect metal3 -1115 1803 23005 1963
+rect metal3 -1115 2063 23005 2223
+rect metal3 -1115 2323 23005 2483
 
 # straps and links
 rect via1 1129 -200 1193 -136
@@ -3602,8 +3426,8 @@ rect via1 8757 136 8821 200
 rect via1 8757 722 8821 786
 rect metal2 8757 136 8821 786
 rect via1 7099 1058 7163 1122
-rect metal2 7099 1058 7163 1923
-rect via2 7091 1843 7171 1923
+rect metal2 7099 1058 7163 1663
+rect via2 7091 1583 7171 1663
 rect via1 9089 -200 9153 -136
 rect metal2 9089 -741 9153 -136
 rect via2 9081 -741 9161 -661
@@ -3611,29 +3435,74 @@ rect via1 10747 136 10811 200
 rect via1 10747 722 10811 786
 rect metal2 10747 136 10811 786
 rect via1 9089 1058 9153 1122
-rect metal2 9089 1058 9153 1663
-rect via2 9081 1583 9161 1663
+rect metal2 9089 1058 9153 1923
+rect via2 9081 1843 9161 1923
+rect via1 11079 -200 11143 -136
+rect metal2 11079 -741 11143 -136
+rect via2 11071 -741 11151 -661
+rect via1 12737 136 12801 200
+rect via1 12737 722 12801 786
+rect metal2 12737 136 12801 786
+rect via1 11079 1058 11143 1122
+rect metal2 11079 1058 11143 1923
+rect via2 11071 1843 11151 1923
+rect via1 13069 -200 13133 -136
+rect metal2 13069 -741 13133 -136
+rect via2 13061 -741 13141 -661
+rect via1 14727 136 14791 200
+rect via1 14727 722 14791 786
+rect metal2 14727 136 14791 786
+rect via1 13069 1058 13133 1122
+rect metal2 13069 1058 13133 1663
+rect via2 13061 1583 13141 1663
+rect via1 15059 -200 15123 -136
+rect metal2 15059 -741 15123 -136
+rect via2 15051 -741 15131 -661
+rect via1 16717 136 16781 200
+rect via1 16717 722 16781 786
+rect metal2 16717 136 16781 786
+rect via1 15059 1058 15123 1122
+rect metal2 15059 1058 15123 2183
+rect via2 15051 2103 15131 2183
+rect via1 17049 -200 17113 -136
+rect metal2 17049 -741 17113 -136
+rect via2 17041 -741 17121 -661
+rect via1 18707 136 18771 200
+rect via1 18707 722 18771 786
+rect metal2 18707 136 18771 786
+rect via1 17049 1058 17113 1122
+rect metal2 17049 1058 17113 1923
+rect via2 17041 1843 17121 1923
+rect via1 19039 -200 19103 -136
+rect metal2 19039 -741 19103 -136
+rect via2 19031 -741 19111 -661
+rect via1 20697 136 20761 200
+rect via1 20697 722 20761 786
+rect metal2 20697 136 20761 786
+rect via1 19039 1058 19103 1122
+rect metal2 19039 1058 19103 1663
+rect via2 19031 1583 19111 1663
 
 # gate straps
-rect via1 4887 232 4951 296
-rect metal2 4887 232 4951 1663
-rect via2 4879 1583 4959 1663
-rect via1 4999 1154 5063 1218
-rect metal2 4999 1154 5063 2443
-rect via2 4991 2363 5071 2443
+rect via1 10857 232 10921 296
+rect metal2 10857 232 10921 1663
+rect via2 10849 1583 10929 1663
+rect via1 10969 1154 11033 1218
+rect metal2 10969 1154 11033 2443
+rect via2 10961 2363 11041 2443
 
 # ring to rail, ports
 rect via1 -1087 -493 -1023 -429
 rect metal2 -1087 -741 -1023 -429
 rect via2 -1095 -741 -1015 -661
-rect via1 12963 -493 13027 -429
-rect metal2 12963 -741 13027 -429
-rect via2 12955 -741 13035 -661
-pin IN metal3 -1115 1543 13055 1703 1 signal
-pin OUT1 metal3 -1115 1803 13055 1963 2 signal
-pin OUT2 metal3 -1115 2063 13055 2223 3 signal
-pin VCAS metal3 -1115 2323 13055 2483 4 signal
-pin VDD metal3 -1115 -781 13055 -621 5 power
+rect via1 22913 -493 22977 -429
+rect metal2 22913 -741 22977 -429
+rect via2 22905 -741 22985 -661
+pin IN metal3 -1115 1543 23005 1703 1 signal
+pin OUT1 metal3 -1115 1803 23005 1963 2 signal
+pin OUT2 metal3 -1115 2063 23005 2223 3 signal
+pin VCAS metal3 -1115 2323 23005 2483 4 signal
+pin VDD metal3 -1115 -781 23005 -621 5 power
 
 # cell delay_bias_level_shift
 load delay_bias_level_shift
@@ -3954,46 +3823,46 @@ rect metal3 92488 -3644 93528 -3484
 
 # instance core_nmos
 box 0 0 0 0
-getcell delay_bias_core_nmos child 0 0 parent 115423 -2856
+getcell delay_bias_core_nmos child 0 0 parent 116223 -3156
 rect metal3 114468 -1340 114908 -1180
 rect metal3 114268 -1080 114908 -920
 rect metal3 114068 -820 114908 -660
 rect metal3 113868 -560 114908 -400
-rect metal3 113668 -3888 114908 -3728
-rect metal3 113468 -4148 114908 -3988
-rect metal3 113268 -4408 114908 -4248
-rect metal3 113068 -3628 114908 -3468
+rect metal3 113668 -4288 114908 -4128
+rect metal3 113468 -4548 114908 -4388
+rect metal3 113268 -4808 114908 -4648
+rect metal3 113068 -4028 114908 -3868
 
 # instance beta_resistor
 box 0 0 0 0
-getcell delay_bias_beta_resistor child 0 0 parent 126229 -1536
-rect metal3 125628 -3192 126068 -3032
-rect metal3 125428 -3452 126068 -3292
-rect metal3 125228 -2932 126068 -2772
+getcell delay_bias_beta_resistor child 0 0 parent 155769 -1536
+rect metal3 155168 -3192 155608 -3032
+rect metal3 154968 -3452 155608 -3292
+rect metal3 154768 -2932 155608 -2772
 
 # instance bias_n
 box 0 0 0 0
-getcell delay_bias_bias_n child 0 0 parent 134419 -2732
-rect metal3 133464 -2120 133904 -1960
-rect metal3 133264 -1860 133904 -1700
-rect metal3 133064 -1600 133904 -1440
-rect metal3 132864 -1340 133904 -1180
-rect metal3 132664 -1080 133904 -920
-rect metal3 132464 -560 133904 -400
-rect metal3 132264 -3504 133904 -3344
+getcell delay_bias_bias_n child 0 0 parent 164759 -3132
+rect metal3 163004 -2120 163444 -1960
+rect metal3 162804 -1860 163444 -1700
+rect metal3 162604 -1600 163444 -1440
+rect metal3 162404 -1340 163444 -1180
+rect metal3 162204 -1080 163444 -920
+rect metal3 162004 -560 163444 -400
+rect metal3 161804 -4304 163444 -4144
 
 # instance trim
 box 0 0 0 0
-getcell delay_bias_trim child 0 0 parent 150879 -9007
-rect metal3 148244 -4804 148764 -4644
-rect metal3 148044 -3244 148764 -3084
-rect metal3 147844 -1600 148764 -1440
-rect metal3 147644 -1340 148764 -1180
-rect metal3 147444 -1080 148764 -920
-rect metal3 147244 -820 148764 -660
-rect metal3 147044 -560 148764 -400
-rect metal3 146844 -9638 148764 -9478
-rect metal3 146644 -1860 148764 -1700
+getcell delay_bias_trim child 0 0 parent 183619 -7444
+rect metal3 180984 -5604 181504 -5444
+rect metal3 180784 -4044 181504 -3884
+rect metal3 180584 -1600 181504 -1440
+rect metal3 180384 -1340 181504 -1180
+rect metal3 180184 -1080 181504 -920
+rect metal3 179984 -820 181504 -660
+rect metal3 179784 -560 181504 -400
+rect metal3 179584 -8100 181504 -7940
+rect metal3 179384 -1860 181504 -1700
 
 # instance cap1
 box 0 0 0 0
@@ -4053,25 +3922,25 @@ rect metal3 45044 10800 46364 10960
 
 # instance level_shift
 box 0 0 0 0
-getcell delay_bias_level_shift child 0 0 parent 62109 11481
-rect metal3 61374 12002 61894 12162
-rect metal3 61174 10800 61894 10960
+getcell delay_bias_level_shift child 0 0 parent 72059 11481
+rect metal3 71324 12002 71844 12162
+rect metal3 71124 10800 71844 10960
 
 # instance output_cascode
 box 0 0 0 0
-getcell delay_bias_output_cascode child 0 0 parent 64499 11781
-rect metal3 63764 12602 64284 12762
-rect metal3 63564 12862 64284 13022
-rect metal3 63364 10800 64284 10960
+getcell delay_bias_output_cascode child 0 0 parent 74449 11781
+rect metal3 73714 12602 74234 12762
+rect metal3 73514 12862 74234 13022
+rect metal3 73314 10800 74234 10960
 
 # instance bias_p
 box 0 0 0 0
-getcell delay_bias_bias_p child 0 0 parent 69189 11581
-rect metal3 66554 12202 67074 12362
-rect metal3 66354 12462 67074 12622
-rect metal3 66154 12722 67074 12882
-rect metal3 65954 12982 67074 13142
-rect metal3 65754 10800 67074 10960
+getcell delay_bias_bias_p child 0 0 parent 79139 11581
+rect metal3 76504 12202 77024 12362
+rect metal3 76304 12462 77024 12622
+rect metal3 76104 12722 77024 12882
+rect metal3 75904 12982 77024 13142
+rect metal3 75704 10800 77024 10960
 
 # risers and tracks
 rect metal2 2368 -4680 2432 100
@@ -4230,75 +4099,75 @@ rect via2 114068 7420 114148 7500
 rect metal2 113876 -520 113940 2500
 rect via2 113868 -520 113948 -440
 rect via2 113868 2420 113948 2500
-rect metal2 113676 -3848 113740 3300
-rect via2 113668 -3848 113748 -3768
+rect metal2 113676 -4248 113740 3300
+rect via2 113668 -4248 113748 -4168
 rect via2 113668 3220 113748 3300
-rect metal2 113476 -4108 113540 7700
-rect via2 113468 -4108 113548 -4028
+rect metal2 113476 -4508 113540 7700
+rect via2 113468 -4508 113548 -4428
 rect via2 113468 7620 113548 7700
-rect metal2 113276 -4368 113340 3300
-rect via2 113268 -4368 113348 -4288
+rect metal2 113276 -4768 113340 3300
+rect via2 113268 -4768 113348 -4688
 rect via2 113268 3220 113348 3300
-rect metal2 113076 -3588 113140 3300
-rect via2 113068 -3588 113148 -3508
+rect metal2 113076 -3988 113140 3300
+rect via2 113068 -3988 113148 -3908
 rect via2 113068 3220 113148 3300
-rect metal2 125636 -3152 125700 7700
-rect via2 125628 -3152 125708 -3072
-rect via2 125628 7620 125708 7700
-rect metal2 125436 -3412 125500 3300
-rect via2 125428 -3412 125508 -3332
-rect via2 125428 3220 125508 3300
-rect metal2 125236 -2892 125300 3300
-rect via2 125228 -2892 125308 -2812
-rect via2 125228 3220 125308 3300
-rect metal2 133472 -2080 133536 7900
-rect via2 133464 -2080 133544 -2000
-rect via2 133464 7820 133544 7900
-rect metal2 133272 -1820 133336 7100
-rect via2 133264 -1820 133344 -1740
-rect via2 133264 7020 133344 7100
-rect metal2 133072 -1560 133136 7300
-rect via2 133064 -1560 133144 -1480
-rect via2 133064 7220 133144 7300
-rect metal2 132872 -1300 132936 8100
-rect via2 132864 -1300 132944 -1220
-rect via2 132864 8020 132944 8100
-rect metal2 132672 -1040 132736 8300
-rect via2 132664 -1040 132744 -960
-rect via2 132664 8220 132744 8300
-rect metal2 132472 -520 132536 2500
-rect via2 132464 -520 132544 -440
-rect via2 132464 2420 132544 2500
-rect metal2 132272 -3464 132336 3300
-rect via2 132264 -3464 132344 -3384
-rect via2 132264 3220 132344 3300
-rect metal2 148252 -4764 148316 7500
-rect via2 148244 -4764 148324 -4684
-rect via2 148244 7420 148324 7500
-rect metal2 148052 -3204 148116 8500
-rect via2 148044 -3204 148124 -3124
-rect via2 148044 8420 148124 8500
-rect metal2 147852 -1560 147916 8700
-rect via2 147844 -1560 147924 -1480
-rect via2 147844 8620 147924 8700
-rect metal2 147652 -1300 147716 8900
-rect via2 147644 -1300 147724 -1220
-rect via2 147644 8820 147724 8900
-rect metal2 147452 -1040 147516 9100
-rect via2 147444 -1040 147524 -960
-rect via2 147444 9020 147524 9100
-rect metal2 147252 -780 147316 9300
-rect via2 147244 -780 147324 -700
-rect via2 147244 9220 147324 9300
-rect metal2 147052 -520 147116 9500
-rect via2 147044 -520 147124 -440
-rect via2 147044 9420 147124 9500
-rect metal2 146852 -9598 146916 3100
-rect via2 146844 -9598 146924 -9518
-rect via2 146844 3020 146924 3100
-rect metal2 146652 -1820 146716 3300
-rect via2 146644 -1820 146724 -1740
-rect via2 146644 3220 146724 3300
+rect metal2 155176 -3152 155240 7700
+rect via2 155168 -3152 155248 -3072
+rect via2 155168 7620 155248 7700
+rect metal2 154976 -3412 155040 3300
+rect via2 154968 -3412 155048 -3332
+rect via2 154968 3220 155048 3300
+rect metal2 154776 -2892 154840 3300
+rect via2 154768 -2892 154848 -2812
+rect via2 154768 3220 154848 3300
+rect metal2 163012 -2080 163076 7900
+rect via2 163004 -2080 163084 -2000
+rect via2 163004 7820 163084 7900
+rect metal2 162812 -1820 162876 7100
+rect via2 162804 -1820 162884 -1740
+rect via2 162804 7020 162884 7100
+rect metal2 162612 -1560 162676 7300
+rect via2 162604 -1560 162684 -1480
+rect via2 162604 7220 162684 7300
+rect metal2 162412 -1300 162476 8100
+rect via2 162404 -1300 162484 -1220
+rect via2 162404 8020 162484 8100
+rect metal2 162212 -1040 162276 8300
+rect via2 162204 -1040 162284 -960
+rect via2 162204 8220 162284 8300
+rect metal2 162012 -520 162076 2500
+rect via2 162004 -520 162084 -440
+rect via2 162004 2420 162084 2500
+rect metal2 161812 -4264 161876 3300
+rect via2 161804 -4264 161884 -4184
+rect via2 161804 3220 161884 3300
+rect metal2 180992 -5564 181056 7500
+rect via2 180984 -5564 181064 -5484
+rect via2 180984 7420 181064 7500
+rect metal2 180792 -4004 180856 8500
+rect via2 180784 -4004 180864 -3924
+rect via2 180784 8420 180864 8500
+rect metal2 180592 -1560 180656 8700
+rect via2 180584 -1560 180664 -1480
+rect via2 180584 8620 180664 8700
+rect metal2 180392 -1300 180456 8900
+rect via2 180384 -1300 180464 -1220
+rect via2 180384 8820 180464 8900
+rect metal2 180192 -1040 180256 9100
+rect via2 180184 -1040 180264 -960
+rect via2 180184 9020 180264 9100
+rect metal2 179992 -780 180056 9300
+rect via2 179984 -780 180064 -700
+rect via2 179984 9220 180064 9300
+rect metal2 179792 -520 179856 9500
+rect via2 179784 -520 179864 -440
+rect via2 179784 9420 179864 9500
+rect metal2 179592 -8060 179656 3100
+rect via2 179584 -8060 179664 -7980
+rect via2 179584 3020 179664 3100
+rect metal2 179392 -1820 179456 3300
+rect via2 179384 -1820 179464 -1740
+rect via2 179384 3220 179464 3300
 rect metal2 3168 1420 3232 16240
 rect via2 3160 1420 3240 1500
 rect via2 3160 16160 3240 16240
@@ -4395,36 +4264,36 @@ rect via2 45244 13944 45324 14024
 rect metal2 45052 3020 45116 10920
 rect via2 45044 3020 45124 3100
 rect via2 45044 10840 45124 10920
-rect metal2 61382 8220 61446 12122
-rect via2 61374 8220 61454 8300
-rect via2 61374 12042 61454 12122
-rect metal2 61182 10020 61246 10920
-rect via2 61174 10020 61254 10100
-rect via2 61174 10840 61254 10920
-rect metal2 63772 10220 63836 12722
-rect via2 63764 10220 63844 10300
-rect via2 63764 12642 63844 12722
-rect metal2 63572 8220 63636 12982
-rect via2 63564 8220 63644 8300
-rect via2 63564 12902 63644 12982
-rect metal2 63372 8420 63436 10920
-rect via2 63364 8420 63444 8500
-rect via2 63364 10840 63444 10920
-rect metal2 66562 7820 66626 12322
-rect via2 66554 7820 66634 7900
-rect via2 66554 12242 66634 12322
-rect metal2 66362 3220 66426 12582
-rect via2 66354 3220 66434 3300
-rect via2 66354 12502 66434 12582
-rect metal2 66162 8020 66226 12842
-rect via2 66154 8020 66234 8100
-rect via2 66154 12762 66234 12842
-rect metal2 65962 10020 66026 13102
-rect via2 65954 10020 66034 10100
-rect via2 65954 13022 66034 13102
-rect metal2 65762 3020 65826 10920
-rect via2 65754 3020 65834 3100
-rect via2 65754 10840 65834 10920
+rect metal2 71332 8220 71396 12122
+rect via2 71324 8220 71404 8300
+rect via2 71324 12042 71404 12122
+rect metal2 71132 10020 71196 10920
+rect via2 71124 10020 71204 10100
+rect via2 71124 10840 71204 10920
+rect metal2 73722 10220 73786 12722
+rect via2 73714 10220 73794 10300
+rect via2 73714 12642 73794 12722
+rect metal2 73522 8220 73586 12982
+rect via2 73514 8220 73594 8300
+rect via2 73514 12902 73594 12982
+rect metal2 73322 8420 73386 10920
+rect via2 73314 8420 73394 8500
+rect via2 73314 10840 73394 10920
+rect metal2 76512 7820 76576 12322
+rect via2 76504 7820 76584 7900
+rect via2 76504 12242 76584 12322
+rect metal2 76312 3220 76376 12582
+rect via2 76304 3220 76384 3300
+rect via2 76304 12502 76384 12582
+rect metal2 76112 8020 76176 12842
+rect via2 76104 8020 76184 8100
+rect via2 76104 12762 76184 12842
+rect metal2 75912 10020 75976 13102
+rect via2 75904 10020 75984 10100
+rect via2 75904 13022 75984 13102
+rect metal2 75712 3020 75776 10920
+rect via2 75704 3020 75784 3100
+rect via2 75704 10840 75784 10920
 rect metal3 2320 0 11132 120
 rect metal3 2120 200 21312 320
 rect metal3 1920 400 10532 520
@@ -4433,10 +4302,10 @@ rect metal3 1520 1000 10132 1120
 rect metal3 1320 1400 11332 1520
 rect metal3 1120 1800 9932 1920
 rect metal3 920 2000 9732 2120
-rect metal3 720 2400 132584 2520
+rect metal3 720 2400 162124 2520
 rect metal3 520 2800 44364 2920
-rect metal3 320 3000 146964 3120
-rect metal3 120 3200 146764 3320
+rect metal3 320 3000 179704 3120
+rect metal3 120 3200 179504 3320
 rect metal3 17530 3400 21712 3520
 rect metal3 17130 3600 21112 3720
 rect metal3 16930 3800 20912 3920
@@ -4452,23 +4321,23 @@ rect metal3 68426 6200 68826 6320
 rect metal3 68226 6400 68626 6520
 rect metal3 68026 6600 68426 6720
 rect metal3 38992 6800 92808 6920
-rect metal3 45604 7000 133384 7120
-rect metal3 45804 7200 133184 7320
-rect metal3 114028 7400 148364 7520
-rect metal3 113428 7600 125748 7720
-rect metal3 66514 7800 133584 7920
-rect metal3 45204 8000 132984 8120
-rect metal3 61334 8200 132784 8320
-rect metal3 63324 8400 148164 8520
-rect metal3 147804 8600 148204 8720
-rect metal3 147604 8800 148004 8920
-rect metal3 147404 9000 147804 9120
-rect metal3 147204 9200 147604 9320
-rect metal3 147004 9400 147404 9520
+rect metal3 45604 7000 162924 7120
+rect metal3 45804 7200 162724 7320
+rect metal3 114028 7400 181104 7520
+rect metal3 113428 7600 155288 7720
+rect metal3 76464 7800 163124 7920
+rect metal3 45204 8000 162524 8120
+rect metal3 71284 8200 162324 8320
+rect metal3 73274 8400 180904 8520
+rect metal3 180544 8600 180944 8720
+rect metal3 180344 8800 180744 8920
+rect metal3 180144 9000 180544 9120
+rect metal3 179944 9200 180344 9320
+rect metal3 179744 9400 180144 9520
 rect metal3 10772 9600 11172 9720
 rect metal3 21352 9800 21752 9920
-rect metal3 61134 10000 66074 10120
-rect metal3 63724 10200 64124 10320
+rect metal3 71084 10000 76024 10120
+rect metal3 73674 10200 74074 10320
 
 # ports and nets
 box 2320 0 11132 120
@@ -4484,12 +4353,12 @@ label X1 c metal3
 box 1120 1800 9932 1920
 label DONEB1 c metal3
 pin OUT1 metal3 920 2000 9732 2120 3 signal
-box 720 2400 132584 2520
+box 720 2400 162124 2520
 label VCN c metal3
 box 520 2800 44364 2920
 label SM1 c metal3
-pin VDD metal3 320 3000 146964 3120 4 power
-pin VSS metal3 120 3200 146764 3320 5 ground
+pin VDD metal3 320 3000 179704 3120 4 power
+pin VSS metal3 120 3200 179504 3320 5 ground
 box 17530 3400 21712 3520
 label SMPB2 c metal3
 box 17130 3600 21112 3720
@@ -4513,32 +4382,32 @@ pin PTRIM2 metal3 68226 6400 68626 6520 11 signal
 pin PTRIM3 metal3 68026 6600 68426 6720 12 signal
 box 38992 6800 92808 6920
 label TP c metal3
-box 45604 7000 133384 7120
+box 45604 7000 162924 7120
 label NG c metal3
-box 45804 7200 133184 7320
+box 45804 7200 162724 7320
 label PG c metal3
-box 114028 7400 148364 7520
+box 114028 7400 181104 7520
 label AIN c metal3
-box 113428 7600 125748 7720
+box 113428 7600 155288 7720
 label SR c metal3
-box 66514 7800 133584 7920
+box 76464 7800 163124 7920
 label SU c metal3
-box 45204 8000 132984 8120
+box 45204 8000 162524 8120
 label VCASP c metal3
-box 61334 8200 132784 8320
+box 71284 8200 162324 8320
 label VCO c metal3
-box 63324 8400 148164 8520
+box 73274 8400 180904 8520
 label AOUT c metal3
-pin TRIM0 metal3 147804 8600 148204 8720 13 signal
-pin TRIM1 metal3 147604 8800 148004 8920 14 signal
-pin TRIM2 metal3 147404 9000 147804 9120 15 signal
-pin TRIM3 metal3 147204 9200 147604 9320 16 signal
-pin TRIM4 metal3 147004 9400 147404 9520 17 signal
+pin TRIM0 metal3 180544 8600 180944 8720 13 signal
+pin TRIM1 metal3 180344 8800 180744 8920 14 signal
+pin TRIM2 metal3 180144 9000 180544 9120 15 signal
+pin TRIM3 metal3 179944 9200 180344 9320 16 signal
+pin TRIM4 metal3 179744 9400 180144 9520 17 signal
 pin VC1 metal3 10772 9600 11172 9720 18 signal
 pin VC2 metal3 21352 9800 21752 9920 19 signal
-box 61134 10000 66074 10120
+box 71084 10000 76024 10120
 label DA c metal3
-pin IREF metal3 63724 10200 64124 10320 20 signal
+pin IREF metal3 73674 10200 74074 10320 20 signal
 
 select top cell
 expand

@@ -14,8 +14,8 @@ p-tap and n-well guard rings, with the test cells `mirror_n4`, `mirror_ncas`, `m
 On a fresh machine you need two commands:
 
     make          # creates build/venv and build/venv-hdl21 on first use, then writes every view of every block
-    make test     # builds every netlist and layout from source, runs the geometric check and pytest,
-                  # prints signoff/pending, and runs signoff on every configuration
+    make test     # builds every netlist and layout from source, runs the geometric check, the trim's
+                  # 3 sigma check and pytest, prints signoff/pending, and runs signoff on every configuration
 
 `make` rewrites `views/` in place and runs each layout script in Magic, which writes the GDS into `build/gds/`
 and the LEF view beside the script. It also extracts the device constants of the hand analysis into
@@ -109,6 +109,7 @@ are written to a staging folder and moved into place only when every block has s
 | netlister | `dintrel/netlist/hdl21_emit.py`, run in build/venv-hdl21; nothing else imports Hdl21 |
 | views | `views/NAME/` (netlist, netlist report, layout script, LEF) and `views/kit_constants.toml`, all generated |
 | hand analysis | `dintrel/hand.py`, with the constants from `dintrel/kitconst.py` |
-| benches | `benches/`, plain ngspice decks that `signoff` runs |
+| benches | `benches/`, plain ngspice decks and command benches that `signoff` runs |
+| trim's 3 sigma check | `benches/delay_bias/worst3s.py`, run by `make check-3sigma` on the schematic; signoff does not run it, because it reads the schematic, not the extracted netlist |
 | sign-off | `signoff/primitives.toml`, `signoff/delay_bias.toml`, the locked `signoff/primitives.limits.toml` and `signoff/delay_bias.limits.toml`, `signoff/pending` |
 | design review | `doc/design_review.rst` |

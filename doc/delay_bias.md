@@ -34,8 +34,8 @@ junction by 30 mV.
 
 ## Reference core
 
-The core is an NMOS pair under a 1:1 PMOS mirror. M1 is one 2/4 um unit, connected as a diode, and M2 is K = 4 such
-units with the resistor R in its source, so that
+The core is an NMOS pair under a 1:1 PMOS mirror. M1 is two 3/12 um units in parallel, connected as a diode, and
+M2 is K = 4 times M1, eight such units, with the resistor R in its source, so that
 
     I0 R = Vgs(M1) - Vgs(M2),  which is I0 = Ut ln(K) / R in weak inversion
 
@@ -47,17 +47,21 @@ the same drain voltage as M1.
 
 | instance | primitive | devices | function |
 |---|---|---|---|
-| core_pmos | mirror, cascode, 2/8 um, ratio 2:2:1 | 10 and 2 dummies | 1:1 mirror, third branch feeds the NMOS cascode diode |
-| core_nmos | mirror, cascode, separate sources, 2/4 um, ratio 1:4:1 | 12 and 4 dummies | M1, M2 on SR, M3 into the trim array's input |
+| core_pmos | mirror, cascode, 2/8 um, ratio 4:4:2 | 20 and 4 dummies | 1:1 mirror, third branch feeds the NMOS cascode diode |
+| core_nmos | mirror, cascode, separate sources, common centroid, 3/12 um, ratio 2:8:2 | 24 and 4 dummies | M1, M2 on SR, M3 into the trim array's input |
 | beta_resistor | resistor array, 1p41 x 5 um | 12 and 2 dummies | R |
-| trim | binary array, the parameters of `bwarray_p5` | 91 units, 5 switches | current trim into AOUT |
+| trim | binary array, the units of `bwarray_p5`, 16 input and 22 base units in 3 rows | 69 units, 5 switches | current trim into AOUT |
 | bias_n | single devices | 6 | start-up sense and pull-downs, bias copies, NMOS cascode diode |
 | bias_p | single devices | 16 + 2 + 1 | start-up stack, PMOS cascode diode, first level-shift diode |
 | level_shift | single device, own n-well on DA | 1 | second level-shift diode |
 | output_cascode | single device, own n-well on AOUT | 1 | cascode between the trim array and IREF |
 
-The NMOS pair is drawn with `pattern = "linear"`, because its three branches hold two single units and a row
-with a common centroid takes only one. M1 and M3 sit side by side in the middle of the row.
+The first drawn core had M1 and M3 as single 2/4 um units in a linear row, and its mismatch came near 8 % (case
+R2-2). Units added in parallel would lower the pair's inversion level and raise the sensitivities (DR-15), so the
+gate area grows at constant W/L per branch: M1 and M3 are two 3/12 um units each (nine times the area of one 2/4
+unit at the same W/L) and M2 eight, all counts even, in one common-centroid row with the separate-source option.
+`make check-geometry` holds the three branches on one centroid (0.0 nm) although M2 sits on SR. Each PMOS side is
+four 2/8 um units.
 
 ### Start-up
 
@@ -82,10 +86,33 @@ the trim array's switches need about 1.2 V of gate drive (see the binary array p
 
 ## Current trim
 
-The trim is offset binary, Iref = I_LSB (36 + code) with I_LSB = I0 / 24. The array is the library's `bwarray_p5`
-cell, with the parameters of its test cell. The range must hold the resistor corners, the FET corners and the
-core's mismatch together (case R2-2 of the design review). At tt_3v30 the searched code is 14, at the low resistor
-corner 3 and at the high one 26, so 3 and 5 codes are left at the two ends before mismatch.
+The trim is offset binary, Iref = I_LSB (22 + code) with I_LSB = I0 / 16. The array is the library's binary array
+with 16 input units, 22 base units and bits of 1 to 16 units, 69 PMOS units of 0.75/20 um in three rows. The range
+must hold the resistor corners, the FET corners and the core's mismatch together (case R2-2 of the design review),
+so N_base and M come from the two end conditions of the architecture,
+
+    N_base I0,max / M <= 2.0 uA        (N_base + 31) I0,min / M >= 2.0 uA
+
+with the corner extremes widened by 3 sigma at the 95 % upper bound of the 40-seed estimate (DR-16).
+`dintrel.hand.trim_size` takes the even N_base (20 or more, so that half an LSB at code 0 stays within 2.5 % of
+Iref) and the even M whose smaller margin is largest, among the sizes whose 31 + N_base + M units fill an odd
+number of rows alike, as the array needs for its odd LSB at the centre.
+
+The corner currents are those of the drawn core before the trim was sized: `signoff sim signoff/delay_bias.toml
+trimreach --samples 0` on the extracted block (the searched code at 3.30 V at every corner and FET corner, with
+I0 = Iref M / (N_base + code) at the array of that run, 24 input and 36 base units). I0 runs from 0.7666 uA
+(tt_rchi_3v30 with ff FETs) to 1.2471 uA (tt_rclo_3v30 with ss FETs), 0.805 and 1.309 of the 0.9528 uA at tt_3v30.
+sigma of the core current is 3.04 % over 40 seeds (see Results), 3.74 % at its 95 % upper bound, so the window
+runs from 0.6805 to 1.3871 uA:
+
+| N_base, M | units | N_base I0,max / M | (N_base + 31) I0,min / M | margins |
+|---|---|---|---|---|
+| 22, 16 | 69 in 3 rows | 1.907 uA | 2.254 uA | 4.9 % and 12.7 % |
+| 24, 18 (the architecture's example) | 73, which fill no odd row count | 1.849 uA | 2.080 uA | 8.1 % and 4.0 % |
+
+The MSB now carries I0 at code 16, 1.5 times the current of `bwarray_p5`'s, so the units are 0.75 um wide, which
+keeps that cell's current density, and the NMOS switches 6 um: with 2 um switches the MSB's switch, its source near
+VDD - 1.35 V and its body on VSS, starved at fs, -40 C and 3.6 V (line sensitivity 47 %/V on the schematic).
 
 ## Distribution and pair trim
 
@@ -153,8 +180,11 @@ its own column of met2 risers, and each net has one met3 track in the channel, o
 only one cell of single devices uses (a sink's cascode output SK, the IBIAS diode's inner drain) stays in that cell.
 X1, X2, DONE1, DONE2 and VCN keep an empty track on either side, in the channel and in the cells.
 
-The first placement measures 139 059 um2 (1073 by 130 um, the area figure of `signoff run`), of which the trim array
-holds 15 300 um2 and the start-up stack of bias_p runs 411 um long. The floorplan is not done, and the stretch row area stands on `signoff/pending`.
+The first placement measured 139 059 um2 (1073 by 130 um, the area figure of `signoff run`) with the first core.
+With the re-sized core and trim it measures 181 742 um2 (1456 by 125 um): the trim array's three rows of 0.75/20 um
+units hold 21 204 um2 (551 by 38.5 um, 15 300 um2 before), the NMOS core 4 339 um2 (197 um long) and the PMOS core
+1 981 um2, and the start-up stack of bias_p runs 411 um long. The floorplan is not done, and the stretch row area
+stands on `signoff/pending`.
 
 The extraction finds about 110 fF of wiring on each X net. About 44 fF of it is the capacitor's own perimeter, which
 Magic extracts from the top plate to the bottom plate on top of the model's value, and the rest is the met4 stripe,
@@ -168,8 +198,9 @@ the risers and the channel track. With the detector gates, X carries about 1.16 
 | trim | the 32 codes at the corner's supply | trim_dnl, trim_monotonic, trim_range_down, trim_range_up |
 | line | code 16, VDD stepped from 3.0 to 3.6 V in 0.1 V steps, at -40, 27 and 125 C | line_sensitivity |
 | startup | code 16, VDD ramped from 0 V in 10 us and in 1 ms | starts, startup_time |
-| hand | `benches/delay_bias/hand.py`, the all-region core current of `dintrel/hand.py` against the simulated one | hand_beta_current |
+| hand | `benches/delay_bias/hand.py`, the core current of the charge-based all-region relation of `dintrel/hand.py` against the simulated one; it prints the interpolated form beside it | hand_beta_current, and the project's hand_beta_tight |
 | trimreach | `benches/delay_bias/trimreach.py`, the code search at a resistor corner with each FET corner, under mismatch | trim_reach (the project's own row) |
+| worst3s | `benches/delay_bias/worst3s.py`, on the schematic: the sensitivity of Iref to 1 mV on each matched group's gates, then the code search under the worst-case 3 sigma vector of gate offsets, both signs, with ss, ff, sf and fs FETs at each resistor corner (DR-17) | trim_reach_3sigma (the project's own row) |
 | vcdu | the code nearest 2.0 uA at 3.30 V, read from codes 0 and 31 and the four codes around the line between them (the nearest of all 32 while the trim is monotonic and nearly linear), then 17 cycles of 4 us from the operating point at the corner's supply: Vc = 2.0 to 3.0 V on both units, four crossed cycles, a START held 0.5 us into the next SMP and a START of 0.3 us; `benches/delay_bias/vcdu.py` reads the waveforms | delay_linearity, delay_gain, delay_gain_match, supply_current, delay_crosstalk, and the project's start_overlap_track and short_start_no_edge |
 | ptrim | `benches/delay_bias/ptrim.py`, 16 cycles at Vc = 3.0 V with pcode 0 to 15, the sink currents from the X slopes between 2.8 and 2.0 V, corrected for the extracted capacitance on each X (tt_3v30) | the project's pair_centre and pair_trim_rising |
 | steps | one cycle from the operating point, unit 1 at 2.0 V and unit 2 at 3.0 V, with the vcdu settings (10 ns maximum step, default tolerances), then with a 0.5 ns step and tight tolerances (tt_3v30) | the project's edge_step and edge_step_spread |
@@ -191,66 +222,84 @@ design review).
 
 ## Results
 
-The figures below come from `taskset -c 0-5 signoff run signoff/delay_bias.toml -v` on the working tree of the
-change that drew the delay units, with the block extracted from its layout. DRC, LVS, extraction, LEF and the lock
-passed there, and every row that failed stands on `signoff/pending`.
+The figures below come from `taskset -c 2-7 signoff run signoff/delay_bias.toml` on the working tree of the core
+repair (the re-sized core and the trim sized from it), with the block extracted from its layout, beside other runs.
+DRC, LVS, extraction, LEF and the lock passed there, and every row that failed stands on `signoff/pending`.
 
 | row | limit | worst of 17 corners | where |
 |---|---|---|---|
-| iref_trimmed | 1.94 to 2.06 uA | 1.987 to 2.021 uA | highest at ss_3v63 |
-| trim_dnl | 0.5 LSB | 0.0043 LSB | fs_3v63 |
+| iref_trimmed | 1.94 to 2.06 uA | 1.977 to 2.022 uA | lowest at ss_2v97 |
+| trim_dnl | 0.5 LSB | 0.0072 LSB | tt_rchi_3v30 |
 | trim_monotonic | 1 | 1 | every corner |
-| trim_range_down | 20 % | 30.70 % | ss_2v97 |
-| trim_range_up | 20 % | 28.75 % | ss_2v97 |
-| line_sensitivity | 3 %/V | 1.12 %/V | tt_rclo_3v30 at 125 C |
-| delay_linearity | 1 % FS | 0.70 % FS | fs_2v97 |
-| delay_gain | 0.375 to 0.625 us/V | 0.416 to 0.519 us/V | tt_rclo_3v30, tt_rchi_3v30 |
-| delay_gain_match | 2 % | 0.057 % | ss_3v30 |
-| supply_current | 15 uA | 13.23 uA | tt_rclo_3v30 |
-| delay_crosstalk | 1 % FS | 0.53 % FS | ff_3v63 |
+| trim_range_down | 20 % | 42.05 % | fs_2v97 |
+| trim_range_up | 20 % | 39.38 % | ss_2v97 |
+| line_sensitivity | 3 %/V | 0.79 %/V | tt_rclo_3v30 at 125 C |
+| delay_linearity | 1 % FS | 0.14 % FS | tt_rchi_3v30 |
+| delay_gain | 0.375 to 0.625 us/V | 0.418 to 0.513 us/V | tt_rclo_3v30, tt_rchi_3v30 |
+| delay_gain_match | 2 % | 0.072 % | fs_3v30 |
+| supply_current | 15 uA | 13.18 uA | tt_rclo_3v30 |
+| delay_crosstalk | 1 % FS | 0.34 % FS | ff_3v63 |
 | starts | 1 | 1 | every corner |
-| startup_time (stretch) | 20 us | 7.9 us | ss_2v97 |
-| hand_beta_current (tt_3v30 only) | 15 % | 13.5 % | hand 0.820 uA, simulated 0.948 uA |
+| startup_time (stretch) | 20 us | 12.3 us | ss_2v97 |
+| hand_beta_current (tt_3v30 only) | 15 % | 1.50 % | hand 0.9324 uA, simulated 0.9466 uA |
 
-The project's own rows: start_overlap_track 0.00004 mV against 1 mV and short_start_no_edge 0 at every corner,
-pair_centre 0.11 % against 0.3 % and pair_trim_rising 1 at tt_3v30, edge_step_spread 0.11 ns against 0.5 ns, and
-edge_step 1.63 ns against 0.1 ns, which stands on `signoff/pending` (see the design review, DR-5).
+The project's own rows: hand_beta_tight 1.50 % against 5 %, start_overlap_track 0.00006 mV against 1 mV and
+short_start_no_edge 0 at every corner, pair_centre 0.10 % against 0.3 % and pair_trim_rising 1 at tt_3v30,
+edge_step_spread 0.07 ns against 0.5 ns, trim_reach 1.959 to 2.041 uA at 8 seeds, and edge_step 1.57 ns against
+0.1 ns, which stands on `signoff/pending` (see the design review, DR-5).
 
-The searched code is 14 at tt, ss, sf and fs, 15 at ff, 3 at tt_rclo_3v30 and 26 at tt_rchi_3v30. The gain follows
-the MiM corner, 0.416 us/V with the capacitors low and 0.519 us/V with them high, and 0.458 to 0.472 us/V at the
-FET corners. At tt_3v30 the delay runs from 0.60 us at Vc = 2.0 V to 1.07 us at 3.0 V, and 0.84 us at 2.5 V. The
-detector adds about 0.2 us to C (Vc - Vth,inv) / I, because DONE carries about 45 fF of wiring and the detector is
-weak by design. The supply current is highest at tt_rclo_3v30, where the small capacitors end the discharge first
-and the core runs at its highest current.
+The searched code is 12 at tt, ff, sf and fs, 11 at ss, 4 at tt_rclo_3v30 and 20 at tt_rchi_3v30. The gain follows
+the MiM corner, 0.418 us/V with the capacitors low and 0.513 us/V with them high, and 0.459 to 0.470 us/V at the
+FET corners. At tt_3v30 the delay at Vc = 2.5 V is 0.83 us. The detector adds about 0.2 us to C (Vc - Vth,inv) / I,
+because DONE carries about 45 fF of wiring and the detector is weak by design. The supply current is highest at
+tt_rclo_3v30, where the small capacitors end the discharge first and the core runs at its highest current. The
+start-up takes longer than with the first core, 12.3 us against 7.9 us at ss_2v97, because the core's gates are
+nine times larger on the NMOS side and twice on the PMOS side.
 
-Without mismatch, unit 2's edge at tt_3v30 and Vc = 2.5 V comes 8.6 ns before unit 1's, about 2.5 pair LSB. The
-sinks are equal (I2(8)/I1 - 1 = 0.11 %, the ptrim bench), so the offset comes from the placement: DONE1 carries
-45.5 fF and DONE2 40.6 fF, and the faster detector output of unit 2 ends its delay earlier. The pair trim takes
-the offset out, at the cost of 2.5 of its 8 LSB on one side. The ptrim bench gives a mean pair LSB of 15.0 nA.
+Without mismatch, unit 2's edge at tt_3v30 and Vc = 2.5 V came 8.6 ns before unit 1's, about 2.5 pair LSB, in the
+run on the first core (the pair and the units are unchanged since). The sinks are equal (I2(8)/I1 - 1 = 0.10 %, the
+ptrim bench), so the offset comes from the placement: DONE1 carries 45.5 fF and DONE2 40.6 fF, and the faster
+detector output of unit 2 ends its delay earlier. The pair trim takes the offset out, at the cost of 2.5 of its 8
+LSB on one side. The ptrim bench gives a mean pair LSB of 16.3 nA.
 
 The held voltage is set by the charge that the sample switch injects as SMPB rises to VDD: X is held 16.8 to
-20.8 mV above VC at Vc = 3.0 V, least at the low supply and most at tt_rclo_3v30. At 2.97 V, where VC exceeds VDD by
-30 mV and forward-biases the switch's well junction, X holds 17.2 mV above VC at tt and 17.2 mV at ss, below the
+20.8 mV above VC at Vc = 3.0 V, least at tt_rchi_3v30 and most at tt_rclo_3v30. At 2.97 V, where VC exceeds VDD by
+30 mV and forward-biases the switch's well junction, X holds 17.2 mV above VC at tt and 17.1 mV at ss, below the
 18.6 mV at tt and 3.30 V, so the junction draws no current that the held voltage shows over the 0.2 us of hold.
 
-The planted faults are caught: trim_msb_half gives a DNL of 10.4 LSB, beta_resistor_half leaves Iref at 3.68 to
-6.55 uA, and discharge_via_open, which opens the drain contact of one of the two units of side A of the sink pair,
-fails LVS and raises unit 1's gain to 0.87 us/V at tt_3v30 (a vcdu run by hand on the planted copy's extraction).
+The planted faults are caught in that run: trim_msb_half gives a DNL of 10.4 LSB at every corner,
+beta_resistor_half leaves Iref at 3.35 to 5.95 uA, and discharge_via_open, which opens the drain contact of one of
+the two units of side A of the sink pair, fails LVS and raises unit 1's gain to 0.80 to 0.97 us/V, outside the
+0.375 to 0.625 us/V of delay_gain at all 17 corners. The geometric faults guard_ring_deleted and
+pair_unit_off_centroid fail `make check-geometry`.
 
-The hand relation is 13.5 % below the extracted core, inside its limit but close to it. Its EKV interpolation puts
-the pair's source voltage near 76.5 mV at the core's inversion level, where the simulated pair gives 84 mV. The
-charge-based form of the same model, the one that the kit constants are read with, comes within 1.7 %
-(`i_charge_ua` in the hand bench's output), but it meets the strong-inversion limit only far above ic = 100, so it
-is printed beside the figure and does not replace it.
+The hand relation is the charge-based form of the all-region model, the one that the kit constants are read with:
+1.50 % below the extracted core at tt_3v30 (0.9324 against 0.9466 uA). The EKV interpolation, printed beside it as
+i_interp_ua, is 13.4 % below, because it puts the pair's source voltage near 76.5 mV at the core's inversion level,
+where the simulated pair gives 84 mV. The charge-based form meets the weak-inversion limit within 1 % at ic = 0.01
+and the strong-inversion limit within 1.5 % at ic = 10^4, and misses each at ic = 0.02 and 8000, in
+tests/test_delay_bias_commands.py.
 
 ### Trim reach
 
 The project's own row trim_reach runs the code search at both resistor corners with each FET corner under
-mismatch. CI runs 8 seeds. The 40-seed run, `taskset -c 4-7 signoff sim signoff/delay_bias.toml trimreach
---samples 40` on the same working tree, misses the row: 9 of 40 seeds at tt_rchi_3v30 and 8 of 40 at
-tt_rclo_3v30 leave Iref outside 1.94 to 2.06 uA at one FET corner or more, and Iref spans 1.797 to 2.237 uA. At
-tt_rchi_3v30 the searched code runs from 15 to 31, and 14 seeds end at 31. The core's mismatch is near 8 %, twice
-the budget of the architecture. An operating point of the stand-in schematic with 1 mV added to one gate at a time (a one-off
-ngspice run, not committed) moves Iref by 2.2 %/mV for M1, 1.3 %/mV for M2, 0.9 %/mV for M3 and 1.2 %/mV for each
-PMOS side. With the kit's 8.2 mV um and 12 mV um, M1's single 2/4 um unit alone gives 6.3 % of the 7.9 %. The
-row stays on `signoff/pending` with these figures.
+mismatch. CI runs 8 seeds. On the first core the 40-seed run missed the row (17 of 80 seed and corner runs outside
+1.94 to 2.06 uA, Iref from 1.797 to 2.237 uA, the core's mismatch near 8 %). On the re-sized core with the trim
+sized from it, `taskset -c 2-7 signoff sim signoff/delay_bias.toml trimreach --samples 40` (662 s beside other
+runs) meets it: all 400 searches (2 resistor corners, 40 seeds, 5 FET corners) give 1.959 to 2.041 uA, with codes
+15 to 24 at tt_rchi_3v30 and 1 to 7 at tt_rclo_3v30. So no seed reaches either end of the 32 codes, and the low
+resistor corner, with one code left at the bottom, is the tighter end.
+
+sigma of the core current is 3.04 % over 40 seeds at tt_3v30: `taskset -c 4-7 signoff sim signoff/delay_bias.toml
+hand --corner tt_3v30 --samples 40` (beside other runs) gives i_sim_ua, V(SR) over the nominal R, with mean 0.9466 uA
+and sigma 0.0288 uA. The worst-case 3 sigma check on the schematic (`make check-3sigma`, DR-17; 2 min 27 s on 2
+cores beside other runs) measures these sensitivities of Iref with tt FETs at the low and the high resistor corner:
+-2.03 and -2.28 %/mV for M1 (its core term and the copy into M3), +1.24 and +1.32 %/mV for M2, +0.79 and +0.96 %/mV
+for M3, +1.76 and +2.04 %/mV for one PMOS side and the same with the other sign for the other, and +0.52 and
++0.67 %/mV for the trim's input units. The PMOS sides are now four 2/8 um units at W/L 1, so their inversion level
+fell and their sensitivity rose above the 1.2 %/mV of the first core, while their gate area doubled. With 8.2 mV um for the NMOS and 12 mV um for the PMOS devices the groups give a sigma
+of Iref of 5.02 % at the high resistor corner and 4.37 % at the low one; the measured 3.04 % of the core current
+suggests that the kit's PMOS mismatch lies below 12 mV um, so the check's vector is the larger of the two. Under
+that vector, both signs, all 16 searches at the two resistor corners and the FET corners ss, ff, sf and fs give
+1.966 to 2.021 uA.
+

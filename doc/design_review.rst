@@ -114,8 +114,9 @@ whose part is not built yet says so, and its test is still to be written with th
      - covered: a sink is steered to VDD and X pulled to VSS by the unit's own DONE. delay_crosstalk from the
        four crossed cycles of the vcdu bench is at most 0.53 % FS over the 17 corners in `signoff run
        signoff/delay_bias.toml` on the extracted block. An earlier placement, with VCN beside the output nets of
-       unit 1, gave 0.71 to 0.75 % at tt_3v30 (the vcdu deck run by hand in ngspice on that extraction) through
-       VCN, the cascode gate that both sinks share; VCN now keeps an empty track on either side.
+       unit 1, gave 0.71 to 0.75 % at tt_3v30 (the vcdu deck run in ngspice outside the signoff command on that
+       extraction) through VCN, the cascode gate that both sinks share; VCN now keeps an empty track on either
+       side.
    * - DR-8
      - A progress line that prints "centroid" or "guard ring", or a patch that moves a unit across its ring,
        lets a broken sub-check count a fault as caught.

@@ -38,7 +38,7 @@ def test_deck_holds_the_guesses_only_when_asked():
     without = opstart.deck("cells.spice", "ss", 2.97, 27, False)
     assert "v(xdut.pg)=1.64 " in with_guesses
     assert ".nodeset" not in without
-    assert "vtrim1 trim1 0 2.97" in without and "vtrim0 trim0 0 0" in without
+    assert "vtrim2 trim2 0 2.97" in without and "vtrim1 trim1 0 0" in without
     assert "vptrim3 ptrim3 0 2.97" in without and "vptrim0 ptrim0 0 0" in without
 
 

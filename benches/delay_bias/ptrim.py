@@ -14,7 +14,8 @@ import trimreach  # noqa: E402
 from trimreach import CELL, BenchError  # noqa: E402
 
 INPUTS = ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
-TRIM_CODE = 14
+# The code that the search finds at tt_3v30 (doc/delay_bias.md, Results)
+TRIM_CODE = 12
 PCODES = 16
 MIDDLE = 8
 VC_VOLTS = 3.0

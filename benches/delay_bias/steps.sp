@@ -3,9 +3,9 @@ vsup vdd 0 {vdd}
 vss vss 0 0
 vref iref ibias 0
 
-* Set trim code 14 and pcode 8
+* Set trim code 12, the code that the search finds at tt_3v30, and pcode 8
 vtrim0 trim0 0 0
-vtrim1 trim1 0 {vdd}
+vtrim1 trim1 0 0
 vtrim2 trim2 0 {vdd}
 vtrim3 trim3 0 {vdd}
 vtrim4 trim4 0 0

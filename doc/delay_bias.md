@@ -245,7 +245,7 @@ DRC, LVS, extraction, LEF and the lock passed there, and every row that failed s
 
 The project's own rows: hand_beta_tight 1.50 % against 5 %, start_overlap_track 0.00006 mV against 1 mV and
 short_start_no_edge 0 at every corner, pair_centre 0.10 % against 0.3 % and pair_trim_rising 1 at tt_3v30,
-edge_step_spread 0.07 ns against 0.5 ns, trim_reach 1.959 to 2.041 uA at 8 seeds, and edge_step 1.57 ns against
+edge_step_spread 0.13 ns against 0.5 ns, trim_reach 1.959 to 2.041 uA at 8 seeds, and edge_step 1.56 ns against
 0.1 ns, which stands on `signoff/pending` (see the design review, DR-5).
 
 The searched code is 12 at tt, ff, sf and fs, 11 at ss, 4 at tt_rclo_3v30 and 20 at tt_rchi_3v30. The gain follows
@@ -260,7 +260,9 @@ Without mismatch, unit 2's edge at tt_3v30 and Vc = 2.5 V came 8.6 ns before uni
 run on the first core (the pair and the units are unchanged since). The sinks are equal (I2(8)/I1 - 1 = 0.10 %, the
 ptrim bench), so the offset comes from the placement: DONE1 carries 45.5 fF and DONE2 40.6 fF, and the faster
 detector output of unit 2 ends its delay earlier. The pair trim takes the offset out, at the cost of 2.5 of its 8
-LSB on one side. The ptrim bench gives a mean pair LSB of 16.3 nA.
+LSB on one side. The ptrim bench gives a mean pair LSB of 15.4 nA. The ptrim and steps benches run at trim code
+12, the code that the search finds at tt_3v30; their figures here come from `signoff sim signoff/delay_bias.toml
+ptrim` and `steps` at tt_3v30 on that code (pair_centre 0.104 %, the two edges 1.43 and 1.56 ns early).
 
 The held voltage is set by the charge that the sample switch injects as SMPB rises to VDD: X is held 16.8 to
 20.8 mV above VC at Vc = 3.0 V, least at tt_rchi_3v30 and most at tt_rclo_3v30. At 2.97 V, where VC exceeds VDD by

@@ -158,6 +158,53 @@ def array_resistances(block):
     return found
 
 
+# sky130_fd_pr__cap_mim_m3_1 in the kit's continuous capacitor models, nominal corner: F/um2 and um
+MIM_AREA_CAP = 2.0e-15
+MIM_DW = 0.15
+
+
+def mim_capacitance(width, length):
+    if not width > 0 or not length > 0:
+        raise HandError(f"a MiM capacitor of {width:g} by {length:g} um has no area")
+    return MIM_AREA_CAP * (width + MIM_DW) * (length + MIM_DW)
+
+
+# Saturation current in the charge-based EKV form, source on its rail: (Vp - Vs) / Ut = 2 q + ln q, Vp = (Vgs - Vt0) / n
+def saturation_current(device, w, l, gate_drive, ut=UT):
+    pinch = (gate_drive - device.vt0) / device.n / ut
+    low, high = -60.0, 60.0
+    for _ in range(200):
+        middle = (low + high) / 2.0
+        if 2.0 * math.exp(middle) + middle < pinch:
+            low = middle
+        else:
+            high = middle
+    charge = math.exp((low + high) / 2.0)
+    return specific_current(device.n, device.mu_cox, w, l, ut) * (charge * charge + charge)
+
+
+# Input voltage at which an inverter's NMOS and PMOS carry the same saturation current
+def inverter_threshold(nmos, pmos, n_size, p_size, vdd, ut=UT):
+    if not vdd > 0:
+        raise HandError(f"a supply of {vdd:g} V leaves no threshold")
+    low, high = 0.0, vdd
+    for _ in range(100):
+        middle = (low + high) / 2.0
+        if saturation_current(nmos, *n_size, middle, ut) < saturation_current(pmos, *p_size, vdd - middle, ut):
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2.0
+
+
+# Pair-trim LSB in delay, from T = C (Vc - Vth) / I: dT = C (Vc - Vth) I_pLSB / I1^2
+def pair_lsb(capacitance, vc, threshold, lsb_current, sink_current):
+    if not vc > threshold or not sink_current > 0 or not lsb_current > 0 or not capacitance > 0:
+        raise HandError(f"C {capacitance:g} F, Vc {vc:g} V, Vth {threshold:g} V, I_pLSB {lsb_current:g} A and "
+                        f"I1 {sink_current:g} A give no delay")
+    return capacitance * (vc - threshold) * lsb_current / sink_current ** 2
+
+
 # Output current of a binary-weighted array, Iout = Iin / N_in x (N_base + units of the bits on)
 def array_current(block, code, input_current):
     if "binary_array" not in block.sections:

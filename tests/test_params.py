@@ -1,6 +1,7 @@
 """Parameter file tests"""
 
 import os
+import shutil
 import tomllib
 from pathlib import Path
 
@@ -215,3 +216,28 @@ def test_cli_rejects_block_named_twice(tmp_path, capsys):
     assert "names the block mirror_n4 a second time" in capsys.readouterr().err
     assert not out.exists() or not list(out.iterdir())
     assert not list(tmp_path.glob(".views-*"))
+
+
+# Layouts whose scripts have not changed are kept
+def test_unchanged_layout_is_kept(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "blocks").mkdir()
+    shutil.copy(ROOT / "blocks" / "mirror_n4.toml", tmp_path / "blocks")
+    assert cli.main(["views", "blocks/mirror_n4.toml", "--out", "views"]) == 0
+    assert cli.main(["gds", "mirror_n4", "--views", "views"]) == 0
+    lef = tmp_path / "views" / "mirror_n4" / "mirror_n4.lef"
+    first = lef.read_text()
+    capsys.readouterr()
+
+    # A second run keeps the GDS, and puts back a LEF that a fresh views run removed
+    assert cli.main(["views", "blocks/mirror_n4.toml", "--out", "views"]) == 0
+    assert not lef.exists()
+    assert cli.main(["gds", "mirror_n4", "--views", "views"]) == 0
+    assert "unchanged" in capsys.readouterr().out
+    assert lef.read_text() == first
+
+    # A changed script goes through Magic again
+    script = tmp_path / "views" / "mirror_n4" / "mirror_n4.tcl"
+    script.write_text(script.read_text() + "\n")
+    assert cli.main(["gds", "mirror_n4", "--views", "views"]) == 0
+    assert "unchanged" not in capsys.readouterr().out

@@ -78,14 +78,16 @@ def test_limits_pass(name):
     resistor_array.layout(block, magic.Script(block.name, str(case(name))))
 
 
-def test_cli_rejects_bad_block(tmp_path, capsys):
+@pytest.mark.parametrize("name, key", [("resarray_tap_past_last", "resistor_array.taps.MID"),
+                                       ("resarray_width_unknown", "resistor_array.width")])
+def test_cli_rejects_bad_block(tmp_path, capsys, name, key):
     out = tmp_path / "views"
-    bad = case("resarray_tap_past_last")
+    bad = case(name)
     arguments = ["views", str(bad), "--out", str(out)]
     assert cli.main(arguments) == 2
     error = capsys.readouterr().err
     print(error)
-    assert f"error: {bad}: resistor_array.taps.MID: " in error
+    assert f"error: {bad}: {key}: " in error
     assert not out.exists() or not list(out.iterdir())
 
 

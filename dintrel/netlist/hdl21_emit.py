@@ -6,6 +6,7 @@ import json
 import math
 import re
 import sys
+from dataclasses import dataclass
 from importlib.metadata import version
 
 import hdl21 as h
@@ -24,26 +25,49 @@ class EmitError(Exception):
     pass
 
 
+# The kit's primitives by model name, with the name that sky130-hdl21 gives each
 def kit_primitives():
-    found = {}
-    for value in vars(primitives).values():
-        if isinstance(value, h.ExternalModule):
-            found.setdefault(value.name, value)
-    return found
+    found, names = {}, {}
+    for name, value in vars(primitives).items():
+        if isinstance(value, h.ExternalModule) and value.name not in found:
+            found[value.name] = value
+            names[value.name] = name
+    return found, names
+
+
+# Device pins in the kit's order, the ports that sky130-hdl21 gives them, the parameters passed from the device, and
+# the multipliers that Hdl21 adds and that must stay at 1
+@dataclass(frozen=True)
+class Family:
+    pins: tuple
+    ports: tuple
+    params: tuple
+    unity: tuple
+
+
+FAMILIES = {
+    "MosParams": Family(MOS_PINS, MOS_PINS, MOS_PARAMS, ("mult",)),
+    "Sky130PrecResParams": Family(("r0", "r1", "b"), ("p", "n", "b"), ("l",), ("mult", "m")),
+    "Sky130MimParams": Family(("c0", "c1"), ("p", "n"), ("w", "l"), ("mf",)),
+}
+
+
+def family(primitive):
+    return FAMILIES.get(primitive.paramtype.__name__)
 
 
 def refusal(device, primitive):
     if primitive is None:
         return f"sky130-hdl21 {version('sky130-hdl21')} has no primitive for this model"
+    kind = family(primitive)
+    if kind is None:
+        return f"sky130-hdl21 gives it {primitive.paramtype.__name__}, which the emitter does not pass"
     ports = tuple(port.name for port in primitive.port_list)
-    if ports != MOS_PINS or primitive.paramtype is not sky130.MosParams:
-        return (
-            f"sky130-hdl21 maps it to a primitive with ports {' '.join(ports)} "
-            f"and {primitive.paramtype.__name__}, not a four-pin MOS with MosParams"
-        )
-    if set(device.pins) != set(MOS_PINS):
-        return f"pins {' '.join(device.pins)} do not match the kit ports {' '.join(MOS_PINS)}"
-    extra = [name for name in device.params if name not in MOS_PARAMS]
+    if ports != kind.ports:
+        return f"sky130-hdl21 gives it ports {' '.join(ports)}, not {' '.join(kind.ports)}"
+    if set(device.pins) != set(kind.pins):
+        return f"pins {' '.join(device.pins)} do not match the kit pins {' '.join(kind.pins)}"
+    extra = [name for name in device.params if name not in kind.params]
     if extra:
         return f"parameters {' '.join(extra)} are not passed through Hdl21"
     return None
@@ -56,9 +80,11 @@ def build(circuit, devices, kit):
         for net in device.pins.values():
             if net not in nets:
                 nets[net] = module.add(h.Signal(name=net))
-        params = sky130.MosParams(**{name: round(value, DIGITS) for name, value in device.params.items()})
-        connections = {pin: nets[net] for pin, net in device.pins.items()}
-        module.add(kit[device.model](params)(**connections), name=device.name)
+        primitive = kit[device.model]
+        kind = family(primitive)
+        params = primitive.paramtype(**{name: round(value, DIGITS) for name, value in device.params.items()})
+        connections = {port: nets[device.pins[pin]] for pin, port in zip(kind.pins, kind.ports)}
+        module.add(primitive(params)(**connections), name=device.name)
     return module
 
 
@@ -106,29 +132,32 @@ def value(text):
         return None
 
 
-def check(device, instance):
+def check(device, instance, kind):
     if instance is None:
         return None, f"Hdl21 wrote no instance x{device.name}"
     positional, params = instance
-    expected = [f"x{device.name}", *(device.pins[pin] for pin in MOS_PINS), device.model]
+    expected = [f"x{device.name}", *(device.pins[pin] for pin in kind.pins), device.model]
     if positional != expected:
         return None, f"Hdl21 wrote '{' '.join(positional)}' instead of '{' '.join(expected)}'"
-    for name in MOS_PARAMS:
+    for name in kind.params:
         if name not in device.params:
             continue
         wanted = round(device.params[name], DIGITS)
         written = value(params.get(name, "none"))
         if written is None or not math.isclose(written, wanted, rel_tol=1e-9):
             return None, f"Hdl21 wrote {name}={params.get(name)} for {name}={wanted}"
-    # Keep m for copies; mult would multiply a second time.
-    if "mult" in params and value(params["mult"]) != 1:
-        return None, f"Hdl21 wrote mult={params['mult']}"
-    words = positional + [f"{name}={text}" for name, text in params.items() if name != "mult"]
+
+    # Leave out the multipliers. On a MOS, mult would multiply m a second time, and ngspice ignores a parameter that
+    # the kit's subckt does not declare (mf on the MiM), so only a value of 1 is safe.
+    for name in kind.unity:
+        if name in params and value(params[name]) != 1:
+            return None, f"Hdl21 wrote {name}={params[name]}"
+    words = positional + [f"{name}={text}" for name, text in params.items() if name not in kind.unity]
     return " ".join(words), None
 
 
 def emit(circuit):
-    kit = kit_primitives()
+    kit, names = kit_primitives()
     reasons = {}
     for device in circuit.devices:
         reason = refusal(device, kit.get(device.model))
@@ -152,7 +181,7 @@ def emit(circuit):
     for device in circuit.devices:
         line = None
         if device.name not in reasons:
-            line, reason = check(device, instances.get(f"x{device.name}"))
+            line, reason = check(device, instances.get(f"x{device.name}"), family(kit[device.model]))
             if reason:
                 reasons[device.name] = reason
         lines.append(line or device_line(device))
@@ -163,7 +192,8 @@ def emit(circuit):
         for device in circuit.devices
         if device.name in reasons
     ]
-    return "\n".join(lines) + "\n", fallbacks
+    through = {device.model: names[device.model] for device in circuit.devices if device.name not in reasons}
+    return "\n".join(lines) + "\n", fallbacks, through
 
 
 # Netlist one circuit, or a list of them in one process, because importing Hdl21 takes most of the time
@@ -173,9 +203,9 @@ def main():
     answers = []
     for circuit in circuits:
         print(f"hdl21_emit: {circuit.name}: netlisting {len(circuit.devices)} devices", file=sys.stderr)
-        spice, fallbacks = emit(circuit)
+        spice, fallbacks, through = emit(circuit)
         print(f"hdl21_emit: {circuit.name}: {len(fallbacks)} fell back to plain SPICE", file=sys.stderr)
-        answers.append({"spice": spice, "fallbacks": fallbacks})
+        answers.append({"spice": spice, "fallbacks": fallbacks, "primitives": through})
     json.dump(answers if isinstance(data, list) else answers[0], sys.stdout, indent=1)
     sys.stdout.write("\n")
 

@@ -39,9 +39,10 @@ not tell upper from lower case.
 
 Each unit and each dummy is one kit device with its body on VSS, and the dummies have both ends on VSS as well. The
 inner links are named `link1`, `link2` and so on, counted from A, except where a tap gives the link its own name.
-sky130-hdl21 maps the resistor to a three-pin primitive with other parameters, so every resistor falls back to a
-plain SPICE line such as `xr1 A link1 VSS sky130_fd_pr__res_xhigh_po_2p85 l=20`, and the netlist report lists it.
-The kit's subcircuits take only `l` and `mult`, so no width is written.
+Hdl21 writes every resistor through the sky130-hdl21 primitive of its width (PM_PREC_2p85 for
+`sky130_fd_pr__res_xhigh_po_2p85`), as in `xr1 A link1 VSS sky130_fd_pr__res_xhigh_po_2p85 l='20'`. The kit's
+subcircuits take only `l` and `mult`, so no width is written. The emitter leaves out the `mult` and `m` that Hdl21
+adds at 1, and a device that sets either falls back to a plain SPICE line, which the netlist report lists.
 
 ## Layout
 

@@ -3,23 +3,11 @@
 
 Hdl21 with sky130-hdl21 wrote the cells delay_bias_core_pmos, delay_bias_core_nmos, delay_bias_beta_resistor, delay_bias_trim, delay_bias_bias_n, delay_bias_bias_p, delay_bias_level_shift, delay_bias_output_cascode, delay_bias_distribution, delay_bias_sink_pair, delay_bias_turnaround, delay_bias_leg1, delay_bias_leg2, delay_bias_cap1, delay_bias_cap2, delay_bias_unit1_n, delay_bias_unit1_p, delay_bias_unit2_n, delay_bias_unit2_p through dintrel.netlist.hdl21_emit. The top subcircuit delay_bias instantiates them in plain SPICE lines.
 
-These devices fell back to plain SPICE lines:
+| Model | sky130-hdl21 primitive | Through Hdl21 | Fell back |
+|---|---|---|---|
+| sky130_fd_pr__pfet_g5v0d10v5 | PMOS_5p5V_D10_STD | 64 | 0 |
+| sky130_fd_pr__nfet_g5v0d10v5 | NMOS_5p5V_D10_STD | 98 | 0 |
+| sky130_fd_pr__res_xhigh_po_1p41 | PM_PREC_1p41 | 14 | 0 |
+| sky130_fd_pr__cap_mim_m3_1 | MIM_M3 | 2 | 0 |
 
-| Device | Model | Reason |
-|---|---|---|
-| delay_bias_beta_resistor.r1 | sky130_fd_pr__res_xhigh_po_1p41 | sky130-hdl21 maps it to a primitive with ports p n b and Sky130PrecResParams, not a four-pin MOS with MosParams |
-| delay_bias_beta_resistor.r2 | sky130_fd_pr__res_xhigh_po_1p41 | sky130-hdl21 maps it to a primitive with ports p n b and Sky130PrecResParams, not a four-pin MOS with MosParams |
-| delay_bias_beta_resistor.r3 | sky130_fd_pr__res_xhigh_po_1p41 | sky130-hdl21 maps it to a primitive with ports p n b and Sky130PrecResParams, not a four-pin MOS with MosParams |
-| delay_bias_beta_resistor.r4 | sky130_fd_pr__res_xhigh_po_1p41 | sky130-hdl21 maps it to a primitive with ports p n b and Sky130PrecResParams, not a four-pin MOS with MosParams |
-| delay_bias_beta_resistor.r5 | sky130_fd_pr__res_xhigh_po_1p41 | sky130-hdl21 maps it to a primitive with ports p n b and Sky130PrecResParams, not a four-pin MOS with MosParams |
-| delay_bias_beta_resistor.r6 | sky130_fd_pr__res_xhigh_po_1p41 | sky130-hdl21 maps it to a primitive with ports p n b and Sky130PrecResParams, not a four-pin MOS with MosParams |
-| delay_bias_beta_resistor.r7 | sky130_fd_pr__res_xhigh_po_1p41 | sky130-hdl21 maps it to a primitive with ports p n b and Sky130PrecResParams, not a four-pin MOS with MosParams |
-| delay_bias_beta_resistor.r8 | sky130_fd_pr__res_xhigh_po_1p41 | sky130-hdl21 maps it to a primitive with ports p n b and Sky130PrecResParams, not a four-pin MOS with MosParams |
-| delay_bias_beta_resistor.r9 | sky130_fd_pr__res_xhigh_po_1p41 | sky130-hdl21 maps it to a primitive with ports p n b and Sky130PrecResParams, not a four-pin MOS with MosParams |
-| delay_bias_beta_resistor.r10 | sky130_fd_pr__res_xhigh_po_1p41 | sky130-hdl21 maps it to a primitive with ports p n b and Sky130PrecResParams, not a four-pin MOS with MosParams |
-| delay_bias_beta_resistor.r11 | sky130_fd_pr__res_xhigh_po_1p41 | sky130-hdl21 maps it to a primitive with ports p n b and Sky130PrecResParams, not a four-pin MOS with MosParams |
-| delay_bias_beta_resistor.r12 | sky130_fd_pr__res_xhigh_po_1p41 | sky130-hdl21 maps it to a primitive with ports p n b and Sky130PrecResParams, not a four-pin MOS with MosParams |
-| delay_bias_beta_resistor.rdummy1 | sky130_fd_pr__res_xhigh_po_1p41 | sky130-hdl21 maps it to a primitive with ports p n b and Sky130PrecResParams, not a four-pin MOS with MosParams |
-| delay_bias_beta_resistor.rdummy2 | sky130_fd_pr__res_xhigh_po_1p41 | sky130-hdl21 maps it to a primitive with ports p n b and Sky130PrecResParams, not a four-pin MOS with MosParams |
-| delay_bias_cap1.c1 | sky130_fd_pr__cap_mim_m3_1 | sky130-hdl21 maps it to a primitive with ports p n and Sky130MimParams, not a four-pin MOS with MosParams |
-| delay_bias_cap2.c1 | sky130_fd_pr__cap_mim_m3_1 | sky130-hdl21 maps it to a primitive with ports p n and Sky130MimParams, not a four-pin MOS with MosParams |
+No device fell back to plain SPICE.

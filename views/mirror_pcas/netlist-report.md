@@ -3,4 +3,8 @@
 
 Hdl21 with sky130-hdl21 wrote this netlist through dintrel.netlist.hdl21_emit.
 
+| Model | sky130-hdl21 primitive | Through Hdl21 | Fell back |
+|---|---|---|---|
+| sky130_fd_pr__pfet_g5v0d10v5 | PMOS_5p5V_D10_STD | 9 | 0 |
+
 No device fell back to plain SPICE.

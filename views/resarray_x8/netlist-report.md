@@ -3,17 +3,8 @@
 
 Hdl21 with sky130-hdl21 wrote this netlist through dintrel.netlist.hdl21_emit.
 
-These devices fell back to plain SPICE lines:
+| Model | sky130-hdl21 primitive | Through Hdl21 | Fell back |
+|---|---|---|---|
+| sky130_fd_pr__res_xhigh_po_2p85 | PM_PREC_2p85 | 10 | 0 |
 
-| Device | Model | Reason |
-|---|---|---|
-| r1 | sky130_fd_pr__res_xhigh_po_2p85 | sky130-hdl21 maps it to a primitive with ports p n b and Sky130PrecResParams, not a four-pin MOS with MosParams |
-| r2 | sky130_fd_pr__res_xhigh_po_2p85 | sky130-hdl21 maps it to a primitive with ports p n b and Sky130PrecResParams, not a four-pin MOS with MosParams |
-| r3 | sky130_fd_pr__res_xhigh_po_2p85 | sky130-hdl21 maps it to a primitive with ports p n b and Sky130PrecResParams, not a four-pin MOS with MosParams |
-| r4 | sky130_fd_pr__res_xhigh_po_2p85 | sky130-hdl21 maps it to a primitive with ports p n b and Sky130PrecResParams, not a four-pin MOS with MosParams |
-| r5 | sky130_fd_pr__res_xhigh_po_2p85 | sky130-hdl21 maps it to a primitive with ports p n b and Sky130PrecResParams, not a four-pin MOS with MosParams |
-| r6 | sky130_fd_pr__res_xhigh_po_2p85 | sky130-hdl21 maps it to a primitive with ports p n b and Sky130PrecResParams, not a four-pin MOS with MosParams |
-| r7 | sky130_fd_pr__res_xhigh_po_2p85 | sky130-hdl21 maps it to a primitive with ports p n b and Sky130PrecResParams, not a four-pin MOS with MosParams |
-| r8 | sky130_fd_pr__res_xhigh_po_2p85 | sky130-hdl21 maps it to a primitive with ports p n b and Sky130PrecResParams, not a four-pin MOS with MosParams |
-| rdummy1 | sky130_fd_pr__res_xhigh_po_2p85 | sky130-hdl21 maps it to a primitive with ports p n b and Sky130PrecResParams, not a four-pin MOS with MosParams |
-| rdummy2 | sky130_fd_pr__res_xhigh_po_2p85 | sky130-hdl21 maps it to a primitive with ports p n b and Sky130PrecResParams, not a four-pin MOS with MosParams |
+No device fell back to plain SPICE.

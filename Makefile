@@ -7,9 +7,10 @@ PY := $(VENV)/bin/python
 BLOCKS := $(sort $(wildcard blocks/*.toml))
 CELLS := $(basename $(notdir $(BLOCKS)))
 CONFIGS := signoff/primitives.toml signoff/delay_bias.toml
+KITCONST_SOURCES := dintrel/kitconst.py dintrel/ngspice.py dintrel/kit.py dintrel/hand.py
 TOOLS := magic netgen klayout ngspice openvaf signoff
 
-.PHONY: all setup tools kit-constants views layout check-geometry check-3sigma test pytest pending signoff clean
+.PHONY: all setup tools kit-constants views layout check-geometry check-3sigma calibrate test pytest pending signoff clean
 
 all: views
 
@@ -34,12 +35,17 @@ setup: tools $(VENV)/.installed $(HDL21_VENV)/.installed
 kit-constants: setup
 	$(PY) -m dintrel.kitconst --out views/kit_constants.toml
 
+%/kit_constants.toml: $(KITCONST_SOURCES)
+	mkdir -p $(@D)
+	$(PY) -m dintrel.kitconst --out $@
+
 # Write the views in place, then their layouts and LEF
-views: setup kit-constants
+views: setup
 	$(MAKE) --no-print-directory layout VIEWS=views
 
-# Build netlists and layouts from source into build/views for the rebuilt check
+# Build netlists and layouts from source; Magic runs only for a script that changed since it last ran
 layout: setup
+	$(MAKE) --no-print-directory $(VIEWS)/kit_constants.toml
 	$(PY) -m dintrel.cli views --out $(VIEWS) $(BLOCKS)
 	$(PY) -m dintrel.cli gds --views $(VIEWS) $(CELLS)
 
@@ -51,6 +57,10 @@ check-geometry: setup
 check-3sigma: setup
 	$(PY) benches/delay_bias/worst3s.py --jobs 2
 
+# Calibrate the pair trim of 40 mismatch samples of the schematic at tt_3v30
+calibrate: setup
+	$(PY) -m dintrel.calibrate schematic --samples 40 --jobs 2
+
 # Run the tests on every core, each worker in its own run folder
 pytest: setup
 	$(PY) -m pytest -q -n auto --dist worksteal tests
@@ -59,8 +69,20 @@ pending:
 	@echo "signoff/pending, the open items:"
 	@grep -vE '^[[:space:]]*(#|$$)' signoff/pending | sed 's/^/  /'
 
+# Run the configurations side by side, because each leaves cores idle while its longest fault runs, then print
+# their logs in turn
 signoff: setup
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build/logs && rm -f build/logs/signoff-*.status
+	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "signoff: running $$config, log in build/logs/signoff-$$name.log"; \
+	  ( signoff run $$config > build/logs/signoff-$$name.log 2>&1; echo $$? > build/logs/signoff-$$name.status ) & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  cat build/logs/signoff-$$name.log; \
+	  [ "$$(cat build/logs/signoff-$$name.status)" = 0 ] || status=1; \
+	done; exit $$status
 
 test: setup
 	$(MAKE) --no-print-directory layout VIEWS=build/views

@@ -37,7 +37,13 @@ whose part is not built yet says so, and its test is still to be written with th
        wired to code 8. The project row pair_centre (bench ptrim, the sink currents from the X slopes corrected
        for the extracted capacitance on each X) gives I2(8)/I1 - 1 = 0.11 % at tt_3v30 against 0.3 %, and
        delay_gain_match is at most 0.06 % over the 17 corners, both in `signoff run signoff/delay_bias.toml` on
-       the extracted block. The 40-seed mean of offset_untrimmed_lsb waits for the calibration.
+       the extracted block. The 40-seed mean of offset_untrimmed_lsb misses: -2.06 LSB against 0.5 LSB (sigma
+       1.12 LSB, the bench cal in `taskset -c 2-7 signoff run signoff/delay_bias.toml` on the working tree of the
+       calibration, beside other runs), although the sinks are centred, because the first placement loads DONE1
+       and DONEB1 with 2.2 and 3.4 fF more wiring than DONE2 and DONEB2, which slows unit 1's detector (8.5 ns
+       without mismatch). The project row pair_offset_mean prints it as a stretch row until the units are drawn
+       mirror-symmetric with the floorplan, because signoff/pending holds only locked rows. No sample stopped at
+       code 0 or 15.
    * - DR-3
      - With two inverters after the detector OUT falls at T(Vc), and a rising-edge measure reads the
        re-sample edge.
@@ -55,7 +61,11 @@ whose part is not built yet says so, and its test is still to be written with th
      - LSB measured apart from the walk, (t2(0) - t2(15)) / 15; a wrong-way step fails the run.
      - The fault with pair-trim bits [1, 2, 8, 8] must fail pair_residual; a unit test with a
        non-monotonic table.
-     - not built yet: the calibration is not written.
+     - covered: `dintrel/calibrate.py` takes the LSB from pcode 0 and 15 apart from the walk, and a step the
+       wrong way stops the walk with walk_ok = 0 (project rows cal_walk and cal_corners_walk). In
+       tests/test_calibrate.py a table of bits [1, 2, 8, 8] that the walk crosses without a wrong-way step leaves
+       1.97 LSB where the walk's last step would give at most 0.5, and a non-monotonic table fails on the
+       wrong-way step. The project fault pair_trim_bits_wrong plants those bits in both legs.
    * - DR-5
      - About 540 ngspice runs at 6.5 s of model loading each, and the vcdu transient at a 1 ns step, need
        about 95 minutes on 2 cores.
@@ -266,8 +276,20 @@ whose part is not built yet says so, and its test is still to be written with th
        touches; pytest on every core; every view built once.
      - The 2-core CI time of each closing note, idle and loaded.
      - open: pytest runs on every core (pytest-xdist with work stealing, a run folder per worker) since the
-       delay units landed; the CI time on 2 cores is above 30 minutes (see DR-5), and the patched copies and
-       the single build of the views wait for the calibration's issue.
+       delay units landed. With the calibration, Magic runs only for a layout script that changed since it last
+       built the cell's GDS (its copy and LEF kept in build/gds/scripts), so a fault's `make views` took 8 to
+       23 s against 76 s, and the geometry tests of tests/test_faults.py check only the cells that Magic drew
+       again (86 s for the file on 2 cores against about 195 s of test time). Every block is netlisted in one
+       Hdl21 run, the kit constants are extracted only when their generator changed, and CI compares views/
+       with the build/views/ of `make test` instead of building the views a second time. The iref bench reads
+       6 codes instead of counting all 32 (about 13 s a corner against 22 s), and `make signoff` runs both
+       configurations side by side, so that the cores left idle by the longest fault of one serve the other.
+       KLU in place of Sparse ran the vcdu bench 19 % faster with the same edges (within 0.001 ns), but in the
+       calibration fault 5 of 40 samples then stopped on an overflow in a DC operating point that Sparse
+       solved, so it is not used. The CI time on 2 cores stays above 30 minutes, because the vcdu bench (about
+       66 s a corner) runs at 17 corners for its rows and again, one corner after another, for the fault
+       discharge_via_open_gain, and the calibration adds 48 samples for its rows and 40 for its fault at about
+       18 s each.
    * - case
      - failing case
      - rule now in the block description (doc/delay_bias.md)
@@ -317,3 +339,16 @@ whose part is not built yet says so, and its test is still to be written with th
        error and none found the core off. A copy of that signoff run's vcdu deck of the fault, set to fs_3v30
        and run outside the signoff command from zero and from the guesses, printed the same figures to the
        last digit (lin_err_pct_fs 0.110707, gain_us_per_v 0.886028 and 0.466040).
+   * - MC-1
+     - On the schematic, a device of m units took one mismatch draw for all of them: the kit's 5 V MOS
+       subcircuits scale their mismatch as 1 / sqrt(l w mult), and the netlist set ngspice's m with mult at 1.
+       Every statistic of the schematic overstated the spread of a multi-unit device by sqrt(m), while the
+       extracted block, whose units are separate devices, drew each unit.
+     - The emitter writes mult = m on every MOS device. The kit's subcircuits use mult for nothing but the
+       mismatch, and netgen deletes it before it compares.
+     - `make calibrate` (40 seeds of the schematic at tt_3v30, 2 jobs) before and after; the bench cal of
+       `signoff run signoff/delay_bias.toml` on the extracted block; tests/test_netlist.py holds mult to m.
+     - covered: the untrimmed pair offset had a sigma of 2.41 LSB on the schematic with mult at 1 and has
+       1.75 LSB with mult = m (worst residual 0.87 and 0.59 LSB), against 1.12 LSB on the extracted block.
+       The schematic's LSB is 3.5 ns against about 4.0 ns extracted, so in ns the spreads are 6.1 and 4.5 ns,
+       35 % apart, more than the 11 % that 40 seeds resolve on a sigma; that part is not explained.

@@ -269,8 +269,8 @@ def test_a_spurious_core_is_rerun_and_fails(bench, core_mv, reruns):
     found = log.count("core resistor outside the supplies")
     shown = ", ".join(f"{figure} {values[figure]:g}" for figure in figures)
     print(f"{bench}: v(sr) at {core_mv} mV, {found} reruns, {shown}")
-    # Each ramp of the start-up bench is a run of its own
-    assert found == reruns * (2 if bench == "startup" else 1)
+    # Each ramp of the start-up bench is a run of its own, and the iref bench runs three transients
+    assert found == reruns * {"startup": 2, "iref": 3}.get(bench, 1)
     for figure in figures:
         assert not passes(figure, values[figure]), figure
 

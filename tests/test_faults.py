@@ -47,11 +47,20 @@ def plant(fault, folder):
                            capture_output=True, text=True)
     assert patch.returncode == 0, patch.stdout + patch.stderr
 
+    # Start from the product's layouts, so that only the cells whose scripts the patch changes go through Magic
+    shutil.copytree(ROOT / "build" / "gds", folder / "build" / "gds")
+
     # Rebuild the views and layouts in the copy, then run the check
     assert run(["dintrel.cli", "views", "--out", "views", *[f"blocks/{cell}.toml" for cell in CELLS]],
                folder).returncode == 0
-    assert run(["dintrel.cli", "gds", "--views", "views", *CELLS], folder).returncode == 0
-    result = run(["dintrel.geometry", *CELLS], folder)
+    built = run(["dintrel.cli", "gds", "--views", "views", *CELLS], folder)
+    assert built.returncode == 0
+
+    # Check the cells that Magic drew again; the others are the product's, which make check-geometry passes
+    drawn = [cell for cell in CELLS if f"-> build/gds/{cell}.gds" in built.stdout]
+    print(f"drawn again: {' '.join(drawn)}")
+    assert drawn
+    result = run(["dintrel.geometry", *drawn], folder)
     failures = [line for line in result.stdout.splitlines() if line.startswith("FAIL")]
     return result, failures
 
@@ -77,6 +86,8 @@ def test_sorted_mirror_rows_fail_every_mirror(tmp_path):
 @pytest.mark.parametrize("fault, instance, key, before, after", [
     ("trim_msb_half", "trim", "bits", [1, 2, 4, 8, 16], [1, 2, 4, 8, 8]),
     ("beta_resistor_half", "beta_resistor", "units", 12, 6),
+    ("pair_trim_bits_wrong", "leg1", "bits", [1, 2, 4, 8], [1, 2, 8, 8]),
+    ("pair_trim_bits_wrong", "leg2", "bits", [1, 2, 4, 8], [1, 2, 8, 8]),
 ])
 def test_block_fault_changes_one_parameter(tmp_path, fault, instance, key, before, after):
     print(f"planting {fault} in a copy of blocks/")

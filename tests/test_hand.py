@@ -436,3 +436,41 @@ def test_trim_size_balances_both_ends():
 def test_trim_size_fails_where_no_window_reaches():
     with pytest.raises(hand.HandError, match="reaches 2 uA"):
         hand.trim_size(0.5e-6, 1.5e-6)
+
+
+# Saturation current and inverter threshold
+def test_saturation_current_solves_the_charge_relation():
+    device = hand.DeviceConstants(model="nokit", n=1.4, mu_cox=1.7e-4, vt0=0.8, w=2.0, l=4.0, id=1e-6, vgs=1.0,
+                                  gm_id=9.0)
+    spec = hand.specific_current(device.n, device.mu_cox, 2.0, 4.0)
+    for drive in (0.5, 0.8, 1.5, 3.0):
+        current = hand.saturation_current(device, 2.0, 4.0, drive)
+        charge = hand.channel_charge(current / spec)
+        assert 2 * charge + math.log(charge) == pytest.approx((drive - device.vt0) / device.n / hand.UT, abs=1e-6)
+
+    # Deep in strong inversion it nears the square law, mu Cox / (2 n) W/L (Vgs - Vt0)^2
+    square = device.mu_cox / (2 * device.n) * 0.5 * 4.0 ** 2
+    assert hand.saturation_current(device, 2.0, 4.0, 4.8) == pytest.approx(square, rel=0.15)
+
+
+def test_inverter_threshold_sits_between_unequal_devices_in_both_orders():
+    strong = hand.DeviceConstants(model="nokit", n=1.4, mu_cox=1.7e-4, vt0=0.8, w=2.0, l=4.0, id=1e-6, vgs=1.0,
+                                  gm_id=9.0)
+    weak = hand.DeviceConstants(model="nokit", n=1.4, mu_cox=0.5e-4, vt0=0.8, w=2.0, l=4.0, id=1e-6, vgs=1.0,
+                                gm_id=9.0)
+    size = (0.42, 14.0)
+    assert hand.inverter_threshold(strong, strong, size, size, 3.3) == pytest.approx(1.65, abs=1e-6)
+    assert hand.inverter_threshold(strong, weak, size, size, 3.3) < 1.65
+    assert hand.inverter_threshold(weak, strong, size, size, 3.3) > 1.65
+    with pytest.raises(hand.HandError):
+        hand.inverter_threshold(strong, strong, size, size, 0.0)
+
+
+def test_pair_trim_currents_by_hand():
+    from dintrel.blocks import delay_bias
+    side, lsb, sink = delay_bias.pair_trim_currents(delay_bias.load(), 2.0e-6)
+    # Side 2 x 2/10 over the diode's 2 x 1.75/10; the trim copy 2/60 over the same diode, 1:1 through the
+    # turnaround, into 12 input units
+    assert side == pytest.approx(2.0e-6 * 0.4 / 0.35)
+    assert lsb == pytest.approx(2.0e-6 * (2.0 / 60.0) / 0.35 / 12)
+    assert sink == pytest.approx(side + 8 * lsb)

@@ -76,7 +76,7 @@ def test_emit_matches_circuit(hdl21_python):
         positional, params = found[f"x{device.name}"]
         assert positional == [device.pins[pin] for pin in "dgsb"] + [NFET]
         assert float(params["m"]) == device.params["m"]
-        assert float(params.get("mult", 1)) == 1
+        assert float(params.get("mult", 1)) == device.params["m"]
     assert found["xoutput"][1]["m"] == "4"
 
 

@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 from dintrel import ngspice
+from dintrel.blocks.delay_bias import nodeset
 
 # Share the input and port checks of the trim bench beside this one
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -37,14 +38,6 @@ LOW_VOLTS = 2.0
 
 # Capacitance on X before extraction: the MiM with its edge term, the detector gates and the switch junctions
 X_FARADS = 1.05e-12
-
-# Operating-point guesses of the vcdu and steps decks, in volts or in volts below the supply
-# From zero, Newton's method fell back to gmin stepping, whose iterates can overflow the kit's poly body resistor
-# (doc/design_review.rst, case OP-1).
-NODESET_VOLTS = {"xdut.ng": 1.0, "xdut.sr": 0.085, "xdut.su": 0.01, "xdut.tn": 0.9, "xdut.vcn": 1.5, "ibias": 1.15,
-                 "xdut.sm1": 0.45, "xdut.sm2": 0.45, "xdut.x1": 0.3, "xdut.x2": 0.3}
-NODESET_BELOW_VDD = {"xdut.pg": 1.33, "xdut.vcasp": 1.7, "xdut.tp": 1.2, "xdut.da": 1.55, "xdut.ain": 1.23,
-                     "xdut.aout": 1.47}
 
 CORE_OFF_MV = 20.0
 CORE_CEILING_MV = 1000.0
@@ -240,11 +233,6 @@ def bit_source(name, bit, vdd):
             change = (FIRST_US + (pcode - 1) * CYCLE_US + CHANGE_US) * 1e-6
             points += [(change, levels[pcode - 1]), (change + 1e-9, levels[pcode])]
     return f"{name} ptrim{bit} 0 pwl({' '.join(f'{time:.6g} {level:g}' for time, level in points)})"
-
-
-def nodeset(vdd):
-    guesses = {**NODESET_VOLTS, **{net: vdd - below for net, below in NODESET_BELOW_VDD.items()}}
-    return ".nodeset " + " ".join(f"v({net})={volts:.4g}" for net, volts in sorted(guesses.items()))
 
 
 def deck(header, netlist, vdd):

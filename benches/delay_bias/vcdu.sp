@@ -4,11 +4,11 @@ vss vss 0 0
 vref iref ibias 0
 
 * Set the current trim code through five levels, which the search and then the cycles program
-vcount0 count0 0 pwl(0 0 20u 0 20.001u 1)
-vcount1 count1 0 pwl(0 0 20u 0 20.001u 1)
-vcount2 count2 0 pwl(0 0 20u 0 20.001u 1)
-vcount3 count3 0 pwl(0 0 20u 0 20.001u 1)
-vcount4 count4 0 pwl(0 0 20u 0 20.001u 1)
+vcount0 count0 0 pwl(0 0 22u 0 22.001u 1)
+vcount1 count1 0 pwl(0 0 22u 0 22.001u 1)
+vcount2 count2 0 pwl(0 0 22u 0 22.001u 1)
+vcount3 count3 0 pwl(0 0 22u 0 22.001u 1)
+vcount4 count4 0 pwl(0 0 22u 0 22.001u 1)
 btrim0 trim0 0 v = v(vdd) * v(count0)
 btrim1 trim1 0 v = v(vdd) * v(count1)
 btrim2 trim2 0 v = v(vdd) * v(count2)
@@ -77,18 +77,20 @@ let ramp = @vsup[pwl]
 let vcorner = ramp[3]
 alter @vsup[pwl] = [ 0 0 1u 3.3 ]
 
-* Search the code nearest 2.0 uA at 3.30 V, reading each code 9 us after it is set
+* Search the code nearest 2.0 uA at 3.30 V, reading the first code 20 us after the ramp and each other code 9 us
+* after it is set
+* At 18 us the first code still read 1.3 % low at tt_rchi_3v30, where the core starts slowest.
 * Iref is linear in the code (trim_dnl at most 0.0043 LSB), so after codes 0 and 31 the search reads the four codes
 * around the line's estimate, and the nearest of those is the nearest of all 32; vcdu.py checks that it has a read
 * code on either side. After the largest code steps Iref on the extracted block was 0.33 % short 5 us after the
 * step and within 0.001 % after 8 us. The trapezoidal rule rang in the supply and trim currents, alternating by 3 %
 * of Iref from one step to the next, so every run uses Gear.
 option method=gear
-tran 1u 30u 0 0.5u uic
-meas tran iref_low find vref#branch at=19u
-meas tran iref_high find vref#branch at=29u
-meas tran core_low find xdut.sr at=19u
-meas tran core_high find xdut.sr at=29u
+tran 1u 32u 0 0.5u uic
+meas tran iref_low find vref#branch at=21u
+meas tran iref_high find vref#branch at=31u
+meas tran core_low find xdut.sr at=21u
+meas tran core_high find xdut.sr at=31u
 set iref_low = $&iref_low
 set iref_high = $&iref_high
 set core_low = $&core_low
@@ -127,20 +129,20 @@ let b40 = floor(c0 / 16)
 let b41 = floor(c1 / 16)
 let b42 = floor(c2 / 16)
 let b43 = floor(c3 / 16)
-alter @vcount0[pwl] = [ 0 $&b00 20u $&b00 20.001u $&b01 30u $&b01 30.001u $&b02 40u $&b02 40.001u $&b03 ]
-alter @vcount1[pwl] = [ 0 $&b10 20u $&b10 20.001u $&b11 30u $&b11 30.001u $&b12 40u $&b12 40.001u $&b13 ]
-alter @vcount2[pwl] = [ 0 $&b20 20u $&b20 20.001u $&b21 30u $&b21 30.001u $&b22 40u $&b22 40.001u $&b23 ]
-alter @vcount3[pwl] = [ 0 $&b30 20u $&b30 20.001u $&b31 30u $&b31 30.001u $&b32 40u $&b32 40.001u $&b33 ]
-alter @vcount4[pwl] = [ 0 $&b40 20u $&b40 20.001u $&b41 30u $&b41 30.001u $&b42 40u $&b42 40.001u $&b43 ]
-tran 1u 50u 0 0.5u uic
-meas tran iref_c0 find vref#branch at=19u
-meas tran iref_c1 find vref#branch at=29u
-meas tran iref_c2 find vref#branch at=39u
-meas tran iref_c3 find vref#branch at=49u
-meas tran core_c0 find xdut.sr at=19u
-meas tran core_c1 find xdut.sr at=29u
-meas tran core_c2 find xdut.sr at=39u
-meas tran core_c3 find xdut.sr at=49u
+alter @vcount0[pwl] = [ 0 $&b00 22u $&b00 22.001u $&b01 32u $&b01 32.001u $&b02 42u $&b02 42.001u $&b03 ]
+alter @vcount1[pwl] = [ 0 $&b10 22u $&b10 22.001u $&b11 32u $&b11 32.001u $&b12 42u $&b12 42.001u $&b13 ]
+alter @vcount2[pwl] = [ 0 $&b20 22u $&b20 22.001u $&b21 32u $&b21 32.001u $&b22 42u $&b22 42.001u $&b23 ]
+alter @vcount3[pwl] = [ 0 $&b30 22u $&b30 22.001u $&b31 32u $&b31 32.001u $&b32 42u $&b32 42.001u $&b33 ]
+alter @vcount4[pwl] = [ 0 $&b40 22u $&b40 22.001u $&b41 32u $&b41 32.001u $&b42 42u $&b42 42.001u $&b43 ]
+tran 1u 52u 0 0.5u uic
+meas tran iref_c0 find vref#branch at=21u
+meas tran iref_c1 find vref#branch at=31u
+meas tran iref_c2 find vref#branch at=41u
+meas tran iref_c3 find vref#branch at=51u
+meas tran core_c0 find xdut.sr at=21u
+meas tran core_c1 find xdut.sr at=31u
+meas tran core_c2 find xdut.sr at=41u
+meas tran core_c3 find xdut.sr at=51u
 set iref_c0 = $&iref_c0
 set iref_c1 = $&iref_c1
 set iref_c2 = $&iref_c2

@@ -12,6 +12,19 @@ TRIM = {f"TRIM{bit}": f"TRIM{bit}" for bit in range(5)}
 PAIR_TRIM = {f"TRIM{bit}": f"PTRIM{bit}" for bit in range(4)}
 CODE_8 = {"TRIM0": "VSS", "TRIM1": "VSS", "TRIM2": "VSS", "TRIM3": "VDD"}
 
+# Operating-point guesses of the benches, in volts or in volts below the supply
+# From zero, Newton's method fell back to gmin stepping, whose iterates can overflow the kit's poly body resistor
+# (doc/design_review.rst, case OP-1).
+NODESET_VOLTS = {"xdut.ng": 1.0, "xdut.sr": 0.085, "xdut.su": 0.01, "xdut.tn": 0.9, "xdut.vcn": 1.5, "ibias": 1.15,
+                 "xdut.sm1": 0.45, "xdut.sm2": 0.45, "xdut.x1": 0.3, "xdut.x2": 0.3}
+NODESET_BELOW_VDD = {"xdut.pg": 1.33, "xdut.vcasp": 1.7, "xdut.tp": 1.2, "xdut.da": 1.55, "xdut.ain": 1.23,
+                     "xdut.aout": 1.47}
+
+
+def nodeset(vdd):
+    guesses = {**NODESET_VOLTS, **{net: vdd - below for net, below in NODESET_BELOW_VDD.items()}}
+    return ".nodeset " + " ".join(f"v({net})={volts:.4g}" for net, volts in sorted(guesses.items()))
+
 
 # NMOS and PMOS cells of one delay unit
 def unit_wiring(n):
@@ -116,3 +129,43 @@ def core_hand_inputs(path=ROOT / "blocks" / "delay_bias.toml"):
     reference, core = pair["ratio"][:2]
     resistance = hand.resistor_section(resistor["width"], resistor["unit_l"], resistor["units"], "series")
     return core / reference, resistance, reference * pair["unit"]["w"], pair["unit"]["l"]
+
+
+# Detector gates and switch junctions on X, beside the MiM capacitor, the architecture's estimate
+X_DEVICE_FARADS = 50e-15
+
+
+def size(device):
+    return device["w"], device["l"] * device.get("stack", 1)
+
+
+def aspect(device, count=1):
+    width, length = size(device)
+    return count * width / length
+
+
+# Sink and pair-trim currents by hand from the drawn ratios: IBIAS into the distribution diode, a pair side, and the
+# trim copy through the PMOS turnaround into the legs' input units, which both legs share
+def named_devices(composite, instance):
+    return {device["name"]: device for device in composite[instance]["devices"]["devices"]}
+
+
+def pair_trim_currents(composite, iref):
+    devices = named_devices(composite, "distribution")
+    diode = aspect(devices["diode_a"]) + aspect(devices["diode_b"])
+    pair = composite["sink_pair"]["pair"]
+    side = iref * aspect(pair["unit"], pair["units"]) / diode
+    turnaround = named_devices(composite, "turnaround")
+    fed = iref * aspect(devices["trim_copy"]) / diode * aspect(turnaround["trim_mirror"]) / aspect(
+        turnaround["trim_diode"])
+    legs = [composite[name]["binary_array"] for name in ("leg1", "leg2")]
+    lsb = fed / sum(leg["input_units"] for leg in legs)
+    return side, lsb, side + 8 * lsb
+
+
+# Detector threshold by hand, from the NMOS and PMOS detector devices of unit 1
+def detector_threshold(composite, vdd, constants=None):
+    constants = constants or hand.load_constants()
+    nmos = named_devices(composite, "unit1_n")["detector"]
+    pmos = named_devices(composite, "unit1_p")["detector"]
+    return hand.inverter_threshold(constants["nmos"], constants["pmos"], size(nmos), size(pmos), vdd)

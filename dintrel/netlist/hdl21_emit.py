@@ -35,18 +35,22 @@ def kit_primitives():
     return found, names
 
 
-# Device pins in the kit's order, the ports that sky130-hdl21 gives them, the parameters passed from the device, and
-# the multipliers that Hdl21 adds and that must stay at 1
+# Device pins in the kit's order, the ports that sky130-hdl21 gives them, the parameters passed from the device, the
+# multipliers that Hdl21 adds and that must stay at 1, and the one that follows the device's m
 @dataclass(frozen=True)
 class Family:
     pins: tuple
     ports: tuple
     params: tuple
     unity: tuple
+    copies: str = None
 
 
+# The kit's 5 V MOS subcircuits use mult only to scale their mismatch, as 1 / sqrt(l w mult), so mult = m gives an
+# instance of m units the spread of m units in parallel, where m alone would give it the spread of one unit. Netgen
+# drops mult before it compares.
 FAMILIES = {
-    "MosParams": Family(MOS_PINS, MOS_PINS, MOS_PARAMS, ("mult",)),
+    "MosParams": Family(MOS_PINS, MOS_PINS, MOS_PARAMS, (), "mult"),
     "Sky130PrecResParams": Family(("r0", "r1", "b"), ("p", "n", "b"), ("l",), ("mult", "m")),
     "Sky130MimParams": Family(("c0", "c1"), ("p", "n"), ("w", "l"), ("mf",)),
 }
@@ -82,7 +86,10 @@ def build(circuit, devices, kit):
                 nets[net] = module.add(h.Signal(name=net))
         primitive = kit[device.model]
         kind = family(primitive)
-        params = primitive.paramtype(**{name: round(value, DIGITS) for name, value in device.params.items()})
+        values = {name: round(value, DIGITS) for name, value in device.params.items()}
+        if kind.copies:
+            values[kind.copies] = values.get("m", 1)
+        params = primitive.paramtype(**values)
         connections = {port: nets[device.pins[pin]] for pin, port in zip(kind.pins, kind.ports)}
         module.add(primitive(params)(**connections), name=device.name)
     return module
@@ -147,8 +154,14 @@ def check(device, instance, kind):
         if written is None or not math.isclose(written, wanted, rel_tol=1e-9):
             return None, f"Hdl21 wrote {name}={params.get(name)} for {name}={wanted}"
 
-    # Leave out the multipliers. On a MOS, mult would multiply m a second time, and ngspice ignores a parameter that
-    # the kit's subckt does not declare (mf on the MiM), so only a value of 1 is safe.
+    if kind.copies:
+        # Hdl21 leaves out a multiplier at its default of 1
+        copies = value(params.get(kind.copies, "1"))
+        if copies != device.params.get("m", 1):
+            return None, f"Hdl21 wrote {kind.copies}={params.get(kind.copies)} for m={device.params.get('m', 1)}"
+
+    # Leave out the multipliers that must stay at 1. No device sets them, and mf on the MiM would vanish at any value,
+    # because ngspice ignores a parameter that the kit's subckt does not declare.
     for name in kind.unity:
         if name in params and value(params[name]) != 1:
             return None, f"Hdl21 wrote {name}={params[name]}"

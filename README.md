@@ -3,8 +3,8 @@
 Dintrel is a SKY130 bias-and-trim primitive library. From one parameter file per block in `blocks/` it writes an
 Hdl21 netlist, a Magic layout script around the kit's device generators, and the layout itself, and it proves each
 block with `signoff`. The deliverable block is a calibrated bias for a pair of time-mode delay units (`delay_bias`),
-whose reference core, current trim, distribution, pair trim and two delay units are drawn. Its calibration is not
-written yet. The library holds the current mirror (NMOS or PMOS, with an optional cascode and stacked
+whose reference core, current trim, distribution, pair trim and two delay units are drawn, with the calibration of
+its pair trim. The library holds the current mirror (NMOS or PMOS, with an optional cascode and stacked
 units), the common-centroid pair, the binary-weighted mirror array, the resistor array with dummy ends and the
 p-tap and n-well guard rings, with the test cells `mirror_n4`, `mirror_ncas`, `mirror_pcas`, `mirror_nlong`,
 `ccpair_n`, `bwarray_p5`, `resarray_x8` and `mirror_nsep`.
@@ -18,10 +18,15 @@ On a fresh machine you need two commands:
                   # 3 sigma check and pytest, prints signoff/pending, and runs signoff on every configuration
 
 `make` rewrites `views/` in place and runs each layout script in Magic, which writes the GDS into `build/gds/`
-and the LEF view beside the script. It also extracts the device constants of the hand analysis into
-`views/kit_constants.toml`. `make test` writes the
-same views into `build/views/` and builds the layouts from them, so that `signoff` can compare them with the
-committed ones. CI runs `bash .ci/run`, which calls `make test`, then `make` and `git diff --exit-code views/`.
+and the LEF view beside the script. Magic runs only for a script that differs from the one that last built the
+cell's GDS, whose copy and LEF are kept in `build/gds/scripts/`, so after a change to one block only that block is
+drawn again (`make clean` empties `build/gds/`). `make` also extracts the device constants of the hand analysis into
+`views/kit_constants.toml` when that file is missing or older than its generator. `make test` writes the same views
+into `build/views/` and builds the layouts from them, so that `signoff` can compare them with the committed ones.
+CI runs `bash .ci/run`, which calls `make test` and then compares `views/` with `build/views/` file by file.
+
+`make calibrate` runs the pair-trim calibration on 40 mismatch samples of the schematic at tt_3v30 (see the block's
+page, Calibration).
 
 ## Tools
 
@@ -31,7 +36,7 @@ committed ones. CI runs `bash .ci/run`, which calls `make test`, then `make` and
 | `magic` | running the layout scripts, with the kit's device generators |
 | `netgen` | LVS, through `signoff` |
 | `klayout` | DRC, through `signoff`, and reading GDS in the tests |
-| `ngspice` | every simulation, through `signoff` |
+| `ngspice` | every simulation, through `signoff`, and the calibration through its shared library libngspice (ctypes) |
 | `openvaf` | compiling the Verilog-A model (not written yet) |
 | Python 3.11 | Dintrel itself, with numpy, klayout, matplotlib, pytest and pytest-xdist in build/venv, and hdl21 7.0.0 with sky130-hdl21 7.0.0 in build/venv-hdl21 |
 
@@ -91,6 +96,15 @@ together:
 A stack of single devices shares one gate unless the block's module wires it a list of gates, one per level from
 the source up, which makes it a series switch.
 
+Hdl21 writes every device through the sky130-hdl21 primitive of its model: the 5 V MOS devices, the xhigh_po
+resistors (PM_PREC_0p35 to PM_PREC_2p85) and the MiM capacitor (MIM_M3). A device falls back to a plain SPICE line
+only when sky130-hdl21 has no primitive for it, when it sets a parameter that the primitive does not carry, or when
+Hdl21 writes a line that differs from the device. The multipliers that Hdl21 adds at 1 are left out, because
+ngspice silently ignores a parameter that the kit's subcircuit does not declare (`mf` on `cap_mim_m3_1`). The
+netlist report of each block counts the devices of each model, names the primitive and lists every fallback with
+its reason. The test `tests/test_hdl21_devices.py` simulates the Hdl21 netlists of resarray_x8, the block's beta
+resistor and one sampling capacitor in ngspice at tt and compares them with the kit's formulas within 0.5 %.
+
 The netlist holds one subcircuit per instance and a top subcircuit that instantiates them. The layout script draws
 each instance as a subcell, places the subcells in two rows around one routing channel, and joins their trunks on
 met2 risers and met3 tracks, with every port and inner net labelled on its track.
@@ -110,6 +124,7 @@ are written to a staging folder and moved into place only when every block has s
 | views | `views/NAME/` (netlist, netlist report, layout script, LEF) and `views/kit_constants.toml`, all generated |
 | hand analysis | `dintrel/hand.py`, with the constants from `dintrel/kitconst.py` |
 | benches | `benches/`, plain ngspice decks and command benches that `signoff` runs |
+| calibration | `dintrel/calibrate.py`, through libngspice: `make calibrate` on the schematic, the bench `cal` (`benches/delay_bias/cal.py`) on the extracted block under `signoff run` |
 | trim's 3 sigma check | `benches/delay_bias/worst3s.py`, run by `make check-3sigma` on the schematic; signoff does not run it, because it reads the schematic, not the extracted netlist |
 | sign-off | `signoff/primitives.toml`, `signoff/delay_bias.toml`, the locked `signoff/primitives.limits.toml` and `signoff/delay_bias.limits.toml`, `signoff/pending` |
 | design review | `doc/design_review.rst` |

@@ -170,6 +170,45 @@ in the routing channel and in the unit cells.
 | unit1_n, unit2_n | single devices | 15 | input and output inverters, detector, sink cascode, steering, pull-down |
 | unit1_p, unit2_p | single devices | 6 | sample switch, inverters, detector |
 
+## Calibration
+
+The calibration sets the pair trim so that both units give the same delay at Vc = 2.5 V, as the block's up/down
+counter does. `dintrel/calibrate.py` runs it on one sample in one ngspice instance through libngspice, so the
+mismatch draw and the operating point stay fixed while only the PTRIM sources change:
+
+1. Find the current-trim code nearest 2.0 uA at 3.30 V from DC operating points: codes 0 and 31, then the four codes
+   around the line between them.
+2. Set the corner's supply and pcode 8, and run one transient of 1.8 us cycles: SMP high from 0.05 to 0.45 us, START
+   high from 0.55 to 1.75 us, a 10 ns maximum step. The transient halts at 1.77 us of each cycle, after both edges.
+3. Read t1 and t2, the rising 50 % crossings of OUT1 and OUT2, step pcode up when t2 > t1 (unit 2 is late) and down
+   otherwise, and resume.
+4. Stop when the sign of t2 - t1 flips and keep the better of the last two codes.
+5. Run pcode 0 and pcode 15 once each, and take the LSB as ((t2 - t1)(0) - (t2 - t1)(15)) / 15.
+
+Unit 1 holds code 8, so t1 stands still but for one effect: a large PTRIM change shifts both units alike in the
+next cycle (about 3 ns after a change from 0 to 15 on the extracted block), and taking each t2 against t1 removes
+it. The LSB is measured apart from the walk, because the last step of the walk bounds the residual at half of
+itself whatever the trim does (case DR-4 of the design review).
+
+A missing edge, OUT high when START rises, an ngspice error or a core off ends the run with an error. A step that
+moves t2 - t1 the wrong way, or an end code reached without a sign change, stops the walk where the trim stops it:
+the sample still prints its residual at the better of its last two codes, with walk_ok = 0, which fails the project's
+rows cal_walk and cal_corners_walk. signoff counts a run without figures as an error rather than a failed row, so a
+trim that fails this way must print figures to be caught.
+
+| figure | meaning |
+|---|---|
+| residual_lsb | abs(t2 - t1) at the kept code, over the LSB |
+| offset_untrimmed_lsb | t2 - t1 at pcode 8, over the LSB |
+| code, steps | the kept pcode and the steps of the walk |
+| walk_ok | 1 when the walk stopped on a sign change |
+| lsb_ns, cpu_s | the LSB and the CPU time of the sample |
+
+`make calibrate` runs 40 seeds of the schematic at tt_3v30, two at a time, each sample in its own process, and the
+bench `cal` runs one sample of the extracted block for each seed and corner under `signoff run`. The schematic run
+sets trtol = 1, because at the default two cycles at one code gave t2 - t1 up to 3.1 ns apart there; on the extracted
+block the default repeats within 0.17 ns.
+
 ## Layout
 
 The layout script draws every instance as a subcell and places them in two rows around one routing channel. Each
@@ -194,7 +233,7 @@ the risers and the channel track. With the detector gates, X carries about 1.16 
 
 | bench | what it runs | rows |
 |---|---|---|
-| iref | counts the 32 codes at 3.30 V, keeps the code nearest 2.0 uA, counts again at the corner's supply and reads that code | iref_trimmed |
+| iref | the code nearest 2.0 uA at 3.30 V, read from codes 0 and 31 and the four codes around the line between them, then that code held while the supply steps to the corner's, read 19 us later | iref_trimmed |
 | trim | the 32 codes at the corner's supply | trim_dnl, trim_monotonic, trim_range_down, trim_range_up |
 | line | code 16, VDD stepped from 3.0 to 3.6 V in 0.1 V steps, at -40, 27 and 125 C | line_sensitivity |
 | startup | code 16, VDD ramped from 0 V in 10 us and in 1 ms | starts, startup_time |
@@ -204,6 +243,7 @@ the risers and the channel track. With the detector gates, X carries about 1.16 
 | vcdu | the code nearest 2.0 uA at 3.30 V, read from codes 0 and 31 and the four codes around the line between them (the nearest of all 32 while the trim is monotonic and nearly linear), then 17 cycles of 4 us from the operating point at the corner's supply: Vc = 2.0 to 3.0 V on both units, four crossed cycles, a START held 0.5 us into the next SMP and a START of 0.3 us; `benches/delay_bias/vcdu.py` reads the waveforms | delay_linearity, delay_gain, delay_gain_match, supply_current, delay_crosstalk, and the project's start_overlap_track and short_start_no_edge |
 | ptrim | `benches/delay_bias/ptrim.py`, 16 cycles at Vc = 3.0 V with pcode 0 to 15, the sink currents from the X slopes between 2.8 and 2.0 V, corrected for the extracted capacitance on each X (tt_3v30) | the project's pair_centre and pair_trim_rising |
 | steps | one cycle from the operating point, unit 1 at 2.0 V and unit 2 at 3.0 V, with the vcdu settings (10 ns maximum step, default tolerances), then with a 0.5 ns step and tight tolerances (tt_3v30) | the project's edge_step and edge_step_spread |
+| cal | `benches/delay_bias/cal.py`, the calibration of `dintrel/calibrate.py` on one sample (40 seeds at tt_3v30, 2 at each of ss_2v97, ff_3v63, sf_3v30 and fs_3v30) | pair_residual, pair_offset_sigma (stretch), and the project's cal_walk, cal_corners, cal_corners_walk and pair_offset_mean (stretch) |
 
 The deck benches step the codes and the supply in a transient that starts every node at 0 V, so the core has to
 start by itself in each of them. The cycles of the vcdu bench and both runs of the steps bench start from the DC
@@ -281,6 +321,30 @@ i_interp_ua, is 13.4 % below, because it puts the pair's source voltage near 76.
 where the simulated pair gives 84 mV. The charge-based form meets the weak-inversion limit within 1 % at ic = 0.01
 and the strong-inversion limit within 1.5 % at ic = 10^4, and misses each at ic = 0.02 and 8000, in
 tests/test_delay_bias_commands.py.
+
+### Calibration
+
+On the extracted block the bench cal of `taskset -c 2-7 signoff run signoff/delay_bias.toml` (the working tree of
+the calibration, beside other runs) calibrates all 40 seeds at tt_3v30: the worst residual is 0.51 LSB against the
+1 LSB of pair_residual, every walk stops on a sign change, after 1 to 5 steps (2.7 on average), and the kept codes
+run from 4 to 9. The untrimmed offset has a mean of -2.06 LSB and a sigma of 1.12 LSB, so pair_offset_sigma (2 LSB)
+is met and the project's stretch row pair_offset_mean (0.5 LSB, DR-2) is missed: unit 2 is early by about 2 LSB
+without mismatch, because of the placement (see Results). The measured LSB is 3.67 to 4.39 ns. The two samples at
+each of ss_2v97, ff_3v63, sf_3v30 and fs_3v30 converge with residuals of at most 0.52 LSB (cal_corners). A sample
+took 11.5 to 26.4 s of CPU, 19.1 s on average, with six runs on six cores.
+
+`make calibrate` on the schematic (3 min 9 s on 2 cores beside other runs) gives a worst residual of 0.59 LSB, a
+mean offset of +0.06 LSB and a sigma of 1.75 LSB, with 9.0 s of CPU a sample. The schematic has no placement, so
+its offset is centred, and its spread is larger than the extracted block's (case MC-1 of the design review). The
+walk's measured LSB on the schematic without mismatch, 3.45 ns, is within 1 % of the hand value
+C (Vc - Vth,inv) I_pLSB / I1^2 = 3.42 ns, with C the MiM's 0.999 pF and 50 fF of detector and switch, Vth,inv
+1.304 V from the detector's two devices in the charge-based EKV form, I_pLSB 15.87 nA and I1 2.413 uA from the
+drawn ratios (tests/test_calibrate.py).
+
+The fault pair_trim_bits_wrong puts bits of 1, 2, 8 and 8 units in both legs. In the same run 34 of the 35 samples
+that gave figures stopped on a wrong-way step, and 23 left more than 1 LSB (up to 3.98 LSB), which fails
+pair_residual. The other 5 stopped on an overflow in a DC operating point of the search, under the KLU solver that
+the configuration then set and no longer does (DR-19 of the design review).
 
 ### Trim reach
 

@@ -14,6 +14,7 @@ or command to fail. `tests/test_faults.py` applies the geometry patches to a cop
 | trim_msb_half.patch | signoff (delay_bias) | spec:trim_dnl |
 | beta_resistor_half.patch | signoff (delay_bias) | spec:iref_trimmed |
 | discharge_via_open.patch | signoff (delay_bias, twice), tests/test_faults.py | spec:delay_gain, and lvs |
+| pair_trim_bits_wrong.patch | signoff (delay_bias) | spec:pair_residual |
 
 The first two block faults change one parameter of `blocks/delay_bias.toml`. The MSB of the current trim keeps its
 unit and loses half its count, because a unit of half width (0.25 um) is under the kit's minimum, and the 8 units

@@ -38,12 +38,11 @@ whose part is not built yet says so, and its test is still to be written with th
        for the extracted capacitance on each X) gives I2(8)/I1 - 1 = 0.11 % at tt_3v30 against 0.3 %, and
        delay_gain_match is at most 0.06 % over the 17 corners, both in `signoff run signoff/delay_bias.toml` on
        the extracted block. The 40-seed mean of offset_untrimmed_lsb misses: -2.06 LSB against 0.5 LSB (sigma
-       1.12 LSB, the bench cal in `taskset -c 2-7 signoff run signoff/delay_bias.toml` on the working tree of the
-       calibration, beside other runs), although the sinks are centred, because the first placement loads DONE1
-       and DONEB1 with 2.2 and 3.4 fF more wiring than DONE2 and DONEB2, which slows unit 1's detector (8.5 ns
-       without mismatch). The project row pair_offset_mean prints it as a stretch row until the units are drawn
-       mirror-symmetric with the floorplan, because signoff/pending holds only locked rows. No sample stopped at
-       code 0 or 15.
+       1.12 LSB, the bench cal in the CI run on a fresh clone of commit 98e508f), although the sinks are
+       centred, because the first placement loads DONE1 and DONEB1 with 2.2 and 3.4 fF more wiring than DONE2
+       and DONEB2, which slows unit 1's detector (8.5 ns without mismatch). The project row pair_offset_mean
+       prints it as a stretch row until the units are drawn mirror-symmetric with the floorplan, because
+       signoff/pending holds only locked rows. No sample stopped at code 0 or 15.
    * - DR-3
      - With two inverters after the detector OUT falls at T(Vc), and a rising-edge measure reads the
        re-sample edge.
@@ -65,7 +64,9 @@ whose part is not built yet says so, and its test is still to be written with th
        wrong way stops the walk with walk_ok = 0 (project rows cal_walk and cal_corners_walk). In
        tests/test_calibrate.py a table of bits [1, 2, 8, 8] that the walk crosses without a wrong-way step leaves
        1.97 LSB where the walk's last step would give at most 0.5, and a non-monotonic table fails on the
-       wrong-way step. The project fault pair_trim_bits_wrong plants those bits in both legs.
+       wrong-way step. The project fault pair_trim_bits_wrong plants those bits in both legs; in the CI run on
+       commit 98e508f all 40 samples gave figures and 27 left more than 1 LSB (up to 4.09), so pair_residual
+       failed and the fault was caught.
    * - DR-5
      - About 540 ngspice runs at 6.5 s of model loading each, and the vcdu transient at a 1 ns step, need
        about 95 minutes on 2 cores.
@@ -284,12 +285,16 @@ whose part is not built yet says so, and its test is still to be written with th
        with the build/views/ of `make test` instead of building the views a second time. The iref bench reads
        6 codes instead of counting all 32 (about 13 s a corner against 22 s), and `make signoff` runs both
        configurations side by side, so that the cores left idle by the longest fault of one serve the other.
-       KLU in place of Sparse ran the vcdu bench 19 % faster with the same edges (within 0.001 ns), but in the
-       calibration fault 5 of 40 samples then stopped on an overflow in a DC operating point that Sparse
-       solved, so it is not used. The CI time on 2 cores stays above 30 minutes, because the vcdu bench (about
-       66 s a corner) runs at 17 corners for its rows and again, one corner after another, for the fault
-       discharge_via_open_gain, and the calibration adds 48 samples for its rows and 40 for its fault at about
-       18 s each.
+       KLU in place of Sparse gave the vcdu bench the same edges (within 0.001 ns), 19 % faster in one pair of
+       runs and no faster in a second, and in the calibration fault 5 of 40 samples stopped on an overflow in a
+       DC operating point that Sparse solved, so it is not used. `taskset -c 0,1 bash .ci/run` with an empty
+       HOME on a fresh clone of commit 98e508f, on an otherwise idle machine, passed in 78 min 35 s: 7 min 25 s
+       before signoff (pytest 179 s), the primitives' signoff beside the block's, the block's rows 41 min and its
+       seven faults 30 min. That is over the 60-minute limit as well as the 30-minute budget. The vcdu bench
+       (66 to 71 s of CPU a corner alone) runs at 17 corners for its rows and again, one corner after another,
+       for the fault discharge_via_open_gain (1564 s in that run), and the calibration adds 48 samples for its
+       rows and 40 for its fault (15.8 s of CPU a sample). The 40 samples alone take about 5 min 20 s of the 2
+       cores, over the 5 minutes that the calibration was given.
    * - case
      - failing case
      - rule now in the block description (doc/delay_bias.md)

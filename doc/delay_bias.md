@@ -248,7 +248,8 @@ the risers and the channel track. With the detector gates, X carries about 1.16 
 The deck benches step the codes and the supply in a transient that starts every node at 0 V, so the core has to
 start by itself in each of them. The cycles of the vcdu bench and both runs of the steps bench start from the DC
 operating point instead, which found the running core at every corner tried; the vcdu bench checks v(SR) over all
-its cycles, and the steps bench needs both OUT edges in both runs. A DC sweep of the block fell into states of the kit's xhigh_po model with v(SR)
+its cycles, and the steps bench needs both OUT edges in both runs. A DC sweep of the block fell into states of the
+kit's xhigh_po model with v(SR)
 near -0.8 V at some corners, which the core check rejected. If a transient leaves the supplies on v(SR), the deck
 runs it again with finer steps.
 
@@ -288,7 +289,9 @@ short_start_no_edge 0 at every corner, pair_centre 0.10 % against 0.3 % and pair
 edge_step_spread 0.13 ns against 0.5 ns, trim_reach 1.959 to 2.041 uA at 8 seeds, and edge_step 1.56 ns against
 0.1 ns, which stands on `signoff/pending` (see the design review, DR-5).
 
-The searched code is 12 at tt, ff, sf and fs, 11 at ss, 4 at tt_rclo_3v30 and 20 at tt_rchi_3v30. The gain follows
+The searched code is 12 at tt, ff, sf and fs, 11 at ss, 4 at tt_rclo_3v30 and 20 at tt_rchi_3v30. The iref bench now
+reads six codes instead of counting all 32, and `signoff sim signoff/delay_bias.toml iref` on the calibration's
+working tree gives the same codes and 1.977 to 2.022 uA. The gain follows
 the MiM corner, 0.418 us/V with the capacitors low and 0.513 us/V with them high, and 0.459 to 0.470 us/V at the
 FET corners. At tt_3v30 the delay at Vc = 2.5 V is 0.83 us. The detector adds about 0.2 us to C (Vc - Vth,inv) / I,
 because DONE carries about 45 fF of wiring and the detector is weak by design. The supply current is highest at
@@ -324,14 +327,15 @@ tests/test_delay_bias_commands.py.
 
 ### Calibration
 
-On the extracted block the bench cal of `taskset -c 2-7 signoff run signoff/delay_bias.toml` (the working tree of
-the calibration, beside other runs) calibrates all 40 seeds at tt_3v30: the worst residual is 0.51 LSB against the
-1 LSB of pair_residual, every walk stops on a sign change, after 1 to 5 steps (2.7 on average), and the kept codes
-run from 4 to 9. The untrimmed offset has a mean of -2.06 LSB and a sigma of 1.12 LSB, so pair_offset_sigma (2 LSB)
-is met and the project's stretch row pair_offset_mean (0.5 LSB, DR-2) is missed: unit 2 is early by about 2 LSB
-without mismatch, because of the placement (see Results). The measured LSB is 3.67 to 4.39 ns. The two samples at
-each of ss_2v97, ff_3v63, sf_3v30 and fs_3v30 converge with residuals of at most 0.52 LSB (cal_corners). A sample
-took 11.5 to 26.4 s of CPU, 19.1 s on average, with six runs on six cores.
+On the extracted block the bench cal of `signoff run signoff/delay_bias.toml`, in the CI run on a fresh clone of
+commit 98e508f (`taskset -c 0,1 bash .ci/run`, otherwise idle), calibrates all 40 seeds at tt_3v30: the worst
+residual is 0.51 LSB against the 1 LSB of pair_residual, every walk stops on a sign change, after 1 to 5 steps
+(2.7 on average), and the kept codes run from 4 to 9. The untrimmed offset has a mean of -2.06 LSB and a sigma of
+1.12 LSB, so pair_offset_sigma (2 LSB) is met and the project's stretch row pair_offset_mean (0.5 LSB, DR-2) is
+missed: unit 2 is early by about 2 LSB without mismatch, because of the placement (see Results). The measured LSB is
+3.67 to 4.39 ns. The two samples at each of ss_2v97, ff_3v63, sf_3v30 and fs_3v30 converge with residuals of at most
+0.52 LSB (cal_corners). A sample took 9.7 to 26.2 s of CPU, 15.8 s on average, with both configurations running on
+the 2 cores.
 
 `make calibrate` on the schematic (3 min 9 s on 2 cores beside other runs) gives a worst residual of 0.59 LSB, a
 mean offset of +0.06 LSB and a sigma of 1.75 LSB, with 9.0 s of CPU a sample. The schematic has no placement, so
@@ -341,10 +345,9 @@ C (Vc - Vth,inv) I_pLSB / I1^2 = 3.42 ns, with C the MiM's 0.999 pF and 50 fF of
 1.304 V from the detector's two devices in the charge-based EKV form, I_pLSB 15.87 nA and I1 2.413 uA from the
 drawn ratios (tests/test_calibrate.py).
 
-The fault pair_trim_bits_wrong puts bits of 1, 2, 8 and 8 units in both legs. In the same run 34 of the 35 samples
-that gave figures stopped on a wrong-way step, and 23 left more than 1 LSB (up to 3.98 LSB), which fails
-pair_residual. The other 5 stopped on an overflow in a DC operating point of the search, under the KLU solver that
-the configuration then set and no longer does (DR-19 of the design review).
+The fault pair_trim_bits_wrong puts bits of 1, 2, 8 and 8 units in both legs. In the same CI run all 40 samples
+gave figures, 39 walks stopped on a wrong-way step, and 27 samples left more than 1 LSB (up to 4.09 LSB), so
+pair_residual fails and the fault is caught.
 
 ### Trim reach
 
@@ -363,7 +366,8 @@ cores beside other runs) measures these sensitivities of Iref with tt FETs at th
 -2.03 and -2.28 %/mV for M1 (its core term and the copy into M3), +1.24 and +1.32 %/mV for M2, +0.79 and +0.96 %/mV
 for M3, +1.76 and +2.04 %/mV for one PMOS side and the same with the other sign for the other, and +0.52 and
 +0.67 %/mV for the trim's input units. The PMOS sides are now four 2/8 um units at W/L 1, so their inversion level
-fell and their sensitivity rose above the 1.2 %/mV of the first core, while their gate area doubled. With 8.2 mV um for the NMOS and 12 mV um for the PMOS devices the groups give a sigma
+fell and their sensitivity rose above the 1.2 %/mV of the first core, while their gate area doubled. With 8.2 mV um
+for the NMOS and 12 mV um for the PMOS devices the groups give a sigma
 of Iref of 5.02 % at the high resistor corner and 4.37 % at the low one; the measured 3.04 % of the core current
 suggests that the kit's PMOS mismatch lies below 12 mV um, so the check's vector is the larger of the two. Under
 that vector, both signs, all 16 searches at the two resistor corners and the FET corners ss, ff, sf and fs give

@@ -10,7 +10,6 @@ from dataclasses import dataclass
 from importlib.metadata import version
 
 import hdl21 as h
-import sky130_hdl21 as sky130
 from sky130_hdl21 import primitives
 
 from dintrel.circuit import Circuit

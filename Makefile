@@ -9,8 +9,10 @@ CELLS := $(basename $(notdir $(BLOCKS)))
 CONFIGS := signoff/primitives.toml signoff/delay_bias.toml
 KITCONST_SOURCES := dintrel/kitconst.py dintrel/ngspice.py dintrel/kit.py dintrel/hand.py
 TOOLS := magic netgen klayout ngspice openvaf signoff
+BLOCK_GDS := build/gds/delay_bias.gds
+PICTURE := doc/img/delay_bias-layout-klayout.png
 
-.PHONY: all setup tools kit-constants views layout check-geometry check-3sigma calibrate test pytest pending signoff clean
+.PHONY: all setup tools kit-constants views layout area check-geometry check-3sigma calibrate test pytest pending signoff clean
 
 all: views
 
@@ -39,15 +41,20 @@ kit-constants: setup
 	mkdir -p $(@D)
 	$(PY) -m dintrel.kitconst --out $@
 
-# Write the views in place, then their layouts and LEF
+# Write the views in place, then their layouts and LEF, and draw the block's layout for its page
 views: setup
 	$(MAKE) --no-print-directory layout VIEWS=views
+	$(PY) -m dintrel.picture $(BLOCK_GDS) $(PICTURE)
 
 # Build netlists and layouts from source; Magic runs only for a script that changed since it last ran
 layout: setup
 	$(MAKE) --no-print-directory $(VIEWS)/kit_constants.toml
 	$(PY) -m dintrel.cli views --out $(VIEWS) $(BLOCKS)
 	$(PY) -m dintrel.cli gds --views $(VIEWS) $(CELLS)
+
+# Print the area of the block and of each of its subcells
+area: setup
+	$(PY) -m dintrel.area $(BLOCK_GDS)
 
 # Check rings and pairs in the layouts that are built
 check-geometry: setup

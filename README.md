@@ -25,6 +25,9 @@ drawn again (`make clean` empties `build/gds/`). `make` also extracts the device
 into `build/views/` and builds the layouts from them, so that `signoff` can compare them with the committed ones.
 CI runs `bash .ci/run`, which calls `make test` and then compares `views/` with `build/views/` file by file.
 
+`make` also draws the layout of delay_bias from its GDS into `doc/img/delay_bias-layout-klayout.png` for the
+block's page, and `make area` prints the area of that block and of each of its subcells from the same GDS.
+
 `make calibrate` runs the pair-trim calibration on 40 mismatch samples of the schematic at tt_3v30 (see the block's
 page, Calibration).
 
@@ -35,7 +38,7 @@ page, Calibration).
 | `signoff` | the project's sign-off: DRC, LVS, extraction, the specification over corners and mismatch, the lock and the faults |
 | `magic` | running the layout scripts, with the kit's device generators |
 | `netgen` | LVS, through `signoff` |
-| `klayout` | DRC, through `signoff`, and reading GDS in the tests |
+| `klayout` | DRC, through `signoff`, and through its Python module reading GDS in the tests and the area table and drawing the block's picture |
 | `ngspice` | every simulation, through `signoff`, and the calibration through its shared library libngspice (ctypes) |
 | `openvaf` | compiling the Verilog-A model (not written yet) |
 | Python 3.11 | Dintrel itself, with numpy, klayout, matplotlib, pytest and pytest-xdist in build/venv, and hdl21 7.0.0 with sky130-hdl21 7.0.0 in build/venv-hdl21 |

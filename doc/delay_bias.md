@@ -219,11 +219,53 @@ its own column of met2 risers, and each net has one met3 track in the channel, o
 only one cell of single devices uses (a sink's cascode output SK, the IBIAS diode's inner drain) stays in that cell.
 X1, X2, DONE1, DONE2 and VCN keep an empty track on either side, in the channel and in the cells.
 
+![Layout of delay_bias, drawn by KLayout](img/delay_bias-layout-klayout.png)
+
+*The layout of delay_bias as KLayout draws it from `build/gds/delay_bias.gds`, written by
+`python -m dintrel.picture` whenever you run `make`.*
+
+The picture is 1600 pixels wide at the aspect of the block, so one pixel is about 0.9 um. Wells are drawn in olive
+dots, diffusion in green, taps in brown, poly in red, li1 in violet, met1 in blue, met2 in magenta, met3 in
+cyan, the MiM capacitors' capm in amber, met4 in orange and met5 in grey, with each via in a darker shade of the
+metal below it. The net labels of the top cell are written in black. The cells' own labels are left out because
+they would cover them, and where several channel tracks end at the same place their labels overlap.
+
 The first placement measured 139 059 um2 (1073 by 130 um, the area figure of `signoff run`) with the first core.
 With the re-sized core and trim it measures 181 742 um2 (1456 by 125 um): the trim array's three rows of 0.75/20 um
 units hold 21 204 um2 (551 by 38.5 um, 15 300 um2 before), the NMOS core 4 339 um2 (197 um long) and the PMOS core
 1 981 um2, and the start-up stack of bias_p runs 411 um long. The floorplan is not done, and the stretch row area
 stands on `signoff/pending`.
+
+`make area` runs `python -m dintrel.area build/gds/delay_bias.gds`, which prints the placed box and area of the
+block and of each subcell. The orientation is in KLayout's notation, in which r0 is the cell as drawn and m0 is the
+cell mirrored about the x axis. The routing area is the block's box less the union of the subcell boxes, so it holds
+the channel and every empty space, and cells that overlap are counted once. On the layout of ff3e170 it prints the
+table below.
+
+| instance | orientation | bounding box, um | size, um | area, um2 |
+|---|---|---|---|---:|
+| block delay_bias | | (0.600, -43.400) to (1456.870, 81.400) | 1456.270 x 124.800 | 181742.50 |
+| unit1_n | r0 | (12.815, -32.520) to (73.235, -2.000) | 60.420 x 30.520 | 1844.02 |
+| unit2_n | r0 | (88.865, -32.520) to (149.285, -2.000) | 60.420 x 30.520 | 1844.02 |
+| sink_pair | r0 | (159.100, -34.980) to (212.605, -2.000) | 53.505 x 32.980 | 1764.59 |
+| leg1 | r0 | (223.420, -43.400) to (335.715, -2.000) | 112.295 x 41.400 | 4649.01 |
+| leg2 | r0 | (346.530, -43.400) to (458.825, -2.000) | 112.295 x 41.400 | 4649.01 |
+| distribution | r0 | (466.455, -18.220) to (561.725, -2.000) | 95.270 x 16.220 | 1545.28 |
+| core_nmos | r0 | (573.355, -24.040) to (770.225, -2.000) | 196.870 x 22.040 | 4339.01 |
+| beta_resistor | r0 | (776.855, -17.260) to (805.405, -1.815) | 28.550 x 15.445 | 440.95 |
+| bias_n | r0 | (816.035, -21.520) to (893.305, -2.000) | 77.270 x 19.520 | 1508.31 |
+| trim | r0 | (906.120, -40.500) to (1456.870, -2.000) | 550.750 x 38.500 | 21203.88 |
+| cap1 | r0 | (16.815, 54.000) to (43.445, 81.400) | 26.630 x 27.400 | 729.66 |
+| unit1_p | r0 | (57.260, 54.000) to (96.160, 77.410) | 38.900 x 23.410 | 910.65 |
+| unit2_p | r0 | (110.160, 54.000) to (149.060, 77.410) | 38.900 x 23.410 | 910.65 |
+| cap2 | r0 | (162.915, 54.000) to (189.545, 81.400) | 26.630 x 27.400 | 729.66 |
+| turnaround | r0 | (196.360, 54.000) to (218.260, 63.110) | 21.900 x 9.110 | 199.51 |
+| core_pmos | r0 | (230.420, 54.000) to (351.820, 70.320) | 121.400 x 16.320 | 1981.25 |
+| level_shift | r0 | (357.820, 54.000) to (362.770, 60.810) | 4.950 x 6.810 | 33.71 |
+| output_cascode | r0 | (369.770, 54.000) to (374.720, 65.110) | 4.950 x 11.110 | 54.99 |
+| bias_p | r0 | (383.720, 54.000) to (794.770, 65.710) | 411.050 x 11.710 | 4813.40 |
+| sum of 19 instances | | | | 54151.57 |
+| routing, the block less the union of the instances | | | | 127590.93 |
 
 The extraction finds about 110 fF of wiring on each X net. About 44 fF of it is the capacitor's own perimeter, which
 Magic extracts from the top plate to the bottom plate on top of the model's value, and the rest is the met4 stripe,

@@ -184,6 +184,7 @@ SECTIONS = {
             "w": Number(kit.MIN_W, "minimum width"),
             "l": Number(kit.MIN_L, "minimum length"),
             "stack": Integer(1),
+            "rows": Integer(1),
         }),
     }),
     "capacitor": Table({

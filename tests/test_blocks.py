@@ -115,24 +115,108 @@ def test_risers_of_two_nets_must_not_meet(first, second, clash):
             compose.check_risers(risers)
 
 
-def test_small_block_layout_labels_every_port():
+def one_band(instances, mirrored=False):
+    return [([(instances[0], compose.Slot(instances[0].block.instance))],
+             [(instances[1], compose.Slot(instances[1].block.instance, mirrored))])]
+
+
+def small_layout(ports, mirrored=False, name="composed"):
     composite = params.load(case("composed_small"))
     instances = compose.wire(composite, SMALL)
-    script = magic.Script("composed", "tests/cases/blocks/composed_small.toml")
-    tracks = compose.layout(script, ([instances[0]], [instances[1]]), ["BIAS", "SINK", "VDD", "VSS"], "x", "build/gds")
+    script = magic.Script(name, "tests/cases/blocks/composed_small.toml")
+    segments = compose.layout(script, one_band(instances, mirrored), ports, "build/gds")
+    return script, segments
+
+
+def test_small_block_layout_labels_every_port_at_the_edge():
+    script, segments = small_layout(["BIAS", "SINK", "VDD", "VSS"])
     text = script.text("build/gds/composed.gds")
-    assert sorted(tracks) == ["BIAS", "SINK", "VDD", "VSS"]
-    assert sorted(re.findall(r"^pin (\w+) metal3", text, re.MULTILINE)[-4:]) == ["BIAS", "SINK", "VDD", "VSS"]
+    assert sorted(segments) == ["BIAS", "SINK", "VDD", "VSS"]
+    pins = re.findall(r"^pin (\w+) metal3 (-?\d+) -?\d+ (-?\d+) -?\d+", text, re.MULTILINE)[-4:]
+    assert sorted(name for name, *_ in pins) == ["BIAS", "SINK", "VDD", "VSS"]
+    left = min(int(low) for _, low, _ in pins)
+    right = max(int(high) for _, _, high in pins)
+    for name, low, high in pins:
+        print(f"pin {name} at {int(low) * 5} to {int(high) * 5} nm")
+        assert int(low) == left or int(high) == right
     assert "load composed_small_pair" in text and "getcell composed_small_load child" in text
     assert text.index("gds write build/gds/composed.gds") < text.index("gds write build/gds/composed_small_pair.gds")
 
 
+def test_mirrored_cell_is_flipped_and_its_risers_face_right():
+    script, _ = small_layout(["BIAS", "SINK", "VDD", "VSS"], mirrored=True)
+    text = script.text("build/gds/composed.gds")
+    assert "getcell composed_small_load h child" in text and "getcell composed_small_pair child" in text
+
+
+def test_supply_rings_are_closed_on_met4():
+    script, segments = small_layout(["BIAS", "SINK", "VDD", "VSS"])
+    top = script.lines[script.lines.index("\n# supply rings"):]
+    rings = [line for line in top if line.startswith("rect metal4")]
+    assert len(rings) == 8
+    vias = [line for line in top if line.startswith("rect via3")]
+    assert len(vias) == 4 * (len(segments["VDD"]) + len(segments["VSS"]))
+
+
 def test_unreached_port_fails():
-    composite = params.load(case("composed_small"))
-    instances = compose.wire(composite, SMALL)
-    script = magic.Script("composed", "x")
     with pytest.raises(compose.LayoutError, match="no cell reaches the port IREF"):
-        compose.layout(script, ([instances[0]], [instances[1]]), ["IREF"], "x", "build/gds")
+        small_layout(["IREF"])
+
+
+class Stub:
+    def __init__(self, name, width, pins, mirrored=False, facing=()):
+        self.slot = compose.Slot(name, mirrored, facing)
+        self.margins = {"left": 0, "right": 0}
+        sides = [("right" if (pin in facing) != mirrored else "left") for pin in pins]
+        for side in ("left", "right"):
+            if side in sides:
+                self.margins[side] = (sides.count(side) + 1) * compose.PITCH
+        self.width = width
+        self.span = self.margins["left"] + width + self.margins["right"]
+
+    place_x = compose.Placed.place_x
+    margin_spans = compose.Placed.margin_spans
+    box = (0, 0, 0, 0)
+
+
+def test_row_with_twins_is_symmetric_about_the_axis():
+    row = [Stub("a", 20000, ["P", "Q"]), Stub("centre", 10000, ["A", "B"], facing=("B",)),
+           Stub("b", 20000, ["P", "Q"], mirrored=True)]
+    compose.place_row(row)
+    assert row[0].left == -(row[2].left + row[2].span)
+    assert row[1].left == -(row[1].left + row[1].span)
+
+
+@pytest.mark.parametrize("clash_at", [-22000, 22000])
+def test_row_moves_twins_apart_from_the_risers_across_the_channel(clash_at):
+    row = [Stub("a", 20000, ["P", "Q"]), Stub("b", 20000, ["P", "Q"], mirrored=True)]
+    compose.place_row(row)
+    before = [cell.left for cell in row]
+    taken = [(clash_at, clash_at + 2000), (-clash_at - 2000, -clash_at)]
+    compose.place_row(row, taken)
+    print(f"lefts {before} -> {[cell.left for cell in row]}")
+    assert row[0].left < before[0] and row[1].left > before[1]
+    assert row[0].left == -(row[1].left + row[1].span)
+    for cell in row:
+        for low, high in cell.margin_spans():
+            assert all(high + compose.PITCH <= a or b + compose.PITCH <= low for a, b in taken)
+
+
+def test_pair_shares_a_track_when_apart_and_isolated_nets_keep_empty_neighbours():
+    spans = {"X1": (-50000, -10000), "X2": (10000, 50000), "A1": (-30000, -5000), "A2": (-6000, 30000),
+             "VCN": (-40000, 40000), "B": (0, 1000)}
+    tracks = compose.assign_tracks(spans, isolated=("X1", "X2", "VCN"), pairs=[("X1", "X2"), ("A1", "A2")])
+    names = [[net for net, *_ in track] if track else None for track in tracks]
+    print(names)
+    assert names[:4] == [["X1", "X2"], None, ["VCN"], None]
+    assert ["A1"] in names and ["A2"] in names and ["B"] in names
+
+
+@pytest.mark.parametrize("order", [("X1", "X2"), ("X2", "X1")])
+def test_overlapping_pair_takes_two_tracks_either_order(order):
+    spans = {"X1": (-50000, 5000), "X2": (-5000, 50000)}
+    tracks = compose.assign_tracks(spans, pairs=[order])
+    assert sorted(net for track in tracks for net, *_ in track) == ["X1", "X2"] and len(tracks) == 2
 
 
 def test_delay_bias_netlist_has_a_cell_per_instance():
@@ -208,7 +292,7 @@ def test_series_switch_draws_a_gate_riser_a_level():
     composite = params.load(case("composed_series_switch"))
     instances = compose.wire(composite, SERIES)
     script = magic.Script("composed", "x")
-    compose.layout(script, ([instances[0]], [instances[1]]), ["X", "SINK", "VSS"], "x", "build/gds")
+    compose.layout(script, one_band(instances), ["X", "SINK", "VSS"], "build/gds")
     switch = instances[0].script
     gate_pads = [line for line in switch.lines if line.startswith("rect via1") and "\n" not in line]
     shared = params.load(case("composed_small"))["load"]
@@ -263,3 +347,38 @@ def test_delay_bias_trim_meets_both_end_conditions():
     assert (trim["base_units"], trim["input_units"]) == (base, inputs)
     assert trim["rows"] == hand.array_rows(base + inputs + sum(trim["bits"]))
     assert min(hand.trim_margins(base, inputs, low, high)) > 0.04
+
+
+FOLDED = {"stack": ("SU", "VSS", "VDD"), "diode": ("DA", "DA", "VDD")}
+
+
+@pytest.mark.parametrize("name, wiring, key, word", [
+    ("composed_device_fold_three", FOLDED, "load.devices[0].rows", "folds into 1 or 2"),
+    ("composed_device_fold_odd", FOLDED, "load.devices[0].stack", "two equal rows"),
+    ("composed_device_fold", {**FOLDED, "stack": ("SU", "VSS", "DA")}, "load.devices[0].rows", "source on the body"),
+])
+def test_fold_rejects(name, wiring, key, word):
+    block = params.load(case(name))["load"]
+    with pytest.raises(params.ParamError) as caught:
+        devices.check(block, wiring, "VDD")
+    print(caught.value)
+    assert caught.value.key == key and word in caught.value.rule
+
+
+def test_folded_stack_runs_out_and_back():
+    block = params.load(case("composed_device_fold"))["load"]
+    script = magic.Script("folded", "x")
+    devices.layout(block, FOLDED, "VDD", script)
+    placed = {fields[1]: (int(fields[3]), int(fields[4])) for fields in
+              (line.split() for line in script.lines if line.startswith("device "))}
+    print(placed)
+    low = placed["stack0"][1]
+    assert low < 0 and placed["stack1"][1] == low and placed["stack2"][1] == placed["stack3"][1] == 0
+    assert placed["stack3"][0] == placed["stack0"][0] and placed["stack2"][0] == placed["stack1"][0]
+    assert placed["diode0"][0] > placed["stack1"][0] and placed["diode0"][1] == 0
+
+    # Count the via1 pads: the diode's three, two ring ties, the stack's two ends, and a via1 at both ends of the
+    # chain's and the gate's links at the turn
+    circuit = devices.netlist(block, FOLDED, "VDD")
+    assert [device.pins["s"] for device in circuit.devices][:4] == ["VDD", "stack_1", "stack_2", "stack_3"]
+    assert len([line for line in script.lines if line.startswith("rect via1")]) == 3 + 2 + 2 + 2 + 2

@@ -92,13 +92,22 @@ WIRING = {
     **unit_wiring(2),
 }
 
-# Cells below the routing channel, then above it; each delay unit's cells and capacitor start both rows, so the
-# sampling nets and the detector outputs stay short, and those nets and the cascode bias that both sinks share
-# keep an empty track on either side
-FLOORPLAN = (["unit1_n", "unit2_n", "sink_pair", "leg1", "leg2", "distribution", "core_nmos", "beta_resistor", "bias_n",
-              "trim"],
-             ["cap1", "unit1_p", "unit2_p", "cap2", "turnaround", "core_pmos", "level_shift", "output_cascode", "bias_p"])
+# Bands from the top down, each a row below its channel and a row above it. The delay units sit mirrored about the
+# block's axis with their capacitors on it and the sink pair and pair trim between them, so that the two units'
+# nets run alike. The trim array follows, and the core comes last, furthest from the switches.
+Slot = compose.Slot
+FLOORPLAN = [
+    ([Slot("unit1_n"), Slot("leg1"), Slot("sink_pair", facing=("DB", "GB", "VSS")), Slot("leg2", True),
+      Slot("unit2_n", True)],
+     [Slot("unit1_p"), Slot("cap1"), Slot("cap2", True), Slot("unit2_p", True)]),
+    ([Slot("trim")], []),
+    ([Slot("core_nmos"), Slot("beta_resistor"), Slot("bias_n"), Slot("distribution")],
+     [Slot("core_pmos"), Slot("level_shift"), Slot("output_cascode"), Slot("turnaround"), Slot("bias_p")]),
+]
 ISOLATED = ("X1", "X2", "DONE1", "DONE2", "VCN")
+PAIRS = [(f"{stem}1", f"{stem}2") for stem in ("X", "DONE", "DONEB", "SMPB", "STARTB", "START", "OUT", "SM", "VC")]
+EDGES = {"VC1": "left", "START1": "left", "OUT1": "left", "SMP": "left", "VC2": "right", "START2": "right",
+         "OUT2": "right", **{f"PTRIM{bit}": "right" for bit in range(4)}}
 
 
 def load(path=ROOT / "blocks" / "delay_bias.toml"):
@@ -118,8 +127,8 @@ def netlist(composite):
 
 def layout(composite, script, gds_folder):
     found = {instance.block.instance: instance for instance in instances(composite)}
-    rows = tuple([found[name] for name in row] for row in FLOORPLAN)
-    return compose.layout(script, rows, PORTS, script.source, gds_folder, ISOLATED)
+    plan = [tuple([(found[slot.name], slot) for slot in row] for row in band) for band in FLOORPLAN]
+    return compose.layout(script, plan, PORTS, gds_folder, ISOLATED, PAIRS, EDGES)
 
 
 # Core pair and resistor for the hand relation: K, R in ohm, and M1's W and L in um, its units in parallel

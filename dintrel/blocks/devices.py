@@ -4,8 +4,8 @@ from dintrel import kit
 from dintrel.circuit import Circuit
 from dintrel.params import ParamError
 from dintrel.primitives import guard_ring
-from dintrel.primitives.rows import (STRAP, TRUNK, TRUNK_SPACE, TYPES, UNIT_GAP, VIA1, VIA2, middle_of, pin_use,
-                                     riser, strap)
+from dintrel.primitives.rows import (STRAP, TRUNK, TRUNK_SPACE, TYPES, UNIT_GAP, VIA1, VIA2, link, middle_of,
+                                     pin_use, riser, strap)
 
 RISER_SPACE = 140
 
@@ -40,6 +40,17 @@ def check(block, wiring, body):
     missing = [name for name in wiring if name not in names]
     if missing:
         raise ParamError(path, f"{block.instance}.devices", f"has no device {', '.join(missing)}, which the block wires")
+
+    # Fold a stack only in two equal rows that start from the body, whose strap leaves below the lower row
+    for index, device in enumerate(section["devices"]):
+        key = f"{block.instance}.devices[{index}]"
+        if device["rows"] > 2:
+            raise ParamError(path, f"{key}.rows", f"{device['rows']} rows, and a stack folds into 1 or 2")
+        if device["rows"] == 2:
+            if device["stack"] % 2:
+                raise ParamError(path, f"{key}.stack", f"{device['stack']} units do not fold into two equal rows")
+            if wiring[device["name"]][2] != body:
+                raise ParamError(path, f"{key}.rows", f"a folded stack needs its source on the body, {body}")
 
     # Give a series switch one gate per stack level
     for index, device in enumerate(section["devices"]):
@@ -100,24 +111,42 @@ def layout(block, wiring, body, script, local=(), isolated=()):
     model = TYPES[section["type"]]["device"]
     space, width = kit.nm(ring["space"]), kit.nm(ring["width"])
 
-    # Place every unit of every stack in one row, left to right
-    units, x = [], 0
+    # Place every unit of every stack in one row, left to right; a folded stack runs out along a lower row from its
+    # source and back along the upper row to its drain
+    units, folded, x = [], [], 0
     for device in section["devices"]:
         geometry = kit.MosGeometry(device["w"], device["l"], 1, model)
-        for index, pins in enumerate(chain(device, wiring[device["name"]])):
+        links = chain(device, wiring[device["name"]])
+        if device["rows"] == 2:
+            low = -(2 * geometry.half_y + UNIT_GAP)
+            columns = []
+            for _ in range(len(links) // 2):
+                columns.append(x)
+                x += 2 * geometry.half_x + UNIT_GAP
+            x -= geometry.half_x + UNIT_GAP
+            turned = columns + columns[::-1]
+            rows = [low] * len(columns) + [0] * len(columns)
+            for index, (pins, column, y) in enumerate(zip(links, turned, rows)):
+                units.append((f"{device['name']}{index}", device, geometry, column, y, pins, index))
+            folded.append((device, geometry, columns, links, low))
+            x += geometry.half_x + UNIT_GAP
+            continue
+        for index, pins in enumerate(links):
             if units:
                 x += geometry.half_x
-            units.append((f"{device['name']}{index}", device, geometry, x, pins, index))
+            units.append((f"{device['name']}{index}", device, geometry, x, 0, pins, index))
             x += geometry.half_x + UNIT_GAP
     script.comment("devices, " + " ".join(name for name, *_ in units))
-    for name, device, geometry, x, _, _ in units:
+    for name, device, geometry, x, y, _, _ in units:
         params = {"w": f"{device['w']:g}", "l": f"{device['l']:g}", "nf": 1, "m": 1, "guard": 0, "topc": 1, "botc": 1}
-        script.device(name, model, x, 0, params)
+        script.device(name, model, x, y, params)
 
-    # Close the ring around the row
+    # Close the ring around the rows
     half_y = max(geometry.half_y for _, _, geometry, *_ in units)
+    bottom = min(y - geometry.half_y for _, _, geometry, _, y, *_ in units)
     first, last = units[0], units[-1]
-    hole = (first[3] - first[2].half_x - space, -half_y - space, last[3] + last[2].half_x + space, half_y + space)
+    right = max(x + geometry.half_x for _, _, geometry, x, *_ in units)
+    hole = (first[3] - first[2].half_x - space, bottom - space, right + space, half_y + space)
     outer = guard_ring.draw(script, ring, hole)
 
     # Lay the body trunk below the ring and one trunk a net above it
@@ -136,7 +165,8 @@ def layout(block, wiring, body, script, local=(), isolated=()):
 
     # Strap the ends of each stack and its gate bus to their trunks, and join the units of a stack on met1
     script.comment("straps")
-    for (name, device, geometry, x, pins, index), following in zip(units, units[1:] + [None]):
+    row = [unit for unit in units if unit[1]["rows"] == 1]
+    for (name, device, geometry, x, _, pins, index), following in zip(row, row[1:] + [None]):
         drain, gate, source = pins
         strips = geometry.sd_strips()
         left, right = strips[0], strips[-1]
@@ -157,6 +187,8 @@ def layout(block, wiring, body, script, local=(), isolated=()):
             pad = middle_of(gates[0][1], gates[0][3]) - VIA1 // 2
             script.rect("via1", (centre - VIA1 // 2, pad, centre + VIA1 // 2, pad + VIA1))
             riser(script, centre, pad, trunks[gate])
+    for device, geometry, columns, links, low in folded:
+        fold(script, geometry, columns, links, low, trunks, body)
 
     # Tie the ring to the body trunk at both lower corners
     script.comment("ring to body, ports")
@@ -173,3 +205,25 @@ def layout(block, wiring, body, script, local=(), isolated=()):
 # Strap a source or drain strip up to a trunk above the ring, or down to the body trunk below it
 def terminal(script, x, low, high, trunk, below):
     strap(script, x, low if below else high - VIA1, trunk)
+
+
+# Join a folded stack: out along the lower row from its source on the body, up at the turn on met2, and back along the
+# upper row to its drain, with its shared gate joined at the turn and brought up from there
+def fold(script, geometry, columns, links, low, trunks, body):
+    strips, gates = geometry.sd_strips(), geometry.gate_strips()
+    left, right = strips[0], strips[-1]
+    source, drain, gate = links[0][2], links[-1][0], links[0][1]
+    terminal(script, columns[0] + middle_of(left[0], left[2]), low + left[1], low + left[3], trunks[source],
+             source == body)
+    for first, second in zip(columns, columns[1:]):
+        for y in (low, 0):
+            script.rect("metal1", (first + right[0], y - VIA1 // 2, second + left[2], y + VIA1 // 2))
+    for y in (low, 0):
+        script.rect("metal1", (columns[0] + gates[0][0], y + gates[0][1], columns[-1] + gates[0][2], y + gates[0][3]))
+    turn = columns[-1] + middle_of(right[0], right[2])
+    link(script, turn, low + right[3] - VIA1, right[1])
+    centre = columns[-1] + middle_of(gates[0][0], gates[0][2])
+    pad = middle_of(gates[0][1], gates[0][3]) - VIA1 // 2
+    link(script, centre, low + pad, pad)
+    riser(script, centre, pad, trunks[gate])
+    terminal(script, columns[0] + middle_of(left[0], left[2]), left[1], left[3], trunks[drain], drain == body)

@@ -86,8 +86,10 @@ class Script:
         self.lines.append(f"box {units(x1)} {units(y1)} {units(x2)} {units(y2)}")
         self.lines.append(f"label {name} c {layer}")
 
-    def place(self, cell, x, y):
-        self.lines.append(f"box 0 0 0 0\ngetcell {cell} child 0 0 parent {units(x)} {units(y)}")
+    # Place a subcell with its origin at x, y, flipped left to right when mirrored
+    def place(self, cell, x, y, mirrored=False):
+        flip = " h" if mirrored else ""
+        self.lines.append(f"box 0 0 0 0\ngetcell {cell}{flip} child 0 0 parent {units(x)} {units(y)}")
 
     # Draw this script's cell as a subcell of another script, and write its GDS once that one is written
     def subcell(self, parent, gds):

@@ -238,418 +238,6 @@ pin VSS metal3 -395 -972 11615 -812 12 ground
 box -395 3672 11615 3832
 label SK1 c metal3
 
-# cell delay_bias_unit2_n
-load delay_bias_unit2_n
-
-# devices, sample_inv0 start_inv0 detector0 done_inv0 out_inv0 sink_cascode0 discharge0 discharge1 discharge2 idle_start0 idle_done0 idle_sample0 pulldown0 pulldown1 pulldown2
-device sample_inv0 sky130_fd_pr__nfet_g5v0d10v5 0 0 w 1 l 0.8 nf 1 m 1 guard 0 topc 1 botc 1
-device start_inv0 sky130_fd_pr__nfet_g5v0d10v5 550 0 w 1 l 0.8 nf 1 m 1 guard 0 topc 1 botc 1
-device detector0 sky130_fd_pr__nfet_g5v0d10v5 2420 0 w 0.42 l 14 nf 1 m 1 guard 0 topc 1 botc 1
-device done_inv0 sky130_fd_pr__nfet_g5v0d10v5 4610 0 w 0.42 l 4 nf 1 m 1 guard 0 topc 1 botc 1
-device out_inv0 sky130_fd_pr__nfet_g5v0d10v5 5480 0 w 1 l 0.8 nf 1 m 1 guard 0 topc 1 botc 1
-device sink_cascode0 sky130_fd_pr__nfet_g5v0d10v5 6150 0 w 4 l 2 nf 1 m 1 guard 0 topc 1 botc 1
-device discharge0 sky130_fd_pr__nfet_g5v0d10v5 6820 0 w 1 l 0.8 nf 1 m 1 guard 0 topc 1 botc 1
-device discharge1 sky130_fd_pr__nfet_g5v0d10v5 7370 0 w 1 l 0.8 nf 1 m 1 guard 0 topc 1 botc 1
-device discharge2 sky130_fd_pr__nfet_g5v0d10v5 7920 0 w 1 l 0.8 nf 1 m 1 guard 0 topc 1 botc 1
-device idle_start0 sky130_fd_pr__nfet_g5v0d10v5 8470 0 w 1 l 0.8 nf 1 m 1 guard 0 topc 1 botc 1
-device idle_done0 sky130_fd_pr__nfet_g5v0d10v5 9020 0 w 1 l 0.8 nf 1 m 1 guard 0 topc 1 botc 1
-device idle_sample0 sky130_fd_pr__nfet_g5v0d10v5 9570 0 w 1 l 0.8 nf 1 m 1 guard 0 topc 1 botc 1
-device pulldown0 sky130_fd_pr__nfet_g5v0d10v5 10120 0 w 1 l 0.8 nf 1 m 1 guard 0 topc 1 botc 1
-device pulldown1 sky130_fd_pr__nfet_g5v0d10v5 10670 0 w 1 l 0.8 nf 1 m 1 guard 0 topc 1 botc 1
-device pulldown2 sky130_fd_pr__nfet_g5v0d10v5 11220 0 w 1 l 0.8 nf 1 m 1 guard 0 topc 1 botc 1
-
-# ptap guard ring
-rect mvpsd -395 -712 11615 -592
-rect locali -395 -712 11615 -592
-rect metal1 -395 -712 11615 -592
-rect mvpsd -395 592 11615 712
-rect locali -395 592 11615 712
-rect metal1 -395 592 11615 712
-rect mvpsd -395 -592 -275 592
-rect locali -395 -592 -275 592
-rect metal1 -395 -592 -275 592
-rect mvpsd 11495 -592 11615 592
-rect locali 11495 -592 11615 592
-rect metal1 11495 -592 11615 592
-rect mvpsc -275 -669 11495 -635
-rect viali -275 -669 11495 -635
-rect mvpsc -275 635 11495 669
-rect viali -275 635 11495 669
-rect mvpsc -352 -532 -318 532
-rect viali -352 -532 -318 532
-rect mvpsc 11538 -532 11572 532
-rect viali 11538 -532 11572 532
-
-# trunks
-rect metal3 -395 -972 11615 -812
-rect metal3 -395 812 11615 972
-rect metal3 -395 1072 11615 1232
-rect metal3 -395 1332 11615 1492
-rect metal3 -395 1592 11615 1752
-rect metal3 -395 2112 11615 2272
-rect metal3 -395 2632 11615 2792
-rect metal3 -395 3152 11615 3312
-rect metal3 -395 3412 11615 3572
-rect metal3 -395 3672 11615 3832
-rect metal3 -395 4192 11615 4352
-rect metal3 -395 4712 11615 4872
-rect metal3 -395 4972 11615 5132
-
-# straps
-rect via1 -141 -100 -77 -36
-rect metal2 -141 -932 -77 -36
-rect via2 -149 -932 -69 -852
-rect via1 77 36 141 100
-rect metal2 77 36 141 932
-rect via2 69 852 149 932
-rect metal1 -76 132 76 178
-rect via1 -32 123 32 187
-rect metal2 -32 123 32 1192
-rect via2 -40 1112 40 1192
-rect via1 409 -100 473 -36
-rect metal2 409 -932 473 -36
-rect via2 401 -932 481 -852
-rect via1 627 36 691 100
-rect metal2 627 36 691 1452
-rect via2 619 1372 699 1452
-rect metal1 474 132 626 178
-rect via1 518 123 582 187
-rect metal2 518 123 582 1712
-rect via2 510 1632 590 1712
-rect via1 959 -42 1023 22
-rect metal2 959 -932 1023 22
-rect via2 951 -932 1031 -852
-rect via1 3817 -22 3881 42
-rect metal2 3817 -22 3881 2232
-rect via2 3809 2152 3889 2232
-rect metal1 1024 74 3816 120
-rect via1 2388 65 2452 129
-rect metal2 2388 65 2452 2752
-rect via2 2380 2672 2460 2752
-rect via1 4149 -42 4213 22
-rect metal2 4149 -932 4213 22
-rect via2 4141 -932 4221 -852
-rect via1 5007 -22 5071 42
-rect metal2 5007 -22 5071 3272
-rect via2 4999 3192 5079 3272
-rect metal1 4214 74 5006 120
-rect via1 4578 65 4642 129
-rect metal2 4578 65 4642 2232
-rect via2 4570 2152 4650 2232
-rect via1 5339 -100 5403 -36
-rect metal2 5339 -932 5403 -36
-rect via2 5331 -932 5411 -852
-rect via1 5557 36 5621 100
-rect metal2 5557 36 5621 3532
-rect via2 5549 3452 5629 3532
-rect metal1 5404 132 5556 178
-rect via1 5448 123 5512 187
-rect metal2 5448 123 5512 3272
-rect via2 5440 3192 5520 3272
-rect via1 5889 336 5953 400
-rect metal2 5889 336 5953 4832
-rect via2 5881 4752 5961 4832
-rect via1 6347 336 6411 400
-rect metal2 6347 336 6411 3792
-rect via2 6339 3712 6419 3792
-rect metal1 5954 432 6346 478
-rect via1 6118 423 6182 487
-rect metal2 6118 423 6182 4312
-rect via2 6110 4232 6190 4312
-rect via1 6679 36 6743 100
-rect metal2 6679 36 6743 2752
-rect via2 6671 2672 6751 2752
-rect metal1 6906 -32 7284 32
-rect metal1 6744 132 6896 178
-rect via1 6788 123 6852 187
-rect metal2 6788 123 6852 1712
-rect via2 6780 1632 6860 1712
-rect metal1 7456 -32 7834 32
-rect metal1 7294 132 7446 178
-rect via1 7338 123 7402 187
-rect metal2 7338 123 7402 3272
-rect via2 7330 3192 7410 3272
-rect via1 7997 36 8061 100
-rect metal2 7997 36 8061 3792
-rect via2 7989 3712 8069 3792
-rect metal1 7844 132 7996 178
-rect via1 7888 123 7952 187
-rect metal2 7888 123 7952 932
-rect via2 7880 852 7960 932
-rect via1 8329 36 8393 100
-rect metal2 8329 36 8393 3792
-rect via2 8321 3712 8401 3792
-rect via1 8547 36 8611 100
-rect metal2 8547 36 8611 5092
-rect via2 8539 5012 8619 5092
-rect metal1 8394 132 8546 178
-rect via1 8438 123 8502 187
-rect metal2 8438 123 8502 1452
-rect via2 8430 1372 8510 1452
-rect via1 8879 36 8943 100
-rect metal2 8879 36 8943 3792
-rect via2 8871 3712 8951 3792
-rect via1 9097 36 9161 100
-rect metal2 9097 36 9161 5092
-rect via2 9089 5012 9169 5092
-rect metal1 8944 132 9096 178
-rect via1 8988 123 9052 187
-rect metal2 8988 123 9052 2232
-rect via2 8980 2152 9060 2232
-rect via1 9429 36 9493 100
-rect metal2 9429 36 9493 3792
-rect via2 9421 3712 9501 3792
-rect via1 9647 36 9711 100
-rect metal2 9647 36 9711 5092
-rect via2 9639 5012 9719 5092
-rect metal1 9494 132 9646 178
-rect via1 9538 123 9602 187
-rect metal2 9538 123 9602 1192
-rect via2 9530 1112 9610 1192
-rect via1 9979 -100 10043 -36
-rect metal2 9979 -932 10043 -36
-rect via2 9971 -932 10051 -852
-rect metal1 10206 -32 10584 32
-rect metal1 10044 132 10196 178
-rect via1 10088 123 10152 187
-rect metal2 10088 123 10152 932
-rect via2 10080 852 10160 932
-rect metal1 10756 -32 11134 32
-rect metal1 10594 132 10746 178
-rect via1 10638 123 10702 187
-rect metal2 10638 123 10702 1712
-rect via2 10630 1632 10710 1712
-rect via1 11297 36 11361 100
-rect metal2 11297 36 11361 2752
-rect via2 11289 2672 11369 2752
-rect metal1 11144 132 11296 178
-rect via1 11188 123 11252 187
-rect metal2 11188 123 11252 2232
-rect via2 11180 2152 11260 2232
-
-# ring to body, ports
-rect via1 -367 -684 -303 -620
-rect metal2 -367 -932 -303 -620
-rect via2 -375 -932 -295 -852
-rect via1 11523 -684 11587 -620
-rect metal2 11523 -932 11587 -620
-rect via2 11515 -932 11595 -852
-pin SMPB2 metal3 -395 812 11615 972 1 signal
-pin SMP metal3 -395 1072 11615 1232 2 signal
-pin STARTB2 metal3 -395 1332 11615 1492 3 signal
-pin START2 metal3 -395 1592 11615 1752 4 signal
-pin DONE2 metal3 -395 2112 11615 2272 5 signal
-pin X2 metal3 -395 2632 11615 2792 6 signal
-pin DONEB2 metal3 -395 3152 11615 3312 7 signal
-pin OUT2 metal3 -395 3412 11615 3572 8 signal
-pin VCN metal3 -395 4192 11615 4352 9 signal
-pin SM2 metal3 -395 4712 11615 4872 10 signal
-pin VDD metal3 -395 4972 11615 5132 11 power
-pin VSS metal3 -395 -972 11615 -812 12 ground
-box -395 3672 11615 3832
-label SK2 c metal3
-
-# cell delay_bias_sink_pair
-load delay_bias_sink_pair
-
-# row 0, D D D D
-device dummy0_0 sky130_fd_pr__nfet_g5v0d10v5 0 0 w 2 l 10 nf 1 m 1 guard 0 topc 1 botc 1
-device dummy1_0 sky130_fd_pr__nfet_g5v0d10v5 2390 0 w 2 l 10 nf 1 m 1 guard 0 topc 1 botc 1
-device dummy2_0 sky130_fd_pr__nfet_g5v0d10v5 4780 0 w 2 l 10 nf 1 m 1 guard 0 topc 1 botc 1
-device dummy3_0 sky130_fd_pr__nfet_g5v0d10v5 7170 0 w 2 l 10 nf 1 m 1 guard 0 topc 1 botc 1
-
-# row 1, D A B D
-device dummy0_1 sky130_fd_pr__nfet_g5v0d10v5 0 904 w 2 l 10 nf 1 m 1 guard 0 topc 1 botc 1
-device unit1_1 sky130_fd_pr__nfet_g5v0d10v5 2390 904 w 2 l 10 nf 1 m 1 guard 0 topc 1 botc 1
-device unit2_1 sky130_fd_pr__nfet_g5v0d10v5 4780 904 w 2 l 10 nf 1 m 1 guard 0 topc 1 botc 1
-device dummy3_1 sky130_fd_pr__nfet_g5v0d10v5 7170 904 w 2 l 10 nf 1 m 1 guard 0 topc 1 botc 1
-
-# row 2, D B A D
-device dummy0_2 sky130_fd_pr__nfet_g5v0d10v5 0 1808 w 2 l 10 nf 1 m 1 guard 0 topc 1 botc 1
-device unit1_2 sky130_fd_pr__nfet_g5v0d10v5 2390 1808 w 2 l 10 nf 1 m 1 guard 0 topc 1 botc 1
-device unit2_2 sky130_fd_pr__nfet_g5v0d10v5 4780 1808 w 2 l 10 nf 1 m 1 guard 0 topc 1 botc 1
-device dummy3_2 sky130_fd_pr__nfet_g5v0d10v5 7170 1808 w 2 l 10 nf 1 m 1 guard 0 topc 1 botc 1
-
-# row 3, D D D D
-device dummy0_3 sky130_fd_pr__nfet_g5v0d10v5 0 2712 w 2 l 10 nf 1 m 1 guard 0 topc 1 botc 1
-device dummy1_3 sky130_fd_pr__nfet_g5v0d10v5 2390 2712 w 2 l 10 nf 1 m 1 guard 0 topc 1 botc 1
-device dummy2_3 sky130_fd_pr__nfet_g5v0d10v5 4780 2712 w 2 l 10 nf 1 m 1 guard 0 topc 1 botc 1
-device dummy3_3 sky130_fd_pr__nfet_g5v0d10v5 7170 2712 w 2 l 10 nf 1 m 1 guard 0 topc 1 botc 1
-
-# ptap guard ring
-rect mvpsd -1315 -512 8485 -392
-rect locali -1315 -512 8485 -392
-rect metal1 -1315 -512 8485 -392
-rect mvpsd -1315 3104 8485 3224
-rect locali -1315 3104 8485 3224
-rect metal1 -1315 3104 8485 3224
-rect mvpsd -1315 -392 -1195 3104
-rect locali -1315 -392 -1195 3104
-rect metal1 -1315 -392 -1195 3104
-rect mvpsd 8365 -392 8485 3104
-rect locali 8365 -392 8485 3104
-rect metal1 8365 -392 8485 3104
-rect mvpsd -1195 392 8365 512
-rect locali -1195 392 8365 512
-rect metal1 -1195 392 8365 512
-rect mvpsd -1195 1296 8365 1416
-rect locali -1195 1296 8365 1416
-rect metal1 -1195 1296 8365 1416
-rect mvpsd -1195 2200 8365 2320
-rect locali -1195 2200 8365 2320
-rect metal1 -1195 2200 8365 2320
-rect mvpsc -1195 -469 8365 -435
-rect viali -1195 -469 8365 -435
-rect mvpsc -1195 3147 8365 3181
-rect viali -1195 3147 8365 3181
-rect mvpsc -1272 -332 -1238 3044
-rect viali -1272 -332 -1238 3044
-rect mvpsc 8408 -332 8442 3044
-rect viali 8408 -332 8442 3044
-rect mvpsc -1135 435 8305 469
-rect viali -1135 435 8305 469
-rect mvpsc -1135 1339 8305 1373
-rect viali -1135 1339 8305 1373
-rect mvpsc -1135 2243 8305 2277
-rect viali -1135 2243 8305 2277
-
-# dummies
-rect metal1 -1052 232 8222 278
-rect metal1 -1052 -200 -1006 278
-rect metal1 1006 -200 1052 278
-rect metal1 1338 -200 1384 278
-rect metal1 3396 -200 3442 278
-rect metal1 3728 -200 3774 278
-rect metal1 5786 -200 5832 278
-rect metal1 6118 -200 6164 278
-rect metal1 8176 -200 8222 278
-rect metal1 -1195 -200 -1006 200
-rect metal1 8176 -200 8365 200
-rect metal1 -1052 1136 1052 1182
-rect metal1 -1052 704 -1006 1182
-rect metal1 1006 704 1052 1182
-rect metal1 -1195 704 -1006 1104
-rect metal1 6118 1136 8222 1182
-rect metal1 6118 704 6164 1182
-rect metal1 8176 704 8222 1182
-rect metal1 8176 704 8365 1104
-rect metal1 -1052 2040 1052 2086
-rect metal1 -1052 1608 -1006 2086
-rect metal1 1006 1608 1052 2086
-rect metal1 -1195 1608 -1006 2008
-rect metal1 6118 2040 8222 2086
-rect metal1 6118 1608 6164 2086
-rect metal1 8176 1608 8222 2086
-rect metal1 8176 1608 8365 2008
-rect metal1 -1052 2944 8222 2990
-rect metal1 -1052 2512 -1006 2990
-rect metal1 1006 2512 1052 2990
-rect metal1 1338 2512 1384 2990
-rect metal1 3396 2512 3442 2990
-rect metal1 3728 2512 3774 2990
-rect metal1 5786 2512 5832 2990
-rect metal1 6118 2512 6164 2990
-rect metal1 8176 2512 8222 2990
-rect metal1 -1195 2512 -1006 2912
-rect metal1 8176 2512 8365 2912
-
-# trunks
-rect metal3 -1315 -772 8485 -612
-rect metal3 -1315 -1032 8485 -872
-rect metal3 -1315 -1292 8485 -1132
-rect metal3 -1315 -1552 8485 -1392
-rect metal3 -1315 -1812 8485 -1652
-rect metal3 -1315 -2072 8485 -1912
-rect metal3 -1315 3324 8485 3484
-rect metal3 -1315 3584 8485 3744
-rect metal3 -1315 3844 8485 4004
-rect metal3 -1315 4104 8485 4264
-rect metal3 -1315 4364 8485 4524
-
-# straps
-rect via1 1329 704 1393 768
-rect metal2 1329 -992 1393 768
-rect via2 1321 -992 1401 -912
-rect via1 3387 704 3451 768
-rect metal2 3387 -1252 3451 768
-rect via2 3379 -1252 3459 -1172
-rect metal1 1394 626 3386 672
-rect via1 2358 617 2422 681
-rect metal2 2358 -1772 2422 681
-rect via2 2350 -1772 2430 -1692
-rect via1 3719 704 3783 768
-rect metal2 3719 -992 3783 768
-rect via2 3711 -992 3791 -912
-rect via1 5777 704 5841 768
-rect metal2 5777 -1512 5841 768
-rect via2 5769 -1512 5849 -1432
-rect metal1 3784 626 5776 672
-rect via1 4748 617 4812 681
-rect metal2 4748 -2032 4812 681
-rect via2 4740 -2032 4820 -1952
-rect via1 1329 1944 1393 2008
-rect metal2 1329 1944 1393 3444
-rect via2 1321 3364 1401 3444
-rect via1 3387 1944 3451 2008
-rect metal2 3387 1944 3451 3964
-rect via2 3379 3884 3459 3964
-rect metal1 1394 2040 3386 2086
-rect via1 2358 2031 2422 2095
-rect metal2 2358 2031 2422 4484
-rect via2 2350 4404 2430 4484
-rect via1 3719 1944 3783 2008
-rect metal2 3719 1944 3783 3444
-rect via2 3711 3364 3791 3444
-rect via1 5777 1944 5841 2008
-rect metal2 5777 1944 5841 3704
-rect via2 5769 3624 5849 3704
-rect metal1 3784 2040 5776 2086
-rect via1 4748 2031 4812 2095
-rect metal2 4748 2031 4812 4224
-rect via2 4740 4144 4820 4224
-
-# joins
-rect via2 -1507 -992 -1427 -912
-rect metal2 -1499 -984 -1435 3444
-rect via2 -1507 3364 -1427 3444
-rect via2 -1647 -1252 -1567 -1172
-rect metal2 -1639 -1244 -1575 3704
-rect via2 -1647 3624 -1567 3704
-rect via2 -1787 -1512 -1707 -1432
-rect metal2 -1779 -1504 -1715 3964
-rect via2 -1787 3884 -1707 3964
-rect via2 -1927 -1772 -1847 -1692
-rect metal2 -1919 -1764 -1855 4224
-rect via2 -1927 4144 -1847 4224
-rect via2 -2067 -2032 -1987 -1952
-rect metal2 -2059 -2024 -1995 4484
-rect via2 -2067 4404 -1987 4484
-rect metal3 -2179 -772 -1315 -612
-rect metal3 -2179 -1032 -1315 -872
-rect metal3 -2179 -1292 -1315 -1132
-rect metal3 -2179 -1552 -1315 -1392
-rect metal3 -2179 -1812 -1315 -1652
-rect metal3 -2179 -2072 -1315 -1912
-rect metal3 -2179 3324 -1315 3484
-rect metal3 -2179 3584 -1315 3744
-rect metal3 -2179 3844 -1315 4004
-rect metal3 -2179 4104 -1315 4264
-rect metal3 -2179 4364 -1315 4524
-
-# ring to rail, ports
-rect via1 -1287 -484 -1223 -420
-rect metal2 -1287 -732 -1223 -420
-rect via2 -1295 -732 -1215 -652
-rect via1 8393 -484 8457 -420
-rect metal2 8393 -732 8457 -420
-rect via2 8385 -732 8465 -652
-pin DA metal3 -2179 -1292 8485 -1132 1 signal
-pin DB metal3 -2179 -1552 8485 -1392 2 signal
-pin GA metal3 -2179 -1812 8485 -1652 3 signal
-pin GB metal3 -2179 -2072 8485 -1912 4 signal
-pin S metal3 -2179 -1032 8485 -872 5 signal
-pin VSS metal3 -2179 -772 8485 -612 6 ground
-
 # cell delay_bias_leg1
 load delay_bias_leg1
 
@@ -1110,6 +698,207 @@ pin TRIM1 metal3 -2315 6986 19875 7146 4 signal
 pin TRIM2 metal3 -2315 7246 19875 7406 5 signal
 pin TRIM3 metal3 -2315 7506 19875 7666 6 signal
 pin VSS metal3 -2315 -614 19875 -454 7 ground
+
+# cell delay_bias_sink_pair
+load delay_bias_sink_pair
+
+# row 0, D D D D
+device dummy0_0 sky130_fd_pr__nfet_g5v0d10v5 0 0 w 2 l 10 nf 1 m 1 guard 0 topc 1 botc 1
+device dummy1_0 sky130_fd_pr__nfet_g5v0d10v5 2390 0 w 2 l 10 nf 1 m 1 guard 0 topc 1 botc 1
+device dummy2_0 sky130_fd_pr__nfet_g5v0d10v5 4780 0 w 2 l 10 nf 1 m 1 guard 0 topc 1 botc 1
+device dummy3_0 sky130_fd_pr__nfet_g5v0d10v5 7170 0 w 2 l 10 nf 1 m 1 guard 0 topc 1 botc 1
+
+# row 1, D A B D
+device dummy0_1 sky130_fd_pr__nfet_g5v0d10v5 0 904 w 2 l 10 nf 1 m 1 guard 0 topc 1 botc 1
+device unit1_1 sky130_fd_pr__nfet_g5v0d10v5 2390 904 w 2 l 10 nf 1 m 1 guard 0 topc 1 botc 1
+device unit2_1 sky130_fd_pr__nfet_g5v0d10v5 4780 904 w 2 l 10 nf 1 m 1 guard 0 topc 1 botc 1
+device dummy3_1 sky130_fd_pr__nfet_g5v0d10v5 7170 904 w 2 l 10 nf 1 m 1 guard 0 topc 1 botc 1
+
+# row 2, D B A D
+device dummy0_2 sky130_fd_pr__nfet_g5v0d10v5 0 1808 w 2 l 10 nf 1 m 1 guard 0 topc 1 botc 1
+device unit1_2 sky130_fd_pr__nfet_g5v0d10v5 2390 1808 w 2 l 10 nf 1 m 1 guard 0 topc 1 botc 1
+device unit2_2 sky130_fd_pr__nfet_g5v0d10v5 4780 1808 w 2 l 10 nf 1 m 1 guard 0 topc 1 botc 1
+device dummy3_2 sky130_fd_pr__nfet_g5v0d10v5 7170 1808 w 2 l 10 nf 1 m 1 guard 0 topc 1 botc 1
+
+# row 3, D D D D
+device dummy0_3 sky130_fd_pr__nfet_g5v0d10v5 0 2712 w 2 l 10 nf 1 m 1 guard 0 topc 1 botc 1
+device dummy1_3 sky130_fd_pr__nfet_g5v0d10v5 2390 2712 w 2 l 10 nf 1 m 1 guard 0 topc 1 botc 1
+device dummy2_3 sky130_fd_pr__nfet_g5v0d10v5 4780 2712 w 2 l 10 nf 1 m 1 guard 0 topc 1 botc 1
+device dummy3_3 sky130_fd_pr__nfet_g5v0d10v5 7170 2712 w 2 l 10 nf 1 m 1 guard 0 topc 1 botc 1
+
+# ptap guard ring
+rect mvpsd -1315 -512 8485 -392
+rect locali -1315 -512 8485 -392
+rect metal1 -1315 -512 8485 -392
+rect mvpsd -1315 3104 8485 3224
+rect locali -1315 3104 8485 3224
+rect metal1 -1315 3104 8485 3224
+rect mvpsd -1315 -392 -1195 3104
+rect locali -1315 -392 -1195 3104
+rect metal1 -1315 -392 -1195 3104
+rect mvpsd 8365 -392 8485 3104
+rect locali 8365 -392 8485 3104
+rect metal1 8365 -392 8485 3104
+rect mvpsd -1195 392 8365 512
+rect locali -1195 392 8365 512
+rect metal1 -1195 392 8365 512
+rect mvpsd -1195 1296 8365 1416
+rect locali -1195 1296 8365 1416
+rect metal1 -1195 1296 8365 1416
+rect mvpsd -1195 2200 8365 2320
+rect locali -1195 2200 8365 2320
+rect metal1 -1195 2200 8365 2320
+rect mvpsc -1195 -469 8365 -435
+rect viali -1195 -469 8365 -435
+rect mvpsc -1195 3147 8365 3181
+rect viali -1195 3147 8365 3181
+rect mvpsc -1272 -332 -1238 3044
+rect viali -1272 -332 -1238 3044
+rect mvpsc 8408 -332 8442 3044
+rect viali 8408 -332 8442 3044
+rect mvpsc -1135 435 8305 469
+rect viali -1135 435 8305 469
+rect mvpsc -1135 1339 8305 1373
+rect viali -1135 1339 8305 1373
+rect mvpsc -1135 2243 8305 2277
+rect viali -1135 2243 8305 2277
+
+# dummies
+rect metal1 -1052 232 8222 278
+rect metal1 -1052 -200 -1006 278
+rect metal1 1006 -200 1052 278
+rect metal1 1338 -200 1384 278
+rect metal1 3396 -200 3442 278
+rect metal1 3728 -200 3774 278
+rect metal1 5786 -200 5832 278
+rect metal1 6118 -200 6164 278
+rect metal1 8176 -200 8222 278
+rect metal1 -1195 -200 -1006 200
+rect metal1 8176 -200 8365 200
+rect metal1 -1052 1136 1052 1182
+rect metal1 -1052 704 -1006 1182
+rect metal1 1006 704 1052 1182
+rect metal1 -1195 704 -1006 1104
+rect metal1 6118 1136 8222 1182
+rect metal1 6118 704 6164 1182
+rect metal1 8176 704 8222 1182
+rect metal1 8176 704 8365 1104
+rect metal1 -1052 2040 1052 2086
+rect metal1 -1052 1608 -1006 2086
+rect metal1 1006 1608 1052 2086
+rect metal1 -1195 1608 -1006 2008
+rect metal1 6118 2040 8222 2086
+rect metal1 6118 1608 6164 2086
+rect metal1 8176 1608 8222 2086
+rect metal1 8176 1608 8365 2008
+rect metal1 -1052 2944 8222 2990
+rect metal1 -1052 2512 -1006 2990
+rect metal1 1006 2512 1052 2990
+rect metal1 1338 2512 1384 2990
+rect metal1 3396 2512 3442 2990
+rect metal1 3728 2512 3774 2990
+rect metal1 5786 2512 5832 2990
+rect metal1 6118 2512 6164 2990
+rect metal1 8176 2512 8222 2990
+rect metal1 -1195 2512 -1006 2912
+rect metal1 8176 2512 8365 2912
+
+# trunks
+rect metal3 -1315 -772 8485 -612
+rect metal3 -1315 -1032 8485 -872
+rect metal3 -1315 -1292 8485 -1132
+rect metal3 -1315 -1552 8485 -1392
+rect metal3 -1315 -1812 8485 -1652
+rect metal3 -1315 -2072 8485 -1912
+rect metal3 -1315 3324 8485 3484
+rect metal3 -1315 3584 8485 3744
+rect metal3 -1315 3844 8485 4004
+rect metal3 -1315 4104 8485 4264
+rect metal3 -1315 4364 8485 4524
+
+# straps
+rect via1 1329 704 1393 768
+rect metal2 1329 -992 1393 768
+rect via2 1321 -992 1401 -912
+rect via1 3387 704 3451 768
+rect metal2 3387 -1252 3451 768
+rect via2 3379 -1252 3459 -1172
+rect metal1 1394 626 3386 672
+rect via1 2358 617 2422 681
+rect metal2 2358 -1772 2422 681
+rect via2 2350 -1772 2430 -1692
+rect via1 3719 704 3783 768
+rect metal2 3719 -992 3783 768
+rect via2 3711 -992 3791 -912
+rect via1 5777 704 5841 768
+rect metal2 5777 -1512 5841 768
+rect via2 5769 -1512 5849 -1432
+rect metal1 3784 626 5776 672
+rect via1 4748 617 4812 681
+rect metal2 4748 -2032 4812 681
+rect via2 4740 -2032 4820 -1952
+rect via1 1329 1944 1393 2008
+rect metal2 1329 1944 1393 3444
+rect via2 1321 3364 1401 3444
+rect via1 3387 1944 3451 2008
+rect metal2 3387 1944 3451 3964
+rect via2 3379 3884 3459 3964
+rect metal1 1394 2040 3386 2086
+rect via1 2358 2031 2422 2095
+rect metal2 2358 2031 2422 4484
+rect via2 2350 4404 2430 4484
+rect via1 3719 1944 3783 2008
+rect metal2 3719 1944 3783 3444
+rect via2 3711 3364 3791 3444
+rect via1 5777 1944 5841 2008
+rect metal2 5777 1944 5841 3704
+rect via2 5769 3624 5849 3704
+rect metal1 3784 2040 5776 2086
+rect via1 4748 2031 4812 2095
+rect metal2 4748 2031 4812 4224
+rect via2 4740 4144 4820 4224
+
+# joins
+rect via2 -1507 -992 -1427 -912
+rect metal2 -1499 -984 -1435 3444
+rect via2 -1507 3364 -1427 3444
+rect via2 -1647 -1252 -1567 -1172
+rect metal2 -1639 -1244 -1575 3704
+rect via2 -1647 3624 -1567 3704
+rect via2 -1787 -1512 -1707 -1432
+rect metal2 -1779 -1504 -1715 3964
+rect via2 -1787 3884 -1707 3964
+rect via2 -1927 -1772 -1847 -1692
+rect metal2 -1919 -1764 -1855 4224
+rect via2 -1927 4144 -1847 4224
+rect via2 -2067 -2032 -1987 -1952
+rect metal2 -2059 -2024 -1995 4484
+rect via2 -2067 4404 -1987 4484
+rect metal3 -2179 -772 -1315 -612
+rect metal3 -2179 -1032 -1315 -872
+rect metal3 -2179 -1292 -1315 -1132
+rect metal3 -2179 -1552 -1315 -1392
+rect metal3 -2179 -1812 -1315 -1652
+rect metal3 -2179 -2072 -1315 -1912
+rect metal3 -2179 3324 -1315 3484
+rect metal3 -2179 3584 -1315 3744
+rect metal3 -2179 3844 -1315 4004
+rect metal3 -2179 4104 -1315 4264
+rect metal3 -2179 4364 -1315 4524
+
+# ring to rail, ports
+rect via1 -1287 -484 -1223 -420
+rect metal2 -1287 -732 -1223 -420
+rect via2 -1295 -732 -1215 -652
+rect via1 8393 -484 8457 -420
+rect metal2 8393 -732 8457 -420
+rect via2 8385 -732 8465 -652
+pin DA metal3 -2179 -1292 8485 -1132 1 signal
+pin DB metal3 -2179 -1552 8485 -1392 2 signal
+pin GA metal3 -2179 -1812 8485 -1652 3 signal
+pin GB metal3 -2179 -2072 8485 -1912 4 signal
+pin S metal3 -2179 -1032 8485 -872 5 signal
+pin VSS metal3 -2179 -772 8485 -612 6 ground
 
 # cell delay_bias_leg2
 load delay_bias_leg2
@@ -1572,536 +1361,568 @@ pin TRIM2 metal3 -2315 7246 19875 7406 5 signal
 pin TRIM3 metal3 -2315 7506 19875 7666 6 signal
 pin VSS metal3 -2315 -614 19875 -454 7 ground
 
-# cell delay_bias_distribution
-load delay_bias_distribution
+# cell delay_bias_unit2_n
+load delay_bias_unit2_n
 
-# devices, diode_a0 diode_b0 diode_cascode0 trim_copy0 trim_copy1 trim_copy2
-device diode_a0 sky130_fd_pr__nfet_g5v0d10v5 0 0 w 1.75 l 10 nf 1 m 1 guard 0 topc 1 botc 1
-device diode_b0 sky130_fd_pr__nfet_g5v0d10v5 2390 0 w 1.75 l 10 nf 1 m 1 guard 0 topc 1 botc 1
-device diode_cascode0 sky130_fd_pr__nfet_g5v0d10v5 3980 0 w 4 l 2 nf 1 m 1 guard 0 topc 1 botc 1
-device trim_copy0 sky130_fd_pr__nfet_g5v0d10v5 6570 0 w 2 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device trim_copy1 sky130_fd_pr__nfet_g5v0d10v5 10960 0 w 2 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device trim_copy2 sky130_fd_pr__nfet_g5v0d10v5 15350 0 w 2 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+# devices, sample_inv0 start_inv0 detector0 done_inv0 out_inv0 sink_cascode0 discharge0 discharge1 discharge2 idle_start0 idle_done0 idle_sample0 pulldown0 pulldown1 pulldown2
+device sample_inv0 sky130_fd_pr__nfet_g5v0d10v5 0 0 w 1 l 0.8 nf 1 m 1 guard 0 topc 1 botc 1
+device start_inv0 sky130_fd_pr__nfet_g5v0d10v5 550 0 w 1 l 0.8 nf 1 m 1 guard 0 topc 1 botc 1
+device detector0 sky130_fd_pr__nfet_g5v0d10v5 2420 0 w 0.42 l 14 nf 1 m 1 guard 0 topc 1 botc 1
+device done_inv0 sky130_fd_pr__nfet_g5v0d10v5 4610 0 w 0.42 l 4 nf 1 m 1 guard 0 topc 1 botc 1
+device out_inv0 sky130_fd_pr__nfet_g5v0d10v5 5480 0 w 1 l 0.8 nf 1 m 1 guard 0 topc 1 botc 1
+device sink_cascode0 sky130_fd_pr__nfet_g5v0d10v5 6150 0 w 4 l 2 nf 1 m 1 guard 0 topc 1 botc 1
+device discharge0 sky130_fd_pr__nfet_g5v0d10v5 6820 0 w 1 l 0.8 nf 1 m 1 guard 0 topc 1 botc 1
+device discharge1 sky130_fd_pr__nfet_g5v0d10v5 7370 0 w 1 l 0.8 nf 1 m 1 guard 0 topc 1 botc 1
+device discharge2 sky130_fd_pr__nfet_g5v0d10v5 7920 0 w 1 l 0.8 nf 1 m 1 guard 0 topc 1 botc 1
+device idle_start0 sky130_fd_pr__nfet_g5v0d10v5 8470 0 w 1 l 0.8 nf 1 m 1 guard 0 topc 1 botc 1
+device idle_done0 sky130_fd_pr__nfet_g5v0d10v5 9020 0 w 1 l 0.8 nf 1 m 1 guard 0 topc 1 botc 1
+device idle_sample0 sky130_fd_pr__nfet_g5v0d10v5 9570 0 w 1 l 0.8 nf 1 m 1 guard 0 topc 1 botc 1
+device pulldown0 sky130_fd_pr__nfet_g5v0d10v5 10120 0 w 1 l 0.8 nf 1 m 1 guard 0 topc 1 botc 1
+device pulldown1 sky130_fd_pr__nfet_g5v0d10v5 10670 0 w 1 l 0.8 nf 1 m 1 guard 0 topc 1 botc 1
+device pulldown2 sky130_fd_pr__nfet_g5v0d10v5 11220 0 w 1 l 0.8 nf 1 m 1 guard 0 topc 1 botc 1
 
 # ptap guard ring
-rect mvpsd -1315 -712 17665 -592
-rect locali -1315 -712 17665 -592
-rect metal1 -1315 -712 17665 -592
-rect mvpsd -1315 592 17665 712
-rect locali -1315 592 17665 712
-rect metal1 -1315 592 17665 712
-rect mvpsd -1315 -592 -1195 592
-rect locali -1315 -592 -1195 592
-rect metal1 -1315 -592 -1195 592
-rect mvpsd 17545 -592 17665 592
-rect locali 17545 -592 17665 592
-rect metal1 17545 -592 17665 592
-rect mvpsc -1195 -669 17545 -635
-rect viali -1195 -669 17545 -635
-rect mvpsc -1195 635 17545 669
-rect viali -1195 635 17545 669
-rect mvpsc -1272 -532 -1238 532
-rect viali -1272 -532 -1238 532
-rect mvpsc 17588 -532 17622 532
-rect viali 17588 -532 17622 532
+rect mvpsd -395 -712 11615 -592
+rect locali -395 -712 11615 -592
+rect metal1 -395 -712 11615 -592
+rect mvpsd -395 592 11615 712
+rect locali -395 592 11615 712
+rect metal1 -395 592 11615 712
+rect mvpsd -395 -592 -275 592
+rect locali -395 -592 -275 592
+rect metal1 -395 -592 -275 592
+rect mvpsd 11495 -592 11615 592
+rect locali 11495 -592 11615 592
+rect metal1 11495 -592 11615 592
+rect mvpsc -275 -669 11495 -635
+rect viali -275 -669 11495 -635
+rect mvpsc -275 635 11495 669
+rect viali -275 635 11495 669
+rect mvpsc -352 -532 -318 532
+rect viali -352 -532 -318 532
+rect mvpsc 11538 -532 11572 532
+rect viali 11538 -532 11572 532
 
 # trunks
-rect metal3 -1315 -972 17665 -812
-rect metal3 -1315 812 17665 972
-rect metal3 -1315 1072 17665 1232
-rect metal3 -1315 1592 17665 1752
-rect metal3 -1315 2112 17665 2272
+rect metal3 -395 -972 11615 -812
+rect metal3 -395 812 11615 972
+rect metal3 -395 1072 11615 1232
+rect metal3 -395 1332 11615 1492
+rect metal3 -395 1592 11615 1752
+rect metal3 -395 2112 11615 2272
+rect metal3 -395 2632 11615 2792
+rect metal3 -395 3152 11615 3312
+rect metal3 -395 3412 11615 3572
+rect metal3 -395 3672 11615 3832
+rect metal3 -395 4192 11615 4352
+rect metal3 -395 4712 11615 4872
+rect metal3 -395 4972 11615 5132
 
 # straps
-rect via1 -1061 -175 -997 -111
-rect metal2 -1061 -932 -997 -111
-rect via2 -1069 -932 -989 -852
-rect via1 997 111 1061 175
-rect metal2 997 111 1061 932
-rect via2 989 852 1069 932
-rect metal1 -996 207 996 253
-rect via1 -32 198 32 262
-rect metal2 -32 198 32 1192
+rect via1 -141 -100 -77 -36
+rect metal2 -141 -932 -77 -36
+rect via2 -149 -932 -69 -852
+rect via1 77 36 141 100
+rect metal2 77 36 141 932
+rect via2 69 852 149 932
+rect metal1 -76 132 76 178
+rect via1 -32 123 32 187
+rect metal2 -32 123 32 1192
 rect via2 -40 1112 40 1192
-rect via1 1329 -175 1393 -111
-rect metal2 1329 -932 1393 -111
-rect via2 1321 -932 1401 -852
-rect via1 3387 111 3451 175
-rect metal2 3387 111 3451 932
-rect via2 3379 852 3459 932
-rect metal1 1394 207 3386 253
-rect via1 2358 198 2422 262
-rect metal2 2358 198 2422 1192
-rect via2 2350 1112 2430 1192
-rect via1 3719 336 3783 400
-rect metal2 3719 336 3783 932
-rect via2 3711 852 3791 932
-rect via1 4177 336 4241 400
-rect metal2 4177 336 4241 1192
-rect via2 4169 1112 4249 1192
-rect metal1 3784 432 4176 478
-rect via1 3948 423 4012 487
-rect metal2 3948 423 4012 1712
-rect via2 3940 1632 4020 1712
-rect via1 4509 -200 4573 -136
-rect metal2 4509 -932 4573 -136
-rect via2 4501 -932 4581 -852
-rect metal1 8576 -32 8954 32
-rect metal1 4574 232 12956 278
-rect via1 6538 223 6602 287
-rect metal2 6538 223 6602 1192
-rect via2 6530 1112 6610 1192
-rect metal1 12966 -32 13344 32
-rect metal1 8964 232 17346 278
-rect via1 17347 136 17411 200
-rect metal2 17347 136 17411 2232
-rect via2 17339 2152 17419 2232
-rect metal1 13354 232 17346 278
+rect via1 409 -100 473 -36
+rect metal2 409 -932 473 -36
+rect via2 401 -932 481 -852
+rect via1 627 36 691 100
+rect metal2 627 36 691 1452
+rect via2 619 1372 699 1452
+rect metal1 474 132 626 178
+rect via1 518 123 582 187
+rect metal2 518 123 582 1712
+rect via2 510 1632 590 1712
+rect via1 959 -42 1023 22
+rect metal2 959 -932 1023 22
+rect via2 951 -932 1031 -852
+rect via1 3817 -22 3881 42
+rect metal2 3817 -22 3881 2232
+rect via2 3809 2152 3889 2232
+rect metal1 1024 74 3816 120
+rect via1 2388 65 2452 129
+rect metal2 2388 65 2452 2752
+rect via2 2380 2672 2460 2752
+rect via1 4149 -42 4213 22
+rect metal2 4149 -932 4213 22
+rect via2 4141 -932 4221 -852
+rect via1 5007 -22 5071 42
+rect metal2 5007 -22 5071 3272
+rect via2 4999 3192 5079 3272
+rect metal1 4214 74 5006 120
+rect via1 4578 65 4642 129
+rect metal2 4578 65 4642 2232
+rect via2 4570 2152 4650 2232
+rect via1 5339 -100 5403 -36
+rect metal2 5339 -932 5403 -36
+rect via2 5331 -932 5411 -852
+rect via1 5557 36 5621 100
+rect metal2 5557 36 5621 3532
+rect via2 5549 3452 5629 3532
+rect metal1 5404 132 5556 178
+rect via1 5448 123 5512 187
+rect metal2 5448 123 5512 3272
+rect via2 5440 3192 5520 3272
+rect via1 5889 336 5953 400
+rect metal2 5889 336 5953 4832
+rect via2 5881 4752 5961 4832
+rect via1 6347 336 6411 400
+rect metal2 6347 336 6411 3792
+rect via2 6339 3712 6419 3792
+rect metal1 5954 432 6346 478
+rect via1 6118 423 6182 487
+rect metal2 6118 423 6182 4312
+rect via2 6110 4232 6190 4312
+rect via1 6679 36 6743 100
+rect metal2 6679 36 6743 2752
+rect via2 6671 2672 6751 2752
+rect metal1 6906 -32 7284 32
+rect metal1 6744 132 6896 178
+rect via1 6788 123 6852 187
+rect metal2 6788 123 6852 1712
+rect via2 6780 1632 6860 1712
+rect metal1 7456 -32 7834 32
+rect metal1 7294 132 7446 178
+rect via1 7338 123 7402 187
+rect metal2 7338 123 7402 3272
+rect via2 7330 3192 7410 3272
+rect via1 7997 36 8061 100
+rect metal2 7997 36 8061 3792
+rect via2 7989 3712 8069 3792
+rect metal1 7844 132 7996 178
+rect via1 7888 123 7952 187
+rect metal2 7888 123 7952 932
+rect via2 7880 852 7960 932
+rect via1 8329 36 8393 100
+rect metal2 8329 36 8393 3792
+rect via2 8321 3712 8401 3792
+rect via1 8547 36 8611 100
+rect metal2 8547 36 8611 5092
+rect via2 8539 5012 8619 5092
+rect metal1 8394 132 8546 178
+rect via1 8438 123 8502 187
+rect metal2 8438 123 8502 1452
+rect via2 8430 1372 8510 1452
+rect via1 8879 36 8943 100
+rect metal2 8879 36 8943 3792
+rect via2 8871 3712 8951 3792
+rect via1 9097 36 9161 100
+rect metal2 9097 36 9161 5092
+rect via2 9089 5012 9169 5092
+rect metal1 8944 132 9096 178
+rect via1 8988 123 9052 187
+rect metal2 8988 123 9052 2232
+rect via2 8980 2152 9060 2232
+rect via1 9429 36 9493 100
+rect metal2 9429 36 9493 3792
+rect via2 9421 3712 9501 3792
+rect via1 9647 36 9711 100
+rect metal2 9647 36 9711 5092
+rect via2 9639 5012 9719 5092
+rect metal1 9494 132 9646 178
+rect via1 9538 123 9602 187
+rect metal2 9538 123 9602 1192
+rect via2 9530 1112 9610 1192
+rect via1 9979 -100 10043 -36
+rect metal2 9979 -932 10043 -36
+rect via2 9971 -932 10051 -852
+rect metal1 10206 -32 10584 32
+rect metal1 10044 132 10196 178
+rect via1 10088 123 10152 187
+rect metal2 10088 123 10152 932
+rect via2 10080 852 10160 932
+rect metal1 10756 -32 11134 32
+rect metal1 10594 132 10746 178
+rect via1 10638 123 10702 187
+rect metal2 10638 123 10702 1712
+rect via2 10630 1632 10710 1712
+rect via1 11297 36 11361 100
+rect metal2 11297 36 11361 2752
+rect via2 11289 2672 11369 2752
+rect metal1 11144 132 11296 178
+rect via1 11188 123 11252 187
+rect metal2 11188 123 11252 2232
+rect via2 11180 2152 11260 2232
 
 # ring to body, ports
-rect via1 -1287 -684 -1223 -620
-rect metal2 -1287 -932 -1223 -620
-rect via2 -1295 -932 -1215 -852
-rect via1 17573 -684 17637 -620
-rect metal2 17573 -932 17637 -620
-rect via2 17565 -932 17645 -852
-pin IBIAS metal3 -1315 1072 17665 1232 1 signal
-pin VCN metal3 -1315 1592 17665 1752 2 signal
-pin TP metal3 -1315 2112 17665 2272 3 signal
-pin VSS metal3 -1315 -972 17665 -812 4 ground
-box -1315 812 17665 972
-label NBM c metal3
+rect via1 -367 -684 -303 -620
+rect metal2 -367 -932 -303 -620
+rect via2 -375 -932 -295 -852
+rect via1 11523 -684 11587 -620
+rect metal2 11523 -932 11587 -620
+rect via2 11515 -932 11595 -852
+pin SMPB2 metal3 -395 812 11615 972 1 signal
+pin SMP metal3 -395 1072 11615 1232 2 signal
+pin STARTB2 metal3 -395 1332 11615 1492 3 signal
+pin START2 metal3 -395 1592 11615 1752 4 signal
+pin DONE2 metal3 -395 2112 11615 2272 5 signal
+pin X2 metal3 -395 2632 11615 2792 6 signal
+pin DONEB2 metal3 -395 3152 11615 3312 7 signal
+pin OUT2 metal3 -395 3412 11615 3572 8 signal
+pin VCN metal3 -395 4192 11615 4352 9 signal
+pin SM2 metal3 -395 4712 11615 4872 10 signal
+pin VDD metal3 -395 4972 11615 5132 11 power
+pin VSS metal3 -395 -972 11615 -812 12 ground
+box -395 3672 11615 3832
+label SK2 c metal3
 
-# cell delay_bias_core_nmos
-load delay_bias_core_nmos
+# cell delay_bias_unit1_p
+load delay_bias_unit1_p
 
-# row 0, D B A B C B B B B C B A B D
-device dummy0_0 sky130_fd_pr__nfet_g5v0d10v5 0 0 w 3 l 12 nf 1 m 1 guard 0 topc 1 botc 1
-device unit1_0 sky130_fd_pr__nfet_g5v0d10v5 2790 0 w 3 l 12 nf 1 m 1 guard 0 topc 1 botc 1
-device unit2_0 sky130_fd_pr__nfet_g5v0d10v5 5580 0 w 3 l 12 nf 1 m 1 guard 0 topc 1 botc 1
-device unit3_0 sky130_fd_pr__nfet_g5v0d10v5 8370 0 w 3 l 12 nf 1 m 1 guard 0 topc 1 botc 1
-device unit4_0 sky130_fd_pr__nfet_g5v0d10v5 11160 0 w 3 l 12 nf 1 m 1 guard 0 topc 1 botc 1
-device unit5_0 sky130_fd_pr__nfet_g5v0d10v5 13950 0 w 3 l 12 nf 1 m 1 guard 0 topc 1 botc 1
-device unit6_0 sky130_fd_pr__nfet_g5v0d10v5 16740 0 w 3 l 12 nf 1 m 1 guard 0 topc 1 botc 1
-device unit7_0 sky130_fd_pr__nfet_g5v0d10v5 19530 0 w 3 l 12 nf 1 m 1 guard 0 topc 1 botc 1
-device unit8_0 sky130_fd_pr__nfet_g5v0d10v5 22320 0 w 3 l 12 nf 1 m 1 guard 0 topc 1 botc 1
-device unit9_0 sky130_fd_pr__nfet_g5v0d10v5 25110 0 w 3 l 12 nf 1 m 1 guard 0 topc 1 botc 1
-device unit10_0 sky130_fd_pr__nfet_g5v0d10v5 27900 0 w 3 l 12 nf 1 m 1 guard 0 topc 1 botc 1
-device unit11_0 sky130_fd_pr__nfet_g5v0d10v5 30690 0 w 3 l 12 nf 1 m 1 guard 0 topc 1 botc 1
-device unit12_0 sky130_fd_pr__nfet_g5v0d10v5 33480 0 w 3 l 12 nf 1 m 1 guard 0 topc 1 botc 1
-device dummy13_0 sky130_fd_pr__nfet_g5v0d10v5 36270 0 w 3 l 12 nf 1 m 1 guard 0 topc 1 botc 1
+# devices, sample0 sample_inv0 start_inv0 detector0 done_inv0 out_inv0
+device sample0 sky130_fd_pr__pfet_g5v0d10v5 0 0 w 2 l 0.8 nf 1 m 1 guard 0 topc 1 botc 1
+device sample_inv0 sky130_fd_pr__pfet_g5v0d10v5 550 0 w 2 l 0.8 nf 1 m 1 guard 0 topc 1 botc 1
+device start_inv0 sky130_fd_pr__pfet_g5v0d10v5 1100 0 w 2 l 0.8 nf 1 m 1 guard 0 topc 1 botc 1
+device detector0 sky130_fd_pr__pfet_g5v0d10v5 3570 0 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device done_inv0 sky130_fd_pr__pfet_g5v0d10v5 6160 0 w 0.42 l 2 nf 1 m 1 guard 0 topc 1 botc 1
+device out_inv0 sky130_fd_pr__pfet_g5v0d10v5 6830 0 w 2 l 0.8 nf 1 m 1 guard 0 topc 1 botc 1
 
-# row 1, D B A B C B B B B C B A B D
-device dummy0_1 sky130_fd_pr__nfet_g5v0d10v5 0 1104 w 3 l 12 nf 1 m 1 guard 0 topc 1 botc 1
-device unit1_1 sky130_fd_pr__nfet_g5v0d10v5 2790 1104 w 3 l 12 nf 1 m 1 guard 0 topc 1 botc 1
-device unit2_1 sky130_fd_pr__nfet_g5v0d10v5 5580 1104 w 3 l 12 nf 1 m 1 guard 0 topc 1 botc 1
-device unit3_1 sky130_fd_pr__nfet_g5v0d10v5 8370 1104 w 3 l 12 nf 1 m 1 guard 0 topc 1 botc 1
-device unit4_1 sky130_fd_pr__nfet_g5v0d10v5 11160 1104 w 3 l 12 nf 1 m 1 guard 0 topc 1 botc 1
-device unit5_1 sky130_fd_pr__nfet_g5v0d10v5 13950 1104 w 3 l 12 nf 1 m 1 guard 0 topc 1 botc 1
-device unit6_1 sky130_fd_pr__nfet_g5v0d10v5 16740 1104 w 3 l 12 nf 1 m 1 guard 0 topc 1 botc 1
-device unit7_1 sky130_fd_pr__nfet_g5v0d10v5 19530 1104 w 3 l 12 nf 1 m 1 guard 0 topc 1 botc 1
-device unit8_1 sky130_fd_pr__nfet_g5v0d10v5 22320 1104 w 3 l 12 nf 1 m 1 guard 0 topc 1 botc 1
-device unit9_1 sky130_fd_pr__nfet_g5v0d10v5 25110 1104 w 3 l 12 nf 1 m 1 guard 0 topc 1 botc 1
-device unit10_1 sky130_fd_pr__nfet_g5v0d10v5 27900 1104 w 3 l 12 nf 1 m 1 guard 0 topc 1 botc 1
-device unit11_1 sky130_fd_pr__nfet_g5v0d10v5 30690 1104 w 3 l 12 nf 1 m 1 guard 0 topc 1 botc 1
-device unit12_1 sky130_fd_pr__nfet_g5v0d10v5 33480 1104 w 3 l 12 nf 1 m 1 guard 0 topc 1 botc 1
-device dummy13_1 sky130_fd_pr__nfet_g5v0d10v5 36270 1104 w 3 l 12 nf 1 m 1 guard 0 topc 1 botc 1
-
-# ptap guard ring
-rect mvpsd -1515 -612 37785 -492
-rect locali -1515 -612 37785 -492
-rect metal1 -1515 -612 37785 -492
-rect mvpsd -1515 1596 37785 1716
-rect locali -1515 1596 37785 1716
-rect metal1 -1515 1596 37785 1716
-rect mvpsd -1515 -492 -1395 1596
-rect locali -1515 -492 -1395 1596
-rect metal1 -1515 -492 -1395 1596
-rect mvpsd 37665 -492 37785 1596
-rect locali 37665 -492 37785 1596
-rect metal1 37665 -492 37785 1596
-rect mvpsd -1395 492 37665 612
-rect locali -1395 492 37665 612
-rect metal1 -1395 492 37665 612
-rect mvpsc -1395 -569 37665 -535
-rect viali -1395 -569 37665 -535
-rect mvpsc -1395 1639 37665 1673
-rect viali -1395 1639 37665 1673
-rect mvpsc -1472 -432 -1438 1536
-rect viali -1472 -432 -1438 1536
-rect mvpsc 37708 -432 37742 1536
-rect viali 37708 -432 37742 1536
-rect mvpsc -1335 535 37605 569
-rect viali -1335 535 37605 569
-
-# gate buses and dummies
-rect metal1 1594 332 34676 378
-rect metal1 -1252 332 1252 378
-rect metal1 -1252 -300 -1206 378
-rect metal1 1206 -300 1252 378
-rect metal1 -1395 -300 -1206 300
-rect metal1 35018 332 37522 378
-rect metal1 35018 -300 35064 378
-rect metal1 37476 -300 37522 378
-rect metal1 37476 -300 37665 300
-rect metal1 1594 1436 34676 1482
-rect metal1 -1252 1436 1252 1482
-rect metal1 -1252 804 -1206 1482
-rect metal1 1206 804 1252 1482
-rect metal1 -1395 804 -1206 1404
-rect metal1 35018 1436 37522 1482
-rect metal1 35018 804 35064 1482
-rect metal1 37476 804 37522 1482
-rect metal1 37476 804 37665 1404
+# nwell guard ring
+rect mvnsd -395 -521 7225 -401
+rect locali -395 -521 7225 -401
+rect metal1 -395 -521 7225 -401
+rect mvnsd -395 401 7225 521
+rect locali -395 401 7225 521
+rect metal1 -395 401 7225 521
+rect mvnsd -395 -401 -275 401
+rect locali -395 -401 -275 401
+rect metal1 -395 -401 -275 401
+rect mvnsd 7105 -401 7225 401
+rect locali 7105 -401 7225 401
+rect metal1 7105 -401 7225 401
+rect mvnsc -275 -478 7105 -444
+rect viali -275 -478 7105 -444
+rect mvnsc -275 444 7105 478
+rect viali -275 444 7105 478
+rect mvnsc -352 -341 -318 341
+rect viali -352 -341 -318 341
+rect mvnsc 7148 -341 7182 341
+rect viali 7148 -341 7182 341
+rect nwell -475 -601 7305 601
 
 # trunks
-rect metal3 -1515 -872 37785 -712
-rect metal3 -1515 -1132 37785 -972
-rect metal3 -1515 -1392 37785 -1232
-rect metal3 -1515 -1652 37785 -1492
-rect metal3 -1515 1816 37785 1976
-rect metal3 -1515 2076 37785 2236
-rect metal3 -1515 2336 37785 2496
-rect metal3 -1515 2596 37785 2756
-
-# straps and links
-rect via1 1529 -300 1593 -236
-rect metal2 1529 -1352 1593 -236
-rect via2 1521 -1352 1601 -1272
-rect via1 3987 236 4051 300
-rect via1 3987 804 4051 868
-rect metal2 3987 236 4051 868
-rect via1 1529 1340 1593 1404
-rect metal2 1529 1340 1593 2196
-rect via2 1521 2116 1601 2196
-rect via1 4319 -300 4383 -236
-rect metal2 4319 -1092 4383 -236
-rect via2 4311 -1092 4391 -1012
-rect via1 6777 236 6841 300
-rect via1 6777 804 6841 868
-rect metal2 6777 236 6841 868
-rect via1 4319 1340 4383 1404
-rect metal2 4319 1340 4383 1936
-rect via2 4311 1856 4391 1936
-rect via1 7109 -300 7173 -236
-rect metal2 7109 -1352 7173 -236
-rect via2 7101 -1352 7181 -1272
-rect via1 9567 236 9631 300
-rect via1 9567 804 9631 868
-rect metal2 9567 236 9631 868
-rect via1 7109 1340 7173 1404
-rect metal2 7109 1340 7173 2196
-rect via2 7101 2116 7181 2196
-rect via1 9899 -300 9963 -236
-rect metal2 9899 -1612 9963 -236
-rect via2 9891 -1612 9971 -1532
-rect via1 12357 236 12421 300
-rect via1 12357 804 12421 868
-rect metal2 12357 236 12421 868
-rect via1 9899 1340 9963 1404
-rect metal2 9899 1340 9963 2456
-rect via2 9891 2376 9971 2456
-rect via1 12689 -300 12753 -236
-rect metal2 12689 -1352 12753 -236
-rect via2 12681 -1352 12761 -1272
-rect via1 15147 236 15211 300
-rect via1 15147 804 15211 868
-rect metal2 15147 236 15211 868
-rect via1 12689 1340 12753 1404
-rect metal2 12689 1340 12753 2196
-rect via2 12681 2116 12761 2196
-rect via1 15479 -300 15543 -236
-rect metal2 15479 -1352 15543 -236
-rect via2 15471 -1352 15551 -1272
-rect via1 17937 236 18001 300
-rect via1 17937 804 18001 868
-rect metal2 17937 236 18001 868
-rect via1 15479 1340 15543 1404
-rect metal2 15479 1340 15543 2196
-rect via2 15471 2116 15551 2196
-rect via1 18269 -300 18333 -236
-rect metal2 18269 -1352 18333 -236
-rect via2 18261 -1352 18341 -1272
-rect via1 20727 236 20791 300
-rect via1 20727 804 20791 868
-rect metal2 20727 236 20791 868
-rect via1 18269 1340 18333 1404
-rect metal2 18269 1340 18333 2196
-rect via2 18261 2116 18341 2196
-rect via1 21059 -300 21123 -236
-rect metal2 21059 -1352 21123 -236
-rect via2 21051 -1352 21131 -1272
-rect via1 23517 236 23581 300
-rect via1 23517 804 23581 868
-rect metal2 23517 236 23581 868
-rect via1 21059 1340 21123 1404
-rect metal2 21059 1340 21123 2196
-rect via2 21051 2116 21131 2196
-rect via1 23849 -300 23913 -236
-rect metal2 23849 -1612 23913 -236
-rect via2 23841 -1612 23921 -1532
-rect via1 26307 236 26371 300
-rect via1 26307 804 26371 868
-rect metal2 26307 236 26371 868
-rect via1 23849 1340 23913 1404
-rect metal2 23849 1340 23913 2456
-rect via2 23841 2376 23921 2456
-rect via1 26639 -300 26703 -236
-rect metal2 26639 -1352 26703 -236
-rect via2 26631 -1352 26711 -1272
-rect via1 29097 236 29161 300
-rect via1 29097 804 29161 868
-rect metal2 29097 236 29161 868
-rect via1 26639 1340 26703 1404
-rect metal2 26639 1340 26703 2196
-rect via2 26631 2116 26711 2196
-rect via1 29429 -300 29493 -236
-rect metal2 29429 -1092 29493 -236
-rect via2 29421 -1092 29501 -1012
-rect via1 31887 236 31951 300
-rect via1 31887 804 31951 868
-rect metal2 31887 236 31951 868
-rect via1 29429 1340 29493 1404
-rect metal2 29429 1340 29493 1936
-rect via2 29421 1856 29501 1936
-rect via1 32219 -300 32283 -236
-rect metal2 32219 -1352 32283 -236
-rect via2 32211 -1352 32291 -1272
-rect via1 34677 236 34741 300
-rect via1 34677 804 34741 868
-rect metal2 34677 236 34741 868
-rect via1 32219 1340 32283 1404
-rect metal2 32219 1340 32283 2196
-rect via2 32211 2116 32291 2196
-
-# gate straps
-rect via1 18047 323 18111 387
-rect metal2 18047 323 18111 1936
-rect via2 18039 1856 18119 1936
-rect via1 18159 1427 18223 1491
-rect metal2 18159 1427 18223 2716
-rect via2 18151 2636 18231 2716
-
-# ring to rail, ports
-rect via1 -1487 -584 -1423 -520
-rect metal2 -1487 -832 -1423 -520
-rect via2 -1495 -832 -1415 -752
-rect via1 37693 -584 37757 -520
-rect metal2 37693 -832 37757 -520
-rect via2 37685 -832 37765 -752
-pin IN metal3 -1515 1816 37785 1976 1 signal
-pin OUT1 metal3 -1515 2076 37785 2236 2 signal
-pin OUT2 metal3 -1515 2336 37785 2496 3 signal
-pin VCAS metal3 -1515 2596 37785 2756 4 signal
-pin SIN metal3 -1515 -1132 37785 -972 5 signal
-pin SOUT1 metal3 -1515 -1392 37785 -1232 6 signal
-pin SOUT2 metal3 -1515 -1652 37785 -1492 7 signal
-pin VSS metal3 -1515 -872 37785 -712 8 ground
-
-# cell delay_bias_beta_resistor
-load delay_bias_beta_resistor
-
-# strips, D U U U U U U U U U U U U D
-device dummy0 sky130_fd_pr__res_xhigh_po_1p41 0 0 w 1.41 l 5 m 1 nx 1 guard 0
-device unit1 sky130_fd_pr__res_xhigh_po_1p41 378 0 w 1.41 l 5 m 1 nx 1 guard 0
-device unit2 sky130_fd_pr__res_xhigh_po_1p41 756 0 w 1.41 l 5 m 1 nx 1 guard 0
-device unit3 sky130_fd_pr__res_xhigh_po_1p41 1134 0 w 1.41 l 5 m 1 nx 1 guard 0
-device unit4 sky130_fd_pr__res_xhigh_po_1p41 1512 0 w 1.41 l 5 m 1 nx 1 guard 0
-device unit5 sky130_fd_pr__res_xhigh_po_1p41 1890 0 w 1.41 l 5 m 1 nx 1 guard 0
-device unit6 sky130_fd_pr__res_xhigh_po_1p41 2268 0 w 1.41 l 5 m 1 nx 1 guard 0
-device unit7 sky130_fd_pr__res_xhigh_po_1p41 2646 0 w 1.41 l 5 m 1 nx 1 guard 0
-device unit8 sky130_fd_pr__res_xhigh_po_1p41 3024 0 w 1.41 l 5 m 1 nx 1 guard 0
-device unit9 sky130_fd_pr__res_xhigh_po_1p41 3402 0 w 1.41 l 5 m 1 nx 1 guard 0
-device unit10 sky130_fd_pr__res_xhigh_po_1p41 3780 0 w 1.41 l 5 m 1 nx 1 guard 0
-device unit11 sky130_fd_pr__res_xhigh_po_1p41 4158 0 w 1.41 l 5 m 1 nx 1 guard 0
-device unit12 sky130_fd_pr__res_xhigh_po_1p41 4536 0 w 1.41 l 5 m 1 nx 1 guard 0
-device dummy13 sky130_fd_pr__res_xhigh_po_1p41 4914 0 w 1.41 l 5 m 1 nx 1 guard 0
-
-# ptap guard ring
-rect mvpsd -361 -1136 5275 -1016
-rect locali -361 -1136 5275 -1016
-rect metal1 -361 -1136 5275 -1016
-rect mvpsd -361 1016 5275 1136
-rect locali -361 1016 5275 1136
-rect metal1 -361 1016 5275 1136
-rect mvpsd -361 -1016 -241 1016
-rect locali -361 -1016 -241 1016
-rect metal1 -361 -1016 -241 1016
-rect mvpsd 5155 -1016 5275 1016
-rect locali 5155 -1016 5275 1016
-rect metal1 5155 -1016 5275 1016
-rect mvpsc -241 -1093 5155 -1059
-rect viali -241 -1093 5155 -1059
-rect mvpsc -241 1059 5155 1093
-rect viali -241 1059 5155 1093
-rect mvpsc -318 -956 -284 956
-rect viali -318 -956 -284 956
-rect mvpsc 5198 -956 5232 956
-rect viali 5198 -956 5232 956
-
-# dummies to the ring
-rect metal1 -241 496 137 904
-rect metal1 4777 496 5155 904
-rect metal1 -241 -904 137 -496
-rect metal1 4777 -904 5155 -496
-
-# series links
-rect metal1 241 -904 515 -496
-rect metal1 241 496 893 904
-rect metal1 619 -904 1271 -496
-rect metal1 997 496 1649 904
-rect metal1 1375 -904 2027 -496
-rect metal1 1753 496 2405 904
-rect metal1 2131 -904 2783 -496
-rect metal1 2509 496 3161 904
-rect metal1 2887 -904 3539 -496
-rect metal1 3265 496 3917 904
-rect metal1 3643 -904 4295 -496
-rect metal1 4021 496 4673 904
-rect metal1 4399 -904 4673 -496
-
-# trunks
-rect metal3 -361 -1396 5275 -1236
-rect metal3 -361 -1656 5275 -1496
-rect metal3 -361 -1916 5275 -1756
+rect metal3 -395 -781 7225 -621
+rect metal3 -395 881 7225 1041
+rect metal3 -395 1401 7225 1561
+rect metal3 -395 1661 7225 1821
+rect metal3 -395 1921 7225 2081
+rect metal3 -395 2181 7225 2341
+rect metal3 -395 2441 7225 2601
+rect metal3 -395 2961 7225 3121
+rect metal3 -395 3481 7225 3641
+rect metal3 -395 3741 7225 3901
 
 # straps
-rect via1 346 -732 410 -668
-rect metal2 346 -1616 410 -668
-rect via2 338 -1616 418 -1536
-rect via1 4504 -732 4568 -668
-rect metal2 4504 -1876 4568 -668
-rect via2 4496 -1876 4576 -1796
-
-# ring to rail, ports
-rect via1 -333 -1108 -269 -1044
-rect metal2 -333 -1356 -269 -1044
-rect via2 -341 -1356 -261 -1276
-rect via1 5183 -1108 5247 -1044
-rect metal2 5183 -1356 5247 -1044
-rect via2 5175 -1356 5255 -1276
-pin A metal3 -361 -1656 5275 -1496 1 signal
-pin B metal3 -361 -1916 5275 -1756 2 signal
-pin VSS metal3 -361 -1396 5275 -1236 3 ground
-
-# cell delay_bias_bias_n
-load delay_bias_bias_n
-
-# devices, sense0 start_gate0 start_cascode0 cascode_copy0 shift_copy0 cascode_diode0
-device sense0 sky130_fd_pr__nfet_g5v0d10v5 0 0 w 6 l 12 nf 1 m 1 guard 0 topc 1 botc 1
-device start_gate0 sky130_fd_pr__nfet_g5v0d10v5 1990 0 w 2 l 4 nf 1 m 1 guard 0 topc 1 botc 1
-device start_cascode0 sky130_fd_pr__nfet_g5v0d10v5 3180 0 w 2 l 4 nf 1 m 1 guard 0 topc 1 botc 1
-device cascode_copy0 sky130_fd_pr__nfet_g5v0d10v5 5170 0 w 3 l 12 nf 1 m 1 guard 0 topc 1 botc 1
-device shift_copy0 sky130_fd_pr__nfet_g5v0d10v5 7960 0 w 3 l 12 nf 1 m 1 guard 0 topc 1 botc 1
-device cascode_diode0 sky130_fd_pr__nfet_g5v0d10v5 11550 0 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-
-# ptap guard ring
-rect mvpsd -1515 -912 13865 -792
-rect locali -1515 -912 13865 -792
-rect metal1 -1515 -912 13865 -792
-rect mvpsd -1515 792 13865 912
-rect locali -1515 792 13865 912
-rect metal1 -1515 792 13865 912
-rect mvpsd -1515 -792 -1395 792
-rect locali -1515 -792 -1395 792
-rect metal1 -1515 -792 -1395 792
-rect mvpsd 13745 -792 13865 792
-rect locali 13745 -792 13865 792
-rect metal1 13745 -792 13865 792
-rect mvpsc -1395 -869 13745 -835
-rect viali -1395 -869 13745 -835
-rect mvpsc -1395 835 13745 869
-rect viali -1395 835 13745 869
-rect mvpsc -1472 -732 -1438 732
-rect viali -1472 -732 -1438 732
-rect mvpsc 13788 -732 13822 732
-rect viali 13788 -732 13822 732
-
-# trunks
-rect metal3 -1515 -1172 13865 -1012
-rect metal3 -1515 1012 13865 1172
-rect metal3 -1515 1272 13865 1432
-rect metal3 -1515 1532 13865 1692
-rect metal3 -1515 1792 13865 1952
-rect metal3 -1515 2052 13865 2212
-rect metal3 -1515 2572 13865 2732
-
-# straps
-rect via1 -1261 -600 -1197 -536
-rect metal2 -1261 -1132 -1197 -536
-rect via2 -1269 -1132 -1189 -1052
-rect via1 1197 536 1261 600
-rect metal2 1197 536 1261 1132
-rect via2 1189 1052 1269 1132
-rect metal1 -1196 632 1196 678
-rect via1 -32 623 32 687
-rect metal2 -32 623 32 1392
-rect via2 -40 1312 40 1392
-rect via1 1529 -200 1593 -136
-rect metal2 1529 -1132 1593 -136
-rect via2 1521 -1132 1601 -1052
-rect via1 2387 136 2451 200
-rect metal2 2387 136 2451 1652
-rect via2 2379 1572 2459 1652
-rect metal1 1594 232 2386 278
-rect via1 1958 223 2022 287
-rect metal2 1958 223 2022 1132
-rect via2 1950 1052 2030 1132
-rect via1 2719 -200 2783 -136
-rect metal2 2719 -1132 2783 -136
-rect via2 2711 -1132 2791 -1052
-rect via1 3577 136 3641 200
-rect metal2 3577 136 3641 1912
-rect via2 3569 1832 3649 1912
-rect metal1 2784 232 3576 278
-rect via1 3148 223 3212 287
-rect metal2 3148 223 3212 1132
-rect via2 3140 1052 3220 1132
-rect via1 3909 -300 3973 -236
-rect metal2 3909 -1132 3973 -236
-rect via2 3901 -1132 3981 -1052
-rect via1 6367 236 6431 300
-rect metal2 6367 236 6431 1912
-rect via2 6359 1832 6439 1912
-rect metal1 3974 332 6366 378
-rect via1 5138 323 5202 387
-rect metal2 5138 323 5202 1392
-rect via2 5130 1312 5210 1392
-rect via1 6699 -300 6763 -236
-rect metal2 6699 -1132 6763 -236
-rect via2 6691 -1132 6771 -1052
-rect via1 9157 236 9221 300
-rect metal2 9157 236 9221 2172
-rect via2 9149 2092 9229 2172
-rect metal1 6764 332 9156 378
-rect via1 7928 323 7992 387
-rect metal2 7928 323 7992 1392
-rect via2 7920 1312 8000 1392
-rect via1 9489 -42 9553 22
-rect metal2 9489 -1132 9553 22
-rect via2 9481 -1132 9561 -1052
-rect via1 13547 -22 13611 42
-rect metal2 13547 -22 13611 2692
-rect via2 13539 2612 13619 2692
-rect metal1 9554 74 13546 120
-rect via1 11518 65 11582 129
-rect metal2 11518 65 11582 2692
-rect via2 11510 2612 11590 2692
+rect via1 -141 136 -77 200
+rect metal2 -141 136 -77 1781
+rect via2 -149 1701 -69 1781
+rect via1 77 136 141 200
+rect metal2 77 136 141 1001
+rect via2 69 921 149 1001
+rect metal1 -76 241 76 287
+rect via1 -32 232 32 296
+rect metal2 -32 232 32 1521
+rect via2 -40 1441 40 1521
+rect via1 409 -200 473 -136
+rect metal2 409 -741 473 -136
+rect via2 401 -741 481 -661
+rect via1 627 136 691 200
+rect metal2 627 136 691 1521
+rect via2 619 1441 699 1521
+rect metal1 474 241 626 287
+rect via1 518 232 582 296
+rect metal2 518 232 582 2041
+rect via2 510 1961 590 2041
+rect via1 959 -200 1023 -136
+rect metal2 959 -741 1023 -136
+rect via2 951 -741 1031 -661
+rect via1 1177 136 1241 200
+rect metal2 1177 136 1241 2301
+rect via2 1169 2221 1249 2301
+rect metal1 1024 241 1176 287
+rect via1 1068 232 1132 296
+rect metal2 1068 232 1132 2561
+rect via2 1060 2481 1140 2561
+rect via1 1509 -42 1573 22
+rect metal2 1509 -741 1573 22
+rect via2 1501 -741 1581 -661
+rect via1 5567 -22 5631 42
+rect metal2 5567 -22 5631 3081
+rect via2 5559 3001 5639 3081
+rect metal1 1574 83 5566 129
+rect via1 3538 74 3602 138
+rect metal2 3538 74 3602 1001
+rect via2 3530 921 3610 1001
+rect via1 5899 -42 5963 22
+rect metal2 5899 -741 5963 22
+rect via2 5891 -741 5971 -661
+rect via1 6357 -22 6421 42
+rect metal2 6357 -22 6421 3601
+rect via2 6349 3521 6429 3601
+rect metal1 5964 83 6356 129
+rect via1 6128 74 6192 138
+rect metal2 6128 74 6192 3081
+rect via2 6120 3001 6200 3081
+rect via1 6689 -200 6753 -136
+rect metal2 6689 -741 6753 -136
+rect via2 6681 -741 6761 -661
+rect via1 6907 136 6971 200
+rect metal2 6907 136 6971 3861
+rect via2 6899 3781 6979 3861
+rect metal1 6754 241 6906 287
+rect via1 6798 232 6862 296
+rect metal2 6798 232 6862 3601
+rect via2 6790 3521 6870 3601
 
 # ring to body, ports
-rect via1 -1487 -884 -1423 -820
-rect metal2 -1487 -1132 -1423 -820
-rect via2 -1495 -1132 -1415 -1052
-rect via1 13773 -884 13837 -820
-rect metal2 13773 -1132 13837 -820
-rect via2 13765 -1132 13845 -1052
-pin SU metal3 -1515 1012 13865 1172 1 signal
-pin NG metal3 -1515 1272 13865 1432 2 signal
-pin PG metal3 -1515 1532 13865 1692 3 signal
-pin VCASP metal3 -1515 1792 13865 1952 4 signal
-pin VCO metal3 -1515 2052 13865 2212 5 signal
-pin VCN metal3 -1515 2572 13865 2732 6 signal
-pin VSS metal3 -1515 -1172 13865 -1012 7 ground
+rect via1 -367 -493 -303 -429
+rect metal2 -367 -741 -303 -429
+rect via2 -375 -741 -295 -661
+rect via1 7133 -493 7197 -429
+rect metal2 7133 -741 7197 -429
+rect via2 7125 -741 7205 -661
+pin X1 metal3 -395 881 7225 1041 1 signal
+pin SMPB1 metal3 -395 1401 7225 1561 2 signal
+pin VC1 metal3 -395 1661 7225 1821 3 signal
+pin SMP metal3 -395 1921 7225 2081 4 signal
+pin STARTB1 metal3 -395 2181 7225 2341 5 signal
+pin START1 metal3 -395 2441 7225 2601 6 signal
+pin DONE1 metal3 -395 2961 7225 3121 7 signal
+pin DONEB1 metal3 -395 3481 7225 3641 8 signal
+pin OUT1 metal3 -395 3741 7225 3901 9 signal
+pin VDD metal3 -395 -781 7225 -621 10 power
+
+# cell delay_bias_cap1
+load delay_bias_cap1
+
+# capacitor
+device cap sky130_fd_pr__cap_mim_m3_1 0 0 w 22.2 l 22.2 nx 1 ny 1 dummy 0 square 0 bconnect 1 tconnect 1
+
+# ptap guard ring
+rect mvpsd -2626 -2480 2626 -2360
+rect locali -2626 -2480 2626 -2360
+rect metal1 -2626 -2480 2626 -2360
+rect mvpsd -2626 2360 2626 2480
+rect locali -2626 2360 2626 2480
+rect metal1 -2626 2360 2626 2480
+rect mvpsd -2626 -2360 -2506 2360
+rect locali -2626 -2360 -2506 2360
+rect metal1 -2626 -2360 -2506 2360
+rect mvpsd 2506 -2360 2626 2360
+rect locali 2506 -2360 2626 2360
+rect metal1 2506 -2360 2626 2360
+rect mvpsc -2506 -2437 2506 -2403
+rect viali -2506 -2437 2506 -2403
+rect mvpsc -2506 2403 2506 2437
+rect viali -2506 2403 2506 2437
+rect mvpsc -2583 -2300 -2549 2300
+rect viali -2583 -2300 -2549 2300
+rect mvpsc 2549 -2300 2583 2300
+rect viali 2549 -2300 2583 2300
+
+# trunks
+rect metal3 -2626 -2740 2626 -2580
+rect metal3 -2626 2580 2626 2740
+
+# top plate to its trunk
+rect metal4 -200 2060 200 2740
+rect via3 -140 2620 -60 2700
+rect via3 60 2620 140 2700
+
+# bottom plate to its trunk
+rect metal3 -200 -2740 200 -2220
+
+# ring to VSS, ports
+rect via1 -2598 -2452 -2534 -2388
+rect metal2 -2598 -2700 -2534 -2388
+rect via2 -2606 -2700 -2526 -2620
+rect via1 2534 -2452 2598 -2388
+rect metal2 2534 -2700 2598 -2388
+rect via2 2526 -2700 2606 -2620
+pin TOP metal3 -2626 2580 2626 2740 1 signal
+pin VSS metal3 -2626 -2740 2626 -2580 2 ground
+
+# cell delay_bias_cap2
+load delay_bias_cap2
+
+# capacitor
+device cap sky130_fd_pr__cap_mim_m3_1 0 0 w 22.2 l 22.2 nx 1 ny 1 dummy 0 square 0 bconnect 1 tconnect 1
+
+# ptap guard ring
+rect mvpsd -2626 -2480 2626 -2360
+rect locali -2626 -2480 2626 -2360
+rect metal1 -2626 -2480 2626 -2360
+rect mvpsd -2626 2360 2626 2480
+rect locali -2626 2360 2626 2480
+rect metal1 -2626 2360 2626 2480
+rect mvpsd -2626 -2360 -2506 2360
+rect locali -2626 -2360 -2506 2360
+rect metal1 -2626 -2360 -2506 2360
+rect mvpsd 2506 -2360 2626 2360
+rect locali 2506 -2360 2626 2360
+rect metal1 2506 -2360 2626 2360
+rect mvpsc -2506 -2437 2506 -2403
+rect viali -2506 -2437 2506 -2403
+rect mvpsc -2506 2403 2506 2437
+rect viali -2506 2403 2506 2437
+rect mvpsc -2583 -2300 -2549 2300
+rect viali -2583 -2300 -2549 2300
+rect mvpsc 2549 -2300 2583 2300
+rect viali 2549 -2300 2583 2300
+
+# trunks
+rect metal3 -2626 -2740 2626 -2580
+rect metal3 -2626 2580 2626 2740
+
+# top plate to its trunk
+rect metal4 -200 2060 200 2740
+rect via3 -140 2620 -60 2700
+rect via3 60 2620 140 2700
+
+# bottom plate to its trunk
+rect metal3 -200 -2740 200 -2220
+
+# ring to VSS, ports
+rect via1 -2598 -2452 -2534 -2388
+rect metal2 -2598 -2700 -2534 -2388
+rect via2 -2606 -2700 -2526 -2620
+rect via1 2534 -2452 2598 -2388
+rect metal2 2534 -2700 2598 -2388
+rect via2 2526 -2700 2606 -2620
+pin TOP metal3 -2626 2580 2626 2740 1 signal
+pin VSS metal3 -2626 -2740 2626 -2580 2 ground
+
+# cell delay_bias_unit2_p
+load delay_bias_unit2_p
+
+# devices, sample0 sample_inv0 start_inv0 detector0 done_inv0 out_inv0
+device sample0 sky130_fd_pr__pfet_g5v0d10v5 0 0 w 2 l 0.8 nf 1 m 1 guard 0 topc 1 botc 1
+device sample_inv0 sky130_fd_pr__pfet_g5v0d10v5 550 0 w 2 l 0.8 nf 1 m 1 guard 0 topc 1 botc 1
+device start_inv0 sky130_fd_pr__pfet_g5v0d10v5 1100 0 w 2 l 0.8 nf 1 m 1 guard 0 topc 1 botc 1
+device detector0 sky130_fd_pr__pfet_g5v0d10v5 3570 0 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device done_inv0 sky130_fd_pr__pfet_g5v0d10v5 6160 0 w 0.42 l 2 nf 1 m 1 guard 0 topc 1 botc 1
+device out_inv0 sky130_fd_pr__pfet_g5v0d10v5 6830 0 w 2 l 0.8 nf 1 m 1 guard 0 topc 1 botc 1
+
+# nwell guard ring
+rect mvnsd -395 -521 7225 -401
+rect locali -395 -521 7225 -401
+rect metal1 -395 -521 7225 -401
+rect mvnsd -395 401 7225 521
+rect locali -395 401 7225 521
+rect metal1 -395 401 7225 521
+rect mvnsd -395 -401 -275 401
+rect locali -395 -401 -275 401
+rect metal1 -395 -401 -275 401
+rect mvnsd 7105 -401 7225 401
+rect locali 7105 -401 7225 401
+rect metal1 7105 -401 7225 401
+rect mvnsc -275 -478 7105 -444
+rect viali -275 -478 7105 -444
+rect mvnsc -275 444 7105 478
+rect viali -275 444 7105 478
+rect mvnsc -352 -341 -318 341
+rect viali -352 -341 -318 341
+rect mvnsc 7148 -341 7182 341
+rect viali 7148 -341 7182 341
+rect nwell -475 -601 7305 601
+
+# trunks
+rect metal3 -395 -781 7225 -621
+rect metal3 -395 881 7225 1041
+rect metal3 -395 1401 7225 1561
+rect metal3 -395 1661 7225 1821
+rect metal3 -395 1921 7225 2081
+rect metal3 -395 2181 7225 2341
+rect metal3 -395 2441 7225 2601
+rect metal3 -395 2961 7225 3121
+rect metal3 -395 3481 7225 3641
+rect metal3 -395 3741 7225 3901
+
+# straps
+rect via1 -141 136 -77 200
+rect metal2 -141 136 -77 1781
+rect via2 -149 1701 -69 1781
+rect via1 77 136 141 200
+rect metal2 77 136 141 1001
+rect via2 69 921 149 1001
+rect metal1 -76 241 76 287
+rect via1 -32 232 32 296
+rect metal2 -32 232 32 1521
+rect via2 -40 1441 40 1521
+rect via1 409 -200 473 -136
+rect metal2 409 -741 473 -136
+rect via2 401 -741 481 -661
+rect via1 627 136 691 200
+rect metal2 627 136 691 1521
+rect via2 619 1441 699 1521
+rect metal1 474 241 626 287
+rect via1 518 232 582 296
+rect metal2 518 232 582 2041
+rect via2 510 1961 590 2041
+rect via1 959 -200 1023 -136
+rect metal2 959 -741 1023 -136
+rect via2 951 -741 1031 -661
+rect via1 1177 136 1241 200
+rect metal2 1177 136 1241 2301
+rect via2 1169 2221 1249 2301
+rect metal1 1024 241 1176 287
+rect via1 1068 232 1132 296
+rect metal2 1068 232 1132 2561
+rect via2 1060 2481 1140 2561
+rect via1 1509 -42 1573 22
+rect metal2 1509 -741 1573 22
+rect via2 1501 -741 1581 -661
+rect via1 5567 -22 5631 42
+rect metal2 5567 -22 5631 3081
+rect via2 5559 3001 5639 3081
+rect metal1 1574 83 5566 129
+rect via1 3538 74 3602 138
+rect metal2 3538 74 3602 1001
+rect via2 3530 921 3610 1001
+rect via1 5899 -42 5963 22
+rect metal2 5899 -741 5963 22
+rect via2 5891 -741 5971 -661
+rect via1 6357 -22 6421 42
+rect metal2 6357 -22 6421 3601
+rect via2 6349 3521 6429 3601
+rect metal1 5964 83 6356 129
+rect via1 6128 74 6192 138
+rect metal2 6128 74 6192 3081
+rect via2 6120 3001 6200 3081
+rect via1 6689 -200 6753 -136
+rect metal2 6689 -741 6753 -136
+rect via2 6681 -741 6761 -661
+rect via1 6907 136 6971 200
+rect metal2 6907 136 6971 3861
+rect via2 6899 3781 6979 3861
+rect metal1 6754 241 6906 287
+rect via1 6798 232 6862 296
+rect metal2 6798 232 6862 3601
+rect via2 6790 3521 6870 3601
+
+# ring to body, ports
+rect via1 -367 -493 -303 -429
+rect metal2 -367 -741 -303 -429
+rect via2 -375 -741 -295 -661
+rect via1 7133 -493 7197 -429
+rect metal2 7133 -741 7197 -429
+rect via2 7125 -741 7205 -661
+pin X2 metal3 -395 881 7225 1041 1 signal
+pin SMPB2 metal3 -395 1401 7225 1561 2 signal
+pin VC2 metal3 -395 1661 7225 1821 3 signal
+pin SMP metal3 -395 1921 7225 2081 4 signal
+pin STARTB2 metal3 -395 2181 7225 2341 5 signal
+pin START2 metal3 -395 2441 7225 2601 6 signal
+pin DONE2 metal3 -395 2961 7225 3121 7 signal
+pin DONEB2 metal3 -395 3481 7225 3641 8 signal
+pin OUT2 metal3 -395 3741 7225 3901 9 signal
+pin VDD metal3 -395 -781 7225 -621 10 power
 
 # cell delay_bias_trim
 load delay_bias_trim
@@ -2885,425 +2706,536 @@ pin TRIM4 metal3 -2315 6884 107675 7044 7 signal
 pin VDD metal3 -2315 -656 107675 -496 8 power
 pin VSS metal3 -2315 5584 107675 5744 9 ground
 
-# cell delay_bias_cap1
-load delay_bias_cap1
+# cell delay_bias_core_nmos
+load delay_bias_core_nmos
 
-# capacitor
-device cap sky130_fd_pr__cap_mim_m3_1 0 0 w 22.2 l 22.2 nx 1 ny 1 dummy 0 square 0 bconnect 1 tconnect 1
+# row 0, D B A B C B B B B C B A B D
+device dummy0_0 sky130_fd_pr__nfet_g5v0d10v5 0 0 w 3 l 12 nf 1 m 1 guard 0 topc 1 botc 1
+device unit1_0 sky130_fd_pr__nfet_g5v0d10v5 2790 0 w 3 l 12 nf 1 m 1 guard 0 topc 1 botc 1
+device unit2_0 sky130_fd_pr__nfet_g5v0d10v5 5580 0 w 3 l 12 nf 1 m 1 guard 0 topc 1 botc 1
+device unit3_0 sky130_fd_pr__nfet_g5v0d10v5 8370 0 w 3 l 12 nf 1 m 1 guard 0 topc 1 botc 1
+device unit4_0 sky130_fd_pr__nfet_g5v0d10v5 11160 0 w 3 l 12 nf 1 m 1 guard 0 topc 1 botc 1
+device unit5_0 sky130_fd_pr__nfet_g5v0d10v5 13950 0 w 3 l 12 nf 1 m 1 guard 0 topc 1 botc 1
+device unit6_0 sky130_fd_pr__nfet_g5v0d10v5 16740 0 w 3 l 12 nf 1 m 1 guard 0 topc 1 botc 1
+device unit7_0 sky130_fd_pr__nfet_g5v0d10v5 19530 0 w 3 l 12 nf 1 m 1 guard 0 topc 1 botc 1
+device unit8_0 sky130_fd_pr__nfet_g5v0d10v5 22320 0 w 3 l 12 nf 1 m 1 guard 0 topc 1 botc 1
+device unit9_0 sky130_fd_pr__nfet_g5v0d10v5 25110 0 w 3 l 12 nf 1 m 1 guard 0 topc 1 botc 1
+device unit10_0 sky130_fd_pr__nfet_g5v0d10v5 27900 0 w 3 l 12 nf 1 m 1 guard 0 topc 1 botc 1
+device unit11_0 sky130_fd_pr__nfet_g5v0d10v5 30690 0 w 3 l 12 nf 1 m 1 guard 0 topc 1 botc 1
+device unit12_0 sky130_fd_pr__nfet_g5v0d10v5 33480 0 w 3 l 12 nf 1 m 1 guard 0 topc 1 botc 1
+device dummy13_0 sky130_fd_pr__nfet_g5v0d10v5 36270 0 w 3 l 12 nf 1 m 1 guard 0 topc 1 botc 1
 
-# ptap guard ring
-rect mvpsd -2626 -2480 2626 -2360
-rect locali -2626 -2480 2626 -2360
-rect metal1 -2626 -2480 2626 -2360
-rect mvpsd -2626 2360 2626 2480
-rect locali -2626 2360 2626 2480
-rect metal1 -2626 2360 2626 2480
-rect mvpsd -2626 -2360 -2506 2360
-rect locali -2626 -2360 -2506 2360
-rect metal1 -2626 -2360 -2506 2360
-rect mvpsd 2506 -2360 2626 2360
-rect locali 2506 -2360 2626 2360
-rect metal1 2506 -2360 2626 2360
-rect mvpsc -2506 -2437 2506 -2403
-rect viali -2506 -2437 2506 -2403
-rect mvpsc -2506 2403 2506 2437
-rect viali -2506 2403 2506 2437
-rect mvpsc -2583 -2300 -2549 2300
-rect viali -2583 -2300 -2549 2300
-rect mvpsc 2549 -2300 2583 2300
-rect viali 2549 -2300 2583 2300
-
-# trunks
-rect metal3 -2626 -2740 2626 -2580
-rect metal3 -2626 2580 2626 2740
-
-# top plate to its trunk
-rect metal4 -200 2060 200 2740
-rect via3 -140 2620 -60 2700
-rect via3 60 2620 140 2700
-
-# bottom plate to its trunk
-rect metal3 -200 -2740 200 -2220
-
-# ring to VSS, ports
-rect via1 -2598 -2452 -2534 -2388
-rect metal2 -2598 -2700 -2534 -2388
-rect via2 -2606 -2700 -2526 -2620
-rect via1 2534 -2452 2598 -2388
-rect metal2 2534 -2700 2598 -2388
-rect via2 2526 -2700 2606 -2620
-pin TOP metal3 -2626 2580 2626 2740 1 signal
-pin VSS metal3 -2626 -2740 2626 -2580 2 ground
-
-# cell delay_bias_unit1_p
-load delay_bias_unit1_p
-
-# devices, sample0 sample_inv0 start_inv0 detector0 done_inv0 out_inv0
-device sample0 sky130_fd_pr__pfet_g5v0d10v5 0 0 w 2 l 0.8 nf 1 m 1 guard 0 topc 1 botc 1
-device sample_inv0 sky130_fd_pr__pfet_g5v0d10v5 550 0 w 2 l 0.8 nf 1 m 1 guard 0 topc 1 botc 1
-device start_inv0 sky130_fd_pr__pfet_g5v0d10v5 1100 0 w 2 l 0.8 nf 1 m 1 guard 0 topc 1 botc 1
-device detector0 sky130_fd_pr__pfet_g5v0d10v5 3570 0 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device done_inv0 sky130_fd_pr__pfet_g5v0d10v5 6160 0 w 0.42 l 2 nf 1 m 1 guard 0 topc 1 botc 1
-device out_inv0 sky130_fd_pr__pfet_g5v0d10v5 6830 0 w 2 l 0.8 nf 1 m 1 guard 0 topc 1 botc 1
-
-# nwell guard ring
-rect mvnsd -395 -521 7225 -401
-rect locali -395 -521 7225 -401
-rect metal1 -395 -521 7225 -401
-rect mvnsd -395 401 7225 521
-rect locali -395 401 7225 521
-rect metal1 -395 401 7225 521
-rect mvnsd -395 -401 -275 401
-rect locali -395 -401 -275 401
-rect metal1 -395 -401 -275 401
-rect mvnsd 7105 -401 7225 401
-rect locali 7105 -401 7225 401
-rect metal1 7105 -401 7225 401
-rect mvnsc -275 -478 7105 -444
-rect viali -275 -478 7105 -444
-rect mvnsc -275 444 7105 478
-rect viali -275 444 7105 478
-rect mvnsc -352 -341 -318 341
-rect viali -352 -341 -318 341
-rect mvnsc 7148 -341 7182 341
-rect viali 7148 -341 7182 341
-rect nwell -475 -601 7305 601
-
-# trunks
-rect metal3 -395 -781 7225 -621
-rect metal3 -395 881 7225 1041
-rect metal3 -395 1401 7225 1561
-rect metal3 -395 1661 7225 1821
-rect metal3 -395 1921 7225 2081
-rect metal3 -395 2181 7225 2341
-rect metal3 -395 2441 7225 2601
-rect metal3 -395 2961 7225 3121
-rect metal3 -395 3481 7225 3641
-rect metal3 -395 3741 7225 3901
-
-# straps
-rect via1 -141 136 -77 200
-rect metal2 -141 136 -77 1781
-rect via2 -149 1701 -69 1781
-rect via1 77 136 141 200
-rect metal2 77 136 141 1001
-rect via2 69 921 149 1001
-rect metal1 -76 241 76 287
-rect via1 -32 232 32 296
-rect metal2 -32 232 32 1521
-rect via2 -40 1441 40 1521
-rect via1 409 -200 473 -136
-rect metal2 409 -741 473 -136
-rect via2 401 -741 481 -661
-rect via1 627 136 691 200
-rect metal2 627 136 691 1521
-rect via2 619 1441 699 1521
-rect metal1 474 241 626 287
-rect via1 518 232 582 296
-rect metal2 518 232 582 2041
-rect via2 510 1961 590 2041
-rect via1 959 -200 1023 -136
-rect metal2 959 -741 1023 -136
-rect via2 951 -741 1031 -661
-rect via1 1177 136 1241 200
-rect metal2 1177 136 1241 2301
-rect via2 1169 2221 1249 2301
-rect metal1 1024 241 1176 287
-rect via1 1068 232 1132 296
-rect metal2 1068 232 1132 2561
-rect via2 1060 2481 1140 2561
-rect via1 1509 -42 1573 22
-rect metal2 1509 -741 1573 22
-rect via2 1501 -741 1581 -661
-rect via1 5567 -22 5631 42
-rect metal2 5567 -22 5631 3081
-rect via2 5559 3001 5639 3081
-rect metal1 1574 83 5566 129
-rect via1 3538 74 3602 138
-rect metal2 3538 74 3602 1001
-rect via2 3530 921 3610 1001
-rect via1 5899 -42 5963 22
-rect metal2 5899 -741 5963 22
-rect via2 5891 -741 5971 -661
-rect via1 6357 -22 6421 42
-rect metal2 6357 -22 6421 3601
-rect via2 6349 3521 6429 3601
-rect metal1 5964 83 6356 129
-rect via1 6128 74 6192 138
-rect metal2 6128 74 6192 3081
-rect via2 6120 3001 6200 3081
-rect via1 6689 -200 6753 -136
-rect metal2 6689 -741 6753 -136
-rect via2 6681 -741 6761 -661
-rect via1 6907 136 6971 200
-rect metal2 6907 136 6971 3861
-rect via2 6899 3781 6979 3861
-rect metal1 6754 241 6906 287
-rect via1 6798 232 6862 296
-rect metal2 6798 232 6862 3601
-rect via2 6790 3521 6870 3601
-
-# ring to body, ports
-rect via1 -367 -493 -303 -429
-rect metal2 -367 -741 -303 -429
-rect via2 -375 -741 -295 -661
-rect via1 7133 -493 7197 -429
-rect metal2 7133 -741 7197 -429
-rect via2 7125 -741 7205 -661
-pin X1 metal3 -395 881 7225 1041 1 signal
-pin SMPB1 metal3 -395 1401 7225 1561 2 signal
-pin VC1 metal3 -395 1661 7225 1821 3 signal
-pin SMP metal3 -395 1921 7225 2081 4 signal
-pin STARTB1 metal3 -395 2181 7225 2341 5 signal
-pin START1 metal3 -395 2441 7225 2601 6 signal
-pin DONE1 metal3 -395 2961 7225 3121 7 signal
-pin DONEB1 metal3 -395 3481 7225 3641 8 signal
-pin OUT1 metal3 -395 3741 7225 3901 9 signal
-pin VDD metal3 -395 -781 7225 -621 10 power
-
-# cell delay_bias_unit2_p
-load delay_bias_unit2_p
-
-# devices, sample0 sample_inv0 start_inv0 detector0 done_inv0 out_inv0
-device sample0 sky130_fd_pr__pfet_g5v0d10v5 0 0 w 2 l 0.8 nf 1 m 1 guard 0 topc 1 botc 1
-device sample_inv0 sky130_fd_pr__pfet_g5v0d10v5 550 0 w 2 l 0.8 nf 1 m 1 guard 0 topc 1 botc 1
-device start_inv0 sky130_fd_pr__pfet_g5v0d10v5 1100 0 w 2 l 0.8 nf 1 m 1 guard 0 topc 1 botc 1
-device detector0 sky130_fd_pr__pfet_g5v0d10v5 3570 0 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device done_inv0 sky130_fd_pr__pfet_g5v0d10v5 6160 0 w 0.42 l 2 nf 1 m 1 guard 0 topc 1 botc 1
-device out_inv0 sky130_fd_pr__pfet_g5v0d10v5 6830 0 w 2 l 0.8 nf 1 m 1 guard 0 topc 1 botc 1
-
-# nwell guard ring
-rect mvnsd -395 -521 7225 -401
-rect locali -395 -521 7225 -401
-rect metal1 -395 -521 7225 -401
-rect mvnsd -395 401 7225 521
-rect locali -395 401 7225 521
-rect metal1 -395 401 7225 521
-rect mvnsd -395 -401 -275 401
-rect locali -395 -401 -275 401
-rect metal1 -395 -401 -275 401
-rect mvnsd 7105 -401 7225 401
-rect locali 7105 -401 7225 401
-rect metal1 7105 -401 7225 401
-rect mvnsc -275 -478 7105 -444
-rect viali -275 -478 7105 -444
-rect mvnsc -275 444 7105 478
-rect viali -275 444 7105 478
-rect mvnsc -352 -341 -318 341
-rect viali -352 -341 -318 341
-rect mvnsc 7148 -341 7182 341
-rect viali 7148 -341 7182 341
-rect nwell -475 -601 7305 601
-
-# trunks
-rect metal3 -395 -781 7225 -621
-rect metal3 -395 881 7225 1041
-rect metal3 -395 1401 7225 1561
-rect metal3 -395 1661 7225 1821
-rect metal3 -395 1921 7225 2081
-rect metal3 -395 2181 7225 2341
-rect metal3 -395 2441 7225 2601
-rect metal3 -395 2961 7225 3121
-rect metal3 -395 3481 7225 3641
-rect metal3 -395 3741 7225 3901
-
-# straps
-rect via1 -141 136 -77 200
-rect metal2 -141 136 -77 1781
-rect via2 -149 1701 -69 1781
-rect via1 77 136 141 200
-rect metal2 77 136 141 1001
-rect via2 69 921 149 1001
-rect metal1 -76 241 76 287
-rect via1 -32 232 32 296
-rect metal2 -32 232 32 1521
-rect via2 -40 1441 40 1521
-rect via1 409 -200 473 -136
-rect metal2 409 -741 473 -136
-rect via2 401 -741 481 -661
-rect via1 627 136 691 200
-rect metal2 627 136 691 1521
-rect via2 619 1441 699 1521
-rect metal1 474 241 626 287
-rect via1 518 232 582 296
-rect metal2 518 232 582 2041
-rect via2 510 1961 590 2041
-rect via1 959 -200 1023 -136
-rect metal2 959 -741 1023 -136
-rect via2 951 -741 1031 -661
-rect via1 1177 136 1241 200
-rect metal2 1177 136 1241 2301
-rect via2 1169 2221 1249 2301
-rect metal1 1024 241 1176 287
-rect via1 1068 232 1132 296
-rect metal2 1068 232 1132 2561
-rect via2 1060 2481 1140 2561
-rect via1 1509 -42 1573 22
-rect metal2 1509 -741 1573 22
-rect via2 1501 -741 1581 -661
-rect via1 5567 -22 5631 42
-rect metal2 5567 -22 5631 3081
-rect via2 5559 3001 5639 3081
-rect metal1 1574 83 5566 129
-rect via1 3538 74 3602 138
-rect metal2 3538 74 3602 1001
-rect via2 3530 921 3610 1001
-rect via1 5899 -42 5963 22
-rect metal2 5899 -741 5963 22
-rect via2 5891 -741 5971 -661
-rect via1 6357 -22 6421 42
-rect metal2 6357 -22 6421 3601
-rect via2 6349 3521 6429 3601
-rect metal1 5964 83 6356 129
-rect via1 6128 74 6192 138
-rect metal2 6128 74 6192 3081
-rect via2 6120 3001 6200 3081
-rect via1 6689 -200 6753 -136
-rect metal2 6689 -741 6753 -136
-rect via2 6681 -741 6761 -661
-rect via1 6907 136 6971 200
-rect metal2 6907 136 6971 3861
-rect via2 6899 3781 6979 3861
-rect metal1 6754 241 6906 287
-rect via1 6798 232 6862 296
-rect metal2 6798 232 6862 3601
-rect via2 6790 3521 6870 3601
-
-# ring to body, ports
-rect via1 -367 -493 -303 -429
-rect metal2 -367 -741 -303 -429
-rect via2 -375 -741 -295 -661
-rect via1 7133 -493 7197 -429
-rect metal2 7133 -741 7197 -429
-rect via2 7125 -741 7205 -661
-pin X2 metal3 -395 881 7225 1041 1 signal
-pin SMPB2 metal3 -395 1401 7225 1561 2 signal
-pin VC2 metal3 -395 1661 7225 1821 3 signal
-pin SMP metal3 -395 1921 7225 2081 4 signal
-pin STARTB2 metal3 -395 2181 7225 2341 5 signal
-pin START2 metal3 -395 2441 7225 2601 6 signal
-pin DONE2 metal3 -395 2961 7225 3121 7 signal
-pin DONEB2 metal3 -395 3481 7225 3641 8 signal
-pin OUT2 metal3 -395 3741 7225 3901 9 signal
-pin VDD metal3 -395 -781 7225 -621 10 power
-
-# cell delay_bias_cap2
-load delay_bias_cap2
-
-# capacitor
-device cap sky130_fd_pr__cap_mim_m3_1 0 0 w 22.2 l 22.2 nx 1 ny 1 dummy 0 square 0 bconnect 1 tconnect 1
+# row 1, D B A B C B B B B C B A B D
+device dummy0_1 sky130_fd_pr__nfet_g5v0d10v5 0 1104 w 3 l 12 nf 1 m 1 guard 0 topc 1 botc 1
+device unit1_1 sky130_fd_pr__nfet_g5v0d10v5 2790 1104 w 3 l 12 nf 1 m 1 guard 0 topc 1 botc 1
+device unit2_1 sky130_fd_pr__nfet_g5v0d10v5 5580 1104 w 3 l 12 nf 1 m 1 guard 0 topc 1 botc 1
+device unit3_1 sky130_fd_pr__nfet_g5v0d10v5 8370 1104 w 3 l 12 nf 1 m 1 guard 0 topc 1 botc 1
+device unit4_1 sky130_fd_pr__nfet_g5v0d10v5 11160 1104 w 3 l 12 nf 1 m 1 guard 0 topc 1 botc 1
+device unit5_1 sky130_fd_pr__nfet_g5v0d10v5 13950 1104 w 3 l 12 nf 1 m 1 guard 0 topc 1 botc 1
+device unit6_1 sky130_fd_pr__nfet_g5v0d10v5 16740 1104 w 3 l 12 nf 1 m 1 guard 0 topc 1 botc 1
+device unit7_1 sky130_fd_pr__nfet_g5v0d10v5 19530 1104 w 3 l 12 nf 1 m 1 guard 0 topc 1 botc 1
+device unit8_1 sky130_fd_pr__nfet_g5v0d10v5 22320 1104 w 3 l 12 nf 1 m 1 guard 0 topc 1 botc 1
+device unit9_1 sky130_fd_pr__nfet_g5v0d10v5 25110 1104 w 3 l 12 nf 1 m 1 guard 0 topc 1 botc 1
+device unit10_1 sky130_fd_pr__nfet_g5v0d10v5 27900 1104 w 3 l 12 nf 1 m 1 guard 0 topc 1 botc 1
+device unit11_1 sky130_fd_pr__nfet_g5v0d10v5 30690 1104 w 3 l 12 nf 1 m 1 guard 0 topc 1 botc 1
+device unit12_1 sky130_fd_pr__nfet_g5v0d10v5 33480 1104 w 3 l 12 nf 1 m 1 guard 0 topc 1 botc 1
+device dummy13_1 sky130_fd_pr__nfet_g5v0d10v5 36270 1104 w 3 l 12 nf 1 m 1 guard 0 topc 1 botc 1
 
 # ptap guard ring
-rect mvpsd -2626 -2480 2626 -2360
-rect locali -2626 -2480 2626 -2360
-rect metal1 -2626 -2480 2626 -2360
-rect mvpsd -2626 2360 2626 2480
-rect locali -2626 2360 2626 2480
-rect metal1 -2626 2360 2626 2480
-rect mvpsd -2626 -2360 -2506 2360
-rect locali -2626 -2360 -2506 2360
-rect metal1 -2626 -2360 -2506 2360
-rect mvpsd 2506 -2360 2626 2360
-rect locali 2506 -2360 2626 2360
-rect metal1 2506 -2360 2626 2360
-rect mvpsc -2506 -2437 2506 -2403
-rect viali -2506 -2437 2506 -2403
-rect mvpsc -2506 2403 2506 2437
-rect viali -2506 2403 2506 2437
-rect mvpsc -2583 -2300 -2549 2300
-rect viali -2583 -2300 -2549 2300
-rect mvpsc 2549 -2300 2583 2300
-rect viali 2549 -2300 2583 2300
+rect mvpsd -1515 -612 37785 -492
+rect locali -1515 -612 37785 -492
+rect metal1 -1515 -612 37785 -492
+rect mvpsd -1515 1596 37785 1716
+rect locali -1515 1596 37785 1716
+rect metal1 -1515 1596 37785 1716
+rect mvpsd -1515 -492 -1395 1596
+rect locali -1515 -492 -1395 1596
+rect metal1 -1515 -492 -1395 1596
+rect mvpsd 37665 -492 37785 1596
+rect locali 37665 -492 37785 1596
+rect metal1 37665 -492 37785 1596
+rect mvpsd -1395 492 37665 612
+rect locali -1395 492 37665 612
+rect metal1 -1395 492 37665 612
+rect mvpsc -1395 -569 37665 -535
+rect viali -1395 -569 37665 -535
+rect mvpsc -1395 1639 37665 1673
+rect viali -1395 1639 37665 1673
+rect mvpsc -1472 -432 -1438 1536
+rect viali -1472 -432 -1438 1536
+rect mvpsc 37708 -432 37742 1536
+rect viali 37708 -432 37742 1536
+rect mvpsc -1335 535 37605 569
+rect viali -1335 535 37605 569
+
+# gate buses and dummies
+rect metal1 1594 332 34676 378
+rect metal1 -1252 332 1252 378
+rect metal1 -1252 -300 -1206 378
+rect metal1 1206 -300 1252 378
+rect metal1 -1395 -300 -1206 300
+rect metal1 35018 332 37522 378
+rect metal1 35018 -300 35064 378
+rect metal1 37476 -300 37522 378
+rect metal1 37476 -300 37665 300
+rect metal1 1594 1436 34676 1482
+rect metal1 -1252 1436 1252 1482
+rect metal1 -1252 804 -1206 1482
+rect metal1 1206 804 1252 1482
+rect metal1 -1395 804 -1206 1404
+rect metal1 35018 1436 37522 1482
+rect metal1 35018 804 35064 1482
+rect metal1 37476 804 37522 1482
+rect metal1 37476 804 37665 1404
 
 # trunks
-rect metal3 -2626 -2740 2626 -2580
-rect metal3 -2626 2580 2626 2740
+rect metal3 -1515 -872 37785 -712
+rect metal3 -1515 -1132 37785 -972
+rect metal3 -1515 -1392 37785 -1232
+rect metal3 -1515 -1652 37785 -1492
+rect metal3 -1515 1816 37785 1976
+rect metal3 -1515 2076 37785 2236
+rect metal3 -1515 2336 37785 2496
+rect metal3 -1515 2596 37785 2756
 
-# top plate to its trunk
-rect metal4 -200 2060 200 2740
-rect via3 -140 2620 -60 2700
-rect via3 60 2620 140 2700
+# straps and links
+rect via1 1529 -300 1593 -236
+rect metal2 1529 -1352 1593 -236
+rect via2 1521 -1352 1601 -1272
+rect via1 3987 236 4051 300
+rect via1 3987 804 4051 868
+rect metal2 3987 236 4051 868
+rect via1 1529 1340 1593 1404
+rect metal2 1529 1340 1593 2196
+rect via2 1521 2116 1601 2196
+rect via1 4319 -300 4383 -236
+rect metal2 4319 -1092 4383 -236
+rect via2 4311 -1092 4391 -1012
+rect via1 6777 236 6841 300
+rect via1 6777 804 6841 868
+rect metal2 6777 236 6841 868
+rect via1 4319 1340 4383 1404
+rect metal2 4319 1340 4383 1936
+rect via2 4311 1856 4391 1936
+rect via1 7109 -300 7173 -236
+rect metal2 7109 -1352 7173 -236
+rect via2 7101 -1352 7181 -1272
+rect via1 9567 236 9631 300
+rect via1 9567 804 9631 868
+rect metal2 9567 236 9631 868
+rect via1 7109 1340 7173 1404
+rect metal2 7109 1340 7173 2196
+rect via2 7101 2116 7181 2196
+rect via1 9899 -300 9963 -236
+rect metal2 9899 -1612 9963 -236
+rect via2 9891 -1612 9971 -1532
+rect via1 12357 236 12421 300
+rect via1 12357 804 12421 868
+rect metal2 12357 236 12421 868
+rect via1 9899 1340 9963 1404
+rect metal2 9899 1340 9963 2456
+rect via2 9891 2376 9971 2456
+rect via1 12689 -300 12753 -236
+rect metal2 12689 -1352 12753 -236
+rect via2 12681 -1352 12761 -1272
+rect via1 15147 236 15211 300
+rect via1 15147 804 15211 868
+rect metal2 15147 236 15211 868
+rect via1 12689 1340 12753 1404
+rect metal2 12689 1340 12753 2196
+rect via2 12681 2116 12761 2196
+rect via1 15479 -300 15543 -236
+rect metal2 15479 -1352 15543 -236
+rect via2 15471 -1352 15551 -1272
+rect via1 17937 236 18001 300
+rect via1 17937 804 18001 868
+rect metal2 17937 236 18001 868
+rect via1 15479 1340 15543 1404
+rect metal2 15479 1340 15543 2196
+rect via2 15471 2116 15551 2196
+rect via1 18269 -300 18333 -236
+rect metal2 18269 -1352 18333 -236
+rect via2 18261 -1352 18341 -1272
+rect via1 20727 236 20791 300
+rect via1 20727 804 20791 868
+rect metal2 20727 236 20791 868
+rect via1 18269 1340 18333 1404
+rect metal2 18269 1340 18333 2196
+rect via2 18261 2116 18341 2196
+rect via1 21059 -300 21123 -236
+rect metal2 21059 -1352 21123 -236
+rect via2 21051 -1352 21131 -1272
+rect via1 23517 236 23581 300
+rect via1 23517 804 23581 868
+rect metal2 23517 236 23581 868
+rect via1 21059 1340 21123 1404
+rect metal2 21059 1340 21123 2196
+rect via2 21051 2116 21131 2196
+rect via1 23849 -300 23913 -236
+rect metal2 23849 -1612 23913 -236
+rect via2 23841 -1612 23921 -1532
+rect via1 26307 236 26371 300
+rect via1 26307 804 26371 868
+rect metal2 26307 236 26371 868
+rect via1 23849 1340 23913 1404
+rect metal2 23849 1340 23913 2456
+rect via2 23841 2376 23921 2456
+rect via1 26639 -300 26703 -236
+rect metal2 26639 -1352 26703 -236
+rect via2 26631 -1352 26711 -1272
+rect via1 29097 236 29161 300
+rect via1 29097 804 29161 868
+rect metal2 29097 236 29161 868
+rect via1 26639 1340 26703 1404
+rect metal2 26639 1340 26703 2196
+rect via2 26631 2116 26711 2196
+rect via1 29429 -300 29493 -236
+rect metal2 29429 -1092 29493 -236
+rect via2 29421 -1092 29501 -1012
+rect via1 31887 236 31951 300
+rect via1 31887 804 31951 868
+rect metal2 31887 236 31951 868
+rect via1 29429 1340 29493 1404
+rect metal2 29429 1340 29493 1936
+rect via2 29421 1856 29501 1936
+rect via1 32219 -300 32283 -236
+rect metal2 32219 -1352 32283 -236
+rect via2 32211 -1352 32291 -1272
+rect via1 34677 236 34741 300
+rect via1 34677 804 34741 868
+rect metal2 34677 236 34741 868
+rect via1 32219 1340 32283 1404
+rect metal2 32219 1340 32283 2196
+rect via2 32211 2116 32291 2196
 
-# bottom plate to its trunk
-rect metal3 -200 -2740 200 -2220
+# gate straps
+rect via1 18047 323 18111 387
+rect metal2 18047 323 18111 1936
+rect via2 18039 1856 18119 1936
+rect via1 18159 1427 18223 1491
+rect metal2 18159 1427 18223 2716
+rect via2 18151 2636 18231 2716
 
-# ring to VSS, ports
-rect via1 -2598 -2452 -2534 -2388
-rect metal2 -2598 -2700 -2534 -2388
-rect via2 -2606 -2700 -2526 -2620
-rect via1 2534 -2452 2598 -2388
-rect metal2 2534 -2700 2598 -2388
-rect via2 2526 -2700 2606 -2620
-pin TOP metal3 -2626 2580 2626 2740 1 signal
-pin VSS metal3 -2626 -2740 2626 -2580 2 ground
+# ring to rail, ports
+rect via1 -1487 -584 -1423 -520
+rect metal2 -1487 -832 -1423 -520
+rect via2 -1495 -832 -1415 -752
+rect via1 37693 -584 37757 -520
+rect metal2 37693 -832 37757 -520
+rect via2 37685 -832 37765 -752
+pin IN metal3 -1515 1816 37785 1976 1 signal
+pin OUT1 metal3 -1515 2076 37785 2236 2 signal
+pin OUT2 metal3 -1515 2336 37785 2496 3 signal
+pin VCAS metal3 -1515 2596 37785 2756 4 signal
+pin SIN metal3 -1515 -1132 37785 -972 5 signal
+pin SOUT1 metal3 -1515 -1392 37785 -1232 6 signal
+pin SOUT2 metal3 -1515 -1652 37785 -1492 7 signal
+pin VSS metal3 -1515 -872 37785 -712 8 ground
 
-# cell delay_bias_turnaround
-load delay_bias_turnaround
+# cell delay_bias_beta_resistor
+load delay_bias_beta_resistor
 
-# devices, trim_diode0 trim_mirror0
-device trim_diode0 sky130_fd_pr__pfet_g5v0d10v5 0 0 w 2 l 8 nf 1 m 1 guard 0 topc 1 botc 1
-device trim_mirror0 sky130_fd_pr__pfet_g5v0d10v5 1990 0 w 2 l 8 nf 1 m 1 guard 0 topc 1 botc 1
+# strips, D U U U U U U U U U U U U D
+device dummy0 sky130_fd_pr__res_xhigh_po_1p41 0 0 w 1.41 l 5 m 1 nx 1 guard 0
+device unit1 sky130_fd_pr__res_xhigh_po_1p41 378 0 w 1.41 l 5 m 1 nx 1 guard 0
+device unit2 sky130_fd_pr__res_xhigh_po_1p41 756 0 w 1.41 l 5 m 1 nx 1 guard 0
+device unit3 sky130_fd_pr__res_xhigh_po_1p41 1134 0 w 1.41 l 5 m 1 nx 1 guard 0
+device unit4 sky130_fd_pr__res_xhigh_po_1p41 1512 0 w 1.41 l 5 m 1 nx 1 guard 0
+device unit5 sky130_fd_pr__res_xhigh_po_1p41 1890 0 w 1.41 l 5 m 1 nx 1 guard 0
+device unit6 sky130_fd_pr__res_xhigh_po_1p41 2268 0 w 1.41 l 5 m 1 nx 1 guard 0
+device unit7 sky130_fd_pr__res_xhigh_po_1p41 2646 0 w 1.41 l 5 m 1 nx 1 guard 0
+device unit8 sky130_fd_pr__res_xhigh_po_1p41 3024 0 w 1.41 l 5 m 1 nx 1 guard 0
+device unit9 sky130_fd_pr__res_xhigh_po_1p41 3402 0 w 1.41 l 5 m 1 nx 1 guard 0
+device unit10 sky130_fd_pr__res_xhigh_po_1p41 3780 0 w 1.41 l 5 m 1 nx 1 guard 0
+device unit11 sky130_fd_pr__res_xhigh_po_1p41 4158 0 w 1.41 l 5 m 1 nx 1 guard 0
+device unit12 sky130_fd_pr__res_xhigh_po_1p41 4536 0 w 1.41 l 5 m 1 nx 1 guard 0
+device dummy13 sky130_fd_pr__res_xhigh_po_1p41 4914 0 w 1.41 l 5 m 1 nx 1 guard 0
 
-# nwell guard ring
-rect mvnsd -1115 -521 3105 -401
-rect locali -1115 -521 3105 -401
-rect metal1 -1115 -521 3105 -401
-rect mvnsd -1115 401 3105 521
-rect locali -1115 401 3105 521
-rect metal1 -1115 401 3105 521
-rect mvnsd -1115 -401 -995 401
-rect locali -1115 -401 -995 401
-rect metal1 -1115 -401 -995 401
-rect mvnsd 2985 -401 3105 401
-rect locali 2985 -401 3105 401
-rect metal1 2985 -401 3105 401
-rect mvnsc -995 -478 2985 -444
-rect viali -995 -478 2985 -444
-rect mvnsc -995 444 2985 478
-rect viali -995 444 2985 478
-rect mvnsc -1072 -341 -1038 341
-rect viali -1072 -341 -1038 341
-rect mvnsc 3028 -341 3062 341
-rect viali 3028 -341 3062 341
-rect nwell -1195 -601 3185 601
+# ptap guard ring
+rect mvpsd -361 -1136 5275 -1016
+rect locali -361 -1136 5275 -1016
+rect metal1 -361 -1136 5275 -1016
+rect mvpsd -361 1016 5275 1136
+rect locali -361 1016 5275 1136
+rect metal1 -361 1016 5275 1136
+rect mvpsd -361 -1016 -241 1016
+rect locali -361 -1016 -241 1016
+rect metal1 -361 -1016 -241 1016
+rect mvpsd 5155 -1016 5275 1016
+rect locali 5155 -1016 5275 1016
+rect metal1 5155 -1016 5275 1016
+rect mvpsc -241 -1093 5155 -1059
+rect viali -241 -1093 5155 -1059
+rect mvpsc -241 1059 5155 1093
+rect viali -241 1059 5155 1093
+rect mvpsc -318 -956 -284 956
+rect viali -318 -956 -284 956
+rect mvpsc 5198 -956 5232 956
+rect viali 5198 -956 5232 956
+
+# dummies to the ring
+rect metal1 -241 496 137 904
+rect metal1 4777 496 5155 904
+rect metal1 -241 -904 137 -496
+rect metal1 4777 -904 5155 -496
+
+# series links
+rect metal1 241 -904 515 -496
+rect metal1 241 496 893 904
+rect metal1 619 -904 1271 -496
+rect metal1 997 496 1649 904
+rect metal1 1375 -904 2027 -496
+rect metal1 1753 496 2405 904
+rect metal1 2131 -904 2783 -496
+rect metal1 2509 496 3161 904
+rect metal1 2887 -904 3539 -496
+rect metal1 3265 496 3917 904
+rect metal1 3643 -904 4295 -496
+rect metal1 4021 496 4673 904
+rect metal1 4399 -904 4673 -496
 
 # trunks
-rect metal3 -1115 -781 3105 -621
-rect metal3 -1115 621 3105 781
-rect metal3 -1115 881 3105 1041
+rect metal3 -361 -1396 5275 -1236
+rect metal3 -361 -1656 5275 -1496
+rect metal3 -361 -1916 5275 -1756
 
 # straps
-rect via1 -861 -200 -797 -136
-rect metal2 -861 -741 -797 -136
-rect via2 -869 -741 -789 -661
-rect via1 797 136 861 200
-rect metal2 797 136 861 741
-rect via2 789 661 869 741
-rect metal1 -796 241 796 287
-rect via1 -32 232 32 296
-rect metal2 -32 232 32 741
-rect via2 -40 661 40 741
-rect via1 1129 -200 1193 -136
-rect metal2 1129 -741 1193 -136
-rect via2 1121 -741 1201 -661
-rect via1 2787 136 2851 200
-rect metal2 2787 136 2851 1001
-rect via2 2779 921 2859 1001
-rect metal1 1194 241 2786 287
-rect via1 1958 232 2022 296
-rect metal2 1958 232 2022 741
-rect via2 1950 661 2030 741
+rect via1 346 -732 410 -668
+rect metal2 346 -1616 410 -668
+rect via2 338 -1616 418 -1536
+rect via1 4504 -732 4568 -668
+rect metal2 4504 -1876 4568 -668
+rect via2 4496 -1876 4576 -1796
+
+# ring to rail, ports
+rect via1 -333 -1108 -269 -1044
+rect metal2 -333 -1356 -269 -1044
+rect via2 -341 -1356 -261 -1276
+rect via1 5183 -1108 5247 -1044
+rect metal2 5183 -1356 5247 -1044
+rect via2 5175 -1356 5255 -1276
+pin A metal3 -361 -1656 5275 -1496 1 signal
+pin B metal3 -361 -1916 5275 -1756 2 signal
+pin VSS metal3 -361 -1396 5275 -1236 3 ground
+
+# cell delay_bias_bias_n
+load delay_bias_bias_n
+
+# devices, sense0 start_gate0 start_cascode0 cascode_copy0 shift_copy0 cascode_diode0
+device sense0 sky130_fd_pr__nfet_g5v0d10v5 0 0 w 6 l 12 nf 1 m 1 guard 0 topc 1 botc 1
+device start_gate0 sky130_fd_pr__nfet_g5v0d10v5 1990 0 w 2 l 4 nf 1 m 1 guard 0 topc 1 botc 1
+device start_cascode0 sky130_fd_pr__nfet_g5v0d10v5 3180 0 w 2 l 4 nf 1 m 1 guard 0 topc 1 botc 1
+device cascode_copy0 sky130_fd_pr__nfet_g5v0d10v5 5170 0 w 3 l 12 nf 1 m 1 guard 0 topc 1 botc 1
+device shift_copy0 sky130_fd_pr__nfet_g5v0d10v5 7960 0 w 3 l 12 nf 1 m 1 guard 0 topc 1 botc 1
+device cascode_diode0 sky130_fd_pr__nfet_g5v0d10v5 11550 0 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+
+# ptap guard ring
+rect mvpsd -1515 -912 13865 -792
+rect locali -1515 -912 13865 -792
+rect metal1 -1515 -912 13865 -792
+rect mvpsd -1515 792 13865 912
+rect locali -1515 792 13865 912
+rect metal1 -1515 792 13865 912
+rect mvpsd -1515 -792 -1395 792
+rect locali -1515 -792 -1395 792
+rect metal1 -1515 -792 -1395 792
+rect mvpsd 13745 -792 13865 792
+rect locali 13745 -792 13865 792
+rect metal1 13745 -792 13865 792
+rect mvpsc -1395 -869 13745 -835
+rect viali -1395 -869 13745 -835
+rect mvpsc -1395 835 13745 869
+rect viali -1395 835 13745 869
+rect mvpsc -1472 -732 -1438 732
+rect viali -1472 -732 -1438 732
+rect mvpsc 13788 -732 13822 732
+rect viali 13788 -732 13822 732
+
+# trunks
+rect metal3 -1515 -1172 13865 -1012
+rect metal3 -1515 1012 13865 1172
+rect metal3 -1515 1272 13865 1432
+rect metal3 -1515 1532 13865 1692
+rect metal3 -1515 1792 13865 1952
+rect metal3 -1515 2052 13865 2212
+rect metal3 -1515 2572 13865 2732
+
+# straps
+rect via1 -1261 -600 -1197 -536
+rect metal2 -1261 -1132 -1197 -536
+rect via2 -1269 -1132 -1189 -1052
+rect via1 1197 536 1261 600
+rect metal2 1197 536 1261 1132
+rect via2 1189 1052 1269 1132
+rect metal1 -1196 632 1196 678
+rect via1 -32 623 32 687
+rect metal2 -32 623 32 1392
+rect via2 -40 1312 40 1392
+rect via1 1529 -200 1593 -136
+rect metal2 1529 -1132 1593 -136
+rect via2 1521 -1132 1601 -1052
+rect via1 2387 136 2451 200
+rect metal2 2387 136 2451 1652
+rect via2 2379 1572 2459 1652
+rect metal1 1594 232 2386 278
+rect via1 1958 223 2022 287
+rect metal2 1958 223 2022 1132
+rect via2 1950 1052 2030 1132
+rect via1 2719 -200 2783 -136
+rect metal2 2719 -1132 2783 -136
+rect via2 2711 -1132 2791 -1052
+rect via1 3577 136 3641 200
+rect metal2 3577 136 3641 1912
+rect via2 3569 1832 3649 1912
+rect metal1 2784 232 3576 278
+rect via1 3148 223 3212 287
+rect metal2 3148 223 3212 1132
+rect via2 3140 1052 3220 1132
+rect via1 3909 -300 3973 -236
+rect metal2 3909 -1132 3973 -236
+rect via2 3901 -1132 3981 -1052
+rect via1 6367 236 6431 300
+rect metal2 6367 236 6431 1912
+rect via2 6359 1832 6439 1912
+rect metal1 3974 332 6366 378
+rect via1 5138 323 5202 387
+rect metal2 5138 323 5202 1392
+rect via2 5130 1312 5210 1392
+rect via1 6699 -300 6763 -236
+rect metal2 6699 -1132 6763 -236
+rect via2 6691 -1132 6771 -1052
+rect via1 9157 236 9221 300
+rect metal2 9157 236 9221 2172
+rect via2 9149 2092 9229 2172
+rect metal1 6764 332 9156 378
+rect via1 7928 323 7992 387
+rect metal2 7928 323 7992 1392
+rect via2 7920 1312 8000 1392
+rect via1 9489 -42 9553 22
+rect metal2 9489 -1132 9553 22
+rect via2 9481 -1132 9561 -1052
+rect via1 13547 -22 13611 42
+rect metal2 13547 -22 13611 2692
+rect via2 13539 2612 13619 2692
+rect metal1 9554 74 13546 120
+rect via1 11518 65 11582 129
+rect metal2 11518 65 11582 2692
+rect via2 11510 2612 11590 2692
 
 # ring to body, ports
-rect via1 -1087 -493 -1023 -429
-rect metal2 -1087 -741 -1023 -429
-rect via2 -1095 -741 -1015 -661
-rect via1 3013 -493 3077 -429
-rect metal2 3013 -741 3077 -429
-rect via2 3005 -741 3085 -661
-pin TP metal3 -1115 621 3105 781 1 signal
-pin TN metal3 -1115 881 3105 1041 2 signal
-pin VDD metal3 -1115 -781 3105 -621 3 power
+rect via1 -1487 -884 -1423 -820
+rect metal2 -1487 -1132 -1423 -820
+rect via2 -1495 -1132 -1415 -1052
+rect via1 13773 -884 13837 -820
+rect metal2 13773 -1132 13837 -820
+rect via2 13765 -1132 13845 -1052
+pin SU metal3 -1515 1012 13865 1172 1 signal
+pin NG metal3 -1515 1272 13865 1432 2 signal
+pin PG metal3 -1515 1532 13865 1692 3 signal
+pin VCASP metal3 -1515 1792 13865 1952 4 signal
+pin VCO metal3 -1515 2052 13865 2212 5 signal
+pin VCN metal3 -1515 2572 13865 2732 6 signal
+pin VSS metal3 -1515 -1172 13865 -1012 7 ground
+
+# cell delay_bias_distribution
+load delay_bias_distribution
+
+# devices, diode_a0 diode_b0 diode_cascode0 trim_copy0 trim_copy1 trim_copy2
+device diode_a0 sky130_fd_pr__nfet_g5v0d10v5 0 0 w 1.75 l 10 nf 1 m 1 guard 0 topc 1 botc 1
+device diode_b0 sky130_fd_pr__nfet_g5v0d10v5 2390 0 w 1.75 l 10 nf 1 m 1 guard 0 topc 1 botc 1
+device diode_cascode0 sky130_fd_pr__nfet_g5v0d10v5 3980 0 w 4 l 2 nf 1 m 1 guard 0 topc 1 botc 1
+device trim_copy0 sky130_fd_pr__nfet_g5v0d10v5 6570 0 w 2 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device trim_copy1 sky130_fd_pr__nfet_g5v0d10v5 10960 0 w 2 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device trim_copy2 sky130_fd_pr__nfet_g5v0d10v5 15350 0 w 2 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+
+# ptap guard ring
+rect mvpsd -1315 -712 17665 -592
+rect locali -1315 -712 17665 -592
+rect metal1 -1315 -712 17665 -592
+rect mvpsd -1315 592 17665 712
+rect locali -1315 592 17665 712
+rect metal1 -1315 592 17665 712
+rect mvpsd -1315 -592 -1195 592
+rect locali -1315 -592 -1195 592
+rect metal1 -1315 -592 -1195 592
+rect mvpsd 17545 -592 17665 592
+rect locali 17545 -592 17665 592
+rect metal1 17545 -592 17665 592
+rect mvpsc -1195 -669 17545 -635
+rect viali -1195 -669 17545 -635
+rect mvpsc -1195 635 17545 669
+rect viali -1195 635 17545 669
+rect mvpsc -1272 -532 -1238 532
+rect viali -1272 -532 -1238 532
+rect mvpsc 17588 -532 17622 532
+rect viali 17588 -532 17622 532
+
+# trunks
+rect metal3 -1315 -972 17665 -812
+rect metal3 -1315 812 17665 972
+rect metal3 -1315 1072 17665 1232
+rect metal3 -1315 1592 17665 1752
+rect metal3 -1315 2112 17665 2272
+
+# straps
+rect via1 -1061 -175 -997 -111
+rect metal2 -1061 -932 -997 -111
+rect via2 -1069 -932 -989 -852
+rect via1 997 111 1061 175
+rect metal2 997 111 1061 932
+rect via2 989 852 1069 932
+rect metal1 -996 207 996 253
+rect via1 -32 198 32 262
+rect metal2 -32 198 32 1192
+rect via2 -40 1112 40 1192
+rect via1 1329 -175 1393 -111
+rect metal2 1329 -932 1393 -111
+rect via2 1321 -932 1401 -852
+rect via1 3387 111 3451 175
+rect metal2 3387 111 3451 932
+rect via2 3379 852 3459 932
+rect metal1 1394 207 3386 253
+rect via1 2358 198 2422 262
+rect metal2 2358 198 2422 1192
+rect via2 2350 1112 2430 1192
+rect via1 3719 336 3783 400
+rect metal2 3719 336 3783 932
+rect via2 3711 852 3791 932
+rect via1 4177 336 4241 400
+rect metal2 4177 336 4241 1192
+rect via2 4169 1112 4249 1192
+rect metal1 3784 432 4176 478
+rect via1 3948 423 4012 487
+rect metal2 3948 423 4012 1712
+rect via2 3940 1632 4020 1712
+rect via1 4509 -200 4573 -136
+rect metal2 4509 -932 4573 -136
+rect via2 4501 -932 4581 -852
+rect metal1 8576 -32 8954 32
+rect metal1 4574 232 12956 278
+rect via1 6538 223 6602 287
+rect metal2 6538 223 6602 1192
+rect via2 6530 1112 6610 1192
+rect metal1 12966 -32 13344 32
+rect metal1 8964 232 17346 278
+rect via1 17347 136 17411 200
+rect metal2 17347 136 17411 2232
+rect via2 17339 2152 17419 2232
+rect metal1 13354 232 17346 278
+
+# ring to body, ports
+rect via1 -1287 -684 -1223 -620
+rect metal2 -1287 -932 -1223 -620
+rect via2 -1295 -932 -1215 -852
+rect via1 17573 -684 17637 -620
+rect metal2 17573 -932 17637 -620
+rect via2 17565 -932 17645 -852
+pin IBIAS metal3 -1315 1072 17665 1232 1 signal
+pin VCN metal3 -1315 1592 17665 1752 2 signal
+pin TP metal3 -1315 2112 17665 2272 3 signal
+pin VSS metal3 -1315 -972 17665 -812 4 ground
+box -1315 812 17665 972
+label NBM c metal3
 
 # cell delay_bias_core_pmos
 load delay_bias_core_pmos
@@ -3616,798 +3548,916 @@ pin IREF metal3 -415 821 415 981 1 signal
 pin VCO metal3 -415 1081 415 1241 2 signal
 pin AOUT metal3 -415 -981 415 -821 3 signal
 
+# cell delay_bias_turnaround
+load delay_bias_turnaround
+
+# devices, trim_diode0 trim_mirror0
+device trim_diode0 sky130_fd_pr__pfet_g5v0d10v5 0 0 w 2 l 8 nf 1 m 1 guard 0 topc 1 botc 1
+device trim_mirror0 sky130_fd_pr__pfet_g5v0d10v5 1990 0 w 2 l 8 nf 1 m 1 guard 0 topc 1 botc 1
+
+# nwell guard ring
+rect mvnsd -1115 -521 3105 -401
+rect locali -1115 -521 3105 -401
+rect metal1 -1115 -521 3105 -401
+rect mvnsd -1115 401 3105 521
+rect locali -1115 401 3105 521
+rect metal1 -1115 401 3105 521
+rect mvnsd -1115 -401 -995 401
+rect locali -1115 -401 -995 401
+rect metal1 -1115 -401 -995 401
+rect mvnsd 2985 -401 3105 401
+rect locali 2985 -401 3105 401
+rect metal1 2985 -401 3105 401
+rect mvnsc -995 -478 2985 -444
+rect viali -995 -478 2985 -444
+rect mvnsc -995 444 2985 478
+rect viali -995 444 2985 478
+rect mvnsc -1072 -341 -1038 341
+rect viali -1072 -341 -1038 341
+rect mvnsc 3028 -341 3062 341
+rect viali 3028 -341 3062 341
+rect nwell -1195 -601 3185 601
+
+# trunks
+rect metal3 -1115 -781 3105 -621
+rect metal3 -1115 621 3105 781
+rect metal3 -1115 881 3105 1041
+
+# straps
+rect via1 -861 -200 -797 -136
+rect metal2 -861 -741 -797 -136
+rect via2 -869 -741 -789 -661
+rect via1 797 136 861 200
+rect metal2 797 136 861 741
+rect via2 789 661 869 741
+rect metal1 -796 241 796 287
+rect via1 -32 232 32 296
+rect metal2 -32 232 32 741
+rect via2 -40 661 40 741
+rect via1 1129 -200 1193 -136
+rect metal2 1129 -741 1193 -136
+rect via2 1121 -741 1201 -661
+rect via1 2787 136 2851 200
+rect metal2 2787 136 2851 1001
+rect via2 2779 921 2859 1001
+rect metal1 1194 241 2786 287
+rect via1 1958 232 2022 296
+rect metal2 1958 232 2022 741
+rect via2 1950 661 2030 741
+
+# ring to body, ports
+rect via1 -1087 -493 -1023 -429
+rect metal2 -1087 -741 -1023 -429
+rect via2 -1095 -741 -1015 -661
+rect via1 3013 -493 3077 -429
+rect metal2 3013 -741 3077 -429
+rect via2 3005 -741 3085 -661
+pin TP metal3 -1115 621 3105 781 1 signal
+pin TN metal3 -1115 881 3105 1041 2 signal
+pin VDD metal3 -1115 -781 3105 -621 3 power
+
 # cell delay_bias_bias_p
 load delay_bias_bias_p
 
 # devices, start0 start1 start2 start3 start4 start5 start6 start7 start8 start9 start10 start11 start12 start13 start14 start15 cascode_diode0 cascode_diode1 shift_diode0
-device start0 sky130_fd_pr__pfet_g5v0d10v5 0 0 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device start1 sky130_fd_pr__pfet_g5v0d10v5 4390 0 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device start2 sky130_fd_pr__pfet_g5v0d10v5 8780 0 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device start3 sky130_fd_pr__pfet_g5v0d10v5 13170 0 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device start4 sky130_fd_pr__pfet_g5v0d10v5 17560 0 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device start5 sky130_fd_pr__pfet_g5v0d10v5 21950 0 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device start6 sky130_fd_pr__pfet_g5v0d10v5 26340 0 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device start7 sky130_fd_pr__pfet_g5v0d10v5 30730 0 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device start8 sky130_fd_pr__pfet_g5v0d10v5 35120 0 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device start9 sky130_fd_pr__pfet_g5v0d10v5 39510 0 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device start10 sky130_fd_pr__pfet_g5v0d10v5 43900 0 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device start11 sky130_fd_pr__pfet_g5v0d10v5 48290 0 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device start12 sky130_fd_pr__pfet_g5v0d10v5 52680 0 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device start13 sky130_fd_pr__pfet_g5v0d10v5 57070 0 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device start14 sky130_fd_pr__pfet_g5v0d10v5 61460 0 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device start15 sky130_fd_pr__pfet_g5v0d10v5 65850 0 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
-device cascode_diode0 sky130_fd_pr__pfet_g5v0d10v5 69840 0 w 2 l 16 nf 1 m 1 guard 0 topc 1 botc 1
-device cascode_diode1 sky130_fd_pr__pfet_g5v0d10v5 73430 0 w 2 l 16 nf 1 m 1 guard 0 topc 1 botc 1
-device shift_diode0 sky130_fd_pr__pfet_g5v0d10v5 77420 0 w 2 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device start0 sky130_fd_pr__pfet_g5v0d10v5 0 -486 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device start1 sky130_fd_pr__pfet_g5v0d10v5 4390 -486 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device start2 sky130_fd_pr__pfet_g5v0d10v5 8780 -486 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device start3 sky130_fd_pr__pfet_g5v0d10v5 13170 -486 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device start4 sky130_fd_pr__pfet_g5v0d10v5 17560 -486 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device start5 sky130_fd_pr__pfet_g5v0d10v5 21950 -486 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device start6 sky130_fd_pr__pfet_g5v0d10v5 26340 -486 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device start7 sky130_fd_pr__pfet_g5v0d10v5 30730 -486 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device start8 sky130_fd_pr__pfet_g5v0d10v5 30730 0 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device start9 sky130_fd_pr__pfet_g5v0d10v5 26340 0 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device start10 sky130_fd_pr__pfet_g5v0d10v5 21950 0 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device start11 sky130_fd_pr__pfet_g5v0d10v5 17560 0 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device start12 sky130_fd_pr__pfet_g5v0d10v5 13170 0 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device start13 sky130_fd_pr__pfet_g5v0d10v5 8780 0 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device start14 sky130_fd_pr__pfet_g5v0d10v5 4390 0 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device start15 sky130_fd_pr__pfet_g5v0d10v5 0 0 w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 1
+device cascode_diode0 sky130_fd_pr__pfet_g5v0d10v5 36815 0 w 2 l 16 nf 1 m 1 guard 0 topc 1 botc 1
+device cascode_diode1 sky130_fd_pr__pfet_g5v0d10v5 40405 0 w 2 l 16 nf 1 m 1 guard 0 topc 1 botc 1
+device shift_diode0 sky130_fd_pr__pfet_g5v0d10v5 44395 0 w 2 l 20 nf 1 m 1 guard 0 topc 1 botc 1
 
 # nwell guard ring
-rect mvnsd -2315 -521 79735 -401
-rect locali -2315 -521 79735 -401
-rect metal1 -2315 -521 79735 -401
-rect mvnsd -2315 401 79735 521
-rect locali -2315 401 79735 521
-rect metal1 -2315 401 79735 521
-rect mvnsd -2315 -401 -2195 401
-rect locali -2315 -401 -2195 401
-rect metal1 -2315 -401 -2195 401
-rect mvnsd 79615 -401 79735 401
-rect locali 79615 -401 79735 401
-rect metal1 79615 -401 79735 401
-rect mvnsc -2195 -478 79615 -444
-rect viali -2195 -478 79615 -444
-rect mvnsc -2195 444 79615 478
-rect viali -2195 444 79615 478
-rect mvnsc -2272 -341 -2238 341
-rect viali -2272 -341 -2238 341
-rect mvnsc 79658 -341 79692 341
-rect viali 79658 -341 79692 341
-rect nwell -2395 -601 79815 601
+rect mvnsd -2315 -849 46710 -729
+rect locali -2315 -849 46710 -729
+rect metal1 -2315 -849 46710 -729
+rect mvnsd -2315 401 46710 521
+rect locali -2315 401 46710 521
+rect metal1 -2315 401 46710 521
+rect mvnsd -2315 -729 -2195 401
+rect locali -2315 -729 -2195 401
+rect metal1 -2315 -729 -2195 401
+rect mvnsd 46590 -729 46710 401
+rect locali 46590 -729 46710 401
+rect metal1 46590 -729 46710 401
+rect mvnsc -2195 -806 46590 -772
+rect viali -2195 -806 46590 -772
+rect mvnsc -2195 444 46590 478
+rect viali -2195 444 46590 478
+rect mvnsc -2272 -669 -2238 341
+rect viali -2272 -669 -2238 341
+rect mvnsc 46633 -669 46667 341
+rect viali 46633 -669 46667 341
+rect nwell -2395 -929 46790 601
 
 # trunks
-rect metal3 -2315 -781 79735 -621
-rect metal3 -2315 621 79735 781
-rect metal3 -2315 881 79735 1041
-rect metal3 -2315 1141 79735 1301
-rect metal3 -2315 1401 79735 1561
+rect metal3 -2315 -1109 46710 -949
+rect metal3 -2315 621 46710 781
+rect metal3 -2315 881 46710 1041
+rect metal3 -2315 1141 46710 1301
+rect metal3 -2315 1401 46710 1561
 
 # straps
-rect via1 -2061 -42 -1997 22
-rect metal2 -2061 -741 -1997 22
-rect via2 -2069 -741 -1989 -661
+rect via1 35154 -200 35218 -136
+rect metal2 35154 -1069 35218 -136
+rect via2 35146 -1069 35226 -989
+rect metal1 38421 -32 38799 32
+rect metal1 35219 241 42001 287
+rect via1 36783 232 36847 296
+rect metal2 36783 232 36847 1261
+rect via2 36775 1181 36855 1261
+rect via1 42002 136 42066 200
+rect metal2 42002 136 42066 1261
+rect via2 41994 1181 42074 1261
+rect metal1 38809 241 42001 287
+rect via1 42334 -200 42398 -136
+rect metal2 42334 -1069 42398 -136
+rect via2 42326 -1069 42406 -989
+rect via1 46392 136 46456 200
+rect metal2 46392 136 46456 1521
+rect via2 46384 1441 46464 1521
+rect metal1 42399 241 46391 287
+rect via1 44363 232 44427 296
+rect metal2 44363 232 44427 1521
+rect via2 44355 1441 44435 1521
+rect via1 -2061 -528 -1997 -464
+rect metal2 -2061 -1069 -1997 -464
+rect via2 -2069 -1069 -1989 -989
+rect metal1 2006 -518 2384 -454
 rect metal1 2006 -32 2384 32
-rect metal1 -1996 83 6386 129
-rect via1 -32 74 32 138
-rect metal2 -32 74 32 1001
-rect via2 -40 921 40 1001
+rect metal1 6396 -518 6774 -454
 rect metal1 6396 -32 6774 32
-rect metal1 2394 83 10776 129
+rect metal1 10786 -518 11164 -454
 rect metal1 10786 -32 11164 32
-rect metal1 6784 83 15166 129
+rect metal1 15176 -518 15554 -454
 rect metal1 15176 -32 15554 32
-rect metal1 11174 83 19556 129
+rect metal1 19566 -518 19944 -454
 rect metal1 19566 -32 19944 32
-rect metal1 15564 83 23946 129
+rect metal1 23956 -518 24334 -454
 rect metal1 23956 -32 24334 32
-rect metal1 19954 83 28336 129
+rect metal1 28346 -518 28724 -454
 rect metal1 28346 -32 28724 32
-rect metal1 24344 83 32726 129
-rect metal1 32736 -32 33114 32
-rect metal1 28734 83 37116 129
-rect metal1 37126 -32 37504 32
-rect metal1 33124 83 41506 129
-rect metal1 41516 -32 41894 32
-rect metal1 37514 83 45896 129
-rect metal1 45906 -32 46284 32
-rect metal1 41904 83 50286 129
-rect metal1 50296 -32 50674 32
-rect metal1 46294 83 54676 129
-rect metal1 54686 -32 55064 32
-rect metal1 50684 83 59066 129
-rect metal1 59076 -32 59454 32
-rect metal1 55074 83 63456 129
-rect metal1 63466 -32 63844 32
-rect metal1 59464 83 67846 129
-rect via1 67847 -22 67911 42
-rect metal2 67847 -22 67911 741
-rect via2 67839 661 67919 741
-rect metal1 63854 83 67846 129
-rect via1 68179 -200 68243 -136
-rect metal2 68179 -741 68243 -136
-rect via2 68171 -741 68251 -661
-rect metal1 71446 -32 71824 32
-rect metal1 68244 241 75026 287
-rect via1 69808 232 69872 296
-rect metal2 69808 232 69872 1261
-rect via2 69800 1181 69880 1261
-rect via1 75027 136 75091 200
-rect metal2 75027 136 75091 1261
-rect via2 75019 1181 75099 1261
-rect metal1 71834 241 75026 287
-rect via1 75359 -200 75423 -136
-rect metal2 75359 -741 75423 -136
-rect via2 75351 -741 75431 -661
-rect via1 79417 136 79481 200
-rect metal2 79417 136 79481 1521
-rect via2 79409 1441 79489 1521
-rect metal1 75424 241 79416 287
-rect via1 77388 232 77452 296
-rect metal2 77388 232 77452 1521
-rect via2 77380 1441 77460 1521
+rect metal1 -1996 -403 32726 -357
+rect metal1 -1996 83 32726 129
+rect via1 32727 -508 32791 -444
+rect via1 32727 -42 32791 22
+rect metal2 32727 -508 32791 22
+rect via1 30698 -412 30762 -348
+rect via1 30698 74 30762 138
+rect metal2 30698 -412 30762 138
+rect metal2 30698 74 30762 1001
+rect via2 30690 921 30770 1001
+rect via1 -2061 -22 -1997 42
+rect metal2 -2061 -22 -1997 741
+rect via2 -2069 661 -1989 741
 
 # ring to body, ports
-rect via1 -2287 -493 -2223 -429
-rect metal2 -2287 -741 -2223 -429
-rect via2 -2295 -741 -2215 -661
-rect via1 79643 -493 79707 -429
-rect metal2 79643 -741 79707 -429
-rect via2 79635 -741 79715 -661
-pin SU metal3 -2315 621 79735 781 1 signal
-pin VSS metal3 -2315 881 79735 1041 2 ground
-pin VCASP metal3 -2315 1141 79735 1301 3 signal
-pin DA metal3 -2315 1401 79735 1561 4 signal
-pin VDD metal3 -2315 -781 79735 -621 5 power
+rect via1 -2287 -821 -2223 -757
+rect metal2 -2287 -1069 -2223 -757
+rect via2 -2295 -1069 -2215 -989
+rect via1 46618 -821 46682 -757
+rect metal2 46618 -1069 46682 -757
+rect via2 46610 -1069 46690 -989
+pin SU metal3 -2315 621 46710 781 1 signal
+pin VSS metal3 -2315 881 46710 1041 2 ground
+pin VCASP metal3 -2315 1141 46710 1301 3 signal
+pin DA metal3 -2315 1401 46710 1561 4 signal
+pin VDD metal3 -2315 -1109 46710 -949 5 power
 
 load delay_bias
 
 # instance unit1_n
 box 0 0 0 0
-getcell delay_bias_unit1_n child 0 0 parent 2995 -5532
-rect metal3 2360 -4720 2800 -4560
-rect metal3 2160 -4460 2800 -4300
-rect metal3 1960 -4200 2800 -4040
-rect metal3 1760 -3940 2800 -3780
-rect metal3 1560 -3420 2800 -3260
-rect metal3 1360 -2900 2800 -2740
-rect metal3 1160 -2380 2800 -2220
-rect metal3 960 -2120 2800 -1960
-rect metal3 760 -1340 2800 -1180
-rect metal3 560 -820 2800 -660
-rect metal3 360 -560 2800 -400
-rect metal3 160 -6504 2800 -6344
-
-# instance unit2_n
-box 0 0 0 0
-getcell delay_bias_unit2_n child 0 0 parent 18205 -5532
-rect metal3 17570 -4720 18010 -4560
-rect metal3 17370 -4460 18010 -4300
-rect metal3 17170 -4200 18010 -4040
-rect metal3 16970 -3940 18010 -3780
-rect metal3 16770 -3420 18010 -3260
-rect metal3 16570 -2900 18010 -2740
-rect metal3 16370 -2380 18010 -2220
-rect metal3 16170 -2120 18010 -1960
-rect metal3 15970 -1340 18010 -1180
-rect metal3 15770 -820 18010 -660
-rect metal3 15570 -560 18010 -400
-rect metal3 15370 -6504 18010 -6344
-
-# instance sink_pair
-box 0 0 0 0
-getcell delay_bias_sink_pair child 0 0 parent 33999 -4924
-rect metal3 31580 -6216 32020 -6056
-rect metal3 31380 -6476 32020 -6316
-rect metal3 31180 -6736 32020 -6576
-rect metal3 30980 -6996 32020 -6836
-rect metal3 30780 -5956 32020 -5796
-rect metal3 30580 -5696 32020 -5536
+getcell delay_bias_unit1_n child 0 0 parent -42969 -15412
+rect metal3 -43604 -14600 -43164 -14440
+rect metal3 -43804 -14340 -43164 -14180
+rect metal3 -44004 -14080 -43164 -13920
+rect metal3 -44204 -13820 -43164 -13660
+rect metal3 -44404 -13300 -43164 -13140
+rect metal3 -44604 -12780 -43164 -12620
+rect metal3 -44804 -12260 -43164 -12100
+rect metal3 -45004 -12000 -43164 -11840
+rect metal3 -45204 -11220 -43164 -11060
+rect metal3 -45404 -10700 -43164 -10540
+rect metal3 -45604 -10440 -43164 -10280
+rect metal3 -45804 -16384 -43164 -16224
 
 # instance leg1
 box 0 0 0 0
-getcell delay_bias_leg1 child 0 0 parent 47231 -8066
-rect metal3 44444 -4084 45116 -3924
-rect metal3 44244 -2784 45116 -2624
-rect metal3 44044 -1340 45116 -1180
-rect metal3 43844 -1080 45116 -920
-rect metal3 43644 -820 45116 -660
-rect metal3 43444 -560 45116 -400
-rect metal3 43244 -8680 45116 -8520
+getcell delay_bias_leg1 child 0 0 parent -26607 -17946
+rect metal3 -29394 -13964 -28722 -13804
+rect metal3 -29594 -12664 -28722 -12504
+rect metal3 -29794 -11220 -28722 -11060
+rect metal3 -29994 -10960 -28722 -10800
+rect metal3 -30194 -10700 -28722 -10540
+rect metal3 -30394 -10440 -28722 -10280
+rect metal3 -30594 -18560 -28722 -18400
+
+# instance sink_pair
+box 0 0 0 0
+getcell delay_bias_sink_pair child 0 0 parent -3153 -14804
+rect metal3 -5572 -16096 -5132 -15936
+rect metal3 5132 -16356 5572 -16196
+rect metal3 -5772 -16616 -5132 -16456
+rect metal3 5132 -16876 5772 -16716
+rect metal3 -5972 -15836 -5132 -15676
+rect metal3 5132 -15576 5972 -15416
 
 # instance leg2
 box 0 0 0 0
-getcell delay_bias_leg2 child 0 0 parent 71853 -8066
-rect metal3 69066 -4084 69738 -3924
-rect metal3 68866 -2784 69738 -2624
-rect metal3 68666 -1340 69738 -1180
-rect metal3 68466 -1080 69738 -920
-rect metal3 68266 -820 69738 -660
-rect metal3 68066 -560 69738 -400
-rect metal3 67866 -8680 69738 -8520
+getcell delay_bias_leg2 h child 0 0 parent 26607 -17946
+rect metal3 28722 -13964 29394 -13804
+rect metal3 28722 -12664 29594 -12504
+rect metal3 28722 -11220 29794 -11060
+rect metal3 28722 -10960 29994 -10800
+rect metal3 28722 -10700 30194 -10540
+rect metal3 28722 -10440 30394 -10280
+rect metal3 28722 -18560 30594 -18400
 
-# instance distribution
+# instance unit2_n
 box 0 0 0 0
-getcell delay_bias_distribution child 0 0 parent 94643 -2672
-rect metal3 93088 -1600 93528 -1440
-rect metal3 92888 -1080 93528 -920
-rect metal3 92688 -560 93528 -400
-rect metal3 92488 -3644 93528 -3484
-
-# instance core_nmos
-box 0 0 0 0
-getcell delay_bias_core_nmos child 0 0 parent 116223 -3156
-rect metal3 114468 -1340 114908 -1180
-rect metal3 114268 -1080 114908 -920
-rect metal3 114068 -820 114908 -660
-rect metal3 113868 -560 114908 -400
-rect metal3 113668 -4288 114908 -4128
-rect metal3 113468 -4548 114908 -4388
-rect metal3 113268 -4808 114908 -4648
-rect metal3 113068 -4028 114908 -3868
-
-# instance beta_resistor
-box 0 0 0 0
-getcell delay_bias_beta_resistor child 0 0 parent 155769 -1536
-rect metal3 155168 -3192 155608 -3032
-rect metal3 154968 -3452 155608 -3292
-rect metal3 154768 -2932 155608 -2772
-
-# instance bias_n
-box 0 0 0 0
-getcell delay_bias_bias_n child 0 0 parent 164759 -3132
-rect metal3 163004 -2120 163444 -1960
-rect metal3 162804 -1860 163444 -1700
-rect metal3 162604 -1600 163444 -1440
-rect metal3 162404 -1340 163444 -1180
-rect metal3 162204 -1080 163444 -920
-rect metal3 162004 -560 163444 -400
-rect metal3 161804 -4304 163444 -4144
-
-# instance trim
-box 0 0 0 0
-getcell delay_bias_trim child 0 0 parent 183619 -7444
-rect metal3 180984 -5604 181504 -5444
-rect metal3 180784 -4044 181504 -3884
-rect metal3 180584 -1600 181504 -1440
-rect metal3 180384 -1340 181504 -1180
-rect metal3 180184 -1080 181504 -920
-rect metal3 179984 -820 181504 -660
-rect metal3 179784 -560 181504 -400
-rect metal3 179584 -8100 181504 -7940
-rect metal3 179384 -1860 181504 -1700
-
-# instance cap1
-box 0 0 0 0
-getcell delay_bias_cap1 child 0 0 parent 6026 13540
-rect metal3 3160 16120 3600 16280
-rect metal3 2960 10800 3600 10960
+getcell delay_bias_unit2_n h child 0 0 parent 42969 -15412
+rect metal3 43164 -14600 43604 -14440
+rect metal3 43164 -14340 43804 -14180
+rect metal3 43164 -14080 44004 -13920
+rect metal3 43164 -13820 44204 -13660
+rect metal3 43164 -13300 44404 -13140
+rect metal3 43164 -12780 44604 -12620
+rect metal3 43164 -12260 44804 -12100
+rect metal3 43164 -12000 45004 -11840
+rect metal3 43164 -11220 45204 -11060
+rect metal3 43164 -10700 45404 -10540
+rect metal3 43164 -10440 45604 -10280
+rect metal3 43164 -16384 45804 -16224
 
 # instance unit1_p
 box 0 0 0 0
-getcell delay_bias_unit1_p child 0 0 parent 11927 11581
-rect metal3 11212 12462 11732 12622
-rect metal3 11012 12982 11732 13142
-rect metal3 10812 13242 11732 13402
-rect metal3 10612 13502 11732 13662
-rect metal3 10412 13762 11732 13922
-rect metal3 10212 14022 11732 14182
-rect metal3 10012 14542 11732 14702
-rect metal3 9812 15062 11732 15222
-rect metal3 9612 15322 11732 15482
-rect metal3 9412 10800 11732 10960
+getcell delay_bias_unit1_p child 0 0 parent -14857 -4699
+rect metal3 -15572 -3818 -15052 -3658
+rect metal3 -15772 -3298 -15052 -3138
+rect metal3 -15972 -3038 -15052 -2878
+rect metal3 -16172 -2778 -15052 -2618
+rect metal3 -16372 -2518 -15052 -2358
+rect metal3 -16572 -2258 -15052 -2098
+rect metal3 -16772 -1738 -15052 -1578
+rect metal3 -16972 -1218 -15052 -1058
+rect metal3 -17172 -958 -15052 -798
+rect metal3 -17372 -5480 -15052 -5320
 
-# instance unit2_p
+# instance cap1
 box 0 0 0 0
-getcell delay_bias_unit2_p child 0 0 parent 22507 11581
-rect metal3 21792 12462 22312 12622
-rect metal3 21592 12982 22312 13142
-rect metal3 21392 13242 22312 13402
-rect metal3 21192 13502 22312 13662
-rect metal3 20992 13762 22312 13922
-rect metal3 20792 14022 22312 14182
-rect metal3 20592 14542 22312 14702
-rect metal3 20392 15062 22312 15222
-rect metal3 20192 15322 22312 15482
-rect metal3 19992 10800 22312 10960
+getcell delay_bias_cap1 child 0 0 parent -3726 -2740
+rect metal3 -6592 -160 -6152 0
+rect metal3 -6792 -5480 -6152 -5320
 
 # instance cap2
 box 0 0 0 0
-getcell delay_bias_cap2 child 0 0 parent 35246 13540
-rect metal3 32380 16120 32820 16280
-rect metal3 32180 10800 32820 10960
+getcell delay_bias_cap2 h child 0 0 parent 3726 -2740
+rect metal3 6152 -160 6592 0
+rect metal3 6152 -5480 6792 -5320
 
-# instance turnaround
+# instance unit2_p
 box 0 0 0 0
-getcell delay_bias_turnaround child 0 0 parent 40467 11581
-rect metal3 39032 12202 39552 12362
-rect metal3 38832 12462 39552 12622
-rect metal3 38632 10800 39552 10960
+getcell delay_bias_unit2_p h child 0 0 parent 14857 -4699
+rect metal3 15052 -3818 15572 -3658
+rect metal3 15052 -3298 15772 -3138
+rect metal3 15052 -3038 15972 -2878
+rect metal3 15052 -2778 16172 -2618
+rect metal3 15052 -2518 16372 -2358
+rect metal3 15052 -2258 16572 -2098
+rect metal3 15052 -1738 16772 -1578
+rect metal3 15052 -1218 16972 -1058
+rect metal3 15052 -958 17172 -798
+rect metal3 15052 -5480 17372 -5320
+
+# instance trim
+box 0 0 0 0
+getcell delay_bias_trim child 0 0 parent -51680 -28404
+rect metal3 -54315 -26564 -53795 -26404
+rect metal3 -54515 -25004 -53795 -24844
+rect metal3 -54715 -22560 -53795 -22400
+rect metal3 -54915 -22300 -53795 -22140
+rect metal3 -55115 -22040 -53795 -21880
+rect metal3 -55315 -21780 -53795 -21620
+rect metal3 -55515 -21520 -53795 -21360
+rect metal3 -55715 -29060 -53795 -28900
+rect metal3 -55915 -22820 -53795 -22660
+
+# instance core_nmos
+box 0 0 0 0
+getcell delay_bias_core_nmos child 0 0 parent -39833 -39280
+rect metal3 -41588 -37464 -41148 -37304
+rect metal3 -41788 -37204 -41148 -37044
+rect metal3 -41988 -36944 -41148 -36784
+rect metal3 -42188 -36684 -41148 -36524
+rect metal3 -42388 -40412 -41148 -40252
+rect metal3 -42588 -40672 -41148 -40512
+rect metal3 -42788 -40932 -41148 -40772
+rect metal3 -42988 -40152 -41148 -39992
+
+# instance beta_resistor
+box 0 0 0 0
+getcell delay_bias_beta_resistor child 0 0 parent -287 -37660
+rect metal3 -888 -39316 -448 -39156
+rect metal3 -1088 -39576 -448 -39416
+rect metal3 -1288 -39056 -448 -38896
+
+# instance bias_n
+box 0 0 0 0
+getcell delay_bias_bias_n child 0 0 parent 8703 -39256
+rect metal3 6948 -38244 7388 -38084
+rect metal3 6748 -37984 7388 -37824
+rect metal3 6548 -37724 7388 -37564
+rect metal3 6348 -37464 7388 -37304
+rect metal3 6148 -37204 7388 -37044
+rect metal3 5948 -36684 7388 -36524
+rect metal3 5748 -40428 7388 -40268
+
+# instance distribution
+box 0 0 0 0
+getcell delay_bias_distribution child 0 0 parent 25483 -38796
+rect metal3 23928 -37724 24368 -37564
+rect metal3 23728 -37204 24368 -37044
+rect metal3 23528 -36684 24368 -36524
+rect metal3 23328 -39768 24368 -39608
 
 # instance core_pmos
 box 0 0 0 0
-getcell delay_bias_core_pmos child 0 0 parent 47279 11581
-rect metal3 45844 13124 46364 13284
-rect metal3 45644 13384 46364 13544
-rect metal3 45444 13644 46364 13804
-rect metal3 45244 13904 46364 14064
-rect metal3 45044 10800 46364 10960
+getcell delay_bias_core_pmos child 0 0 parent -38717 -32143
+rect metal3 -40152 -30600 -39632 -30440
+rect metal3 -40352 -30340 -39632 -30180
+rect metal3 -40552 -30080 -39632 -29920
+rect metal3 -40752 -29820 -39632 -29660
+rect metal3 -40952 -32924 -39632 -32764
 
 # instance level_shift
 box 0 0 0 0
-getcell delay_bias_level_shift child 0 0 parent 72059 11481
-rect metal3 71324 12002 71844 12162
-rect metal3 71124 10800 71844 10960
+getcell delay_bias_level_shift child 0 0 parent -13937 -32243
+rect metal3 -14672 -31722 -14152 -31562
+rect metal3 -14872 -32924 -14152 -32764
 
 # instance output_cascode
 box 0 0 0 0
-getcell delay_bias_output_cascode child 0 0 parent 74449 11781
-rect metal3 73714 12602 74234 12762
-rect metal3 73514 12862 74234 13022
-rect metal3 73314 10800 74234 10960
+getcell delay_bias_output_cascode child 0 0 parent -11547 -31943
+rect metal3 -12282 -31122 -11762 -30962
+rect metal3 -12482 -30862 -11762 -30702
+rect metal3 -12682 -32924 -11762 -32764
+
+# instance turnaround
+box 0 0 0 0
+getcell delay_bias_turnaround child 0 0 parent -8457 -32143
+rect metal3 -9892 -31522 -9372 -31362
+rect metal3 -10092 -31262 -9372 -31102
+rect metal3 -10292 -32924 -9372 -32764
 
 # instance bias_p
 box 0 0 0 0
-getcell delay_bias_bias_p child 0 0 parent 79139 11581
-rect metal3 76504 12202 77024 12362
-rect metal3 76304 12462 77024 12622
-rect metal3 76104 12722 77024 12882
-rect metal3 75904 12982 77024 13142
-rect metal3 75704 10800 77024 10960
+getcell delay_bias_bias_p child 0 0 parent -1077 -31815
+rect metal3 -3712 -31194 -3192 -31034
+rect metal3 -3912 -30934 -3192 -30774
+rect metal3 -4112 -30674 -3192 -30514
+rect metal3 -4312 -30414 -3192 -30254
+rect metal3 -4512 -32924 -3192 -32764
 
 # risers and tracks
-rect metal2 2368 -4680 2432 100
-rect via2 2360 -4680 2440 -4600
-rect via2 2360 20 2440 100
-rect metal2 2168 -4420 2232 300
-rect via2 2160 -4420 2240 -4340
-rect via2 2160 220 2240 300
-rect metal2 1968 -4160 2032 500
-rect via2 1960 -4160 2040 -4080
-rect via2 1960 420 2040 500
-rect metal2 1768 -3900 1832 700
-rect via2 1760 -3900 1840 -3820
-rect via2 1760 620 1840 700
-rect metal2 1568 -3380 1632 1100
-rect via2 1560 -3380 1640 -3300
-rect via2 1560 1020 1640 1100
-rect metal2 1368 -2860 1432 1500
-rect via2 1360 -2860 1440 -2780
-rect via2 1360 1420 1440 1500
-rect metal2 1168 -2340 1232 1900
-rect via2 1160 -2340 1240 -2260
-rect via2 1160 1820 1240 1900
-rect metal2 968 -2080 1032 2100
-rect via2 960 -2080 1040 -2000
-rect via2 960 2020 1040 2100
-rect metal2 768 -1300 832 2500
-rect via2 760 -1300 840 -1220
-rect via2 760 2420 840 2500
-rect metal2 568 -780 632 2900
-rect via2 560 -780 640 -700
-rect via2 560 2820 640 2900
-rect metal2 368 -520 432 3100
-rect via2 360 -520 440 -440
-rect via2 360 3020 440 3100
-rect metal2 168 -6464 232 3300
-rect via2 160 -6464 240 -6384
-rect via2 160 3220 240 3300
-rect metal2 17578 -4680 17642 3500
-rect via2 17570 -4680 17650 -4600
-rect via2 17570 3420 17650 3500
-rect metal2 17378 -4420 17442 300
-rect via2 17370 -4420 17450 -4340
-rect via2 17370 220 17450 300
-rect metal2 17178 -4160 17242 3700
-rect via2 17170 -4160 17250 -4080
-rect via2 17170 3620 17250 3700
-rect metal2 16978 -3900 17042 3900
-rect via2 16970 -3900 17050 -3820
-rect via2 16970 3820 17050 3900
-rect metal2 16778 -3380 16842 4300
-rect via2 16770 -3380 16850 -3300
-rect via2 16770 4220 16850 4300
-rect metal2 16578 -2860 16642 4700
-rect via2 16570 -2860 16650 -2780
-rect via2 16570 4620 16650 4700
-rect metal2 16378 -2340 16442 5100
-rect via2 16370 -2340 16450 -2260
-rect via2 16370 5020 16450 5100
-rect metal2 16178 -2080 16242 5300
-rect via2 16170 -2080 16250 -2000
-rect via2 16170 5220 16250 5300
-rect metal2 15978 -1300 16042 2500
-rect via2 15970 -1300 16050 -1220
-rect via2 15970 2420 16050 2500
-rect metal2 15778 -780 15842 5500
-rect via2 15770 -780 15850 -700
-rect via2 15770 5420 15850 5500
-rect metal2 15578 -520 15642 3100
-rect via2 15570 -520 15650 -440
-rect via2 15570 3020 15650 3100
-rect metal2 15378 -6464 15442 3300
-rect via2 15370 -6464 15450 -6384
-rect via2 15370 3220 15450 3300
-rect metal2 31588 -6176 31652 2900
-rect via2 31580 -6176 31660 -6096
-rect via2 31580 2820 31660 2900
-rect metal2 31388 -6436 31452 5500
-rect via2 31380 -6436 31460 -6356
-rect via2 31380 5420 31460 5500
-rect metal2 31188 -6696 31252 5700
-rect via2 31180 -6696 31260 -6616
-rect via2 31180 5620 31260 5700
-rect metal2 30988 -6956 31052 5700
-rect via2 30980 -6956 31060 -6876
-rect via2 30980 5620 31060 5700
-rect metal2 30788 -5916 30852 3300
-rect via2 30780 -5916 30860 -5836
-rect via2 30780 3220 30860 3300
-rect metal2 30588 -5656 30652 3300
-rect via2 30580 -5656 30660 -5576
-rect via2 30580 3220 30660 3300
-rect metal2 44452 -4044 44516 5900
-rect via2 44444 -4044 44524 -3964
-rect via2 44444 5820 44524 5900
-rect metal2 44252 -2744 44316 2900
-rect via2 44244 -2744 44324 -2664
-rect via2 44244 2820 44324 2900
-rect metal2 44052 -1300 44116 3300
-rect via2 44044 -1300 44124 -1220
-rect via2 44044 3220 44124 3300
-rect metal2 43852 -1040 43916 3300
-rect via2 43844 -1040 43924 -960
-rect via2 43844 3220 43924 3300
-rect metal2 43652 -780 43716 3300
-rect via2 43644 -780 43724 -700
-rect via2 43644 3220 43724 3300
-rect metal2 43452 -520 43516 3100
-rect via2 43444 -520 43524 -440
-rect via2 43444 3020 43524 3100
-rect metal2 43252 -8640 43316 3300
-rect via2 43244 -8640 43324 -8560
-rect via2 43244 3220 43324 3300
-rect metal2 69074 -4044 69138 5900
-rect via2 69066 -4044 69146 -3964
-rect via2 69066 5820 69146 5900
-rect metal2 68874 -2744 68938 5500
-rect via2 68866 -2744 68946 -2664
-rect via2 68866 5420 68946 5500
-rect metal2 68674 -1300 68738 6100
-rect via2 68666 -1300 68746 -1220
-rect via2 68666 6020 68746 6100
-rect metal2 68474 -1040 68538 6300
-rect via2 68466 -1040 68546 -960
-rect via2 68466 6220 68546 6300
-rect metal2 68274 -780 68338 6500
-rect via2 68266 -780 68346 -700
-rect via2 68266 6420 68346 6500
-rect metal2 68074 -520 68138 6700
-rect via2 68066 -520 68146 -440
-rect via2 68066 6620 68146 6700
-rect metal2 67874 -8640 67938 3300
-rect via2 67866 -8640 67946 -8560
-rect via2 67866 3220 67946 3300
-rect metal2 93096 -1560 93160 5700
-rect via2 93088 -1560 93168 -1480
-rect via2 93088 5620 93168 5700
-rect metal2 92896 -1040 92960 2500
-rect via2 92888 -1040 92968 -960
-rect via2 92888 2420 92968 2500
-rect metal2 92696 -520 92760 6900
-rect via2 92688 -520 92768 -440
-rect via2 92688 6820 92768 6900
-rect metal2 92496 -3604 92560 3300
-rect via2 92488 -3604 92568 -3524
-rect via2 92488 3220 92568 3300
-rect metal2 114476 -1300 114540 7100
-rect via2 114468 -1300 114548 -1220
-rect via2 114468 7020 114548 7100
-rect metal2 114276 -1040 114340 7300
-rect via2 114268 -1040 114348 -960
-rect via2 114268 7220 114348 7300
-rect metal2 114076 -780 114140 7500
-rect via2 114068 -780 114148 -700
-rect via2 114068 7420 114148 7500
-rect metal2 113876 -520 113940 2500
-rect via2 113868 -520 113948 -440
-rect via2 113868 2420 113948 2500
-rect metal2 113676 -4248 113740 3300
-rect via2 113668 -4248 113748 -4168
-rect via2 113668 3220 113748 3300
-rect metal2 113476 -4508 113540 7700
-rect via2 113468 -4508 113548 -4428
-rect via2 113468 7620 113548 7700
-rect metal2 113276 -4768 113340 3300
-rect via2 113268 -4768 113348 -4688
-rect via2 113268 3220 113348 3300
-rect metal2 113076 -3988 113140 3300
-rect via2 113068 -3988 113148 -3908
-rect via2 113068 3220 113148 3300
-rect metal2 155176 -3152 155240 7700
-rect via2 155168 -3152 155248 -3072
-rect via2 155168 7620 155248 7700
-rect metal2 154976 -3412 155040 3300
-rect via2 154968 -3412 155048 -3332
-rect via2 154968 3220 155048 3300
-rect metal2 154776 -2892 154840 3300
-rect via2 154768 -2892 154848 -2812
-rect via2 154768 3220 154848 3300
-rect metal2 163012 -2080 163076 7900
-rect via2 163004 -2080 163084 -2000
-rect via2 163004 7820 163084 7900
-rect metal2 162812 -1820 162876 7100
-rect via2 162804 -1820 162884 -1740
-rect via2 162804 7020 162884 7100
-rect metal2 162612 -1560 162676 7300
-rect via2 162604 -1560 162684 -1480
-rect via2 162604 7220 162684 7300
-rect metal2 162412 -1300 162476 8100
-rect via2 162404 -1300 162484 -1220
-rect via2 162404 8020 162484 8100
-rect metal2 162212 -1040 162276 8300
-rect via2 162204 -1040 162284 -960
-rect via2 162204 8220 162284 8300
-rect metal2 162012 -520 162076 2500
-rect via2 162004 -520 162084 -440
-rect via2 162004 2420 162084 2500
-rect metal2 161812 -4264 161876 3300
-rect via2 161804 -4264 161884 -4184
-rect via2 161804 3220 161884 3300
-rect metal2 180992 -5564 181056 7500
-rect via2 180984 -5564 181064 -5484
-rect via2 180984 7420 181064 7500
-rect metal2 180792 -4004 180856 8500
-rect via2 180784 -4004 180864 -3924
-rect via2 180784 8420 180864 8500
-rect metal2 180592 -1560 180656 8700
-rect via2 180584 -1560 180664 -1480
-rect via2 180584 8620 180664 8700
-rect metal2 180392 -1300 180456 8900
-rect via2 180384 -1300 180464 -1220
-rect via2 180384 8820 180464 8900
-rect metal2 180192 -1040 180256 9100
-rect via2 180184 -1040 180264 -960
-rect via2 180184 9020 180264 9100
-rect metal2 179992 -780 180056 9300
-rect via2 179984 -780 180064 -700
-rect via2 179984 9220 180064 9300
-rect metal2 179792 -520 179856 9500
-rect via2 179784 -520 179864 -440
-rect via2 179784 9420 179864 9500
-rect metal2 179592 -8060 179656 3100
-rect via2 179584 -8060 179664 -7980
-rect via2 179584 3020 179664 3100
-rect metal2 179392 -1820 179456 3300
-rect via2 179384 -1820 179464 -1740
-rect via2 179384 3220 179464 3300
-rect metal2 3168 1420 3232 16240
-rect via2 3160 1420 3240 1500
-rect via2 3160 16160 3240 16240
-rect metal2 2968 3220 3032 10920
-rect via2 2960 3220 3040 3300
-rect via2 2960 10840 3040 10920
-rect metal2 11220 1420 11284 12582
-rect via2 11212 1420 11292 1500
-rect via2 11212 12502 11292 12582
-rect metal2 11020 20 11084 13102
-rect via2 11012 20 11092 100
-rect via2 11012 13022 11092 13102
-rect metal2 10820 9620 10884 13362
-rect via2 10812 9620 10892 9700
-rect via2 10812 13282 10892 13362
-rect metal2 10620 220 10684 13622
-rect via2 10612 220 10692 300
-rect via2 10612 13542 10692 13622
-rect metal2 10420 420 10484 13882
-rect via2 10412 420 10492 500
-rect via2 10412 13802 10492 13882
-rect metal2 10220 620 10284 14142
-rect via2 10212 620 10292 700
-rect via2 10212 14062 10292 14142
-rect metal2 10020 1020 10084 14662
-rect via2 10012 1020 10092 1100
-rect via2 10012 14582 10092 14662
-rect metal2 9820 1820 9884 15182
-rect via2 9812 1820 9892 1900
-rect via2 9812 15102 9892 15182
-rect metal2 9620 2020 9684 15442
-rect via2 9612 2020 9692 2100
-rect via2 9612 15362 9692 15442
-rect metal2 9420 3020 9484 10920
-rect via2 9412 3020 9492 3100
-rect via2 9412 10840 9492 10920
-rect metal2 21800 4620 21864 12582
-rect via2 21792 4620 21872 4700
-rect via2 21792 12502 21872 12582
-rect metal2 21600 3420 21664 13102
-rect via2 21592 3420 21672 3500
-rect via2 21592 13022 21672 13102
-rect metal2 21400 9820 21464 13362
-rect via2 21392 9820 21472 9900
-rect via2 21392 13282 21472 13362
-rect metal2 21200 220 21264 13622
-rect via2 21192 220 21272 300
-rect via2 21192 13542 21272 13622
-rect metal2 21000 3620 21064 13882
-rect via2 20992 3620 21072 3700
-rect via2 20992 13802 21072 13882
-rect metal2 20800 3820 20864 14142
-rect via2 20792 3820 20872 3900
-rect via2 20792 14062 20872 14142
-rect metal2 20600 4220 20664 14662
-rect via2 20592 4220 20672 4300
-rect via2 20592 14582 20672 14662
-rect metal2 20400 5020 20464 15182
-rect via2 20392 5020 20472 5100
-rect via2 20392 15102 20472 15182
-rect metal2 20200 5220 20264 15442
-rect via2 20192 5220 20272 5300
-rect via2 20192 15362 20272 15442
-rect metal2 20000 3020 20064 10920
-rect via2 19992 3020 20072 3100
-rect via2 19992 10840 20072 10920
-rect metal2 32388 4620 32452 16240
-rect via2 32380 4620 32460 4700
-rect via2 32380 16160 32460 16240
-rect metal2 32188 3220 32252 10920
-rect via2 32180 3220 32260 3300
-rect via2 32180 10840 32260 10920
-rect metal2 39040 6820 39104 12322
-rect via2 39032 6820 39112 6900
-rect via2 39032 12242 39112 12322
-rect metal2 38840 5820 38904 12582
-rect via2 38832 5820 38912 5900
-rect via2 38832 12502 38912 12582
-rect metal2 38640 3020 38704 10920
-rect via2 38632 3020 38712 3100
-rect via2 38632 10840 38712 10920
-rect metal2 45852 7220 45916 13244
-rect via2 45844 7220 45924 7300
-rect via2 45844 13164 45924 13244
-rect metal2 45652 7020 45716 13504
-rect via2 45644 7020 45724 7100
-rect via2 45644 13424 45724 13504
-rect metal2 45452 2420 45516 13764
-rect via2 45444 2420 45524 2500
-rect via2 45444 13684 45524 13764
-rect metal2 45252 8020 45316 14024
-rect via2 45244 8020 45324 8100
-rect via2 45244 13944 45324 14024
-rect metal2 45052 3020 45116 10920
-rect via2 45044 3020 45124 3100
-rect via2 45044 10840 45124 10920
-rect metal2 71332 8220 71396 12122
-rect via2 71324 8220 71404 8300
-rect via2 71324 12042 71404 12122
-rect metal2 71132 10020 71196 10920
-rect via2 71124 10020 71204 10100
-rect via2 71124 10840 71204 10920
-rect metal2 73722 10220 73786 12722
-rect via2 73714 10220 73794 10300
-rect via2 73714 12642 73794 12722
-rect metal2 73522 8220 73586 12982
-rect via2 73514 8220 73594 8300
-rect via2 73514 12902 73594 12982
-rect metal2 73322 8420 73386 10920
-rect via2 73314 8420 73394 8500
-rect via2 73314 10840 73394 10920
-rect metal2 76512 7820 76576 12322
-rect via2 76504 7820 76584 7900
-rect via2 76504 12242 76584 12322
-rect metal2 76312 3220 76376 12582
-rect via2 76304 3220 76384 3300
-rect via2 76304 12502 76384 12582
-rect metal2 76112 8020 76176 12842
-rect via2 76104 8020 76184 8100
-rect via2 76104 12762 76184 12842
-rect metal2 75912 10020 75976 13102
-rect via2 75904 10020 75984 10100
-rect via2 75904 13022 75984 13102
-rect metal2 75712 3020 75776 10920
-rect via2 75704 3020 75784 3100
-rect via2 75704 10840 75784 10920
-rect metal3 2320 0 11132 120
-rect metal3 2120 200 21312 320
-rect metal3 1920 400 10532 520
-rect metal3 1720 600 10332 720
-rect metal3 1520 1000 10132 1120
-rect metal3 1320 1400 11332 1520
-rect metal3 1120 1800 9932 1920
-rect metal3 920 2000 9732 2120
-rect metal3 720 2400 162124 2520
-rect metal3 520 2800 44364 2920
-rect metal3 320 3000 179704 3120
-rect metal3 120 3200 179504 3320
-rect metal3 17530 3400 21712 3520
-rect metal3 17130 3600 21112 3720
-rect metal3 16930 3800 20912 3920
-rect metal3 16730 4200 20712 4320
-rect metal3 16530 4600 32500 4720
-rect metal3 16330 5000 20512 5120
-rect metal3 16130 5200 20312 5320
-rect metal3 15730 5400 68986 5520
-rect metal3 30940 5600 93208 5720
-rect metal3 38792 5800 69186 5920
-rect metal3 68626 6000 69026 6120
-rect metal3 68426 6200 68826 6320
-rect metal3 68226 6400 68626 6520
-rect metal3 68026 6600 68426 6720
-rect metal3 38992 6800 92808 6920
-rect metal3 45604 7000 162924 7120
-rect metal3 45804 7200 162724 7320
-rect metal3 114028 7400 181104 7520
-rect metal3 113428 7600 155288 7720
-rect metal3 76464 7800 163124 7920
-rect metal3 45204 8000 162524 8120
-rect metal3 71284 8200 162324 8320
-rect metal3 73274 8400 180904 8520
-rect metal3 180544 8600 180944 8720
-rect metal3 180344 8800 180744 8920
-rect metal3 180144 9000 180544 9120
-rect metal3 179944 9200 180344 9320
-rect metal3 179744 9400 180144 9520
-rect metal3 10772 9600 11172 9720
-rect metal3 21352 9800 21752 9920
-rect metal3 71084 10000 76024 10120
-rect metal3 73674 10200 74074 10320
+rect metal2 -43596 -14560 -43532 -8380
+rect via2 -43604 -14560 -43524 -14480
+rect via2 -43604 -8460 -43524 -8380
+rect metal2 -43796 -14300 -43732 -7180
+rect via2 -43804 -14300 -43724 -14220
+rect via2 -43804 -7260 -43724 -7180
+rect metal2 -43996 -14040 -43932 -8180
+rect via2 -44004 -14040 -43924 -13960
+rect via2 -44004 -8260 -43924 -8180
+rect metal2 -44196 -13780 -44132 -7980
+rect via2 -44204 -13780 -44124 -13700
+rect via2 -44204 -8060 -44124 -7980
+rect metal2 -44396 -13260 -44332 -9380
+rect via2 -44404 -13260 -44324 -13180
+rect via2 -44404 -9460 -44324 -9380
+rect metal2 -44596 -12740 -44532 -9780
+rect via2 -44604 -12740 -44524 -12660
+rect via2 -44604 -9860 -44524 -9780
+rect metal2 -44796 -12220 -44732 -8580
+rect via2 -44804 -12220 -44724 -12140
+rect via2 -44804 -8660 -44724 -8580
+rect metal2 -44996 -11960 -44932 -7780
+rect via2 -45004 -11960 -44924 -11880
+rect via2 -45004 -7860 -44924 -7780
+rect metal2 -45196 -11180 -45132 -8980
+rect via2 -45204 -11180 -45124 -11100
+rect via2 -45204 -9060 -45124 -8980
+rect metal2 -45396 -10660 -45332 -7580
+rect via2 -45404 -10660 -45324 -10580
+rect via2 -45404 -7660 -45324 -7580
+rect metal2 -45596 -10400 -45532 -6980
+rect via2 -45604 -10400 -45524 -10320
+rect via2 -45604 -7060 -45524 -6980
+rect metal2 -45796 -16344 -45732 -6780
+rect via2 -45804 -16344 -45724 -16264
+rect via2 -45804 -6860 -45724 -6780
+rect metal2 -29386 -13924 -29322 -6580
+rect via2 -29394 -13924 -29314 -13844
+rect via2 -29394 -6660 -29314 -6580
+rect metal2 -29586 -12624 -29522 -7580
+rect via2 -29594 -12624 -29514 -12544
+rect via2 -29594 -7660 -29514 -7580
+rect metal2 -29786 -11180 -29722 -6780
+rect via2 -29794 -11180 -29714 -11100
+rect via2 -29794 -6860 -29714 -6780
+rect metal2 -29986 -10920 -29922 -6780
+rect via2 -29994 -10920 -29914 -10840
+rect via2 -29994 -6860 -29914 -6780
+rect metal2 -30186 -10660 -30122 -6780
+rect via2 -30194 -10660 -30114 -10580
+rect via2 -30194 -6860 -30114 -6780
+rect metal2 -30386 -10400 -30322 -6980
+rect via2 -30394 -10400 -30314 -10320
+rect via2 -30394 -7060 -30314 -6980
+rect metal2 -30586 -18520 -30522 -6780
+rect via2 -30594 -18520 -30514 -18440
+rect via2 -30594 -6860 -30514 -6780
+rect metal2 -5564 -16056 -5500 -7580
+rect via2 -5572 -16056 -5492 -15976
+rect via2 -5572 -7660 -5492 -7580
+rect metal2 5500 -16316 5564 -7580
+rect via2 5492 -16316 5572 -16236
+rect via2 5492 -7660 5572 -7580
+rect metal2 -5764 -16576 -5700 -6380
+rect via2 -5772 -16576 -5692 -16496
+rect via2 -5772 -6460 -5692 -6380
+rect metal2 5700 -16836 5764 -6380
+rect via2 5692 -16836 5772 -16756
+rect via2 5692 -6460 5772 -6380
+rect metal2 -5964 -15796 -5900 -6780
+rect via2 -5972 -15796 -5892 -15716
+rect via2 -5972 -6860 -5892 -6780
+rect metal2 5900 -15536 5964 -6780
+rect via2 5892 -15536 5972 -15456
+rect via2 5892 -6860 5972 -6780
+rect metal2 29322 -13924 29386 -6580
+rect via2 29314 -13924 29394 -13844
+rect via2 29314 -6660 29394 -6580
+rect metal2 29522 -12624 29586 -7580
+rect via2 29514 -12624 29594 -12544
+rect via2 29514 -7660 29594 -7580
+rect metal2 29722 -11180 29786 -6580
+rect via2 29714 -11180 29794 -11100
+rect via2 29714 -6660 29794 -6580
+rect metal2 29922 -10920 29986 -6380
+rect via2 29914 -10920 29994 -10840
+rect via2 29914 -6460 29994 -6380
+rect metal2 30122 -10660 30186 -6180
+rect via2 30114 -10660 30194 -10580
+rect via2 30114 -6260 30194 -6180
+rect metal2 30322 -10400 30386 -5980
+rect via2 30314 -10400 30394 -10320
+rect via2 30314 -6060 30394 -5980
+rect metal2 30522 -18520 30586 -6780
+rect via2 30514 -18520 30594 -18440
+rect via2 30514 -6860 30594 -6780
+rect metal2 43532 -14560 43596 -8380
+rect via2 43524 -14560 43604 -14480
+rect via2 43524 -8460 43604 -8380
+rect metal2 43732 -14300 43796 -7180
+rect via2 43724 -14300 43804 -14220
+rect via2 43724 -7260 43804 -7180
+rect metal2 43932 -14040 43996 -8180
+rect via2 43924 -14040 44004 -13960
+rect via2 43924 -8260 44004 -8180
+rect metal2 44132 -13780 44196 -7980
+rect via2 44124 -13780 44204 -13700
+rect via2 44124 -8060 44204 -7980
+rect metal2 44332 -13260 44396 -9380
+rect via2 44324 -13260 44404 -13180
+rect via2 44324 -9460 44404 -9380
+rect metal2 44532 -12740 44596 -9780
+rect via2 44524 -12740 44604 -12660
+rect via2 44524 -9860 44604 -9780
+rect metal2 44732 -12220 44796 -8580
+rect via2 44724 -12220 44804 -12140
+rect via2 44724 -8660 44804 -8580
+rect metal2 44932 -11960 44996 -7780
+rect via2 44924 -11960 45004 -11880
+rect via2 44924 -7860 45004 -7780
+rect metal2 45132 -11180 45196 -8980
+rect via2 45124 -11180 45204 -11100
+rect via2 45124 -9060 45204 -8980
+rect metal2 45332 -10660 45396 -7580
+rect via2 45324 -10660 45404 -10580
+rect via2 45324 -7660 45404 -7580
+rect metal2 45532 -10400 45596 -6980
+rect via2 45524 -10400 45604 -10320
+rect via2 45524 -7060 45604 -6980
+rect metal2 45732 -16344 45796 -6780
+rect via2 45724 -16344 45804 -16264
+rect via2 45724 -6860 45804 -6780
+rect metal2 -15564 -9860 -15500 -3698
+rect via2 -15572 -9860 -15492 -9780
+rect via2 -15572 -3778 -15492 -3698
+rect metal2 -15764 -8460 -15700 -3178
+rect via2 -15772 -8460 -15692 -8380
+rect via2 -15772 -3258 -15692 -3178
+rect metal2 -15964 -7460 -15900 -2918
+rect via2 -15972 -7460 -15892 -7380
+rect via2 -15972 -2998 -15892 -2918
+rect metal2 -16164 -7260 -16100 -2658
+rect via2 -16172 -7260 -16092 -7180
+rect via2 -16172 -2738 -16092 -2658
+rect metal2 -16364 -8260 -16300 -2398
+rect via2 -16372 -8260 -16292 -8180
+rect via2 -16372 -2478 -16292 -2398
+rect metal2 -16564 -8060 -16500 -2138
+rect via2 -16572 -8060 -16492 -7980
+rect via2 -16572 -2218 -16492 -2138
+rect metal2 -16764 -9460 -16700 -1618
+rect via2 -16772 -9460 -16692 -9380
+rect via2 -16772 -1698 -16692 -1618
+rect metal2 -16964 -8660 -16900 -1098
+rect via2 -16972 -8660 -16892 -8580
+rect via2 -16972 -1178 -16892 -1098
+rect metal2 -17164 -7860 -17100 -838
+rect via2 -17172 -7860 -17092 -7780
+rect via2 -17172 -918 -17092 -838
+rect metal2 -17364 -7060 -17300 -5360
+rect via2 -17372 -7060 -17292 -6980
+rect via2 -17372 -5440 -17292 -5360
+rect metal2 -6584 -9860 -6520 -40
+rect via2 -6592 -9860 -6512 -9780
+rect via2 -6592 -120 -6512 -40
+rect metal2 -6784 -6860 -6720 -5360
+rect via2 -6792 -6860 -6712 -6780
+rect via2 -6792 -5440 -6712 -5360
+rect metal2 6520 -9860 6584 -40
+rect via2 6512 -9860 6592 -9780
+rect via2 6512 -120 6592 -40
+rect metal2 6720 -6860 6784 -5360
+rect via2 6712 -6860 6792 -6780
+rect via2 6712 -5440 6792 -5360
+rect metal2 15500 -9860 15564 -3698
+rect via2 15492 -9860 15572 -9780
+rect via2 15492 -3778 15572 -3698
+rect metal2 15700 -8460 15764 -3178
+rect via2 15692 -8460 15772 -8380
+rect via2 15692 -3258 15772 -3178
+rect metal2 15900 -7460 15964 -2918
+rect via2 15892 -7460 15972 -7380
+rect via2 15892 -2998 15972 -2918
+rect metal2 16100 -7260 16164 -2658
+rect via2 16092 -7260 16172 -7180
+rect via2 16092 -2738 16172 -2658
+rect metal2 16300 -8260 16364 -2398
+rect via2 16292 -8260 16372 -8180
+rect via2 16292 -2478 16372 -2398
+rect metal2 16500 -8060 16564 -2138
+rect via2 16492 -8060 16572 -7980
+rect via2 16492 -2218 16572 -2138
+rect metal2 16700 -9460 16764 -1618
+rect via2 16692 -9460 16772 -9380
+rect via2 16692 -1698 16772 -1618
+rect metal2 16900 -8660 16964 -1098
+rect via2 16892 -8660 16972 -8580
+rect via2 16892 -1178 16972 -1098
+rect metal2 17100 -7860 17164 -838
+rect via2 17092 -7860 17172 -7780
+rect via2 17092 -918 17172 -838
+rect metal2 17300 -7060 17364 -5360
+rect via2 17292 -7060 17372 -6980
+rect via2 17292 -5440 17372 -5360
+rect metal2 -54307 -26524 -54243 -20860
+rect via2 -54315 -26524 -54235 -26444
+rect via2 -54315 -20940 -54235 -20860
+rect metal2 -54507 -24964 -54443 -20660
+rect via2 -54515 -24964 -54435 -24884
+rect via2 -54515 -20740 -54435 -20660
+rect metal2 -54707 -22520 -54643 -20860
+rect via2 -54715 -22520 -54635 -22440
+rect via2 -54715 -20940 -54635 -20860
+rect metal2 -54907 -22260 -54843 -20660
+rect via2 -54915 -22260 -54835 -22180
+rect via2 -54915 -20740 -54835 -20660
+rect metal2 -55107 -22000 -55043 -20460
+rect via2 -55115 -22000 -55035 -21920
+rect via2 -55115 -20540 -55035 -20460
+rect metal2 -55307 -21740 -55243 -20260
+rect via2 -55315 -21740 -55235 -21660
+rect via2 -55315 -20340 -55235 -20260
+rect metal2 -55507 -21480 -55443 -20060
+rect via2 -55515 -21480 -55435 -21400
+rect via2 -55515 -20140 -55435 -20060
+rect metal2 -55707 -29020 -55643 -19860
+rect via2 -55715 -29020 -55635 -28940
+rect via2 -55715 -19940 -55635 -19860
+rect metal2 -55907 -22780 -55843 -19660
+rect via2 -55915 -22780 -55835 -22700
+rect via2 -55915 -19740 -55835 -19660
+rect metal2 -41580 -37424 -41516 -35624
+rect via2 -41588 -37424 -41508 -37344
+rect via2 -41588 -35704 -41508 -35624
+rect metal2 -41780 -37164 -41716 -35424
+rect via2 -41788 -37164 -41708 -37084
+rect via2 -41788 -35504 -41708 -35424
+rect metal2 -41980 -36904 -41916 -35224
+rect via2 -41988 -36904 -41908 -36824
+rect via2 -41988 -35304 -41908 -35224
+rect metal2 -42180 -36644 -42116 -36024
+rect via2 -42188 -36644 -42108 -36564
+rect via2 -42188 -36104 -42108 -36024
+rect metal2 -42380 -40372 -42316 -35024
+rect via2 -42388 -40372 -42308 -40292
+rect via2 -42388 -35104 -42308 -35024
+rect metal2 -42580 -40632 -42516 -34824
+rect via2 -42588 -40632 -42508 -40552
+rect via2 -42588 -34904 -42508 -34824
+rect metal2 -42780 -40892 -42716 -35024
+rect via2 -42788 -40892 -42708 -40812
+rect via2 -42788 -35104 -42708 -35024
+rect metal2 -42980 -40112 -42916 -35024
+rect via2 -42988 -40112 -42908 -40032
+rect via2 -42988 -35104 -42908 -35024
+rect metal2 -880 -39276 -816 -34824
+rect via2 -888 -39276 -808 -39196
+rect via2 -888 -34904 -808 -34824
+rect metal2 -1080 -39536 -1016 -35024
+rect via2 -1088 -39536 -1008 -39456
+rect via2 -1088 -35104 -1008 -35024
+rect metal2 -1280 -39016 -1216 -35024
+rect via2 -1288 -39016 -1208 -38936
+rect via2 -1288 -35104 -1208 -35024
+rect metal2 6956 -38204 7020 -34624
+rect via2 6948 -38204 7028 -38124
+rect via2 6948 -34704 7028 -34624
+rect metal2 6756 -37944 6820 -35624
+rect via2 6748 -37944 6828 -37864
+rect via2 6748 -35704 6828 -35624
+rect metal2 6556 -37684 6620 -35424
+rect via2 6548 -37684 6628 -37604
+rect via2 6548 -35504 6628 -35424
+rect metal2 6356 -37424 6420 -34424
+rect via2 6348 -37424 6428 -37344
+rect via2 6348 -34504 6428 -34424
+rect metal2 6156 -37164 6220 -34224
+rect via2 6148 -37164 6228 -37084
+rect via2 6148 -34304 6228 -34224
+rect metal2 5956 -36644 6020 -36024
+rect via2 5948 -36644 6028 -36564
+rect via2 5948 -36104 6028 -36024
+rect metal2 5756 -40388 5820 -35024
+rect via2 5748 -40388 5828 -40308
+rect via2 5748 -35104 5828 -35024
+rect metal2 23936 -37684 24000 -35224
+rect via2 23928 -37684 24008 -37604
+rect via2 23928 -35304 24008 -35224
+rect metal2 23736 -37164 23800 -36024
+rect via2 23728 -37164 23808 -37084
+rect via2 23728 -36104 23808 -36024
+rect metal2 23536 -36644 23600 -34024
+rect via2 23528 -36644 23608 -36564
+rect via2 23528 -34104 23608 -34024
+rect metal2 23336 -39728 23400 -35024
+rect via2 23328 -39728 23408 -39648
+rect via2 23328 -35104 23408 -35024
+rect metal2 -40144 -35504 -40080 -30480
+rect via2 -40152 -35504 -40072 -35424
+rect via2 -40152 -30560 -40072 -30480
+rect metal2 -40344 -35704 -40280 -30220
+rect via2 -40352 -35704 -40272 -35624
+rect via2 -40352 -30300 -40272 -30220
+rect metal2 -40544 -36104 -40480 -29960
+rect via2 -40552 -36104 -40472 -36024
+rect via2 -40552 -30040 -40472 -29960
+rect metal2 -40744 -34504 -40680 -29700
+rect via2 -40752 -34504 -40672 -34424
+rect via2 -40752 -29780 -40672 -29700
+rect metal2 -40944 -33904 -40880 -32804
+rect via2 -40952 -33904 -40872 -33824
+rect via2 -40952 -32884 -40872 -32804
+rect metal2 -14664 -34304 -14600 -31602
+rect via2 -14672 -34304 -14592 -34224
+rect via2 -14672 -31682 -14592 -31602
+rect metal2 -14864 -34704 -14800 -32804
+rect via2 -14872 -34704 -14792 -34624
+rect via2 -14872 -32884 -14792 -32804
+rect metal2 -12274 -34104 -12210 -31002
+rect via2 -12282 -34104 -12202 -34024
+rect via2 -12282 -31082 -12202 -31002
+rect metal2 -12474 -34304 -12410 -30742
+rect via2 -12482 -34304 -12402 -34224
+rect via2 -12482 -30822 -12402 -30742
+rect metal2 -12674 -33704 -12610 -32804
+rect via2 -12682 -33704 -12602 -33624
+rect via2 -12682 -32884 -12602 -32804
+rect metal2 -9884 -34104 -9820 -31402
+rect via2 -9892 -34104 -9812 -34024
+rect via2 -9892 -31482 -9812 -31402
+rect metal2 -10084 -33504 -10020 -31142
+rect via2 -10092 -33504 -10012 -33424
+rect via2 -10092 -31222 -10012 -31142
+rect metal2 -10284 -33904 -10220 -32804
+rect via2 -10292 -33904 -10212 -33824
+rect via2 -10292 -32884 -10212 -32804
+rect metal2 -3704 -34704 -3640 -31074
+rect via2 -3712 -34704 -3632 -34624
+rect via2 -3712 -31154 -3632 -31074
+rect metal2 -3904 -35104 -3840 -30814
+rect via2 -3912 -35104 -3832 -35024
+rect via2 -3912 -30894 -3832 -30814
+rect metal2 -4104 -34504 -4040 -30554
+rect via2 -4112 -34504 -4032 -34424
+rect via2 -4112 -30634 -4032 -30554
+rect metal2 -4304 -34704 -4240 -30294
+rect via2 -4312 -34704 -4232 -34624
+rect via2 -4312 -30374 -4232 -30294
+rect metal2 -4504 -33904 -4440 -32804
+rect via2 -4512 -33904 -4432 -33824
+rect via2 -4512 -32884 -4432 -32804
+rect metal3 -44644 -9880 -6472 -9760
+rect metal3 6472 -9880 44644 -9760
+rect metal3 -44444 -9480 -16652 -9360
+rect metal3 16652 -9480 44444 -9360
+rect metal3 -45244 -9080 45244 -8960
+rect metal3 -44844 -8680 -16852 -8560
+rect metal3 16852 -8680 44844 -8560
+rect metal3 -43644 -8480 -15652 -8360
+rect metal3 15652 -8480 43644 -8360
+rect metal3 -44044 -8280 -16252 -8160
+rect metal3 16252 -8280 44044 -8160
+rect metal3 -58075 -8080 -16452 -7960
+rect metal3 16452 -8080 58075 -7960
+rect metal3 -58075 -7880 -17052 -7760
+rect metal3 17052 -7880 58075 -7760
+rect metal3 -45444 -7680 -5452 -7560
+rect metal3 5452 -7680 45444 -7560
+rect metal3 -58075 -7480 -15852 -7360
+rect metal3 15852 -7480 58075 -7360
+rect metal3 -58075 -7280 43844 -7160
+rect metal3 -58075 -7080 58075 -6960
+rect metal3 -58075 -6880 57075 -6760
+rect metal3 -29434 -6680 29434 -6560
+rect metal3 29674 -6680 58075 -6560
+rect metal3 -58075 -6480 5812 -6360
+rect metal3 29874 -6480 58075 -6360
+rect metal3 30074 -6280 58075 -6160
+rect metal3 30274 -6080 58075 -5960
+rect metal3 -54355 -20960 -680 -20840
+rect metal3 -58075 -20960 -54595 -20840
+rect metal3 -54555 -20760 -280 -20640
+rect metal3 -58075 -20760 -54795 -20640
+rect metal3 -58075 -20560 -54995 -20440
+rect metal3 -58075 -20360 -55195 -20240
+rect metal3 -58075 -20160 -55395 -20040
+rect metal3 -58075 -19960 58075 -19840
+rect metal3 -57075 -19760 57075 -19640
+rect metal3 -42228 -36124 23848 -36004
+rect metal3 -41628 -35724 6868 -35604
+rect metal3 -41828 -35524 6668 -35404
+rect metal3 -42028 -35324 -680 -35204
+rect metal3 -120 -35324 24048 -35204
+rect metal3 -57075 -35124 57075 -35004
+rect metal3 -42628 -34924 -768 -34804
+rect metal3 -3752 -34724 7068 -34604
+rect metal3 -14912 -34724 -4192 -34604
+rect metal3 -40792 -34524 6468 -34404
+rect metal3 -14712 -34324 6268 -34204
+rect metal3 -9932 -34124 23648 -34004
+rect metal3 -58075 -34124 -12162 -34004
+rect metal3 -58075 -33924 58075 -33804
+rect metal3 -12722 -33724 -280 -33604
+rect metal3 -10132 -33524 520 -33404
+
+# joins between bands
+rect metal4 -860 -35324 -740 -20840
+rect via3 -840 -20940 -760 -20860
+rect via3 -840 -35304 -760 -35224
+rect metal4 -460 -33724 -340 -20640
+rect via3 -440 -20740 -360 -20660
+rect via3 -440 -33704 -360 -33624
+rect metal4 -60 -35324 60 -6360
+rect via3 -40 -6460 40 -6380
+rect via3 -40 -35304 40 -35224
+rect metal4 340 -33524 460 -6560
+rect via3 360 -6660 440 -6580
+rect via3 360 -33504 440 -33424
+rect metal4 740 -36124 860 -8960
+rect via3 760 -9060 840 -8980
+rect via3 760 -36104 840 -36024
+
+# supply rings
+rect metal4 -57075 -41932 57075 -41332
+rect metal4 -57075 400 57075 1000
+rect metal4 -57075 -41932 -56475 1000
+rect metal4 56475 -41932 57075 1000
+rect via3 -56965 -6860 -56885 -6780
+rect via3 -56665 -6860 -56585 -6780
+rect via3 56885 -6860 56965 -6780
+rect via3 56585 -6860 56665 -6780
+rect via3 -56965 -19740 -56885 -19660
+rect via3 -56665 -19740 -56585 -19660
+rect via3 56885 -19740 56965 -19660
+rect via3 56585 -19740 56665 -19660
+rect via3 -56965 -35104 -56885 -35024
+rect via3 -56665 -35104 -56585 -35024
+rect via3 56885 -35104 56965 -35024
+rect via3 56585 -35104 56665 -35024
+rect metal4 -58075 -42932 58075 -42332
+rect metal4 -58075 1400 58075 2000
+rect metal4 -58075 -42932 -57475 2000
+rect metal4 57475 -42932 58075 2000
+rect via3 -57965 -7060 -57885 -6980
+rect via3 -57665 -7060 -57585 -6980
+rect via3 57885 -7060 57965 -6980
+rect via3 57585 -7060 57665 -6980
+rect via3 -57965 -19940 -57885 -19860
+rect via3 -57665 -19940 -57585 -19860
+rect via3 57885 -19940 57965 -19860
+rect via3 57585 -19940 57665 -19860
+rect via3 -57965 -33904 -57885 -33824
+rect via3 -57665 -33904 -57585 -33824
+rect via3 57885 -33904 57965 -33824
+rect via3 57585 -33904 57665 -33824
 
 # ports and nets
-box 2320 0 11132 120
-label SMPB1 c metal3
-pin SMP metal3 2120 200 21312 320 1 signal
-box 1920 400 10532 520
-label STARTB1 c metal3
-pin START1 metal3 1720 600 10332 720 2 signal
-box 1520 1000 10132 1120
-label DONE1 c metal3
-box 1320 1400 11332 1520
+box -44644 -9880 -6472 -9760
 label X1 c metal3
-box 1120 1800 9932 1920
-label DONEB1 c metal3
-pin OUT1 metal3 920 2000 9732 2120 3 signal
-box 720 2400 162124 2520
-label VCN c metal3
-box 520 2800 44364 2920
-label SM1 c metal3
-pin VDD metal3 320 3000 179704 3120 4 power
-pin VSS metal3 120 3200 179504 3320 5 ground
-box 17530 3400 21712 3520
-label SMPB2 c metal3
-box 17130 3600 21112 3720
-label STARTB2 c metal3
-pin START2 metal3 16930 3800 20912 3920 6 signal
-box 16730 4200 20712 4320
-label DONE2 c metal3
-box 16530 4600 32500 4720
+box 6472 -9880 44644 -9760
 label X2 c metal3
-box 16330 5000 20512 5120
+box -44444 -9480 -16652 -9360
+label DONE1 c metal3
+box 16652 -9480 44444 -9360
+label DONE2 c metal3
+box -45244 -9080 45244 -8960
+label VCN c metal3
+box -44844 -8680 -16852 -8560
+label DONEB1 c metal3
+box 16852 -8680 44844 -8560
 label DONEB2 c metal3
-pin OUT2 metal3 16130 5200 20312 5320 7 signal
-box 15730 5400 68986 5520
+box -43644 -8480 -15652 -8360
+label SMPB1 c metal3
+box 15652 -8480 43644 -8360
+label SMPB2 c metal3
+box -44044 -8280 -16252 -8160
+label STARTB1 c metal3
+box 16252 -8280 44044 -8160
+label STARTB2 c metal3
+pin START1 metal3 -58075 -8080 -57675 -7960 1 signal
+pin START2 metal3 57675 -8080 58075 -7960 2 signal
+pin OUT1 metal3 -58075 -7880 -57675 -7760 3 signal
+pin OUT2 metal3 57675 -7880 58075 -7760 4 signal
+box -45444 -7680 -5452 -7560
+label SM1 c metal3
+box 5452 -7680 45444 -7560
 label SM2 c metal3
-pin IBIAS metal3 30940 5600 93208 5720 8 signal
-box 38792 5800 69186 5920
+pin VC1 metal3 -58075 -7480 -57675 -7360 5 signal
+pin VC2 metal3 57675 -7480 58075 -7360 6 signal
+pin SMP metal3 -58075 -7280 -57675 -7160 7 signal
+pin VDD metal3 -58075 -7080 -57675 -6960 8 power
+pin VSS metal3 -58075 -6880 -57675 -6760 9 ground
+box -29434 -6680 29434 -6560
 label TN c metal3
-pin PTRIM0 metal3 68626 6000 69026 6120 9 signal
-pin PTRIM1 metal3 68426 6200 68826 6320 10 signal
-pin PTRIM2 metal3 68226 6400 68626 6520 11 signal
-pin PTRIM3 metal3 68026 6600 68426 6720 12 signal
-box 38992 6800 92808 6920
-label TP c metal3
-box 45604 7000 162924 7120
-label NG c metal3
-box 45804 7200 162724 7320
-label PG c metal3
-box 114028 7400 181104 7520
+pin PTRIM0 metal3 57675 -6680 58075 -6560 10 signal
+pin IBIAS metal3 -58075 -6480 -57675 -6360 11 signal
+pin PTRIM1 metal3 57675 -6480 58075 -6360 12 signal
+pin PTRIM2 metal3 57675 -6280 58075 -6160 13 signal
+pin PTRIM3 metal3 57675 -6080 58075 -5960 14 signal
+box -54355 -20960 -680 -20840
 label AIN c metal3
-box 113428 7600 155288 7720
-label SR c metal3
-box 76464 7800 163124 7920
-label SU c metal3
-box 45204 8000 162524 8120
-label VCASP c metal3
-box 71284 8200 162324 8320
-label VCO c metal3
-box 73274 8400 180904 8520
+pin TRIM0 metal3 -58075 -20960 -57675 -20840 15 signal
+box -54555 -20760 -280 -20640
 label AOUT c metal3
-pin TRIM0 metal3 180544 8600 180944 8720 13 signal
-pin TRIM1 metal3 180344 8800 180744 8920 14 signal
-pin TRIM2 metal3 180144 9000 180544 9120 15 signal
-pin TRIM3 metal3 179944 9200 180344 9320 16 signal
-pin TRIM4 metal3 179744 9400 180144 9520 17 signal
-pin VC1 metal3 10772 9600 11172 9720 18 signal
-pin VC2 metal3 21352 9800 21752 9920 19 signal
-box 71084 10000 76024 10120
+pin TRIM1 metal3 -58075 -20760 -57675 -20640 16 signal
+pin TRIM2 metal3 -58075 -20560 -57675 -20440 17 signal
+pin TRIM3 metal3 -58075 -20360 -57675 -20240 18 signal
+pin TRIM4 metal3 -58075 -20160 -57675 -20040 19 signal
+box -41628 -35724 6868 -35604
+label NG c metal3
+box -41828 -35524 6668 -35404
+label PG c metal3
+box -42628 -34924 -768 -34804
+label SR c metal3
+box -3752 -34724 7068 -34604
+label SU c metal3
+box -14912 -34724 -4192 -34604
 label DA c metal3
-pin IREF metal3 73674 10200 74074 10320 20 signal
+box -40792 -34524 6468 -34404
+label VCASP c metal3
+box -14712 -34324 6268 -34204
+label VCO c metal3
+box -9932 -34124 23648 -34004
+label TP c metal3
+pin IREF metal3 -58075 -34124 -57675 -34004 20 signal
 
 select top cell
 expand
@@ -4415,40 +4465,40 @@ gds write build/gds/delay_bias.gds
 lef write [file join [file dirname [info script]] delay_bias.lef]
 load delay_bias_unit1_n
 gds write build/gds/delay_bias_unit1_n.gds
-load delay_bias_unit2_n
-gds write build/gds/delay_bias_unit2_n.gds
-load delay_bias_sink_pair
-gds write build/gds/delay_bias_sink_pair.gds
 load delay_bias_leg1
 gds write build/gds/delay_bias_leg1.gds
+load delay_bias_sink_pair
+gds write build/gds/delay_bias_sink_pair.gds
 load delay_bias_leg2
 gds write build/gds/delay_bias_leg2.gds
-load delay_bias_distribution
-gds write build/gds/delay_bias_distribution.gds
+load delay_bias_unit2_n
+gds write build/gds/delay_bias_unit2_n.gds
+load delay_bias_unit1_p
+gds write build/gds/delay_bias_unit1_p.gds
+load delay_bias_cap1
+gds write build/gds/delay_bias_cap1.gds
+load delay_bias_cap2
+gds write build/gds/delay_bias_cap2.gds
+load delay_bias_unit2_p
+gds write build/gds/delay_bias_unit2_p.gds
+load delay_bias_trim
+gds write build/gds/delay_bias_trim.gds
 load delay_bias_core_nmos
 gds write build/gds/delay_bias_core_nmos.gds
 load delay_bias_beta_resistor
 gds write build/gds/delay_bias_beta_resistor.gds
 load delay_bias_bias_n
 gds write build/gds/delay_bias_bias_n.gds
-load delay_bias_trim
-gds write build/gds/delay_bias_trim.gds
-load delay_bias_cap1
-gds write build/gds/delay_bias_cap1.gds
-load delay_bias_unit1_p
-gds write build/gds/delay_bias_unit1_p.gds
-load delay_bias_unit2_p
-gds write build/gds/delay_bias_unit2_p.gds
-load delay_bias_cap2
-gds write build/gds/delay_bias_cap2.gds
-load delay_bias_turnaround
-gds write build/gds/delay_bias_turnaround.gds
+load delay_bias_distribution
+gds write build/gds/delay_bias_distribution.gds
 load delay_bias_core_pmos
 gds write build/gds/delay_bias_core_pmos.gds
 load delay_bias_level_shift
 gds write build/gds/delay_bias_level_shift.gds
 load delay_bias_output_cascode
 gds write build/gds/delay_bias_output_cascode.gds
+load delay_bias_turnaround
+gds write build/gds/delay_bias_turnaround.gds
 load delay_bias_bias_p
 gds write build/gds/delay_bias_bias_p.gds
 quit -noprompt

@@ -15,5 +15,5 @@ ring = { kind = "ptap", width = 0.6, space = 0.5 }
 [load]
 primitive = "devices"
 type = "pmos"
-devices = [{ name = "Diode", w = 2.0, l = 4.0, stack = 2 }]
+devices = [{ name = "Diode", w = 2.0, l = 4.0, stack = 2, rows = 1 }]
 ring = { kind = "nwell", width = 0.6, space = 0.5 }

@@ -15,5 +15,5 @@ ring = { kind = "ptap", width = 0.6, space = 0.5 }
 [load]
 primitive = "devices"
 type = "pmos"
-devices = [{ name = "diode", w = 2.005, l = 4.0, stack = 2 }]
+devices = [{ name = "diode", w = 2.005, l = 4.0, stack = 2, rows = 1 }]
 ring = { kind = "nwell", width = 0.6, space = 0.5 }

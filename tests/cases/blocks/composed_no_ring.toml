@@ -14,5 +14,5 @@ separate_sources = false
 [load]
 primitive = "devices"
 type = "pmos"
-devices = [{ name = "diode", w = 2.0, l = 4.0, stack = 2 }]
+devices = [{ name = "diode", w = 2.0, l = 4.0, stack = 2, rows = 1 }]
 ring = { kind = "nwell", width = 0.6, space = 0.5 }

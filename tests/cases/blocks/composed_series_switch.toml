@@ -3,7 +3,7 @@
 [switch]
 primitive = "devices"
 type = "nmos"
-devices = [{ name = "chain", w = 1.0, l = 0.8, stack = 3 }]
+devices = [{ name = "chain", w = 1.0, l = 0.8, stack = 3, rows = 1 }]
 ring = { kind = "ptap", width = 0.6, space = 0.5 }
 
 [cap]

@@ -29,6 +29,19 @@ extract all
 quit -noprompt
 """
 
+# Extract the block's cells one by one for their ports, then the block flat for its devices and nets
+EXTRACT_PLACED = """\
+gds read {gds}
+load {cell}
+extract no all
+extract all
+select top cell
+flatten {cell}_flat
+load {cell}_flat
+extract all
+quit -noprompt
+"""
+
 
 class GeometryError(Exception):
     pass
@@ -61,13 +74,17 @@ def region(layout, layer):
     return db.Region(layout.top_cell().begin_shapes_rec(index)).merged()
 
 
-def read_extraction(path):
+def read_lines(path):
     path = Path(path)
     if not path.is_file():
         raise GeometryError(f"no extraction at {path}")
+    return list(enumerate(path.read_text(errors="replace").splitlines(), 1))
+
+
+def read_extraction(path):
     nm_per_unit = None
     devices, ports = [], set()
-    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+    for number, line in read_lines(path):
         if line.startswith("scale "):
             fields = line.split()
             try:
@@ -75,11 +92,12 @@ def read_extraction(path):
             except (IndexError, ValueError, ZeroDivisionError):
                 raise GeometryError(f"{path}:{number}: cannot read the scale line") from None
         if line.split()[:1] == ["port"]:
-            fields = shlex.split(line, posix=False)
-            if len(fields) < 2:
-                raise GeometryError(f"{path}:{number}: cannot read the port line")
-            ports.add(fields[1].strip('"'))
+            ports.add(port_name(path, number, line))
         if not line.startswith("device "):
+            continue
+
+        # Leave out resistors and capacitors, and read every other device as a MOS
+        if line.split()[1:2] in (["rsubckt"], ["csubckt"]):
             continue
         if nm_per_unit is None:
             raise GeometryError(f"{path}:{number}: a device comes before the scale line")
@@ -88,6 +106,58 @@ def read_extraction(path):
         except (IndexError, ValueError):
             raise GeometryError(f"{path}:{number}: cannot read the device line") from None
     return devices, ports
+
+
+def port_name(path, number, line):
+    fields = shlex.split(line, posix=False)
+    if len(fields) < 2:
+        raise GeometryError(f"{path}:{number}: cannot read the port line")
+    return fields[1].strip('"')
+
+
+def read_ports(path):
+    return {port_name(path, number, line) for number, line in read_lines(path) if line.split()[:1] == ["port"]}
+
+
+# Map every name of a flat extraction, a node's own or one that Magic made equivalent to it, to the node's name
+# The substrate line names a node as well, the one that the body ties join
+def read_nets(path):
+    parent = {}
+
+    def root(name):
+        parent.setdefault(name, name)
+        while parent[name] != name:
+            name = parent[name]
+        return name
+
+    nodes = []
+    for number, line in read_lines(path):
+        kind = line.split()[:1]
+        if kind not in (["node"], ["substrate"], ["equiv"]):
+            continue
+        fields = [field.strip('"') for field in shlex.split(line, posix=False)]
+        if len(fields) < (3 if kind == ["equiv"] else 2):
+            raise GeometryError(f"{path}:{number}: cannot read the {kind[0]} line")
+        if kind != ["equiv"]:
+            nodes.append(fields[1])
+            root(fields[1])
+        else:
+            parent[root(fields[1])] = root(fields[2])
+    named = {root(node): node for node in nodes}
+    return {name: named[root(name)] for name in parent if root(name) in named}
+
+
+# Uses of each cell in the top cell of a hierarchical extraction
+def read_uses(path):
+    uses = {}
+    for number, line in read_lines(path):
+        if line.split()[:1] != ["use"]:
+            continue
+        fields = line.split()
+        if len(fields) < 3:
+            raise GeometryError(f"{path}:{number}: cannot read the use line")
+        uses.setdefault(fields[1], []).append(fields[2])
+    return uses
 
 
 def parse_device(line, nm_per_unit):
@@ -107,11 +177,11 @@ def parse_device(line, nm_per_unit):
     return Device(model, point, gate, terminals)
 
 
-def extract(gds, cell, work):
+def extract(gds, cell, work, steps=EXTRACT):
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
     script = work / "extract.tcl"
-    script.write_text(EXTRACT.format(gds=Path(gds).resolve(), cell=cell))
+    script.write_text(steps.format(gds=Path(gds).resolve(), cell=cell))
     command = ["magic", "-dnull", "-noconsole", "-rcfile", str(kit.magicrc()), script.name]
     try:
         with open(work / "extract.log", "w") as log:
@@ -148,7 +218,7 @@ def unringed(layout, devices):
     nwell = region(layout, NWELL)
     tap = region(layout, TAP)
     rings = {"n": (tap & region(layout, PSDM)).merged(), "p": (tap & region(layout, NSDM)).merged()}
-    missing = 0
+    missing = []
     for device in devices:
         gate = db.Region(device.polygon)
         kind = "p" if not (gate & nwell).is_empty() else "n"
@@ -161,7 +231,7 @@ def unringed(layout, devices):
             enclosing = [ring for ring in enclosing
                          if any(not db.Region(ring).inside(db.Region(well)).is_empty() for well in wells)]
         if not enclosing:
-            missing += 1
+            missing.append(device)
     return missing
 
 
@@ -242,15 +312,20 @@ def check_cell(cell, gds, extraction, matched=True, unit=None, joined=()):
     if not devices:
         raise GeometryError(f"the extraction of {cell} holds no device")
     match(layout, devices)
-    ports = join_sources(devices, ports, joined)
 
     # Ring sub-check
     missing = unringed(layout, devices)
     if missing:
-        failures.append(f"FAIL {cell}: {missing} of {len(devices)} MOS gates lie outside the hole of every "
+        failures.append(f"FAIL {cell}: {len(missing)} of {len(devices)} MOS gates lie outside the hole of every "
                         "closed guard ring of their kind")
+    summary, side_failures = check_sides(cell, devices, ports, matched, unit, joined)
+    return summary, failures + side_failures
 
-    # Side sub-check on the matched units only, every side of a group against every other, the worst first
+
+# Side sub-check on the matched units only, every side of a group against every other, the worst first
+def check_sides(cell, devices, ports, matched=True, unit=None, joined=()):
+    failures = []
+    ports = join_sources(devices, ports, joined)
     held = devices if unit is None else [device for device in devices if is_unit(device, unit)]
     if not held:
         raise GeometryError(f"the extraction of {cell} holds no {unit[0]} gate of L = {unit[1]} nm and W = {unit[2]} nm")
@@ -278,6 +353,7 @@ def join_sources(devices, ports, joined):
         raise GeometryError(f"the extraction has no port {', '.join(missing)}, which the cell's sources should be")
     if not joined:
         return ports
+    joined = tuple(dict.fromkeys(joined))
     name = "+".join(joined)
     for device in devices:
         device.terminals = [name if terminal in joined else terminal for terminal in device.terminals]
@@ -309,17 +385,123 @@ def held_unit(block):
     return device, kit.nm(section["unit"]["l"]), kit.nm(section["unit"]["w"])
 
 
+def holds_gates(block):
+    return block.primitive in MOS_PRIMITIVES + ("devices",)
+
+
 def check_block(block, gds_folder, work):
     gds = Path(gds_folder) / f"{block.name}.gds"
-    if block.primitive not in MOS_PRIMITIVES + ("devices",):
-        return (f"geometry: {block.name}: a {block.primitive.replace('_', ' ')} has no MOS gate, "
-                "so there is nothing to hold"), []
+    if not holds_gates(block):
+        return nothing_to_hold(block), []
     read_layout(gds)
     print(f"geometry: {block.name}: extracting {gds}", flush=True)
     extraction = extract(gds, block.name, Path(work) / block.name)
     if block.primitive == "devices":
         return check_cell(block.name, gds, extraction, matched=False)
     return check_cell(block.name, gds, extraction, matched(block), held_unit(block), joined_sources(block))
+
+
+def nothing_to_hold(block):
+    return (f"geometry: {block.name}: a {block.primitive.replace('_', ' ')} has no MOS gate, "
+            "so there is nothing to hold")
+
+
+# Bounding box of each instance as placed in the block's top cell, transformation applied
+def placements(layout, composite):
+    found = {}
+    for instance in layout.top_cell().each_inst():
+        found.setdefault(instance.cell.name, []).append(instance.bbox())
+    for block in composite.instances:
+        count = len(found.get(block.name, []))
+        if count != 1:
+            raise GeometryError(f"the layout of {composite.name} places {count} instances of {block.name}, not one")
+    return {block.name: found[block.name][0] for block in composite.instances}
+
+
+def check_composite(composite, gds_folder, work):
+    gds = Path(gds_folder) / f"{composite.name}.gds"
+    read_layout(gds)
+    print(f"geometry: {composite.name}: extracting {gds} whole", flush=True)
+    folder = Path(work) / composite.name
+    extract(gds, composite.name, folder, EXTRACT_PLACED)
+    return check_placed(composite, gds, folder)
+
+
+# Check the block's gates in place, the rings of all and then the sides of each instance's own gates
+def check_placed(composite, gds, folder):
+    folder = Path(folder)
+    layout = read_layout(gds)
+    placed = placements(layout, composite)
+    devices, _ = read_extraction(folder / f"{composite.name}_flat.ext")
+    if not devices:
+        raise GeometryError(f"the extraction of {composite.name} holds no device")
+    match(layout, devices)
+    nets = read_nets(folder / f"{composite.name}_flat.ext")
+    uses = read_uses(folder / f"{composite.name}.ext")
+
+    # Give each gate to the one instance whose box holds it
+    owned = {name: [] for name in placed}
+    astray = []
+    for device in devices:
+        box = device.polygon.bbox()
+        owners = [name for name, bbox in placed.items() if box.inside(bbox)]
+        if len(owners) == 1:
+            owned[owners[0]].append(device)
+        else:
+            astray.append((device, len(owners)))
+    reports = [(f"geometry: {composite.name}: {len(devices)} gates in {len(placed)} placed instances", [])]
+
+    # Ring sub-check on every gate of the block
+    missing = unringed(layout, devices)
+    if missing:
+        counts = {}
+        for device in missing:
+            name = next((name for name, held in owned.items() if device in held), "no single instance")
+            counts[name] = counts.get(name, 0) + 1
+        where = ", ".join(f"{count} in {name}" for name, count in counts.items())
+        reports[0][1].append(f"FAIL {composite.name}: {len(missing)} of {len(devices)} MOS gates lie outside the "
+                             f"hole of every closed guard ring of their kind ({where})")
+
+    # Hold no instance's sides while a gate belongs to none or to two, since the sides would be incomplete
+    if astray:
+        device, count = astray[0]
+        box = device.polygon.bbox()
+        outside = sum(1 for _, owners in astray if owners == 0)
+        reports[0][1].append(
+            f"FAIL {composite.name}: {len(astray)} of {len(devices)} MOS gates lie in no instance's box ({outside}) "
+            f"or in more than one ({len(astray) - outside}), the first at ({box.center().x}, {box.center().y}) nm "
+            f"in {count} boxes, so no instance's sides were compared")
+        return reports
+
+    for block in composite.instances:
+        try:
+            reports.append(check_instance(block, owned[block.name], nets, uses, folder))
+        except GeometryError as error:
+            reports.append((f"geometry: {block.name}: not checked", [f"FAIL {block.name}: {error}"]))
+    return reports
+
+
+def check_instance(block, devices, nets, uses, folder):
+    if not devices:
+        if holds_gates(block):
+            raise GeometryError("the block places no MOS gate inside this instance's box")
+        return nothing_to_hold(block), []
+    found = uses.get(block.name, [])
+    if len(found) != 1:
+        raise GeometryError(f"the block's extraction uses this cell {len(found)} times, not once")
+
+    # Name the instance's ports by the block nets that the flat extraction joins them to
+    def net(port):
+        name = f"{found[0]}.{port}"
+        if name not in nets:
+            raise GeometryError(f"the block's extraction joins the port {port} to no net")
+        return nets[name]
+
+    ports = {net(port) for port in read_ports(folder / f"{block.name}.ext")}
+    if block.primitive not in MOS_PRIMITIVES:
+        return check_sides(block.name, devices, ports, matched=False)
+    joined = tuple(net(port) for port in joined_sources(block))
+    return check_sides(block.name, devices, ports, matched(block), held_unit(block), joined)
 
 
 def main(argv=None):
@@ -332,20 +514,16 @@ def main(argv=None):
 
     failed = checked = 0
     for cell in arguments.cells:
-        # Check a composed block instance by instance, in the cells that its layout script writes
+        # Check a composed block whole, as its instances are placed, and a primitive in its own cell
         try:
             found = params.load(Path(arguments.blocks) / f"{cell}.toml")
-            blocks = found.instances if isinstance(found, params.Composite) else [found]
-        except params.ParamError as error:
-            blocks = []
-            print(f"geometry: {cell}: not checked", flush=True)
-            print(f"FAIL {cell}: {error}", flush=True)
-            failed += 1
-        for block in blocks:
-            try:
-                summary, failures = check_block(block, arguments.gds, arguments.work)
-            except GeometryError as error:
-                summary, failures = f"geometry: {block.name}: not checked", [f"FAIL {block.name}: {error}"]
+            if isinstance(found, params.Composite):
+                reports = check_composite(found, arguments.gds, arguments.work)
+            else:
+                reports = [check_block(found, arguments.gds, arguments.work)]
+        except (params.ParamError, GeometryError) as error:
+            reports = [(f"geometry: {cell}: not checked", [f"FAIL {cell}: {error}"])]
+        for summary, failures in reports:
             checked += 1
             print(summary, flush=True)
             for line in failures:

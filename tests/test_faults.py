@@ -11,13 +11,16 @@ from dintrel import params
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = sorted(path.stem for path in (ROOT / "blocks").glob("*.toml"))
-# The LSB swap moves the LSB of every binary array, the block's trim array and pair-trim legs included, and the
-# pair fault moves a unit of the block's sink pair as well
-FAULTS = [("pair_unit_off_centroid", "centroid", "guard ring", ["ccpair_n", "delay_bias_sink_pair"]),
-          ("guard_ring_deleted", "guard ring", "centroid", ["mirror_n4"]),
-          ("cascode_mirror_off_centroid", "centroid", "guard ring", ["mirror_pcas"]),
+# The two block faults go into delay_bias alone and the primitives keep their own two. The LSB swap moves the LSB
+# of every binary array, the block's trim array and pair-trim legs included.
+FAULTS = [("pair_unit_off_centroid", "centroid", "guard ring", ["delay_bias_sink_pair"], "40.0 nm (SM1 and SM2"),
+          ("guard_ring_deleted", "guard ring", "centroid", ["delay_bias"], "0.0 nm (SM1 and SM2"),
+          ("ccpair_unit_off_centroid", "centroid", "guard ring", ["ccpair_n"], "20.0 nm (DA and DB"),
+          ("mirror_ring_deleted", "guard ring", "centroid", ["mirror_n4"], "0.0 nm (IN and OUT"),
+          ("cascode_mirror_off_centroid", "centroid", "guard ring", ["mirror_pcas"], None),
           ("array_lsb_off_centroid", "centroid", "guard ring",
-           ["bwarray_p5", "delay_bias_trim", "delay_bias_leg1", "delay_bias_leg2"])]
+           ["bwarray_p5", "delay_bias_trim", "delay_bias_leg1", "delay_bias_leg2"], None)]
+WHOLE_BLOCK = "geometry: delay_bias: extracting build/gds/delay_bias.gds whole"
 # Both core mirrors of the block are drawn to match, the NMOS pair with its three branches on one centroid
 MIRRORS = [cell for cell in CELLS if cell.startswith("mirror_")] + ["delay_bias_core_nmos", "delay_bias_core_pmos"]
 
@@ -65,8 +68,8 @@ def plant(fault, folder):
     return result, failures
 
 
-@pytest.mark.parametrize("fault, word, other, cells", FAULTS)
-def test_fault_gives_one_failure_from_its_sub_check(tmp_path, fault, word, other, cells):
+@pytest.mark.parametrize("fault, word, other, cells, offset", FAULTS)
+def test_fault_gives_one_failure_from_its_sub_check(tmp_path, fault, word, other, cells, offset):
     result, failures = plant(fault, tmp_path)
     assert result.returncode == 1
     assert [line.split(":")[0] for line in failures] == [f"FAIL {cell}" for cell in cells]
@@ -74,6 +77,16 @@ def test_fault_gives_one_failure_from_its_sub_check(tmp_path, fault, word, other
     for line in result.stdout.splitlines():
         if not line.startswith("FAIL"):
             assert word not in line and other not in line
+            assert not line.endswith("not checked")
+
+    # Read the planted cell's largest side offset, and see the block checked whole
+    if offset:
+        cell = "delay_bias_sink_pair" if cells[0].startswith("delay_bias") else cells[0]
+        summary = next(line for line in result.stdout.splitlines()
+                       if line.startswith(f"geometry: {cell}: ") and "groups found" in line)
+        assert f"largest side offset {offset}" in summary
+    if cells[0].startswith("delay_bias"):
+        assert WHOLE_BLOCK in result.stdout
 
 
 def test_sorted_mirror_rows_fail_every_mirror(tmp_path):

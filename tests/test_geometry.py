@@ -1,5 +1,6 @@
 """Geometric check of rings and pairs"""
 
+import importlib.util
 import math
 import tomllib
 from pathlib import Path
@@ -7,7 +8,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from dintrel import geometry
+from dintrel import geometry, params
 from dintrel.geometry import GeometryError
 
 CASES = Path(__file__).resolve().parent / "cases" / "geometry"
@@ -428,3 +429,139 @@ def test_three_separate_sources_middle_side_six_nm_off_fails(tmp_path):
     assert len(failures) == 1
     assert "centroid" in failures[0] and "DB" in failures[0]
     assert "6.0 nm" in failures[0]
+
+
+PLACED = Path(__file__).resolve().parent / "cases" / "geometry_block"
+BLOCK_WORDS = ("centroid", "guard ring")
+
+
+def make_cases():
+    spec = importlib.util.spec_from_file_location("make_cases", PLACED / "make_cases.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def check_placed(name, tmp_path):
+    gds = make_cases().build(PLACED / f"{name}.toml", tmp_path)
+    composite = params.load(PLACED / "two_pairs.toml")
+    reports = geometry.check_placed(composite, gds, tmp_path)
+    for summary, failures in reports:
+        print(summary)
+        for line in failures:
+            print(line)
+
+        # Keep failure words out of the summaries
+        assert not any(word in summary for word in BLOCK_WORDS)
+    return reports, [line for _, failures in reports for line in failures]
+
+
+def test_placed_block_with_a_mirrored_instance_passes(tmp_path):
+    print("checking two centred pairs placed in a block, the right one mirrored in x")
+    reports, failures = check_placed("placed_centred", tmp_path)
+    assert failures == []
+    assert [summary for summary, _ in reports] == [
+        "geometry: two_pairs: 16 gates in 2 placed instances",
+        "geometry: two_pairs_left: 8 gates, groups found: 1, largest side offset 0.0 nm (SM1 and SM2 on VSS)",
+        "geometry: two_pairs_right: 8 gates, groups found: 1, largest side offset 0.0 nm (SM3 and SM4 on VSS)"]
+
+
+def test_placed_block_with_a_unit_six_nm_off_fails(tmp_path):
+    print("checking the same block with a unit of the mirrored pair moved 24 nm")
+    _, failures = check_placed("placed_unit_6nm", tmp_path)
+    assert len(failures) == 1
+    assert failures[0].startswith("FAIL two_pairs_right: the gate-area centroid of the side on SM3 lies 6.0 nm")
+    assert "guard ring" not in failures[0]
+
+
+def test_placed_block_ring_gap_fails_on_its_ring_only(tmp_path):
+    print("checking the same block with the mirrored pair's ring cut once")
+    _, failures = check_placed("placed_ring_gap", tmp_path)
+    assert failures == ["FAIL two_pairs: 8 of 16 MOS gates lie outside the hole of every closed guard ring of their "
+                        "kind (8 in two_pairs_right)"]
+
+
+@pytest.mark.parametrize("name, counts", [("placed_gate_outside", "no instance's box (1) or in more than one (0)"),
+                                          ("placed_overlap", "no instance's box (0) or in more than one (8)")])
+def test_placed_block_gate_in_no_instance_or_two_fails(tmp_path, name, counts):
+    print(f"checking {name}, whose gates do not each lie in one instance's box")
+    reports, failures = check_placed(name, tmp_path)
+    assert len(failures) == 1
+    assert counts in failures[0]
+    assert not any(word in failures[0] for word in BLOCK_WORDS)
+    assert len(reports) == 1
+
+
+def test_placed_block_missing_or_garbled_gds_raises(tmp_path):
+    print("checking the block against a missing layout, then one that is not GDS")
+    gds = make_cases().build(PLACED / "placed_centred.toml", tmp_path)
+    composite = params.load(PLACED / "two_pairs.toml")
+    with pytest.raises(GeometryError, match="no layout"):
+        geometry.check_placed(composite, tmp_path / "absent.gds", tmp_path)
+    gds.write_bytes(bytes(range(256)) * 4)
+    with pytest.raises(GeometryError, match="cannot read"):
+        geometry.check_placed(composite, gds, tmp_path)
+
+
+def test_placed_block_without_an_instance_raises(tmp_path):
+    print("checking a block layout that lacks the right pair's instance")
+    gds = make_cases().build(PLACED / "placed_centred.toml", tmp_path)
+    layout = db.Layout()
+    layout.read(str(gds))
+    layout.cell("two_pairs_right").delete()
+    layout.write(str(gds))
+    with pytest.raises(GeometryError, match="places 0 instances of two_pairs_right"):
+        geometry.check_placed(params.load(PLACED / "two_pairs.toml"), gds, tmp_path)
+
+
+def test_placed_block_without_instance_ports_fails_that_instance(tmp_path):
+    print("checking the block with the right pair's own extraction missing")
+    gds = make_cases().build(PLACED / "placed_centred.toml", tmp_path)
+    (tmp_path / "two_pairs_right.ext").unlink()
+    reports = geometry.check_placed(params.load(PLACED / "two_pairs.toml"), gds, tmp_path)
+    assert reports[2][0] == "geometry: two_pairs_right: not checked"
+    assert reports[2][1] == [f"FAIL two_pairs_right: no extraction at {tmp_path / 'two_pairs_right.ext'}"]
+
+
+def test_placed_block_garbled_equiv_line_raises(tmp_path):
+    print("checking the block with an equiv line that names one net")
+    gds = make_cases().build(PLACED / "placed_centred.toml", tmp_path)
+    flat = tmp_path / "two_pairs_flat.ext"
+    flat.write_text(flat.read_text().replace('equiv "SM1" "two_pairs_left_0.DA"', 'equiv "SM1"'))
+    with pytest.raises(GeometryError, match="cannot read the equiv line"):
+        geometry.check_placed(params.load(PLACED / "two_pairs.toml"), gds, tmp_path)
+
+
+def test_block_without_layout_fails(tmp_path, capsys, monkeypatch):
+    print("running the check on delay_bias with no layout at hand")
+    monkeypatch.chdir(Path(__file__).resolve().parents[1])
+    status = geometry.main(["--gds", str(tmp_path), "--work", str(tmp_path / "work"), "delay_bias"])
+    output = capsys.readouterr().out
+    print(output)
+    assert status == 1
+    assert f"FAIL delay_bias: no layout at {tmp_path / 'delay_bias.gds'}" in output
+
+
+# Run Magic on the product's block with three instances flipped in x about their own centres
+def test_real_block_with_mirrored_instances_passes(tmp_path, capsys, monkeypatch):
+    print("flipping the sink pair, leg2 and unit2_n of build/gds/delay_bias.gds and checking the block whole")
+    root = Path(__file__).resolve().parents[1]
+    monkeypatch.chdir(root)
+    layout = db.Layout()
+    layout.read(str(root / "build" / "gds" / "delay_bias.gds"))
+    flipped = ("delay_bias_sink_pair", "delay_bias_leg2", "delay_bias_unit2_n")
+    for instance in layout.top_cell().each_inst():
+        if instance.cell.name in flipped:
+            centre = instance.bbox().center().x
+            instance.trans = db.Trans(db.Trans.M90, db.Vector(2 * centre, 0)) * instance.trans
+    layout.write(str(tmp_path / "delay_bias.gds"))
+    status = geometry.main(["--gds", str(tmp_path), "--work", str(tmp_path / "work"), "delay_bias"])
+    output = capsys.readouterr().out
+    print(output)
+    assert status == 0
+    composite = params.load(root / "blocks" / "delay_bias.toml")
+    for block in composite.instances:
+        assert any(line.startswith(f"geometry: {block.name}: ") and not line.endswith("not checked")
+                   for line in output.splitlines())
+    assert "geometry: delay_bias_sink_pair: 16 gates, groups found: 1, largest side offset 0.0 nm" in output
+    assert not any(word in output for word in BLOCK_WORDS)

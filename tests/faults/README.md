@@ -6,10 +6,12 @@ or command to fail. `tests/test_faults.py` applies the geometry patches to a cop
 
 | patch | applied by | must fail |
 |---|---|---|
-| pair_unit_off_centroid.patch | signoff (primitives and delay_bias), tests/test_faults.py | `make check-geometry`, "centroid" |
+| pair_unit_off_centroid.patch | signoff (delay_bias), tests/test_faults.py | `make check-geometry`, "centroid" on the block's sink pair |
+| guard_ring_deleted.patch | signoff (delay_bias), tests/test_faults.py | `make check-geometry`, "guard ring" on the block |
+| ccpair_unit_off_centroid.patch | signoff (primitives), tests/test_faults.py | `make check-geometry`, "centroid" on ccpair_n |
+| mirror_ring_deleted.patch | signoff (primitives), tests/test_faults.py | `make check-geometry`, "guard ring" on mirror_n4 |
 | cascode_mirror_off_centroid.patch | signoff (primitives), tests/test_faults.py | `make check-geometry`, "centroid" |
 | array_lsb_off_centroid.patch | signoff (primitives), tests/test_faults.py | `make check-geometry`, "centroid" |
-| guard_ring_deleted.patch | signoff (primitives and delay_bias), tests/test_faults.py | `make check-geometry`, "guard ring" |
 | mirror_rows_sorted.patch | tests/test_faults.py only | `make check-geometry` on each matched mirror |
 | trim_msb_half.patch | signoff (delay_bias) | spec:trim_dnl |
 | beta_resistor_half.patch | signoff (delay_bias) | spec:iref_trimmed |

@@ -10,7 +10,7 @@ CONFIGS := signoff/primitives.toml signoff/delay_bias.toml
 KITCONST_SOURCES := dintrel/kitconst.py dintrel/ngspice.py dintrel/kit.py dintrel/hand.py
 TOOLS := magic netgen klayout ngspice openvaf signoff
 
-.PHONY: all setup tools kit-constants views layout check-geometry check-3sigma calibrate test pytest pending signoff clean
+.PHONY: all setup tools kit-constants views layout check-geometry check-3sigma calibrate rc-check test pytest pending signoff clean
 
 all: views
 
@@ -60,6 +60,12 @@ check-3sigma: setup
 # Calibrate the pair trim of 40 mismatch samples of the schematic at tt_3v30
 calibrate: setup
 	$(PY) -m dintrel.calibrate schematic --samples 40 --jobs 2
+
+# Extract delay_bias with its wiring resistance from build/gds and compare the benches with the capacitance-only
+# netlist at tt_3v30, on the cores in RC_CORES
+RC_CORES ?= 4,5
+rc-check: setup
+	taskset -c $(RC_CORES) $(PY) benches/delay_bias/rcx.py --jobs 2
 
 # Run the tests on every core, each worker in its own run folder
 pytest: setup

@@ -28,6 +28,11 @@ CI runs `bash .ci/run`, which calls `make test` and then compares `views/` with 
 `make calibrate` runs the pair-trim calibration on 40 mismatch samples of the schematic at tt_3v30 (see the block's
 page, Calibration).
 
+`make rc-check` extracts delay_bias from `build/gds/` with the wiring resistance of its signal and supply nets, runs
+the iref, vcdu and cal benches on that netlist and on the capacitance-only one at tt_3v30, and prints the
+differences and the worst DC supply drop (see the block's page, Wiring resistance). It runs on the cores in
+`RC_CORES` (4,5 unless you give others) and is not part of `make test`.
+
 ## Tools
 
 | tool | used for |

@@ -12,7 +12,7 @@ TOOLS := magic netgen klayout ngspice openvaf signoff
 BLOCK_GDS := build/gds/delay_bias.gds
 PICTURE := doc/img/delay_bias-layout-klayout.png
 
-.PHONY: all setup tools kit-constants views layout area check-geometry check-3sigma calibrate test pytest pending signoff clean
+.PHONY: all setup tools kit-constants views layout area check-geometry check-3sigma calibrate rc-check test pytest pending signoff clean
 
 all: views
 
@@ -67,6 +67,12 @@ check-3sigma: setup
 # Calibrate the pair trim of 40 mismatch samples of the schematic at tt_3v30
 calibrate: setup
 	$(PY) -m dintrel.calibrate schematic --samples 40 --jobs 2
+
+# Extract delay_bias with its wiring resistance from build/gds and compare the benches with the capacitance-only
+# netlist at tt_3v30, on the cores in RC_CORES
+RC_CORES ?= 4,5
+rc-check: setup
+	taskset -c $(RC_CORES) $(PY) benches/delay_bias/rcx.py --jobs 2
 
 # Run the tests on every core, each worker in its own run folder
 pytest: setup

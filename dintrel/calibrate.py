@@ -155,7 +155,8 @@ def bits(code, count):
     return [code >> bit & 1 for bit in range(count)]
 
 
-def deck(header, netlist, vdd, trim_code=0, pcode=START_PCODE):
+# Guess the operating point at the supply where the transient starts, which may differ from the one of the search
+def deck(header, netlist, vdd, trim_code=0, pcode=START_PCODE, guess_vdd=None):
     trims = []
     for bit, level in enumerate(bits(trim_code, 5)):
         trims += [f"vcount{bit} count{bit} 0 {level}", f"btrim{bit} trim{bit} 0 v = v(vdd) * v(count{bit})"]
@@ -178,7 +179,7 @@ def deck(header, netlist, vdd, trim_code=0, pcode=START_PCODE):
         "bstart start 0 v = v(vdd) * v(startl)",
         f"xdut vdd vss trim0 trim1 trim2 trim3 trim4 iref ibias ptrim0 ptrim1 ptrim2 ptrim3 vc vc smp start start "
         f"out1 out2 {CELL}",
-        delay_bias.nodeset(vdd),
+        delay_bias.nodeset(vdd if guess_vdd is None else guess_vdd),
     ]
 
 
@@ -336,8 +337,11 @@ def run_sample(header, netlist, vdd, folder, options=EXTRACTED_OPTIONS, report=p
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     began = time.process_time()
+    # Guess the operating point at the corner's supply: from the guess at 3.30 V the transient's first operating
+    # point at 2.97 V fell back to gmin stepping, whose iterates overflowed the kit's poly body resistor (case OP-1),
+    # while the search at 3.30 V converges from either guess
     simulator = Simulator(folder / "ngspice.log")
-    simulator.circuit(deck(header, netlist, SEARCH_VDD))
+    simulator.circuit(deck(header, netlist, SEARCH_VDD, guess_vdd=vdd))
     report(f"deck loaded in {time.process_time() - began:.1f} s of CPU")
 
     # Search the reference at 3.30 V

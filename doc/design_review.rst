@@ -133,15 +133,18 @@ whose part is not built yet says so, and its test is still to be written with th
        lets a broken sub-check count a fault as caught.
      - medium
      - The locked words only in failure lines; the off-centroid patch moves one unit 80 nm inside its hole.
-     - tests/test_faults.py plants each patch in a copy, rebuilds every view and layout, runs the check and
-       expects exactly one failure line, holding its own word and not the other's, and no progress line with
-       either word. `signoff run signoff/primitives.toml` plants the three faults of the primitive cells
-       (pair_unit_off_centroid, cascode_mirror_off_centroid, guard_ring_deleted), and
-       `signoff run signoff/delay_bias.toml` lists the locked ones, which wait for the block. tests/test_geometry.py
-       holds the hand-made cases (4, 5 and 6 nm off, a ring with a gap, the wrong ring kind, a PMOS ring in
-       another well, two pairs in both orders, a hand-calculated centroid, a missing or garbled GDS or
-       extraction).
-     - covered on the primitive test cells; the block's own layout is not drawn yet.
+     - tests/test_faults.py plants each patch in a copy, rebuilds the cells that the patch changes, runs the
+       check and expects exactly one failure line, holding its own word and not the other's, and no progress
+       line with either word. `signoff run signoff/primitives.toml` plants the faults of the primitive cells
+       (ccpair_unit_off_centroid.patch, mirror_ring_deleted.patch and cascode_mirror_off_centroid.patch), and
+       `signoff run signoff/delay_bias.toml` plants the locked pair_unit_off_centroid and guard_ring_deleted in
+       the block itself: one unit of the block's sink pair moved 80 nm inside its ring hole (side A's centroid
+       40 nm off) and the sink pair's ring deleted (16 of 309 gates outside every ring), both found by the check
+       of the whole block as placed. tests/test_geometry.py holds the hand-made cases (4, 5 and 6 nm off, a ring
+       with a gap, the wrong ring kind, a PMOS ring in another well, two pairs in both orders, a hand-calculated
+       centroid, a missing or garbled GDS or extraction, and for the whole block a mirrored pair, a unit 6 nm
+       off, a gate in no instance and in two).
+     - covered on the primitive test cells and on the block.
    * - DR-9
      - Eight 1p41 x 5 um resistor units give 1.24 % for the ratio of two halves, and a 1:1 PMOS mirror of
        0.5/20 units 3.4 %, against limits of 0.5 % and 1 %.
@@ -175,8 +178,11 @@ whose part is not built yet says so, and its test is still to be written with th
        with the larger offset on the first or on the last side, a symmetric mirror with no group (fails), a
        linear row (reported, not held). The fault cascode_mirror_off_centroid in
        `signoff run signoff/primitives.toml`. tests/test_faults.py applies tests/faults/mirror_rows_sorted.patch
-       (the failing case) to a copy, and all four mirrors fail.
-     - covered on the primitive test cells.
+       (the failing case) to a copy, and all four mirrors fail. On the block, `make check-geometry` holds the
+       cascoded core_pmos (PG and VCN on VDD, 0.0 nm), the core group with its separate sources (NG and PG on
+       VSS+SR, 0.0 nm), the sink pair, the trim array and both legs, each read from the whole block as placed,
+       with leg2 and the delay units of unit 2 mirrored.
+     - covered on the primitive test cells and on the block.
    * - DR-11
      - The plan gave N_base as 34, 36 and 36 to 38. 34 reaches only 2.03 uA at code 31 with R 15 % high, 38
        stops the search at code 0 with R 15 % low, and an odd count cannot put the LSB on the array centre.

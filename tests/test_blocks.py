@@ -382,3 +382,12 @@ def test_folded_stack_runs_out_and_back():
     circuit = devices.netlist(block, FOLDED, "VDD")
     assert [device.pins["s"] for device in circuit.devices][:4] == ["VDD", "stack_1", "stack_2", "stack_3"]
     assert len([line for line in script.lines if line.startswith("rect via1")]) == 3 + 2 + 2 + 2 + 2
+
+
+def test_net_on_top_runs_above_every_other_track():
+    spans = {"X1": (-50000, -10000), "X2": (10000, 50000), "VCN": (-40000, 40000), "B": (0, 1000), "C": (5000, 9000)}
+    tracks = compose.assign_tracks(spans, isolated=("X1", "X2", "VCN"), pairs=[("X1", "X2")], top=("VCN",))
+    names = [[net for net, *_ in track] if track else None for track in tracks]
+    print(names)
+    assert names[:2] == [["X1", "X2"], None] and names[-2:] == [None, ["VCN"]]
+    assert ["B"] in names[2:-2] or ["B", "C"] in names[2:-2]

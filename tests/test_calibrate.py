@@ -245,3 +245,13 @@ def test_bench_refuses_a_cell_with_other_ports(tmp_path, capsys):
                    "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "3.3"}
     assert cal_bench().main(environment) == 1
     assert "has ports" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("vdd", [2.97, 3.63])
+def test_operating_point_guess_follows_the_corner_supply(vdd):
+    lines = calibrate.deck("header.spice", "cell.spice", calibrate.SEARCH_VDD, guess_vdd=vdd)
+    guess = lines[-1]
+    print(guess)
+    assert f"vsup vdd 0 {calibrate.SEARCH_VDD:g}" in lines
+    assert guess == delay_bias.nodeset(vdd) and guess != delay_bias.nodeset(calibrate.SEARCH_VDD)
+    assert f"v(xdut.pg)={vdd - delay_bias.NODESET_BELOW_VDD['xdut.pg']:.4g}" in guess

@@ -267,9 +267,10 @@ def place_row(row, taken=()):
     raise LayoutError("the rows of a band cannot be placed with their riser margins apart")
 
 
-# Lay the nets of a channel on tracks: an isolated net or pair keeps an empty track on either side, the two nets of
-# a pair share a track when their spans are apart, and other nets fill tracks of their own from the left
-def assign_tracks(spans, isolated=(), pairs=()):
+# Lay the nets of a channel on tracks: an isolated net or pair keeps an empty track on either side, from the channel's
+# floor up in the order given, or above every other track when it is named on top; the two nets of a pair share a
+# track when their spans are apart, and other nets fill tracks of their own from the left
+def assign_tracks(spans, isolated=(), pairs=(), top=()):
     groups, seen = [], set()
     for first, second in pairs:
         members = [net for net in (first, second) if net in spans]
@@ -277,9 +278,12 @@ def assign_tracks(spans, isolated=(), pairs=()):
             groups.append(members)
             seen.update(members)
     groups += [[net] for net in spans if net not in seen]
-    apart = [group for group in groups if any(net in isolated for net in group)]
-    paired = [group for group in groups if len(group) == 2 and group not in apart]
-    single = [group for group in groups if len(group) == 1 and group not in apart]
+    apart = sorted((group for group in groups if any(net in isolated for net in group)),
+                   key=lambda group: min(list(isolated).index(net) for net in group if net in isolated))
+    raised = [group for group in apart if any(net in top for net in group)]
+    apart = [group for group in apart if group not in raised]
+    paired = [group for group in groups if len(group) == 2 and group not in apart + raised]
+    single = [group for group in groups if len(group) == 1 and group not in apart + raised]
 
     def fits(track, net):
         left, right = spans[net]
@@ -294,19 +298,25 @@ def assign_tracks(spans, isolated=(), pairs=()):
             else:
                 tracks.append([(net, *spans[net])])
 
+    def keep_apart(tracks, kept):
+        for group in kept:
+            if tracks and tracks[-1] is not None:
+                tracks.append(None)
+            own = []
+            fill(own, group)
+            for track in own:
+                tracks += [track, None]
+
     tracks = []
-    for group in apart:
-        if tracks and tracks[-1] is not None:
-            tracks.append(None)
-        own = []
-        fill(own, group)
-        for track in own:
-            tracks += [track, None]
+    keep_apart(tracks, apart)
     for kind in (paired, single):
         own = []
         for group in kind:
             fill(own, group)
         tracks += own
+    keep_apart(tracks, raised)
+    while tracks and tracks[-1] is None:
+        tracks.pop()
     return tracks
 
 
@@ -321,7 +331,7 @@ def crossings(bands):
 
 # Stack bands of two rows around a channel each from the top down, join the bands' nets on met4, ring the block with
 # its supplies on met4 and bring every port to the block's left or right edge on met3
-def layout(script, plan, ports, gds_folder, isolated=(), pairs=(), edges=None):
+def layout(script, plan, ports, gds_folder, isolated=(), pairs=(), edges=None, top=()):
     edges = edges or {}
     bands = []
     for below, above in plan:
@@ -370,7 +380,7 @@ def layout(script, plan, ports, gds_folder, isolated=(), pairs=(), edges=None):
                 else:
                     high = boundary[1]
             spans[net] = (low, max(high, low + SHORTEST_TRACK))
-        band.tracks = assign_tracks(spans, isolated, pairs)
+        band.tracks = assign_tracks(spans, isolated, pairs, top)
 
     # Stack the bands from the top down
     top = 0

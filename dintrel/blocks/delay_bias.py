@@ -95,6 +95,9 @@ WIRING = {
 # Bands from the top down, each a row below its channel and a row above it. The delay units sit mirrored about the
 # block's axis with their capacitors on it and the sink pair and pair trim between them, so that the two units'
 # nets run alike. The trim array follows, and the core comes last, furthest from the switches.
+# X, DONE and the sinks' drains SM keep an empty track on either side, and so does VCN, the cascode gate that both
+# sinks share, which runs at the top of the channel away from them. A VC track beside SM put 13.7 fF between them,
+# and a 1 V step of VC during the discharge then moved X by 11.6 mV through the sink's cascode.
 Slot = compose.Slot
 FLOORPLAN = [
     ([Slot("unit1_n"), Slot("leg1"), Slot("sink_pair", facing=("DB", "GB", "VSS")), Slot("leg2", True),
@@ -104,7 +107,8 @@ FLOORPLAN = [
     ([Slot("core_nmos"), Slot("beta_resistor"), Slot("bias_n"), Slot("distribution")],
      [Slot("core_pmos"), Slot("level_shift"), Slot("output_cascode"), Slot("turnaround"), Slot("bias_p")]),
 ]
-ISOLATED = ("X1", "X2", "DONE1", "DONE2", "VCN")
+ISOLATED = ("X1", "X2", "DONE1", "DONE2", "SM1", "SM2", "VCN")
+TOP = ("VCN",)
 PAIRS = [(f"{stem}1", f"{stem}2") for stem in ("X", "DONE", "DONEB", "SMPB", "STARTB", "START", "OUT", "SM", "VC")]
 EDGES = {"VC1": "left", "START1": "left", "OUT1": "left", "SMP": "left", "VC2": "right", "START2": "right",
          "OUT2": "right", **{f"PTRIM{bit}": "right" for bit in range(4)}}
@@ -128,7 +132,7 @@ def netlist(composite):
 def layout(composite, script, gds_folder):
     found = {instance.block.instance: instance for instance in instances(composite)}
     plan = [tuple([(found[slot.name], slot) for slot in row] for row in band) for band in FLOORPLAN]
-    return compose.layout(script, plan, PORTS, gds_folder, ISOLATED, PAIRS, EDGES)
+    return compose.layout(script, plan, PORTS, gds_folder, ISOLATED, PAIRS, EDGES, TOP)
 
 
 # Core pair and resistor for the hand relation: K, R in ohm, and M1's W and L in um, its units in parallel

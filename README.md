@@ -92,7 +92,7 @@ together:
     [bias_n]
     primitive = "devices"   # single devices in one row inside a ring
     type = "nmos"
-    devices = [{ name = "sense", w = 2.0, l = 4.0, stack = 1 }]
+    devices = [{ name = "sense", w = 2.0, l = 4.0, stack = 1, rows = 1 }]
     ring = { kind = "ptap", width = 0.6, space = 0.5 }
 
     [cap1]
@@ -102,7 +102,9 @@ together:
     ring = { kind = "ptap", width = 0.6, space = 0.5 }
 
 A stack of single devices shares one gate unless the block's module wires it a list of gates, one per level from
-the source up, which makes it a series switch.
+the source up, which makes it a series switch. `rows = 2` folds a long stack: it runs out along a lower row from
+its source, turns on met2 and comes back along the upper row to its drain. A folded stack needs an even number of
+units and its source on the cell's body, because that strap leaves below the lower row.
 
 Hdl21 writes every device through the sky130-hdl21 primitive of its model: the 5 V MOS devices, the xhigh_po
 resistors (PM_PREC_0p35 to PM_PREC_2p85) and the MiM capacitor (MIM_M3). A device falls back to a plain SPICE line
@@ -114,8 +116,11 @@ its reason. The test `tests/test_hdl21_devices.py` simulates the Hdl21 netlists 
 resistor and one sampling capacitor in ngspice at tt and compares them with the kit's formulas within 0.5 %.
 
 The netlist holds one subcircuit per instance and a top subcircuit that instantiates them. The layout script draws
-each instance as a subcell, places the subcells in two rows around one routing channel, and joins their trunks on
-met2 risers and met3 tracks, with every port and inner net labelled on its track.
+each instance as a subcell and places the subcells in bands, each a row below and a row above one routing channel,
+centred on the block's vertical axis. A cell can be placed mirrored about that axis. Each cell's trunks join met2
+risers in a margin beside the cell and met3 tracks in the channel, and a net that two bands share is joined on met4
+near the axis. VSS and VDD ring the block on met4, and every port ends on met3 at the block's left or right edge,
+where it is labelled.
 An unknown or missing key, a wrong type, L below 0.5 um, W below 0.42 um, a value off the 5 nm grid or garbled TOML
 stops `make` with a message that names the file, the key and the rule. No view is written then, because the views
 are written to a staging folder and moved into place only when every block has succeeded.

@@ -2,10 +2,10 @@
 
 The delay_bias block is a calibrated bias for a pair of time-mode delay units. A self-biased beta-multiplier sets a
 core current of about 1.0 uA, a 5-bit PMOS array trims it into IREF (2.0 uA), and two sinks copied from the IBIAS
-diode discharge the sampling capacitors of the two units. Every part of the block is drawn and signed off after
-extraction except the calibration, which is not written yet. The block stands in a first placement, and its rows
-that wait for the calibration, the hand delay model, the Verilog-A model and the floorplan stand on
-`signoff/pending`.
+diode discharge the sampling capacitors of the two units. A calibration sets the 4-bit pair trim so that both units
+give the same delay. The block is laid out as one tile with the two units mirror-symmetric about its axis, and it
+is signed off after extraction. Its rows that wait for the hand delay model and the Verilog-A model, and the
+stretch rows that are not met, stand on `signoff/pending`.
 
 ## Ports
 
@@ -211,65 +211,194 @@ block the default repeats within 0.17 ns.
 
 ## Layout
 
-The layout script draws every instance as a subcell and places them in two rows around one routing channel. Each
-delay unit's NMOS cell starts the lower row and its PMOS cell and capacitor the upper one, so that X and DONE stay
-short, followed by the sink pair, the legs, the distribution, the core and the trim array below the channel, and the
-turnaround, the PMOS core mirror, the cascode devices and bias_p above it. Each cell's trunks run left on met3 into
-its own column of met2 risers, and each net has one met3 track in the channel, on which it is labelled. A net that
-only one cell of single devices uses (a sink's cascode output SK, the IBIAS diode's inner drain) stays in that cell.
-X1, X2, DONE1, DONE2 and VCN keep an empty track on either side, in the channel and in the cells.
+The block is one tile of three bands, each a row of cells below a routing channel and, where needed, a row above
+it. Every row is centred on the block's vertical axis.
+
+| band | below the channel | above the channel |
+|---|---|---|
+| delay units | unit1_n, leg1, sink_pair, leg2, unit2_n | unit1_p, cap1, cap2, unit2_p |
+| current trim | trim | |
+| core | core_nmos, beta_resistor, bias_n, distribution | core_pmos, level_shift, output_cascode, turnaround, bias_p |
+
+The delay units' band is mirror-symmetric about the axis. Unit 2's cells, its capacitor and leg2 are placed
+mirrored, so each sits at the distance of its unit-1 twin from the axis. The two capacitors meet at the axis, the
+sink pair is centred on it with the two legs on either side, and the NMOS and PMOS cells of each unit, which hold
+the sample switch and the start-controlled switches, sit at the outer ends. The trim array follows below, and the
+core comes last, furthest from the switches. Long rows are folded. The trim array is drawn in three rows of 23 units,
+and the start-up stack of bias_p runs out along a lower row of eight units and back along an upper row of eight.
+
+Each cell's trunks run out on met3 into a margin of met2 risers beside the cell, on the left, or on the right for a
+mirrored cell and for the sink pair's side B, so that SM1 and SM2 leave the pair at equal distances from the axis.
+The two nets of a pair (X1 and X2, DONE1 and DONE2, SM1 and SM2, and so on) share one track of the channel, one on
+each side of the axis. X, DONE and SM keep an empty track on either side, and VCN, the cascode gate that both sinks
+share, runs at the top of the channel with an empty track below it. A net that two bands share (VCN, IBIAS and TN
+from the core to the delay units, AIN and AOUT between the core and the trim) is joined on met4 near the axis. VSS
+and VDD ring the block on met4, VSS inside VDD, and every channel's VSS and VDD tracks drop onto their rings at both
+ends through via3. Every port ends on met3 at the block's left or right edge, where the LEF gives its pin: unit 1's
+ports, SMP, TRIM0 to TRIM4, IREF and IBIAS on the left, and unit 2's ports and PTRIM0 to PTRIM3 on the right. A net
+that only one cell of single devices uses (a sink's cascode output SK, the IBIAS diode's inner drain) stays in that
+cell.
+
+On the extraction of `signoff extract signoff/delay_bias.toml` the nets of the two units match within 0.15 fF (X1
+116.05 fF and X2 115.90 fF, DONE1 52.54 and DONE2 52.48 fF, DONEB1 60.86 and DONEB2 60.80 fF), and SM1 and SM2
+within 0.6 fF (89.83 and 90.41 fF), because side B's drain trunk runs beside the gate trunk inside the sink pair.
+About 44 fF of each X is the capacitor's own perimeter, which Magic extracts from the top plate to the bottom plate
+on top of the model's value. In the first placement DONE1 and DONEB1 carried 2.2 and 3.4 fF more than unit 2's,
+which made unit 1 about 2 LSB late without mismatch (case DR-2).
 
 ![Layout of delay_bias, drawn by KLayout](img/delay_bias-layout-klayout.png)
 
 *The layout of delay_bias as KLayout draws it from `build/gds/delay_bias.gds`, written by
 `python -m dintrel.picture` whenever you run `make`.*
 
-The picture is 1600 pixels wide at the aspect of the block, so one pixel is about 0.9 um. Wells are drawn in olive
+The picture is 1600 pixels wide at the aspect of the block, so one pixel is about 0.36 um. Wells are drawn in olive
 dots, diffusion in green, taps in brown, poly in red, li1 in violet, met1 in blue, met2 in magenta, met3 in
 cyan, the MiM capacitors' capm in amber, met4 in orange and met5 in grey, with each via in a darker shade of the
 metal below it. The net labels of the top cell are written in black. The cells' own labels are left out because
 they would cover them, and where several channel tracks end at the same place their labels overlap.
 
-The first placement measured 139 059 um2 (1073 by 130 um, the area figure of `signoff run`) with the first core.
-With the re-sized core and trim it measures 181 742 um2 (1456 by 125 um): the trim array's three rows of 0.75/20 um
-units hold 21 204 um2 (551 by 38.5 um, 15 300 um2 before), the NMOS core 4 339 um2 (197 um long) and the PMOS core
-1 981 um2, and the start-up stack of bias_p runs 411 um long. The floorplan is not done, and the stretch row area
-stands on `signoff/pending`.
+The block measures 131 052 um2 (580.75 by 225.66 um, the area figure of `signoff run signoff/delay_bias.toml`
+and of `make area`), against 181 742 um2 (1456 by 125 um) in the first placement with the re-sized core and trim.
+The stretch row area asks for 20 000 um2, and it cannot be met with the devices as sized: the 19 instances alone
+hold 52 778 um2, and the trim array's 69 units of 0.75/20 um, sized for the trim's window and its current density
+(Current trim), hold 21 204 um2 by themselves. The routing takes the other 78 274 um2, most of it in the three
+channels and beside the narrow cells of the core band. The row stays on `signoff/pending` with this figure.
 
 `make area` runs `python -m dintrel.area build/gds/delay_bias.gds`, which prints the placed box and area of the
-block and of each subcell. The orientation is in KLayout's notation, in which r0 is the cell as drawn and m0 is the
-cell mirrored about the x axis. The routing area is the block's box less the union of the subcell boxes, so it holds
-the channel and every empty space, and cells that overlap are counted once. On the layout of ff3e170 it prints the
-table below.
+block and of each subcell. The orientation is in KLayout's notation, in which r0 is the cell as drawn and m90 is
+the cell mirrored about the y axis. The routing area is the block's box less the union of the subcell boxes, so it
+holds the channels and every empty space, and cells that overlap are counted once.
 
 | instance | orientation | bounding box, um | size, um | area, um2 |
 |---|---|---|---|---:|
-| block delay_bias | | (0.600, -43.400) to (1456.870, 81.400) | 1456.270 x 124.800 | 181742.50 |
-| unit1_n | r0 | (12.815, -32.520) to (73.235, -2.000) | 60.420 x 30.520 | 1844.02 |
-| unit2_n | r0 | (88.865, -32.520) to (149.285, -2.000) | 60.420 x 30.520 | 1844.02 |
-| sink_pair | r0 | (159.100, -34.980) to (212.605, -2.000) | 53.505 x 32.980 | 1764.59 |
-| leg1 | r0 | (223.420, -43.400) to (335.715, -2.000) | 112.295 x 41.400 | 4649.01 |
-| leg2 | r0 | (346.530, -43.400) to (458.825, -2.000) | 112.295 x 41.400 | 4649.01 |
-| distribution | r0 | (466.455, -18.220) to (561.725, -2.000) | 95.270 x 16.220 | 1545.28 |
-| core_nmos | r0 | (573.355, -24.040) to (770.225, -2.000) | 196.870 x 22.040 | 4339.01 |
-| beta_resistor | r0 | (776.855, -17.260) to (805.405, -1.815) | 28.550 x 15.445 | 440.95 |
-| bias_n | r0 | (816.035, -21.520) to (893.305, -2.000) | 77.270 x 19.520 | 1508.31 |
-| trim | r0 | (906.120, -40.500) to (1456.870, -2.000) | 550.750 x 38.500 | 21203.88 |
-| cap1 | r0 | (16.815, 54.000) to (43.445, 81.400) | 26.630 x 27.400 | 729.66 |
-| unit1_p | r0 | (57.260, 54.000) to (96.160, 77.410) | 38.900 x 23.410 | 910.65 |
-| unit2_p | r0 | (110.160, 54.000) to (149.060, 77.410) | 38.900 x 23.410 | 910.65 |
-| cap2 | r0 | (162.915, 54.000) to (189.545, 81.400) | 26.630 x 27.400 | 729.66 |
-| turnaround | r0 | (196.360, 54.000) to (218.260, 63.110) | 21.900 x 9.110 | 199.51 |
-| core_pmos | r0 | (230.420, 54.000) to (351.820, 70.320) | 121.400 x 16.320 | 1981.25 |
-| level_shift | r0 | (357.820, 54.000) to (362.770, 60.810) | 4.950 x 6.810 | 33.71 |
-| output_cascode | r0 | (369.770, 54.000) to (374.720, 65.110) | 4.950 x 11.110 | 54.99 |
-| bias_p | r0 | (383.720, 54.000) to (794.770, 65.710) | 411.050 x 11.710 | 4813.40 |
-| sum of 19 instances | | | | 54151.57 |
-| routing, the block less the union of the instances | | | | 127590.93 |
+| block delay_bias | | (-290.375, -215.660) to (290.375, 10.000) | 580.750 x 225.660 | 131052.04 |
+| core_nmos | r0 | (-206.925, -205.660) to (-10.055, -183.620) | 196.870 x 22.040 | 4339.01 |
+| beta_resistor | r0 | (-3.425, -198.880) to (25.125, -183.435) | 28.550 x 15.445 | 440.95 |
+| bias_n | r0 | (35.755, -203.140) to (113.025, -183.620) | 77.270 x 19.520 | 1508.31 |
+| distribution | r0 | (120.655, -199.840) to (215.925, -183.620) | 95.270 x 16.220 | 1545.28 |
+| core_pmos | r0 | (-199.560, -165.620) to (-78.160, -149.300) | 121.400 x 16.320 | 1981.25 |
+| level_shift | r0 | (-72.160, -165.620) to (-67.210, -158.810) | 4.950 x 6.810 | 33.71 |
+| output_cascode | r0 | (-60.210, -165.620) to (-55.260, -154.510) | 4.950 x 11.110 | 54.99 |
+| turnaround | r0 | (-48.260, -165.620) to (-26.360, -156.510) | 21.900 x 9.110 | 199.51 |
+| bias_p | r0 | (-17.360, -165.620) to (228.565, -152.270) | 245.925 x 13.350 | 3283.10 |
+| trim | r0 | (-270.375, -146.300) to (280.375, -107.800) | 550.750 x 38.500 | 21203.88 |
+| unit1_n | r0 | (-217.005, -84.220) to (-156.585, -52.400) | 60.420 x 31.820 | 1922.56 |
+| leg1 | r0 | (-145.770, -93.800) to (-33.475, -52.400) | 112.295 x 41.400 | 4649.01 |
+| sink_pair | r0 | (-26.660, -85.380) to (26.845, -52.400) | 53.505 x 32.980 | 1764.59 |
+| leg2 | m90 | (33.475, -93.800) to (145.770, -52.400) | 112.295 x 41.400 | 4649.01 |
+| unit2_n | m90 | (156.585, -84.220) to (217.005, -52.400) | 60.420 x 31.820 | 1922.56 |
+| unit1_p | r0 | (-76.660, -27.400) to (-37.760, -3.990) | 38.900 x 23.410 | 910.65 |
+| cap1 | r0 | (-31.945, -27.400) to (-5.315, 0.000) | 26.630 x 27.400 | 729.66 |
+| cap2 | m90 | (5.315, -27.400) to (31.945, 0.000) | 26.630 x 27.400 | 729.66 |
+| unit2_p | m90 | (37.760, -27.400) to (76.660, -3.990) | 38.900 x 23.410 | 910.65 |
+| sum of 19 instances | | | | 52778.37 |
+| routing, the block less the union of the instances | | | | 78273.68 |
 
-The extraction finds about 110 fF of wiring on each X net. About 44 fF of it is the capacitor's own perimeter, which
-Magic extracts from the top plate to the bottom plate on top of the model's value, and the rest is the met4 stripe,
-the risers and the channel track. With the detector gates, X carries about 1.16 pF.
+## Wiring resistance
+
+Signoff simulates the block with capacitance only. `make rc-check` adds the wiring resistance, which CI does not
+check, and runs the benches on both netlists. It reads `build/gds/delay_bias.gds`, so you run `make` first, and it
+pins its runs to the cores in `RC_CORES` (4,5 unless you give others). It is not part of `make test`.
+
+### Method
+
+`benches/delay_bias/rcx.py` runs three extractions of the same GDS. `signoff extract` writes the capacitance-only
+netlist that signoff signs off. Magic 8.3 then flattens the block and extracts it twice with
+`benches/delay_bias/rcx.tcl`, each time with `extresist all`.
+
+| netlist | resistance on | left out |
+|---|---|---|
+| signal | every net but VDD and VSS (`extresist ignore`) | VDD and VSS stay lumped |
+| supply | VDD and VSS only (`extresist include`) | the n-well and p-well layers (`extresist skip`), so the device bodies sit on the port node |
+
+Two steps make the networks usable.
+
+- extresist meshes the long poly gates of the trim arrays finely, 22 208 resistors on AIN and 9 489 on TN. An iref
+  run on that netlist had covered 0.7 us of its 134 us after 90 s. The check therefore eliminates every node that is
+  neither a device terminal nor a named net (star-mesh elimination, exact at DC). The resistance between the kept
+  nodes does not change. In the DC run with both sinks on, the full supply netlist (146 508 resistors, 6 min) and
+  the reduced one (3 s) gave the same worst VSS drop within 0.3 nV, and the same VDD drop within the 1 uV that the
+  full run printed.
+- With `ext2spice extresist on`, Magic 8.3.629 keeps each extracted net's lumped capacitance on the net's node and
+  adds more on the nodes of its network. That raised the block from 6.27 to 10.35 pF, X1 to VSS from 72.9 to
+  107.6 fF and DONE1 from 45 to 77 fF, and in a first run it lengthened the delay at 2.5 V by 0.10 us. The networks
+  therefore take their capacitors from the lumped netlist of the same Magic run. It equals the capacitance-only
+  netlist (6.2697 pF), and the check fails if the two differ by more than 1 %.
+
+The networks keep the schematic's port order and the top-level net names (SR, X1, X2 and the others that the benches
+probe), so `iref.sp`, `vcdu.sp` and the calibration run on them unchanged. Nets inside a subcell keep Magic's names
+(`delay_bias_trim_0.B4` where the capacitance-only netlist has `xtrim_b4`).
+
+| network | net | extracted | reduced |
+|---|---|---|---|
+| signal | AIN | 22 208 | 3 658 |
+| signal | TN | 9 489 | 757 |
+| signal | NG | 2 226 | 121 |
+| signal | VCN | 2 157 | 87 |
+| signal | VCASP | 1 468 | 64 |
+| signal | PG | 1 419 | 142 |
+| signal | IBIAS | 692 | 27 |
+| signal | DA | 250 | 6 |
+| signal | SR | 203 | 37 |
+| signal | 108 other nets | 1 446 | 684 |
+| signal | total | 41 560 | 5 583 |
+| supply | VSS | 81 213 | 9 351 |
+| supply | VDD | 59 432 | 4 148 |
+
+### Comparison at tt_3v30
+
+The table comes from `make rc-check RC_CORES=6,7` on the finished layout. iref and vcdu run with their decks, and
+cal runs the calibration of the first mismatch sample (seed 1, the seed of signoff's tt_3v30_sample_1), each with one
+ngspice thread. The difference is RC minus C only.
+
+| figure | C only | RC | RC - C |
+|---|---|---|---|
+| iref.iref_ua | 2.02063 | 2.01332 | -0.00731 |
+| iref.code | 12 | 12 | 0 |
+| iref.core_mv | 84.4400 | 84.3171 | -0.123 |
+| vcdu.lin_err_pct_fs | 0.102282 | 0.0964504 | -0.00583 |
+| vcdu.gain_us_per_v, unit 1 | 0.465285 | 0.467033 | +0.00175 |
+| vcdu.gain_us_per_v, unit 2 | 0.465132 | 0.466945 | +0.00181 |
+| vcdu.gain_match_pct | 0.0328 | 0.0189 | -0.0139 |
+| vcdu.idd_avg_ua | 12.0337 | 11.9858 | -0.0479 |
+| vcdu.crosstalk_pct_fs | 0.142854 | 0.13647 | -0.00638 |
+| vcdu.hold_err_mv | 13.5804 | 13.5757 | -0.0046 |
+| vcdu.delay_2v5_us | 0.854179 | 0.856706 | +0.00253 |
+| cal.code | 8 | 8 | 0 |
+| cal.offset_untrimmed_lsb | -0.476629 | -0.465187 | +0.0114 |
+| cal.residual_lsb | 0.476629 | 0.465187 | -0.0114 |
+| cal.lsb_ns | 4.11299 | 4.11940 | +0.0064 |
+
+The wiring lowers Iref by 0.36 % and leaves the searched code at 12. The gains rise by 0.38 and 0.39 %, because
+the sinks are copies of Iref and discharge X more slowly. Every figure stays inside the limit of its row, and the
+calibration keeps pcode 8. The core resistor's own wiring does not explain the Iref shift. SR adds
+26.7 Ohm between the eight M2 sources and the resistor's head (from the reduced network of the first placement),
+which would lower the core current by 0.03 % in weak inversion (26.7 Ohm against 89.2 kOhm) and 0.06 % in strong
+inversion. Where the rest of the shift comes from was not traced.
+
+### Supply drop
+
+Two DC operating points at tt_3v30 run on the supply netlist, with trim code 12, pcode 8, Vc = 2.5 V and SMP low.
+START low leaves the units idle, and START high sends both sinks on. The drop is the largest difference between the
+VDD or VSS port and any device terminal on that supply.
+
+| state | supply current | VDD | VSS |
+|---|---|---|---|
+| idle | 11.680 uA | -135.3 uV | +157.8 uV |
+| both sinks on | 11.679 uA | -264.2 uV | +157.8 uV |
+
+On the first placement the worst VDD terminal with both sinks on was the drain of unit 1's steering switch on DONE1,
+which takes the sink current once the detector has switched. The reduced network put 106.8 Ohm between the VDD port
+and that terminal, and the drop of 262.9 uV there needs 2.46 uA through it. The delay gives about the same sink
+current, (1.0 pF + 0.11 pF on X1) / 0.462 us/V = 2.40 uA. The finished layout gives nearly the same drops. Idle, the sink current divides between two of the three steering
+switches, and the drop is about half. The worst VSS terminal is the same in both states, because the VSS currents
+do not change with START.
+
+### Run time
+
+`make rc-check RC_CORES=6,7` took 277 s on two cores (545 s of CPU) while other runs shared the machine. The supply
+extraction took 121 s and the signal extraction 22 s. vcdu took 222 s on RC against 76 s on C only, cal 35 s
+against 12 s and iref 28 s against 14 s.
 
 ## Benches
 

@@ -33,16 +33,15 @@ whose part is not built yet says so, and its test is still to be written with th
      - Both sinks carry I1 - 8 I_pLSB plus an identical 4-bit leg, unit 1's leg wired to code 8.
      - A DC check of I2(8)/I1 within 0.3 % at tt_3v30; delay_gain_match; the 40-seed mean of
        offset_untrimmed_lsb within 0.5 LSB.
-     - partly covered: both sinks are sides of the pair `sink_pair` with an identical 4-bit leg each, unit 1's
-       wired to code 8. The project row pair_centre (bench ptrim, the sink currents from the X slopes corrected
-       for the extracted capacitance on each X) gives I2(8)/I1 - 1 = 0.11 % at tt_3v30 against 0.3 %, and
-       delay_gain_match is at most 0.06 % over the 17 corners, both in `signoff run signoff/delay_bias.toml` on
-       the extracted block. The 40-seed mean of offset_untrimmed_lsb misses: -2.06 LSB against 0.5 LSB (sigma
-       1.12 LSB, the bench cal in the CI run on a fresh clone of commit 98e508f), although the sinks are
-       centred, because the first placement loads DONE1 and DONEB1 with 2.2 and 3.4 fF more wiring than DONE2
-       and DONEB2, which slows unit 1's detector (8.5 ns without mismatch). The project row pair_offset_mean
-       prints it as a stretch row until the units are drawn mirror-symmetric with the floorplan, because
-       signoff/pending holds only locked rows. No sample stopped at code 0 or 15.
+     - covered: both sinks are sides of the pair `sink_pair` with an identical 4-bit leg each, unit 1's
+       wired to code 8. In `taskset -c 0-5 make signoff` on the finished layout (working tree of commit eca7c85)
+       the project row pair_centre (bench ptrim, the sink currents from the X slopes corrected for the extracted
+       capacitance on each X) gives I2(8)/I1 - 1 = 0.0005 % at tt_3v30 against 0.3 %, delay_gain_match is at
+       most 0.048 % over the 17 corners, and the project row pair_offset_mean, now binding, gives a 40-seed mean
+       of offset_untrimmed_lsb of -0.03 LSB against 0.5 LSB (sigma 1.61 LSB). The first placement missed it at
+       -2.06 LSB (sigma 1.12 LSB, the CI run on a fresh clone of commit 98e508f), because DONE1 and DONEB1
+       carried 2.2 and 3.4 fF more wiring than DONE2 and DONEB2. The finished floorplan draws the two units
+       mirror-symmetric about the block's axis, and their nets match within 0.15 fF in the extraction.
    * - DR-3
      - With two inverters after the detector OUT falls at T(Vc), and a rising-edge measure reads the
        re-sample edge.
@@ -212,9 +211,10 @@ whose part is not built yet says so, and its test is still to be written with th
      - X on met4 to the top plate, the bottom plate on VSS, met3 trunks outside at the kit's spacing.
      - LVS of the block with both delay units; delay_gain after extraction.
      - covered: the capacitor cell runs X from the top plate's met4 over its ring to a met3 trunk through
-       two via3, the bottom plate's met3 reaches its VSS trunk, and the block with both delay units passes DRC,
-       LVS and extraction in `signoff run signoff/delay_bias.toml`; delay_gain after extraction is 0.416 to
-       0.519 us/V over the 17 corners there.
+       two via3, the bottom plate's met3 reaches its VSS trunk, and the finished block, with the two capacitors
+       side by side on its axis and the nets of other bands joined on met4 away from them, passes DRC, LVS and
+       extraction in `taskset -c 0-5 make signoff` (working tree of commit eca7c85); delay_gain after
+       extraction is 0.422 to 0.516 us/V over the 17 corners there.
    * - DR-14
      - A PMOS turnaround alone gives pair-trim legs that source current into X, so the calibration steps the
        wrong way in every sample while I2(8) = I1 still holds.
@@ -349,7 +349,12 @@ whose part is not built yet says so, and its test is still to be written with th
        running solution); from the guesses, 5 of 125 needed gmin stepping (fs at -40 C), none printed an
        error and none found the core off. A copy of that signoff run's vcdu deck of the fault, set to fs_3v30
        and run outside the signoff command from zero and from the guesses, printed the same figures to the
-       last digit (lin_err_pct_fs 0.110707, gain_us_per_v 0.886028 and 0.466040).
+       last digit (lin_err_pct_fs 0.110707, gain_us_per_v 0.886028 and 0.466040). The calibration's transient
+       starts from an operating point at the corner's supply, while its search runs at 3.30 V. With the guesses
+       for 3.30 V, two of the calibration's samples at ss_2v97 on the finished layout printed the overflow error
+       in the transient's first operating point and stopped, so the calibration's deck now takes its guesses at
+       the corner's supply. Both samples then ran (residual 0.29 and 0.18 LSB), and the two samples at ff_3v63,
+       run the same way outside the signoff command, moved by less than 0.007 LSB against their signoff figures.
    * - MC-1
      - On the schematic, a device of m units took one mismatch draw for all of them: the kit's 5 V MOS
        subcircuits scale their mismatch as 1 / sqrt(l w mult), and the netlist set ngspice's m with mult at 1.
@@ -363,3 +368,19 @@ whose part is not built yet says so, and its test is still to be written with th
        1.75 LSB with mult = m (worst residual 0.87 and 0.59 LSB), against 1.12 LSB on the extracted block.
        The schematic's LSB is 3.5 ns against about 4.0 ns extracted, so in ns the spreads are 6.1 and 4.5 ns,
        35 % apart, more than the 11 % that 40 seeds resolve on a sigma; that part is not explained.
+       On the finished layout the extracted block gives 1.61 LSB (bench cal of `taskset -c 0-5 make signoff`,
+       working tree of commit eca7c85), 8 % below the schematic's 1.75 LSB, with a different set of draws, because
+       the draws follow the order of the extracted devices.
+   * - FP-1
+     - The first run of the finished floorplan laid each unit's VC track beside its SM track (13.7 fF). A 1 V step
+       of VC during the discharge moved X by 11.6 mV through the sink's cascode, and the vcdu bench, whose VC
+       steps while the last equal cycle discharges, gave delay_linearity 0.86 % FS, delay_crosstalk up to
+       1.09 % FS at three corners and delay_gain_match 0.54 %.
+     - high
+     - SM keeps an empty track on either side like X and DONE, and VCN, which both sinks' cascodes share, runs at
+       the top of the channel, away from SM and X.
+     - The vcdu rows at 17 corners in `signoff run signoff/delay_bias.toml`; tests/test_blocks.py holds an empty
+       track beside every isolated net of the block and the two units' tracks to mirror twins.
+     - covered: delay_linearity 0.13 % FS, delay_crosstalk 0.30 % FS and delay_gain_match 0.048 % at worst in
+       `taskset -c 0-5 make signoff` (working tree of commit eca7c85); the extraction gives no coupling of
+       0.5 fF or more between VC and SM.

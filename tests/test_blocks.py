@@ -391,3 +391,37 @@ def test_net_on_top_runs_above_every_other_track():
     print(names)
     assert names[:2] == [["X1", "X2"], None] and names[-2:] == [None, ["VCN"]]
     assert ["B"] in names[2:-2] or ["B", "C"] in names[2:-2]
+
+
+def test_block_lef_has_pins_only_at_the_edge():
+    script, _ = small_layout(["BIAS", "SINK", "VDD", "VSS"])
+    text = script.text("build/gds/composed.gds")
+    assert re.search(r"^lef write .*composed\.lef\] -pinonly$", text, re.MULTILINE)
+    cell = magic.Script("single", "x")
+    assert "-pinonly" not in cell.text("build/gds/single.gds")
+
+
+def test_delay_bias_keeps_an_empty_track_beside_each_isolated_net():
+    composite = delay_bias.load()
+    script = magic.Script("delay_bias", "blocks/delay_bias.toml")
+    segments = delay_bias.layout(composite, script, "build/gds")
+    boxes = [(net, box) for net, found in segments.items() for box in found]
+    for net in delay_bias.ISOLATED:
+        for own in segments[net]:
+            beside = [other for other, box in boxes if other != net and abs(box[1] - own[1]) == compose.TRACK_PITCH
+                      and box[0] < own[2] and own[0] < box[2]]
+            assert not beside, f"{net} runs beside {beside}"
+    print(f"{len(delay_bias.ISOLATED)} isolated nets, {len(boxes)} track segments")
+
+
+def test_delay_bias_units_are_placed_as_mirror_twins():
+    composite = delay_bias.load()
+    script = magic.Script("delay_bias", "blocks/delay_bias.toml")
+    segments = delay_bias.layout(composite, script, "build/gds")
+    for first, second in delay_bias.PAIRS:
+        for one, two in zip(segments[first], segments[second]):
+            print(first, one, second, two)
+            assert one[1] == two[1] and abs(one[0] + two[2]) <= 10 and abs(one[2] + two[0]) <= 10
+    placed = dict(re.findall(r"^getcell delay_bias_(\w+?)( h)? child", "\n".join(script.lines), re.MULTILINE))
+    assert all(placed[name] == " h" for name in ("unit2_n", "unit2_p", "leg2", "cap2"))
+    assert all(placed[name] == "" for name in ("unit1_n", "unit1_p", "leg1", "cap1", "sink_pair"))

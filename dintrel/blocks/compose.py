@@ -469,6 +469,9 @@ def layout(script, plan, ports, gds_folder, isolated=(), pairs=(), edges=None, t
     missing = [port for port in ports if port not in labelled]
     if missing:
         raise LayoutError(f"{script.cell}: no cell reaches the port {', '.join(missing)}")
+
+    # Give the LEF its pins only where the ports are labelled at the edge, and the rest of each net as obstruction
+    script.lef_options = "-pinonly"
     return segments
 
 

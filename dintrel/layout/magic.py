@@ -39,7 +39,7 @@ EPILOGUE = """\
 select top cell
 expand
 gds write {gds}
-lef write [file join [file dirname [info script]] {cell}.lef]
+lef write [file join [file dirname [info script]] {cell}.lef]{lef}
 {after}quit -noprompt
 """
 
@@ -59,6 +59,7 @@ class Script:
         self.ports = []
         self.bbox = None
         self.after = []
+        self.lef_options = ""
 
     def comment(self, text):
         self.lines.append(f"\n# {text}")
@@ -98,7 +99,8 @@ class Script:
 
     def text(self, gds):
         after = "".join(self.after)
-        return "\n".join(self.lines) + "\n\n" + EPILOGUE.format(gds=gds, cell=self.cell, after=after)
+        lef = f" {self.lef_options}" if self.lef_options else ""
+        return "\n".join(self.lines) + "\n\n" + EPILOGUE.format(gds=gds, cell=self.cell, after=after, lef=lef)
 
 
 def run(script_path, workdir, log_path):

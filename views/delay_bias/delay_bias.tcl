@@ -4462,7 +4462,7 @@ pin IREF metal3 -58075 -34724 -57675 -34604 20 signal
 select top cell
 expand
 gds write build/gds/delay_bias.gds
-lef write [file join [file dirname [info script]] delay_bias.lef]
+lef write [file join [file dirname [info script]] delay_bias.lef] -pinonly
 load delay_bias_unit1_n
 gds write build/gds/delay_bias_unit1_n.gds
 load delay_bias_leg1

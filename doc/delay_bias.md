@@ -434,60 +434,63 @@ design review).
 
 ## Results
 
-The figures below come from `taskset -c 2-7 signoff run signoff/delay_bias.toml` on the working tree of the core
-repair (the re-sized core and the trim sized from it), with the block extracted from its layout, beside other runs.
-DRC, LVS, extraction, LEF and the lock passed there, and every row that failed stands on `signoff/pending`.
+The figures below come from `taskset -c 0-5 make signoff` on the finished layout, from the working tree of commit
+eca7c85, beside no other run but the primitives' configuration. DRC, LVS, extraction, LEF, the lock and all seven
+planted faults passed there, and every row that failed stands on `signoff/pending`. The LEF's pins were then limited
+to the ports' labels at the edge, and `signoff run signoff/delay_bias.toml --only lef,rebuilt,drc,lvs,pex` passed
+again on that layout.
 
 | row | limit | worst of 17 corners | where |
 |---|---|---|---|
 | iref_trimmed | 1.94 to 2.06 uA | 1.977 to 2.022 uA | lowest at ss_2v97 |
-| trim_dnl | 0.5 LSB | 0.0072 LSB | tt_rchi_3v30 |
+| trim_dnl | 0.5 LSB | 0.0071 LSB | tt_rchi_3v30 |
 | trim_monotonic | 1 | 1 | every corner |
 | trim_range_down | 20 % | 42.05 % | fs_2v97 |
 | trim_range_up | 20 % | 39.38 % | ss_2v97 |
 | line_sensitivity | 3 %/V | 0.79 %/V | tt_rclo_3v30 at 125 C |
-| delay_linearity | 1 % FS | 0.14 % FS | tt_rchi_3v30 |
-| delay_gain | 0.375 to 0.625 us/V | 0.418 to 0.513 us/V | tt_rclo_3v30, tt_rchi_3v30 |
-| delay_gain_match | 2 % | 0.072 % | fs_3v30 |
-| supply_current | 15 uA | 13.18 uA | tt_rclo_3v30 |
-| delay_crosstalk | 1 % FS | 0.34 % FS | ff_3v63 |
+| delay_linearity | 1 % FS | 0.13 % FS | tt_rchi_3v30 |
+| delay_gain | 0.375 to 0.625 us/V | 0.422 to 0.516 us/V | tt_rclo_3v30, tt_rchi_3v30 |
+| delay_gain_match | 2 % | 0.048 % | tt_rclo_3v30 |
+| supply_current | 15 uA | 13.30 uA | tt_rclo_3v30 |
+| delay_crosstalk | 1 % FS | 0.30 % FS | ff_3v63 |
 | starts | 1 | 1 | every corner |
-| startup_time (stretch) | 20 us | 12.3 us | ss_2v97 |
+| startup_time (stretch) | 20 us | 8.26 us | ss_2v97 |
 | hand_beta_current (tt_3v30 only) | 15 % | 1.50 % | hand 0.9324 uA, simulated 0.9466 uA |
 
-The project's own rows: hand_beta_tight 1.50 % against 5 %, start_overlap_track 0.00006 mV against 1 mV and
-short_start_no_edge 0 at every corner, pair_centre 0.10 % against 0.3 % and pair_trim_rising 1 at tt_3v30,
-edge_step_spread 0.13 ns against 0.5 ns, trim_reach 1.959 to 2.041 uA at 8 seeds, and edge_step 1.56 ns against
+The project's own rows: hand_beta_tight 1.50 % against 5 %, start_overlap_track 0.00002 mV against 1 mV and
+short_start_no_edge 0 at every corner, pair_centre 0.0005 % against 0.3 % and pair_trim_rising 1 at tt_3v30,
+edge_step_spread 0.27 ns against 0.5 ns, trim_reach 1.965 to 2.035 uA at 8 seeds, and edge_step 1.49 ns against
 0.1 ns, which stands on `signoff/pending` (see the design review, DR-5).
 
-The searched code is 12 at tt, ff, sf and fs, 11 at ss, 4 at tt_rclo_3v30 and 20 at tt_rchi_3v30. The iref bench now
-reads six codes instead of counting all 32, and `signoff sim signoff/delay_bias.toml iref` on the calibration's
-working tree gives the same codes and 1.977 to 2.022 uA. The gain follows
-the MiM corner, 0.418 us/V with the capacitors low and 0.513 us/V with them high, and 0.459 to 0.470 us/V at the
-FET corners. At tt_3v30 the delay at Vc = 2.5 V is 0.83 us. The detector adds about 0.2 us to C (Vc - Vth,inv) / I,
-because DONE carries about 45 fF of wiring and the detector is weak by design. The supply current is highest at
-tt_rclo_3v30, where the small capacitors end the discharge first and the core runs at its highest current. The
-start-up takes longer than with the first core, 12.3 us against 7.9 us at ss_2v97, because the core's gates are
-nine times larger on the NMOS side and twice on the PMOS side.
+The searched code is 12 at tt, ff, sf and fs, 11 at ss, 4 at tt_rclo_3v30 and 20 at tt_rchi_3v30. The gain follows
+the MiM corner, 0.422 us/V with the capacitors low and 0.516 us/V with them high. At tt_3v30 the delay at
+Vc = 2.5 V is 0.854 us. The detector adds about 0.2 us to C (Vc - Vth,inv) / I, because DONE carries about 52 fF of
+wiring and the detector is weak by design. The supply current is highest at tt_rclo_3v30, where the small
+capacitors end the discharge first and the core runs at its highest current.
 
-Without mismatch, unit 2's edge at tt_3v30 and Vc = 2.5 V came 8.6 ns before unit 1's, about 2.5 pair LSB, in the
-run on the first core (the pair and the units are unchanged since). The sinks are equal (I2(8)/I1 - 1 = 0.10 %, the
-ptrim bench), so the offset comes from the placement: DONE1 carries 45.5 fF and DONE2 40.6 fF, and the faster
-detector output of unit 2 ends its delay earlier. The pair trim takes the offset out, at the cost of 2.5 of its 8
-LSB on one side. The ptrim bench gives a mean pair LSB of 15.4 nA. The ptrim and steps benches run at trim code
-12, the code that the search finds at tt_3v30; their figures here come from `signoff sim signoff/delay_bias.toml
-ptrim` and `steps` at tt_3v30 on that code (pair_centre 0.104 %, the two edges 1.43 and 1.56 ns early).
+A first run of the finished floorplan put the VC and SM tracks of each unit side by side, 13.7 fF apart. A 1 V step
+of VC during the discharge then moved X by 11.6 mV through the sink's cascode, so the last equal cycle of the vcdu
+bench, whose VC steps while X discharges, came 4.5 ns early. That gave delay_linearity 0.86 % FS, delay_crosstalk
+up to 1.09 % FS (three corners over 1 %) and delay_gain_match 0.54 %. SM now keeps an empty track on either side
+and VCN runs at the top of the channel, and the three rows came back to the figures in the table.
 
-The held voltage is set by the charge that the sample switch injects as SMPB rises to VDD: X is held 16.8 to
-20.8 mV above VC at Vc = 3.0 V, least at tt_rchi_3v30 and most at tt_rclo_3v30. At 2.97 V, where VC exceeds VDD by
-30 mV and forward-biases the switch's well junction, X holds 17.2 mV above VC at tt and 17.1 mV at ss, below the
-18.6 mV at tt and 3.30 V, so the junction draws no current that the held voltage shows over the 0.2 us of hold.
+Without mismatch the two units of the first placement differed by about 2 pair LSB at tt_3v30, because DONE1 and
+DONEB1 carried 2.2 and 3.4 fF more wiring than unit 2's. On the finished layout the two units' nets match within
+0.15 fF and the sinks within 0.0005 % (the ptrim bench at trim code 12), and the mean untrimmed offset over 40
+seeds is -0.03 LSB (see Calibration).
+
+The held voltage is set by the charge that the sample switch injects as SMPB rises to VDD: X is held 12.2 to
+15.1 mV above VC at Vc = 3.0 V, least at tt_rchi_3v30 and most at tt_rclo_3v30 (`signoff sim
+signoff/delay_bias.toml vcdu`). At 2.97 V, where VC exceeds VDD by 30 mV and forward-biases the switch's well
+junction, X holds 12.7 mV above VC at tt and 12.6 mV at ss, below the 13.6 mV at tt and 3.30 V, so the junction
+draws no current that the held voltage shows over the 0.2 us of hold.
 
 The planted faults are caught in that run: trim_msb_half gives a DNL of 10.4 LSB at every corner,
 beta_resistor_half leaves Iref at 3.35 to 5.95 uA, and discharge_via_open, which opens the drain contact of one of
-the two units of side A of the sink pair, fails LVS and raises unit 1's gain to 0.80 to 0.97 us/V, outside the
-0.375 to 0.625 us/V of delay_gain at all 17 corners. The geometric faults guard_ring_deleted and
-pair_unit_off_centroid fail `make check-geometry`.
+the two units of side A of the sink pair, fails LVS and raises unit 1's gain to up to 0.98 us/V, outside the
+0.375 to 0.625 us/V of delay_gain at all 17 corners. The geometric faults are planted in the block itself and fail
+the check of the whole block: pair_unit_off_centroid moves one unit of the sink pair 80 nm and puts side A's
+centroid 40.0 nm from side B's, and guard_ring_deleted leaves the 16 gates of the sink pair outside every ring.
 
 The hand relation is the charge-based form of the all-region model, the one that the kit constants are read with:
 1.50 % below the extracted core at tt_3v30 (0.9324 against 0.9466 uA). The EKV interpolation, printed beside it as
@@ -498,15 +501,16 @@ tests/test_delay_bias_commands.py.
 
 ### Calibration
 
-On the extracted block the bench cal of `signoff run signoff/delay_bias.toml`, in the CI run on a fresh clone of
-commit 98e508f (`taskset -c 0,1 bash .ci/run`, otherwise idle), calibrates all 40 seeds at tt_3v30: the worst
-residual is 0.51 LSB against the 1 LSB of pair_residual, every walk stops on a sign change, after 1 to 5 steps
-(2.7 on average), and the kept codes run from 4 to 9. The untrimmed offset has a mean of -2.06 LSB and a sigma of
-1.12 LSB, so pair_offset_sigma (2 LSB) is met and the project's stretch row pair_offset_mean (0.5 LSB, DR-2) is
-missed: unit 2 is early by about 2 LSB without mismatch, because of the placement (see Results). The measured LSB is
-3.67 to 4.39 ns. The two samples at each of ss_2v97, ff_3v63, sf_3v30 and fs_3v30 converge with residuals of at most
-0.52 LSB (cal_corners). A sample took 9.7 to 26.2 s of CPU, 15.8 s on average, with both configurations running on
-the 2 cores.
+On the extracted block the bench cal of the same run calibrates all 40 seeds at tt_3v30: the worst residual is
+0.57 LSB against the 1 LSB of pair_residual, every walk stops on a sign change, after 1 to 6 steps (1.85 on
+average), and the kept codes run from 5 to 14. The untrimmed offset has a mean of -0.03 LSB and a sigma of
+1.61 LSB, so the project's row pair_offset_mean (0.5 LSB, DR-2) and the stretch row pair_offset_sigma (2 LSB) are
+met. The measured LSB is 3.59 to 4.38 ns. The two samples at each of ss_2v97, ff_3v63, sf_3v30 and fs_3v30 converge
+with residuals of at most 0.45 LSB (cal_corners). A sample took 9.6 to 24.4 s of CPU, 15.9 s on average.
+
+On the first placement the same bench gave a mean of -2.06 LSB and a sigma of 1.12 LSB. The sigma of the finished
+layout lies near the schematic's 1.75 LSB. Each layout draws its mismatch in the order of its extracted devices, so
+the two runs are different sets of 40 samples, and where the rest of the change in sigma comes from was not traced.
 
 `make calibrate` on the schematic (3 min 9 s on 2 cores beside other runs) gives a worst residual of 0.59 LSB, a
 mean offset of +0.06 LSB and a sigma of 1.75 LSB, with 9.0 s of CPU a sample. The schematic has no placement, so
@@ -516,9 +520,9 @@ C (Vc - Vth,inv) I_pLSB / I1^2 = 3.42 ns, with C the MiM's 0.999 pF and 50 fF of
 1.304 V from the detector's two devices in the charge-based EKV form, I_pLSB 15.87 nA and I1 2.413 uA from the
 drawn ratios (tests/test_calibrate.py).
 
-The fault pair_trim_bits_wrong puts bits of 1, 2, 8 and 8 units in both legs. In the same CI run all 40 samples
-gave figures, 39 walks stopped on a wrong-way step, and 27 samples left more than 1 LSB (up to 4.09 LSB), so
-pair_residual fails and the fault is caught.
+The fault pair_trim_bits_wrong puts bits of 1, 2, 8 and 8 units in both legs. In the same run 5 of the 40 samples
+left more than 1 LSB (up to 2.94 LSB), so pair_residual fails and the fault is caught. On the first placement,
+whose offsets sat near -2 LSB and took the walk further from code 8, 27 samples had left more than 1 LSB.
 
 ### Trim reach
 

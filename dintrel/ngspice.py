@@ -63,23 +63,21 @@ def parse(text):
     return values
 
 
-def run(deck_text, folder, expect=()):
+# Run a deck in batch in its own folder, one thread, and return what ngspice printed
+def run_batch(deck_text, folder, timeout=CRASH_GUARD_SECONDS):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(deck_text)
     (folder / ".spiceinit").write_text(SPICEINIT)
     log = folder / "ngspice.log"
-
-    # Run in the folder, one thread
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
         result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
-                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
-                                timeout=CRASH_GUARD_SECONDS)
+                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=timeout)
     except FileNotFoundError:
         raise NgspiceError("ngspice is not on PATH") from None
     except subprocess.TimeoutExpired:
-        raise NgspiceError(f"{folder}: ngspice ran past the crash guard of {CRASH_GUARD_SECONDS} s") from None
+        raise NgspiceError(f"{folder}: ngspice ran past the crash guard of {timeout} s") from None
     log.write_text(result.stdout)
 
     # Refuse a failed run
@@ -88,8 +86,13 @@ def run(deck_text, folder, expect=()):
     errors = [line.strip() for line in result.stdout.splitlines() if ERROR.search(line)]
     if errors:
         raise NgspiceError(f"{folder}: {errors[0]} (see {log})")
-    values = parse(result.stdout)
+    return result.stdout
+
+
+def run(deck_text, folder, expect=()):
+    values = parse(run_batch(deck_text, folder))
     missing = [name for name in expect if name not in values]
     if missing:
+        log = Path(folder) / "ngspice.log"
         raise NgspiceError(f"{folder}: ngspice printed no value for {', '.join(missing)}, see {log}")
     return values

@@ -163,25 +163,24 @@ def test_unreached_port_fails():
         small_layout(["IREF"])
 
 
-class Stub:
-    def __init__(self, name, width, pins, mirrored=False, facing=()):
-        self.slot = compose.Slot(name, mirrored, facing)
-        self.margins = {"left": 0, "right": 0}
-        sides = [("right" if (pin in facing) != mirrored else "left") for pin in pins]
-        for side in ("left", "right"):
-            if side in sides:
-                self.margins[side] = (sides.count(side) + 1) * compose.PITCH
-        self.width = width
-        self.span = self.margins["left"] + width + self.margins["right"]
+class Drawn:
+    def __init__(self, width, pins):
+        self.bbox = (0, 0, width, 5000)
+        self.ports = [(pin, "metal3", (0, index * 1000, width, index * 1000 + 800)) for index, pin in enumerate(pins)]
 
-    place_x = compose.Placed.place_x
-    margin_spans = compose.Placed.margin_spans
-    box = (0, 0, 0, 0)
+
+class Drawing:
+    def __init__(self, width, pins):
+        self.script = Drawn(width, pins)
+
+
+def placed_cell(name, width, pins, mirrored=False, facing=()):
+    return compose.Placed(Drawing(width, pins), compose.Slot(name, mirrored, facing))
 
 
 def test_row_with_twins_is_symmetric_about_the_axis():
-    row = [Stub("a", 20000, ["P", "Q"]), Stub("centre", 10000, ["A", "B"], facing=("B",)),
-           Stub("b", 20000, ["P", "Q"], mirrored=True)]
+    row = [placed_cell("a", 20000, ["P", "Q"]), placed_cell("centre", 10000, ["A", "B"], facing=("B",)),
+           placed_cell("b", 20000, ["P", "Q"], mirrored=True)]
     compose.place_row(row)
     assert row[0].left == -(row[2].left + row[2].span)
     assert row[1].left == -(row[1].left + row[1].span)
@@ -189,7 +188,7 @@ def test_row_with_twins_is_symmetric_about_the_axis():
 
 @pytest.mark.parametrize("clash_at", [-22000, 22000])
 def test_row_moves_twins_apart_from_the_risers_across_the_channel(clash_at):
-    row = [Stub("a", 20000, ["P", "Q"]), Stub("b", 20000, ["P", "Q"], mirrored=True)]
+    row = [placed_cell("a", 20000, ["P", "Q"]), placed_cell("b", 20000, ["P", "Q"], mirrored=True)]
     compose.place_row(row)
     before = [cell.left for cell in row]
     taken = [(clash_at, clash_at + 2000), (-clash_at - 2000, -clash_at)]

@@ -1,7 +1,6 @@
 """Geometric check of rings and pairs"""
 
 import importlib.util
-import math
 import tomllib
 from pathlib import Path
 
@@ -12,61 +11,27 @@ from dintrel import geometry, params
 from dintrel.geometry import GeometryError
 
 CASES = Path(__file__).resolve().parent / "cases" / "geometry"
-DIFF, POLY, TAP, NWELL = (65, 20), (66, 20), (65, 44), (64, 20)
-PSDM, NSDM = (94, 20), (93, 44)
-IMPLANT = {"ptap": PSDM, "ntap": NSDM}
 MODEL = {"n": "sky130_fd_pr__nfet_g5v0d10v5", "p": "sky130_fd_pr__pfet_g5v0d10v5"}
-SUBSTRATE = {"n": "VSS", "p": "VDD"}
-NM_PER_UNIT = 5
-OVERHANG = 300
 
 
-def box(corners):
-    return db.Box(*corners)
+# Draw a case with the writer of the placed-block cases, which draws gates, rings and wells alike
+def make_cases():
+    spec = importlib.util.spec_from_file_location("make_cases", PLACED / "make_cases.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
 def write_gds(case, path):
     layout = db.Layout()
     layout.dbu = 0.001
-    cell = layout.create_cell(path.stem)
-
-    def shapes(layer):
-        return cell.shapes(layout.layer(*layer))
-
-    # Draw each gate as a poly column across a diffusion row
-    for gate in case.get("gates", []):
-        x1, y1, x2, y2 = gate["box"]
-        shapes(POLY).insert(db.Box(x1, y1 - OVERHANG, x2, y2 + OVERHANG))
-        shapes(DIFF).insert(db.Box(x1 - OVERHANG, y1, x2 + OVERHANG, y2))
-
-    # Draw each ring on tap and its implant
-    for ring in case.get("rings", []):
-        shape = db.Region(box(ring["outer"])) - db.Region(box(ring["hole"]))
-        if "gap" in ring:
-            shape -= db.Region(box(ring["gap"]))
-        shapes(TAP).insert(shape)
-        shapes(IMPLANT[ring["kind"]]).insert(shape)
-
-    for well in case.get("nwells", []):
-        shapes(NWELL).insert(box(well))
+    make_cases().draw(layout, layout.create_cell(path.stem), case)
     layout.write(str(path))
 
 
 def device_line(gate):
-    x1, y1, x2, y2 = gate["box"]
-
-    # Round the corner up so that the one-unit box lies inside the gate
-    x, y = math.ceil(x1 / NM_PER_UNIT), math.ceil(y1 / NM_PER_UNIT)
-    length, width = (x2 - x1) // NM_PER_UNIT, (y2 - y1) // NM_PER_UNIT
-    kind = gate["kind"]
-    first, second = gate["source"], gate["drain"]
-
-    # A unit drawn mirrored lists its drain first, as the extractor finds it
-    if gate.get("mirrored"):
-        first, second = second, first
-    return (f"device msubckt {MODEL[kind]} {x} {y} {x + 1} {y + 1} l={length} w={width} "
-            f'"{SUBSTRATE[kind]}" "{gate["gate"]}" {length} 0 '
-            f'"{first}" {width} 0 "{second}" {width} 0')
+    nets = {gate[key]: gate[key] for key in ("gate", "source", "drain")}
+    return make_cases().device_line(gate, nets, db.Trans(), False)
 
 
 def port_lines(case):
@@ -331,13 +296,15 @@ def test_parse_device_keeps_quoted_names_with_equals():
     assert device.point == (52.5, 102.5)
 
 
-def test_main_fails_on_a_cell_without_layout(tmp_path, capsys, monkeypatch):
+@pytest.mark.parametrize("cell", ["mirror_n4", "delay_bias"])
+def test_main_fails_on_a_cell_without_layout(cell, tmp_path, capsys, monkeypatch):
+    print(f"running the check on {cell} with no layout at hand")
     monkeypatch.chdir(Path(__file__).resolve().parents[1])
-    status = geometry.main(["--gds", str(tmp_path), "--work", str(tmp_path / "work"), "mirror_n4"])
+    status = geometry.main(["--gds", str(tmp_path), "--work", str(tmp_path / "work"), cell])
     output = capsys.readouterr().out
     print(output)
     assert status == 1
-    assert f"FAIL mirror_n4: no layout at {tmp_path / 'mirror_n4.gds'}" in output
+    assert f"FAIL {cell}: no layout at {tmp_path / f'{cell}.gds'}" in output
 
 
 def test_garbled_port_line_raises(tmp_path):
@@ -435,13 +402,6 @@ PLACED = Path(__file__).resolve().parent / "cases" / "geometry_block"
 BLOCK_WORDS = ("centroid", "guard ring")
 
 
-def make_cases():
-    spec = importlib.util.spec_from_file_location("make_cases", PLACED / "make_cases.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
 def check_placed(name, tmp_path):
     gds = make_cases().build(PLACED / f"{name}.toml", tmp_path)
     composite = params.load(PLACED / "two_pairs.toml")
@@ -530,16 +490,6 @@ def test_placed_block_garbled_equiv_line_raises(tmp_path):
     flat.write_text(flat.read_text().replace('equiv "SM1" "two_pairs_left_0.DA"', 'equiv "SM1"'))
     with pytest.raises(GeometryError, match="cannot read the equiv line"):
         geometry.check_placed(params.load(PLACED / "two_pairs.toml"), gds, tmp_path)
-
-
-def test_block_without_layout_fails(tmp_path, capsys, monkeypatch):
-    print("running the check on delay_bias with no layout at hand")
-    monkeypatch.chdir(Path(__file__).resolve().parents[1])
-    status = geometry.main(["--gds", str(tmp_path), "--work", str(tmp_path / "work"), "delay_bias"])
-    output = capsys.readouterr().out
-    print(output)
-    assert status == 1
-    assert f"FAIL delay_bias: no layout at {tmp_path / 'delay_bias.gds'}" in output
 
 
 # Run Magic on the product's block with three instances flipped in x about their own centres

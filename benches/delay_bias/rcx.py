@@ -362,25 +362,10 @@ def bench_deck(bench, netlist):
 
 
 def run_spice(deck_text, folder):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(deck_text)
-    (folder / ".spiceinit").write_text(ngspice.SPICEINIT)
     try:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=dict(os.environ, OMP_NUM_THREADS="1"),
-                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
-                                timeout=SPICE_GUARD_SECONDS)
-    except FileNotFoundError:
-        raise CheckError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise CheckError(f"{folder}: ngspice ran past the crash guard of {SPICE_GUARD_SECONDS} s") from None
-    (folder / "run.log").write_text(result.stdout)
-    if result.returncode != 0:
-        raise CheckError(f"{folder}: ngspice exited with {result.returncode}, see {folder / 'run.log'}")
-    errors = [line.strip() for line in result.stdout.splitlines() if ngspice.ERROR.search(line)]
-    if errors:
-        raise CheckError(f"{folder}: {errors[0]}")
-    return result.stdout
+        return ngspice.run_batch(deck_text, folder, SPICE_GUARD_SECONDS)
+    except ngspice.NgspiceError as error:
+        raise CheckError(str(error)) from None
 
 
 def children_seconds():

@@ -384,3 +384,10 @@ whose part is not built yet says so, and its test is still to be written with th
      - covered: delay_linearity 0.13 % FS, delay_crosstalk 0.30 % FS and delay_gain_match 0.048 % at worst in
        `taskset -c 0-5 make signoff` (working tree of commit eca7c85); the extraction gives no coupling of
        0.5 fF or more between VC and SM.
+   * - GD-1
+     - The beta resistor's own GDS, Magic's second write of one session, lacked URPM and extracted as
+       res_generic_po.
+     - low
+     - KLayout copies each instance from the block's GDS.
+     - tests/test_instance_gds.py, layer by layer.
+     - covered

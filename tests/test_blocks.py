@@ -124,7 +124,7 @@ def small_layout(ports, mirrored=False, name="composed"):
     composite = params.load(case("composed_small"))
     instances = compose.wire(composite, SMALL)
     script = magic.Script(name, "tests/cases/blocks/composed_small.toml")
-    segments = compose.layout(script, one_band(instances, mirrored), ports, "build/gds")
+    segments = compose.layout(script, one_band(instances, mirrored), ports)
     return script, segments
 
 
@@ -140,7 +140,7 @@ def test_small_block_layout_labels_every_port_at_the_edge():
         print(f"pin {name} at {int(low) * 5} to {int(high) * 5} nm")
         assert int(low) == left or int(high) == right
     assert "load composed_small_pair" in text and "getcell composed_small_load child" in text
-    assert text.index("gds write build/gds/composed.gds") < text.index("gds write build/gds/composed_small_pair.gds")
+    assert re.findall(r"^gds write .*$", text, re.MULTILINE) == ["gds write build/gds/composed.gds"]
 
 
 def test_mirrored_cell_is_flipped_and_its_risers_face_right():
@@ -291,7 +291,7 @@ def test_series_switch_draws_a_gate_riser_a_level():
     composite = params.load(case("composed_series_switch"))
     instances = compose.wire(composite, SERIES)
     script = magic.Script("composed", "x")
-    compose.layout(script, one_band(instances), ["X", "SINK", "VSS"], "build/gds")
+    compose.layout(script, one_band(instances), ["X", "SINK", "VSS"])
     switch = instances[0].script
     gate_pads = [line for line in switch.lines if line.startswith("rect via1") and "\n" not in line]
     shared = params.load(case("composed_small"))["load"]
@@ -403,7 +403,7 @@ def test_block_lef_has_pins_only_at_the_edge():
 def test_delay_bias_keeps_an_empty_track_beside_each_isolated_net():
     composite = delay_bias.load()
     script = magic.Script("delay_bias", "blocks/delay_bias.toml")
-    segments = delay_bias.layout(composite, script, "build/gds")
+    segments = delay_bias.layout(composite, script)
     boxes = [(net, box) for net, found in segments.items() for box in found]
     for net in delay_bias.ISOLATED:
         for own in segments[net]:
@@ -416,7 +416,7 @@ def test_delay_bias_keeps_an_empty_track_beside_each_isolated_net():
 def test_delay_bias_units_are_placed_as_mirror_twins():
     composite = delay_bias.load()
     script = magic.Script("delay_bias", "blocks/delay_bias.toml")
-    segments = delay_bias.layout(composite, script, "build/gds")
+    segments = delay_bias.layout(composite, script)
     for first, second in delay_bias.PAIRS:
         for one, two in zip(segments[first], segments[second]):
             print(first, one, second, two)

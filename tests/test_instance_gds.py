@@ -1,4 +1,4 @@
-"""Instance layouts of delay_bias"""
+"""Instance layouts cut from the block's GDS"""
 
 from pathlib import Path
 
@@ -6,6 +6,7 @@ import klayout.db as db
 import pytest
 
 from dintrel import params
+from dintrel.layout import split
 
 ROOT = Path(__file__).resolve().parents[1]
 GDS = ROOT / "build" / "gds"
@@ -73,3 +74,44 @@ def test_instance_file_holds_what_the_block_holds(block, name):
             continue
         failures += [f"{cell.name} {line}" for line in differences(contents(own, cell), contents(block, placed))]
     assert not failures, "\n".join(failures)
+
+
+# A top cell over two instances, one holding a device cell, each with one box on met1
+def small_block(path, tops=1):
+    layout = db.Layout()
+    met1 = layout.layer(68, 20)
+    device = layout.create_cell("device")
+    device.shapes(met1).insert(db.Box(0, 0, 100, 100))
+    for index in range(tops):
+        top = layout.create_cell(f"block{index}" if index else "block")
+        top.shapes(met1).insert(db.Box(-500, -500, 5000, 5000))
+        for offset, name in ((0, "block_a"), (2000, "block_b")):
+            cell = layout.cell(name) or layout.create_cell(name)
+            if cell.is_empty():
+                cell.shapes(met1).insert(db.Box(0, 0, 1000, 200))
+            top.insert(db.CellInstArray(cell.cell_index(), db.Trans(offset, 0)))
+    layout.cell("block_a").insert(db.CellInstArray(device.cell_index(), db.Trans(300, 300)))
+    layout.write(str(path))
+    return path
+
+
+def test_split_writes_each_instance_with_its_cells_alone(tmp_path):
+    written = split.write_instances(small_block(tmp_path / "block.gds"), ["block_a", "block_b"], tmp_path)
+    assert written == [tmp_path / "block_a.gds", tmp_path / "block_b.gds"]
+    first, second = read(written[0]), read(written[1])
+    assert sorted(cell.name for cell in first.each_cell()) == ["block_a", "device"]
+    assert [cell.name for cell in second.each_cell()] == ["block_b"]
+    assert first.top_cell().dbbox().to_s() == "(0,0;1,0.4)"
+
+
+@pytest.mark.parametrize("case, match", [("missing", "cannot read"), ("garbled", "cannot read"),
+                                         ("two tops", "2 top cells"), ("unplaced", "places no cell block_c")])
+def test_split_refuses_a_bad_block(tmp_path, case, match):
+    path = tmp_path / "block.gds"
+    names = ["block_a", "block_c"] if case == "unplaced" else ["block_a"]
+    if case == "garbled":
+        path.write_bytes(bytes(range(256)) * 4)
+    elif case != "missing":
+        small_block(path, tops=2 if case == "two tops" else 1)
+    with pytest.raises(split.SplitError, match=match):
+        split.write_instances(path, names, tmp_path)

@@ -331,7 +331,7 @@ def crossings(bands):
 
 # Stack bands of two rows around a channel each from the top down, join the bands' nets on met4, ring the block with
 # its supplies on met4 and bring every port to the block's left or right edge on met3
-def layout(script, plan, ports, gds_folder, isolated=(), pairs=(), edges=None, top=()):
+def layout(script, plan, ports, isolated=(), pairs=(), edges=None, top=()):
     edges = edges or {}
     bands = []
     for below, above in plan:
@@ -341,7 +341,7 @@ def layout(script, plan, ports, gds_folder, isolated=(), pairs=(), edges=None, t
             for instance, slot in row:
                 instance.isolated = tuple(isolated)
                 instance.draw(script.source)
-                script.lines.append(instance.script.subcell(script, f"{gds_folder}/{instance.name}.gds"))
+                script.lines.append(instance.script.subcell())
                 placed.append(Placed(instance, slot))
             place_row(placed, [span for other in rows for cell in other for span in cell.margin_spans()])
             rows.append(placed)

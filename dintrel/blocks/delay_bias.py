@@ -129,10 +129,10 @@ def netlist(composite):
     return compose.netlist(composite.name, PORTS, instances(composite))
 
 
-def layout(composite, script, gds_folder):
+def layout(composite, script):
     found = {instance.block.instance: instance for instance in instances(composite)}
     plan = [tuple([(found[slot.name], slot) for slot in row] for row in band) for band in FLOORPLAN]
-    return compose.layout(script, plan, PORTS, gds_folder, ISOLATED, PAIRS, EDGES, TOP)
+    return compose.layout(script, plan, PORTS, ISOLATED, PAIRS, EDGES, TOP)
 
 
 # Core pair and resistor for the hand relation: K, R in ohm, and M1's W and L in um, its units in parallel

@@ -40,7 +40,7 @@ select top cell
 expand
 gds write {gds}
 lef write [file join [file dirname [info script]] {cell}.lef]{lef}
-{after}quit -noprompt
+quit -noprompt
 """
 
 
@@ -58,7 +58,6 @@ class Script:
         self.pins = 0
         self.ports = []
         self.bbox = None
-        self.after = []
         self.lef_options = ""
 
     def comment(self, text):
@@ -92,15 +91,13 @@ class Script:
         flip = " h" if mirrored else ""
         self.lines.append(f"box 0 0 0 0\ngetcell {cell}{flip} child 0 0 parent {units(x)} {units(y)}")
 
-    # Draw this script's cell as a subcell of another script, and write its GDS once that one is written
-    def subcell(self, parent, gds):
-        parent.after.append(f"load {self.cell}\ngds write {gds}\n")
+    # Draw this script's cell as a subcell of another script
+    def subcell(self):
         return "\n".join([f"\n# cell {self.cell}", f"load {self.cell}", *self.lines[2:]])
 
     def text(self, gds):
-        after = "".join(self.after)
         lef = f" {self.lef_options}" if self.lef_options else ""
-        return "\n".join(self.lines) + "\n\n" + EPILOGUE.format(gds=gds, cell=self.cell, after=after, lef=lef)
+        return "\n".join(self.lines) + "\n\n" + EPILOGUE.format(gds=gds, cell=self.cell, lef=lef)
 
 
 def run(script_path, workdir, log_path):

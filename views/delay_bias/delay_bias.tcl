@@ -4463,42 +4463,4 @@ select top cell
 expand
 gds write build/gds/delay_bias.gds
 lef write [file join [file dirname [info script]] delay_bias.lef] -pinonly
-load delay_bias_unit1_n
-gds write build/gds/delay_bias_unit1_n.gds
-load delay_bias_leg1
-gds write build/gds/delay_bias_leg1.gds
-load delay_bias_sink_pair
-gds write build/gds/delay_bias_sink_pair.gds
-load delay_bias_leg2
-gds write build/gds/delay_bias_leg2.gds
-load delay_bias_unit2_n
-gds write build/gds/delay_bias_unit2_n.gds
-load delay_bias_unit1_p
-gds write build/gds/delay_bias_unit1_p.gds
-load delay_bias_cap1
-gds write build/gds/delay_bias_cap1.gds
-load delay_bias_cap2
-gds write build/gds/delay_bias_cap2.gds
-load delay_bias_unit2_p
-gds write build/gds/delay_bias_unit2_p.gds
-load delay_bias_trim
-gds write build/gds/delay_bias_trim.gds
-load delay_bias_core_nmos
-gds write build/gds/delay_bias_core_nmos.gds
-load delay_bias_beta_resistor
-gds write build/gds/delay_bias_beta_resistor.gds
-load delay_bias_bias_n
-gds write build/gds/delay_bias_bias_n.gds
-load delay_bias_distribution
-gds write build/gds/delay_bias_distribution.gds
-load delay_bias_core_pmos
-gds write build/gds/delay_bias_core_pmos.gds
-load delay_bias_level_shift
-gds write build/gds/delay_bias_level_shift.gds
-load delay_bias_output_cascode
-gds write build/gds/delay_bias_output_cascode.gds
-load delay_bias_turnaround
-gds write build/gds/delay_bias_turnaround.gds
-load delay_bias_bias_p
-gds write build/gds/delay_bias_bias_p.gds
 quit -noprompt

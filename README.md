@@ -25,6 +25,10 @@ drawn again (`make clean` empties `build/gds/`). `make` also extracts the device
 into `build/views/` and builds the layouts from them, so that `signoff` can compare them with the committed ones.
 CI runs `bash .ci/run`, which calls `make test` and then compares `views/` with `build/views/` file by file.
 
+For a composed block, KLayout copies each instance cell with the cells below it from the block's GDS into a GDS of
+its own (`build/gds/delay_bias_beta_resistor.gds` and so on). Magic does not write them, because it drops the URPM
+layer of the xhigh_po resistor cells from every GDS after the first that one session writes.
+
 `make` also draws the layout of delay_bias from its GDS into `doc/img/delay_bias-layout-klayout.png` for the
 block's page, and `make area` prints the area of that block and of each of its subcells from the same GDS.
 

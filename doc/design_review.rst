@@ -391,3 +391,9 @@ whose part is not built yet says so, and its test is still to be written with th
      - KLayout copies each instance from the block's GDS.
      - tests/test_instance_gds.py, layer by layer.
      - covered
+   * - DC-1
+     - The block page let readers take the pair code and supply_current beyond 2.5 V and 27 C.
+     - low
+     - Sentences on the block page and pending.
+     - tt_3v30 vcdu deck, code 12 held, signoff's models: 17.7 uA at 125 C.
+     - covered

@@ -5,7 +5,8 @@ core current of about 1.0 uA, a 5-bit PMOS array trims it into IREF (2.0 uA), an
 diode discharge the sampling capacitors of the two units. A calibration sets the 4-bit pair trim so that both units
 give the same delay. The block is laid out as one tile with the two units mirror-symmetric about its axis, and it
 is signed off after extraction. Its rows that wait for the hand delay model and the Verilog-A model, and the
-stretch rows that are not met, stand on `signoff/pending`.
+stretch rows that are not met, stand on `signoff/pending`. Among those, current_drift is missed by the block as
+built, because Iref follows the core's PTAT current with the code held, far past 10 % from -40 to 125 C.
 
 ## Ports
 
@@ -208,6 +209,11 @@ trim that fails this way must print figures to be caught.
 bench `cal` runs one sample of the extracted block for each seed and corner under `signoff run`. The schematic run
 sets trtol = 1, because at the default two cycles at one code gave t2 - t1 up to 3.1 ns apart there; on the extracted
 block the default repeats within 0.17 ns.
+
+The residual holds at Vc = 2.5 V, where the walk runs. The trim acts on unit 2's gain, so offsets that are not in
+the discharge current (the detector's threshold, the hold step, the detector's delay) are cancelled only there, and
+at Vc = 3.0 V the residual of some samples exceeds 1 LSB (Design review of the architecture, PR-1). Run the
+calibration at the temperature of use: a code kept from 27 C can leave more than 1 LSB at -40 C and at 125 C.
 
 ## Layout
 
@@ -457,6 +463,9 @@ again on that layout.
 | startup_time (stretch) | 20 us | 8.26 us | ss_2v97 |
 | hand_beta_current (tt_3v30 only) | 15 % | 1.50 % | hand 0.9324 uA, simulated 0.9466 uA |
 
+All corners are at 27 C but those of line_sensitivity. The supply current rises with the reference over
+temperature, and with the trim code held from 27 C it exceeds 15 uA at 125 C.
+
 The project's own rows: hand_beta_tight 1.50 % against 5 %, start_overlap_track 0.00002 mV against 1 mV and
 short_start_no_edge 0 at every corner, pair_centre 0.0005 % against 0.3 % and pair_trim_rising 1 at tt_3v30,
 edge_step_spread 0.27 ns against 0.5 ns, trim_reach 1.965 to 2.035 uA at 8 seeds, and edge_step 1.49 ns against
@@ -501,9 +510,9 @@ tests/test_delay_bias_commands.py.
 
 ### Calibration
 
-On the extracted block the bench cal of the same run calibrates all 40 seeds at tt_3v30: the worst residual is
-0.57 LSB against the 1 LSB of pair_residual, every walk stops on a sign change, after 1 to 6 steps (1.85 on
-average), and the kept codes run from 5 to 14. The untrimmed offset has a mean of -0.03 LSB and a sigma of
+On the extracted block the bench cal of the same run calibrates all 40 seeds at tt_3v30: the worst residual at
+Vc = 2.5 V is 0.57 LSB against the 1 LSB of pair_residual, every walk stops on a sign change, after 1 to 6 steps
+(1.85 on average), and the kept codes run from 5 to 14. The untrimmed offset has a mean of -0.03 LSB and a sigma of
 1.61 LSB, so the project's row pair_offset_mean (0.5 LSB, DR-2) and the stretch row pair_offset_sigma (2 LSB) are
 met. The measured LSB is 3.59 to 4.38 ns. The two samples at each of ss_2v97, ff_3v63, sf_3v30 and fs_3v30 converge
 with residuals of at most 0.45 LSB (cal_corners). A sample took 9.6 to 24.4 s of CPU, 15.9 s on average.

@@ -104,7 +104,7 @@ def test_split_writes_each_instance_with_its_cells_alone(tmp_path):
     assert first.top_cell().dbbox().to_s() == "(0,0;1,0.4)"
 
 
-@pytest.mark.parametrize("case, match", [("missing", "cannot read"), ("garbled", "cannot read"),
+@pytest.mark.parametrize("case, match", [("missing", "no layout at"), ("garbled", "cannot read"),
                                          ("two tops", "2 top cells"), ("unplaced", "places no cell block_c")])
 def test_split_refuses_a_bad_block(tmp_path, case, match):
     path = tmp_path / "block.gds"

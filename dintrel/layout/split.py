@@ -4,6 +4,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+from dintrel import geometry
+
 
 class SplitError(RuntimeError):
     pass
@@ -12,20 +14,17 @@ class SplitError(RuntimeError):
 # Write each named instance cell of a block, with the cells below it, into a GDS of its own in folder
 def write_instances(block_gds, names, folder):
     block_gds, folder = Path(block_gds), Path(folder)
-    layout = db.Layout()
     try:
-        layout.read(str(block_gds))
-    except RuntimeError as error:
-        raise SplitError(f"cannot read {block_gds}: {error}") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise SplitError(f"{block_gds} holds {len(tops)} top cells, not one")
-    placed = {layout.cell(index).name for index in tops[0].each_child_cell()}
+        layout = geometry.read_layout(block_gds)
+    except geometry.GeometryError as error:
+        raise SplitError(str(error)) from None
+    top = layout.top_cell()
+    placed = {layout.cell(index).name for index in top.each_child_cell()}
 
     written = []
     for name in names:
         if name not in placed:
-            raise SplitError(f"{block_gds}: {tops[0].name} places no cell {name}")
+            raise SplitError(f"{block_gds}: {top.name} places no cell {name}")
         options = db.SaveLayoutOptions()
         options.format = "GDS2"
         options.write_context_info = False
